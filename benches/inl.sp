@@ -1,0 +1,60 @@
+* MUNA transfer nonlinearity: 0.1 to 10 nA, two conversions a level
+
+.include cells/muna_channel.sp
+.include benches/fixture.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+VDD vdd 0 {vdd}
+VDDL vdd_logic 0 {vdd_logic}
+* current in nA, stepped in cycle 1 of every second conversion
+VI isrc 0 PWL(0 0.1 120.5u 0.1 120.501u 0.5 230.5u 0.5 230.501u 1 340.5u 1 340.501u 2
++ 450.5u 2 450.501u 5 560.5u 5 560.501u 8 670.5u 8 670.501u 10)
+VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic})
+
+XEL in vcm isrc vdd muna_electrode
+XREF ibias vdd muna_reference
+XLOG clk en rst_n en_src vdd_logic muna_logic_in
+XDUT vdd vdd_logic 0 in vcm ibias out clk rst_n en zero valid ovf muna_channel
+XCOUT out 0 cap_cmim w=36.47u l=36.47u
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save out zero valid
+tran 200n 782u
+
+compose current values 0.1e-9 0.1e-9 0.5e-9 0.5e-9 1e-9 1e-9 2e-9 2e-9 5e-9 5e-9 8e-9 8e-9 10e-9 10e-9
+let sample = vector(14)
+let k = 1
+repeat 14
+  let vzero = -99
+  let vsignal = -99
+  meas tran vzero find v(out) when v(zero)=0.5 rise=$&k
+  meas tran vsignal find v(out) when v(valid)=0.5 rise=$&k
+  if vzero < -9 or vsignal < -9
+    echo "inl: conversion $&k strobe missing"
+    quit 1
+  end
+  let sample[k-1] = vzero - vsignal
+  let k = k + 1
+end
+
+* endpoint line through the mean of each end level; every sample is held to it
+let low = (sample[0] + sample[1])/2
+let high = (sample[12] + sample[13])/2
+let slope = (high - low)/(current[13] - current[0])
+let inl_pct = 0
+let k = 0
+repeat 14
+  let level = current[k]
+  let value = sample[k]
+  let deviation = 100*abs(value - low - slope*(level - current[0]))/0.5
+  echo "conversion $&k: $&level A, sample $&value V, deviation $&deviation %"
+  if deviation > inl_pct
+    let inl_pct = deviation
+  end
+  let k = k + 1
+end
+print inl_pct
+.endc
+.end

@@ -1,0 +1,65 @@
+* MUNA pattern: steps over the range and beyond, with a power-down and wake-up inside
+
+.include cells/muna_channel.sp
+.include benches/fixture.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+VDD vdd 0 {vdd}
+VDDL vdd_logic 0 {vdd_logic}
+
+* current in nA; each step falls in cycle 1 of a conversion, after valid and before the settle phase
+VI isrc 0 PWL(0 0.01 65.5u 0.01 65.501u 0.1 120.5u 0.1 120.501u 1 230.5u 1 230.501u 10
++ 340.5u 10 340.501u 1 450.5u 1 450.501u 30 560.5u 30 560.501u 1
++ 692.5u 1 692.501u 20 810.5u 20 810.501u 5)
+* en falls after the twelfth valid and rises again 20 us later
+VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic} 672.3u {vdd_logic} 672.305u 0 692.5u 0 692.505u {vdd_logic})
+
+XEL in vcm isrc vdd muna_electrode
+XREF ibias vdd muna_reference
+XLOG clk en rst_n en_src vdd_logic muna_logic_in
+XDUT vdd vdd_logic 0 in vcm ibias out clk rst_n en zero valid ovf muna_channel
+XCOUT out 0 cap_cmim w=36.47u l=36.47u
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save out zero valid ovf
+tran 200n 922u
+
+* the current of each conversion, in A; above 10 nA is overrange and must be flagged
+compose current values 10e-12 100e-12 1e-9 1e-9 10e-9 10e-9 1e-9 1e-9 30e-9 30e-9 1e-9 1e-9 20e-9 20e-9 5e-9 5e-9
+let gain_error_pct = 0
+let k = 1
+repeat 16
+  let level = current[k-1]
+  let vzero = -99
+  let vsignal = -99
+  let flag = -99
+  meas tran vzero find v(out) when v(zero)=0.5 rise=$&k
+  meas tran vsignal find v(out) when v(valid)=0.5 rise=$&k
+  meas tran flag find v(ovf) when v(valid)=0.5 rise=$&k
+  if vzero < -9 or vsignal < -9 or flag < -9
+    echo "conversion $&k: strobe missing"
+    quit 1
+  end
+  let ideal = level*50e-6/1e-12
+  let error_pct = 100*abs((vzero - vsignal) - ideal)/ideal
+  let counted = error_pct
+  if flag > 0.5
+    let counted = 100
+    if level > 10.5e-9
+      let counted = 0
+    end
+  end
+  if level < 0.95e-9
+    let counted = 0
+  end
+  echo "conversion $&k: $&level A, sample $&vzero - $&vsignal V, flag $&flag, error $&error_pct %"
+  if counted > gain_error_pct
+    let gain_error_pct = counted
+  end
+  let k = k + 1
+end
+print gain_error_pct
+.endc
+.end

@@ -1,0 +1,31 @@
+* MUNA supply current: one 1 nA conversion, then power-down with the reference left on
+
+.include cells/muna_channel.sp
+.include benches/fixture.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+VDD vdd 0 {vdd}
+VDDL vdd_logic 0 {vdd_logic}
+VI isrc 0 PWL(0 0 10u 0 10.001u 1)
+VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic} 120u {vdd_logic} 120.005u 0)
+
+XEL in vcm isrc vdd muna_electrode
+XREF ibias vdd muna_reference
+XLOG clk en rst_n en_src vdd_logic muna_logic_in
+XDUT vdd vdd_logic 0 in vcm ibias out clk rst_n en zero valid ovf muna_channel
+XCOUT out 0 cap_cmim w=36.47u l=36.47u
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save vdd#branch
+tran 200n 170u
+
+* one whole conversion, cycle 0 to cycle 0, then power-down once the bias lines have settled
+meas tran iactive avg vdd#branch from=64u to=119u
+meas tran ipd avg vdd#branch from=150u to=170u
+let active_ua = -iactive*1e6
+let powerdown_na = -ipd*1e9
+print active_ua powerdown_na
+.endc
+.end

@@ -1,0 +1,42 @@
+* MUNA zero input: four conversions after a wake-up with no electrode current
+
+.include cells/muna_channel.sp
+.include benches/fixture.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+VDD vdd 0 {vdd}
+VDDL vdd_logic 0 {vdd_logic}
+VI isrc 0 0
+VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic})
+
+XEL in vcm isrc vdd muna_electrode
+XREF ibias vdd muna_reference
+XLOG clk en rst_n en_src vdd_logic muna_logic_in
+XDUT vdd vdd_logic 0 in vcm ibias out clk rst_n en zero valid ovf muna_channel
+XCOUT out 0 cap_cmim w=36.47u l=36.47u
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save out zero valid
+tran 200n 232u
+
+* the last two samples, referred to the input through the nominal 1 pF and 50 us
+let total = 0
+let k = 3
+repeat 2
+  let vzero = -99
+  let vsignal = -99
+  meas tran vzero find v(out) when v(zero)=0.5 rise=$&k
+  meas tran vsignal find v(out) when v(valid)=0.5 rise=$&k
+  if vzero < -9 or vsignal < -9
+    echo "zero: conversion $&k strobe missing"
+    quit 1
+  end
+  let total = total + vzero - vsignal
+  let k = k + 1
+end
+let input_pa = 1e12*(total/2)*1e-12/50e-6
+print input_pa
+.endc
+.end

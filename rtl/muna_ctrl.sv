@@ -1,0 +1,140 @@
+// Conversion sequencer for one MUNA channel, clocked at 1 MHz. A low rst_n or en clears every
+// flop at once, and the release passes a two-flop synchroniser whose second stage is run.
+// Power-up gives a 10-cycle wake reset that drops into cycle 5 of the 55-cycle conversion loop,
+// so the first sample is collected without a preceding valid strobe. Overrange is synchronised
+// and marks the conversion, and a trip early in integrate also holds rst until cycle 53.
+
+`timescale 1ns/1ns
+
+module muna_ctrl (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic en,
+    input  logic ovr,
+    output logic run,
+    output logic phi1,
+    output logic phi1d,
+    output logic rst,
+    output logic phi2,
+    output logic zero,
+    output logic valid,
+    output logic ovf
+);
+
+    localparam int WakeLast     = 9;
+    localparam int WakeExit     = 5;
+    localparam int CycleLast    = 54;
+    localparam int TripFirst    = 13;
+    localparam int TripLast     = 52;
+
+    logic       clear_n;
+    logic       release_meta;
+    logic       ovr_meta;
+    logic       ovr_sync;
+    logic       wake;
+    logic [5:0] cycle;
+    logic       trip;
+    logic       mark;
+
+    logic       run_next;
+    logic       wake_next;
+    logic [5:0] cycle_next;
+    logic       sample_ovr;
+    logic       trip_next;
+    logic [3:0] switches;
+
+    // Gating en into the clear also stops the sequencer when clk stops with en
+    assign clear_n = rst_n & en;
+
+    // Next state
+    always_comb begin
+        run_next   = release_meta;
+        wake_next  = 1'b0;
+        cycle_next = '0;
+        if (!run) begin
+            wake_next = release_meta;
+        end else if (wake) begin
+            wake_next  = (cycle != WakeLast);
+            cycle_next = (cycle == WakeLast) ? 6'(WakeExit) : cycle + 6'd1;
+        end else begin
+            cycle_next = (cycle == CycleLast) ? 6'd0 : cycle + 6'd1;
+        end
+    end
+
+    // Overrange windows
+    // The sample taken at the edge into cycle c reflects ovr during cycle c-1,
+    // so integrate (12 to 54) is seen at the edges into 13 to 54 and 0.
+    always_comb begin
+        sample_ovr = ovr_sync && run_next && !wake_next
+                     && (cycle_next >= 6'(TripFirst) || cycle_next == 6'd0);
+        trip_next  = run_next && !wake_next
+                     && cycle_next >= 6'(TripFirst) && cycle_next <= 6'(TripLast)
+                     && (trip || ovr_sync);
+    end
+
+    // Switch decode {phi1, phi1d, rst, phi2}
+    always_comb begin
+        switches = 4'b0000;
+        if (run_next && wake_next) begin
+            switches = (cycle_next <= 6'd7) ? 4'b1111 : 4'b1100;
+        end else if (run_next) begin
+            if (cycle_next == 6'd2)
+                switches = 4'b1110;
+            else if (cycle_next == 6'd3 || cycle_next == 6'd4)
+                switches = 4'b1100;
+            else if (cycle_next == 6'd6 || cycle_next == 6'd7)
+                switches = 4'b0111;
+            else if (cycle_next == 6'd8)
+                switches = 4'b0101;
+            else if (cycle_next == 6'd9)
+                switches = 4'b0001;
+            else if (cycle_next >= 6'd12)
+                switches = 4'b1100;
+            if (trip_next)
+                switches[1] = 1'b1;
+        end
+    end
+
+    // Synchronisers and state
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n) begin
+            release_meta <= 1'b0;
+            run         <= 1'b0;
+            ovr_meta    <= 1'b0;
+            ovr_sync    <= 1'b0;
+            wake        <= 1'b0;
+            cycle       <= '0;
+            trip        <= 1'b0;
+            mark        <= 1'b0;
+            ovf         <= 1'b0;
+        end else begin
+            release_meta <= 1'b1;
+            run         <= run_next;
+            ovr_meta    <= ovr;
+            ovr_sync    <= ovr_meta;
+            wake        <= wake_next;
+            cycle       <= cycle_next;
+            trip        <= trip_next;
+            if (run_next && !wake_next && cycle_next == 6'd0) begin
+                ovf  <= mark || sample_ovr;
+                mark <= 1'b0;
+            end else if (sample_ovr) begin
+                mark <= 1'b1;
+            end
+        end
+    end
+
+    // Registered outputs
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n) begin
+            {phi1, phi1d, rst, phi2} <= 4'b0000;
+            zero                     <= 1'b0;
+            valid                    <= 1'b0;
+        end else begin
+            {phi1, phi1d, rst, phi2} <= switches;
+            zero                     <= run_next && !wake_next && cycle_next == 6'd11;
+            valid                    <= run_next && !wake_next && cycle_next == 6'd1;
+        end
+    end
+
+endmodule
