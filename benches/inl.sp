@@ -4,7 +4,8 @@
 .include benches/fixture.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-VDD vdd 0 {vdd}
+* vdd ramps up in 1 us, so the operating point is taken with the hv devices unpowered
+VDD vdd 0 PWL(0 0 1u {vdd})
 VDDL vdd_logic 0 {vdd_logic}
 * current in nA, stepped in cycle 1 of every second conversion
 VI isrc 0 PWL(0 0.1 120.5u 0.1 120.501u 0.5 230.5u 0.5 230.501u 1 340.5u 1 340.501u 2
@@ -31,7 +32,7 @@ repeat 14
   let vsignal = -99
   meas tran vzero find v(out) when v(zero)=0.5 rise=$&k
   meas tran vsignal find v(out) when v(valid)=0.5 rise=$&k
-  if vzero < -9 or vsignal < -9
+  if vzero < 0.01 or vsignal < 0.01
     echo "inl: conversion $&k strobe missing"
     quit 1
   end

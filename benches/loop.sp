@@ -45,7 +45,10 @@ RDAZO azo vcm 100meg
 VINJ into int DC 0 AC 0
 IINJ 0 int DC 0 AC 0
 
-.options method=gear reltol=1e-4
+* The operating point is found through the transient fallback. A small gmin keeps it from
+* swamping the 100 MOhm paths, and the nodesets start the OTA's self-biased mirror on.
+.options method=gear reltol=1e-4 gmin=1e-15
+.nodeset v(into)={vdd/2} v(int)={vdd/2} v(sum)={vdd/2} v(dum)={vdd/2} v(azo)={vdd/2} v(xota.mir)={vdd-1.3}
 .control
 set num_threads=1
 op

@@ -4,7 +4,8 @@
 .include benches/fixture.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-VDD vdd 0 {vdd}
+* vdd ramps up in 1 us, so the operating point is taken with the hv devices unpowered
+VDD vdd 0 PWL(0 0 1u {vdd})
 VDDL vdd_logic 0 {vdd_logic}
 
 * current in nA; each step falls in cycle 1 of a conversion, after valid and before the settle phase
@@ -38,7 +39,7 @@ repeat 16
   meas tran vzero find v(out) when v(zero)=0.5 rise=$&k
   meas tran vsignal find v(out) when v(valid)=0.5 rise=$&k
   meas tran flag find v(ovf) when v(valid)=0.5 rise=$&k
-  if vzero < -9 or vsignal < -9 or flag < -9
+  if vzero < 0.01 or vsignal < 0.01 or flag < -9
     echo "conversion $&k: strobe missing"
     quit 1
   end

@@ -4,7 +4,8 @@
 .include benches/fixture.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-VDD vdd 0 {vdd}
+* vdd ramps up in 1 us, so the operating point is taken with the hv devices unpowered
+VDD vdd 0 PWL(0 0 1u {vdd})
 VDDL vdd_logic 0 {vdd_logic}
 VI isrc 0 PWL(0 0 10u 0 10.001u 1)
 VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic} 120u {vdd_logic} 120.005u 0)

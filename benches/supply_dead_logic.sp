@@ -5,7 +5,8 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * the logic supply stays at 0 while vdd is up, and en is driven high from a dead cell
-VDD vdd 0 {vdd}
+* vdd ramps up in 1 us, so the operating point is taken with the hv devices unpowered
+VDD vdd 0 PWL(0 0 1u {vdd})
 VDDL vdd_logic 0 0
 VI isrc 0 0
 VEN en_src 0 {vdd_logic}

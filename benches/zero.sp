@@ -4,7 +4,8 @@
 .include benches/fixture.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-VDD vdd 0 {vdd}
+* vdd ramps up in 1 us, so the operating point is taken with the hv devices unpowered
+VDD vdd 0 PWL(0 0 1u {vdd})
 VDDL vdd_logic 0 {vdd_logic}
 VI isrc 0 0
 VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic})
@@ -29,7 +30,7 @@ repeat 2
   let vsignal = -99
   meas tran vzero find v(out) when v(zero)=0.5 rise=$&k
   meas tran vsignal find v(out) when v(valid)=0.5 rise=$&k
-  if vzero < -9 or vsignal < -9
+  if vzero < 0.01 or vsignal < 0.01
     echo "zero: conversion $&k strobe missing"
     quit 1
   end

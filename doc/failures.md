@@ -1,0 +1,30 @@
+# Design failures
+
+Each entry is a failure met while building the channel, with its cause and the fix.
+
+## Comparator drew 12 uA in power-down with the logic supply at 0
+The `supply_dead_logic` bench at the fast corner read 12.2 uA. The power-down pull-up on the gain-stage output fought the gain-stage NMOS, whose gate (the mirror output) floated once the bias was clamped. We added an NMOS clamp on that gate, driven by `pd`, so the comparator now takes both `pd` and `pd_b`. The same bench then read 1.5 nA.
+
+## Buffer overshoot on a rising 0.5 V step
+With a 3 uA tail, a 5 uA output stage and a 1.35 pF Miller capacitor, the rising step overshot by 150 mV and took 0.99 us to settle. The output stage current was below tail x (1 + C_L/C_c), so the mirror pulled the first-stage output to 0.27 V and its recovery kicked `out` through the capacitor. The tail is now 2.5 uA and the output stage 6.5 uA.
+
+## Buffer noise above its share
+A 20u/2u input pair with a 1.0 pF Miller capacitor gave 117 uV rms at the output. The pair was in moderate inversion and the integrated noise goes as kT/C_c. A 40u/1u pair in weak inversion and 1.35 pF bring it to 96.5 uV at typical, for about 1 uA more supply current.
+
+## Buffer nulling resistor too large
+With the `rhigh` nulling resistor at 16 or 30 um long, far above 1/gm of the output stage, the zero lifted the loop gain, the crossover moved to 4 to 11 MHz and the margin fell to 59 deg. It is now 8 um long (about 3/gm).
+
+## Little headroom across the OTA's PMOS mirror
+With `vcp` at vdd - 1.62 V the mirror devices sat only 70 mV above saturation, and a wide-swing mirror would have put the diode-side cascode in triode. A wide-swing mirror needs `vcp` about Vsg of the cascode plus 0.3 V below vdd. The `vcp` diode in `muna_bias` is now 4 um long instead of 8 um, giving vdd - 1.31 V, and the gain rose by 4 to 5 dB.
+
+## OTA offset dominated by the folding sinks
+The first OTA (12 uA tail, 4 uA cascode branches) gave 0.99 mV sigma, 0.75 mV of it from the sinks, whose gm was close to the pair's. A 14 uA tail with 3 uA branches keeps the sinks at 10 uA and raises the pair's gm to 130 uS, giving 0.93 mV sigma.
+
+## Operating points of the loop benches latched
+With switches open, the OTA block bench's operating point fell through gmin and source stepping to a transient operating point with `int` at the rail. The default gmin of 1e-12 S is as large as the 1 TOhm bias paths. The block bench now sets gmin to 1e-15 and checks `int` before it prints a margin, and the channel's loop bench uses 100 MOhm bias paths.
+
+## Controller decode rejected by Icarus
+Icarus 13 rejects `case ... inside` with value ranges, although slang accepts it. The switch decode is an if/else chain on the next cycle count.
+
+## Controller outputs unknown at the start of the directed test
+The testbench declared `rst_n` and `en` with an initial value of 0, which gives no event, so the asynchronous clear never ran until a clock edge. The testbench now drives them to 0 at 1 ns. The RTL is unchanged, because the silicon clears on the level.
