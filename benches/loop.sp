@@ -45,10 +45,12 @@ RDAZO azo vcm 100meg
 VINJ into int DC 0 AC 0
 IINJ 0 int DC 0 AC 0
 
-* The operating point is found through the transient fallback. A small gmin keeps it from
-* swamping the 100 MOhm paths, and the nodesets start the OTA's self-biased mirror on.
-.options method=gear reltol=1e-4 gmin=1e-15
-.nodeset v(into)={vdd/2} v(int)={vdd/2} v(sum)={vdd/2} v(dum)={vdd/2} v(azo)={vdd/2} v(xota.mir)={vdd-1.3}
+* The middle nodes of the open stacked switches float between two off devices. A 1 TOhm shunt
+* on every node (rshunt) lets Newton's method find the operating point directly at every corner;
+* without it ngspice fell back to a transient operating point that left `dum` unsettled or
+* failed. The nodesets start the loop nodes at mid-rail and the OTA's PMOS mirror on.
+.options method=gear reltol=1e-4 rshunt=1e12
+.nodeset v(into)={vdd/2} v(int)={vdd/2} v(sum)={vdd/2} v(dum)={vdd/2} v(azo)={vdd/2} v(xota.mir)={vdd-1.3} v(xsw.dumin)={vdd/2}
 .control
 set num_threads=1
 op
@@ -101,6 +103,10 @@ repeat 7
     quit 1
   end
   meas ac gain_dc find loop_db at=1
+  if gain_dc < 60
+    echo "loop gain at 1 Hz below 60 dB: the operating point is off"
+    quit 1
+  end
   set margin_value = "$&margin"
   set crossover_value = "$&crossover"
   set gain_value = "$&gain_dc"

@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan was reviewed before design work, and a second review of the plan followed. Each finding
+below is one that held for the plan. The last column names the bench, test or run that covers it,
+or says why there is none yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - 30 nA for one conversion, then 1 nA: with S1 opened on overrange, Cp kept 0.87 pC and the next unflagged sample read 84 % high.
+     - serious
+     - On overrange S2 and S2d close, S1 and S1d stay closed, S2 reopens at cycle 53 and the sample is flagged.
+     - ``pattern`` (30 nA to 1 nA, 20 nA to 5 nA; a flagged in-range sample counts as 100 %); ``loop`` (S1 and S2 closed); directed controller test.
+   * - R2
+     - In hold and gap the loop had about 28 deg of margin, because C_AZ does not load ``int`` while S4 is open.
+     - serious
+     - A fixed 4 pF C_L at ``int``.
+     - ``loop`` over reset, both auto-zero cycles, hold and gap, integrate, overrange and wake. The noise estimate is not run yet (datasheet, pending).
+   * - R3
+     - A threshold 0.6 V below ``vcm`` at 3.3 V flags every full-scale sample at 3.0 V with the low MIM corner.
+     - serious
+     - ``vthr`` from a divider at 0.28 of ``vdd``.
+     - Crossing run of 10 nA at 3.0 V with the low MIM corner: not run yet, on the pending list.
+   * - R4
+     - With ``vdd_logic`` at 0 the channel drew about 35 uA.
+     - serious
+     - ``run`` crosses through a single-ended shifter pulled up to power-down, and every switch driver is gated by it.
+     - ``supply_dead_logic`` at the fast corner, our own row ``powerdown_dead_logic``.
+   * - R5
+     - At 60 dB the charge left on Cp after the first integration used the whole 1 % of the first-sample row.
+     - serious
+     - OTA gain of 70 dB or more at every corner.
+     - ``loop`` prints the OTA gain, our own row ``ota_gain``; ``wake``.
+   * - R6
+     - The run times and the numerical error at ``reltol = 1e-4`` were underestimated.
+     - minor
+     - ``zero`` stays at four conversions; the tolerance is compared once.
+     - Run times in the README. The tenfold ``reltol`` comparison of ``zero`` and ``inl`` is not recorded yet (pending).
+   * - R7
+     - Leaving the wake reset opened S1, S2 and S4 on one edge, unlike every later conversion.
+     - minor
+     - The wake reset ends with two cycles of S1 and S1d alone, the same edges as the settle phase.
+     - ``wake``; directed controller test.
+   * - R8
+     - The residual offset had been budgeted with leakage at 27 C.
+     - minor
+     - 20 mismatch samples at typical and at the fast corner.
+     - ``zero`` with its samples.
+   * - R9
+     - Negative currents clip near -8 nA at 3.0 V without a flag.
+     - minor
+     - The datasheet states that negative currents clip beyond about -5 nA.
+     - Short run at -2 nA and -10 nA: not run yet (pending, with the datasheet).
+   * - R10
+     - A reference left on in power-down pushed 1 uA through the clamped reference device.
+     - minor
+     - ``muna_bias`` opens the ``ibias`` path in power-down; the bench reference is a kit PMOS source left on.
+     - ``supply``.
+   * - R11
+     - The dummy node was reset with only Cf' attached, 17 pA rms per sample.
+     - serious
+     - S1d also closes during the reset and opens one cycle after S2d.
+     - Directed controller test for the sequence. The per-sample noise estimate is not run yet (datasheet, pending).
+   * - R12
+     - While integrating I the OTA sinks 5I, so ``in`` sits 5I/gm above virtual ground, and the charge on Cp carries the previous current into the next sample (about 19 % after 30 nA falls to 1 nA).
+     - serious
+     - A settle phase after ``valid`` (one cycle of S1 with S2, two of S1 alone) restarts Cp from the present current, and the conversion grows to 55 cycles to keep 50 us of collection.
+     - ``pattern`` steps 10 nA to 1 nA and 30 nA to 1 nA. The failure with the old phase table was not simulated.
+   * - R13
+     - ``zero`` rose on the same edge as S4 opened, so an ADC sampling on rising edges kept S4's injection in the difference.
+     - serious
+     - Two gap cycles with ``zero`` in the second, and the ADC samples both strobes on their rising edges.
+     - Every channel bench samples ``out`` on the rising edges of ``zero`` and ``valid``.
+   * - R14
+     - An overrange trip in the last integrate cycles closed S2 as S1 opened and spoiled the next sample.
+     - serious
+     - A trip seen at cycle 53 or later only sets ``ovf``.
+     - Directed controller test (trips at cycles 51 to 54).
+   * - R15
+     - Stopping ``clk`` together with ``en`` left ``run`` high or froze the sequencer mid-conversion.
+     - serious
+     - ``en`` low clears the whole controller asynchronously, with a synchronised release.
+     - Directed controller test (clock stopped as ``en`` falls).

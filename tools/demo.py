@@ -1,0 +1,74 @@
+"""MUNA demo: run the channel on a short pattern at typical and plot its output.
+
+Writes build/demo/ (deck, log, waveform table) and build/demo.png. The deck is tools/demo.sp;
+this script adds the typical-corner model lines, the kit's OSDI start-up file, and a copy of the
+cells with $ROOT set, then runs ngspice once.
+"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+RUN = ROOT / "build" / "demo"
+MODELS = PDK / "libs.tech" / "ngspice" / "models"
+
+HEADER = f"""* MUNA demo at tt, 3.3 V, 27 C
+.lib {MODELS}/cornerMOSlv.lib mos_tt
+.lib {MODELS}/cornerMOShv.lib mos_tt
+.lib {MODELS}/cornerRES.lib res_typ
+.lib {MODELS}/cornerCAP.lib cap_typ
+.temp 27
+.param vdd=3.3
+.param vdd_logic=1.2
+"""
+
+
+def main():
+    RUN.mkdir(parents=True, exist_ok=True)
+    for cell in (ROOT / "cells").glob("*.sp"):
+        (RUN / cell.name).write_text(cell.read_text().replace("$ROOT", str(ROOT)))
+    osdi = sorted((PDK / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
+    (RUN / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi))
+    deck = (ROOT / "tools" / "demo.sp").read_text().replace("$PDK_ROOT", str(PDK.parent))
+    title, body = deck.split("\n", 1)
+    (RUN / "demo.sp").write_text(title + "\n" + HEADER.split("\n", 1)[1] + body)
+    with open(RUN / "demo.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "demo.sp"], cwd=RUN, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0 or not (RUN / "demo.txt").exists():
+        sys.exit(f"demo: ngspice failed, see {RUN / 'demo.log'}")
+
+    rows = [line.split() for line in (RUN / "demo.txt").read_text().splitlines()[1:]]
+    t, out, zero, valid, isrc = (list(map(float, column)) for column in zip(*rows))
+    samples = []
+    vzero = None
+    for k in range(1, len(t)):
+        if zero[k - 1] < 0.6 <= zero[k]:
+            vzero = out[k]
+        if valid[k - 1] < 0.6 <= valid[k] and vzero is not None:
+            samples.append((t[k], vzero - out[k], isrc[k]))
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
+    top.plot([x * 1e6 for x in t], out, lw=0.8)
+    top.set_ylabel("out (V)")
+    top.set_title("MUNA channel at tt, 3.3 V, 27 C (schematic, tools/demo.sp)")
+    bottom.step([x * 1e6 for x in t], isrc, where="post", label="electrode current")
+    bottom.plot([s[0] * 1e6 for s in samples], [s[1] / 50e-6 * 1e-12 * 1e9 for s in samples], "o",
+                label="sample / (50 us / 1 pF)")
+    bottom.set_ylabel("current (nA)")
+    bottom.set_xlabel("time (us)")
+    bottom.legend(loc="upper left")
+    figure.tight_layout()
+    figure.savefig(ROOT / "build" / "demo.png", dpi=100)
+    for time, sample, current in samples:
+        print(f"valid at {time * 1e6:7.1f} us: sample {sample:.4f} V, {sample / 50e-6 * 1e-3:.4f} nA")
+    print(f"plot: {ROOT / 'build' / 'demo.png'}")
+
+
+if __name__ == "__main__":
+    main()

@@ -28,3 +28,6 @@ Icarus 13 rejects `case ... inside` with value ranges, although slang accepts it
 
 ## Controller outputs unknown at the start of the directed test
 The testbench declared `rst_n` and `en` with an initial value of 0, which gives no event, so the asynchronous clear never ran until a clock edge. The testbench now drives them to 0 at 1 ns. The RTL is unchanged, because the silicon clears on the level.
+
+## Loop bench operating point unsolved or unsettled
+The first sign-off run lost `loop` at tt: Newton's method, gmin and source stepping all failed, and ngspice's transient fallback ended in "timestep too small". At slow and fast the fallback did finish, but in the auto-zero configuration with S1d closed it left `dum` near 0.2 V, and the loop gain at 1 Hz read 7 dB instead of 95 dB. The cause is the middle nodes of the open stacked switches, which float between two off devices. A 1 TOhm shunt on every node (`rshunt`, in this AC bench only, where it cannot bias a sample) lets Newton's method converge directly at all three corners, and the deck now stops with an error when any configuration's loop gain at 1 Hz is under 60 dB, the sign of a wrong operating point.

@@ -1,0 +1,98 @@
+# MUNA
+
+MUNA is a picoampere current front end for a wearable electrochemical sensing chip. It is a
+pseudo-differential auto-zeroed capacitive transimpedance amplifier (AZ-CTIA) that turns an
+electrode current of 10 pA to 10 nA into a voltage sample for the chip's ADC every 55 us, each
+sample collecting 50 us of current. It is built on IHP SG13G2, with sg13_hv devices on a 3.0 to
+3.6 V analog supply and a small sg13g2_stdcell controller on 1.2 V, for 0 to 70 C.
+
+```
+            +---------------- S2 ----------------+
+            |                                    |
+ in --S1a-+-S1b-- sum ---+--- Cf (1 pF) ---------+-- int --+-- C_AZ --+-- azo --[buffer]-- out --> ADC (2 pF)
+  (Cp)    |              |                       |         |          |                |
+        10 fF            +--(-) OTA (+)-- dum    C_L      vss        S4 -- vcm    [comparator]-- ovr
+                                          |     (4 pF)                            vthr
+ dumin --S1da-+-S1db------------------- dum --- Cf' -- vcm,  S2d: dum -- vcm
+  (Cdum 10 pF) 10 fF
+
+ muna_ctrl (RTL) --> kit buffers --> level shifters (gated by run) --> S1 S1d S2 S2d S4
+ muna_bias: 1 uA reference --> vbp vcp vcn vbn vbuf vcmp vthr, clamped in power-down
+```
+
+The electrode current charges the electrode capacitance Cp while S1 is open and flows onto Cf
+while it is closed, so every sample collects the current over the whole window. The dummy input
+(S1d, Cdum, Cf', S2d) repeats the signal side on the OTA's other input, so switch injection and
+junction leakage cancel in the OTA's difference. The ADC takes the zero level at the rising edge of
+`zero` and the signal level at the rising edge of `valid`, and their difference is
+I x 50 us / Cf, 0.5 V at 10 nA.
+
+## Blocks
+
+| block | file | contents | current (tt) |
+|---|---|---|---|
+| muna_bias | cells/muna_bias.sp | reference input opened in power-down, unit mirrors, cascode lines, `vthr` divider at 0.28 of `vdd` | about 6 uA |
+| muna_ota | cells/muna_ota.sp | PMOS-input folded cascode, wide-swing PMOS mirror, single-ended output | 21 uA |
+| muna_switches | cells/muna_switches.sp | stacked S1 and S1d with 10 fF middle nodes, Cf, Cf', Cdum, S2, S2d, C_L, C_AZ, S4 | 0 |
+| muna_drivers | cells/muna_drivers.sp | cross-coupled 1.2 V to 3.3 V shifters, each gated by `run`; `run` shifter pulled up to power-down | under 1 uA |
+| muna_buffer | cells/muna_buffer.sp | two-stage Miller follower, PMOS input, `fb` sense pin | 9 uA |
+| muna_comparator | cells/muna_comparator.sp | continuous-time comparator, `ovr` high while `out` is below `vthr` | 2 uA |
+| muna_ctrl | rtl/muna_ctrl.sv | conversion sequencer, run in ngspice under d_cosim with Icarus | 1.2 V |
+| muna_channel | cells/muna_channel.sp | the blocks, the controller and estimated wiring on `in`, `sum`, `dum`, `int`, `azo` | |
+
+Pins of `muna_channel`:
+
+| pin | direction | meaning |
+|---|---|---|
+| vdd, vdd_logic, vss | supply | 3.3 V analog, 1.2 V logic, ground |
+| in | analog in | electrode |
+| vcm | analog in | working-electrode potential, mid-rail |
+| ibias | analog in | 1 uA reference current |
+| out | analog out | sample to the ADC |
+| clk, rst_n, en | logic in | 1 MHz clock, reset, enable |
+| zero, valid, ovf | logic out | strobes and overrange flag |
+
+## Phases
+
+The controller counts a 1 MHz clock, and a conversion takes 55 cycles.
+
+| cycles | S1 | S1d | S2, S2d | S4 | phase |
+|---|---|---|---|---|---|
+| 0 | open | open | open | open | hold, window closes |
+| 1 | open | open | open | open | hold, `valid` |
+| 2 | closed | closed | closed | open | settle with reset |
+| 3 to 4 | closed | closed | open | open | settle |
+| 5 | open | open | open | open | hold, window opens |
+| 6 to 7 | open | closed | closed | closed | reset |
+| 8 | open | closed | open | closed | auto-zero |
+| 9 | open | open | open | closed | auto-zero |
+| 10 to 11 | open | open | open | open | gap, `zero` in 11 |
+| 12 to 54 | closed | closed | open | open | integrate |
+
+The settle phase restarts Cp from the present current, because while integrating I the OTA also
+drives 4I into C_L and `in` sits 5I/gm above virtual ground. Without it a sample after a falling
+step reads high. An `en` low clears the controller at once. Its release passes a two-flop
+synchroniser, then a 10-cycle wake reset (eight cycles with every switch closed, two with S1 and
+S1d alone) leads into cycle 5, so the first window opens 12 us after `en` and integration starts
+at about 19 us. If `ovr` is seen during integrate up to cycle 52, S2 and S2d close with S1 kept
+closed until cycle 53 and the sample is flagged with `ovf`; a later trip only sets `ovf`.
+
+## Results
+
+Every figure is from the schematic with estimated wire loads, from the sign-off run named in the
+last column (`make test` on this commit, `signoff run signoff/muna.toml`).
+
+RESULTS_TABLE
+
+## Use
+
+`make demo` runs the channel on a short pattern at typical and plots its output to
+`build/demo.png` (it needs matplotlib). `make test` builds the controller, runs its directed
+Icarus test and then `signoff run signoff/muna.toml`, and prints `signoff/pending`.
+
+The project needs `signoff`, the sign-off command of this machine's image, together with
+ngspice 45 with XSPICE and Icarus (`ivlng`), Icarus Verilog, Yosys and the IHP SG13G2 PDK under
+`$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+failing item stands in `signoff/pending` with its reason.
+
+RUN_TIMES
