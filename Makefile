@@ -7,7 +7,7 @@ all: ctrl
 include mk/ctrl.mk
 
 # the whole sign-off, then what is still open
-test: all test-ctrl
+test: all test-ctrl synth-ctrl
 	signoff run signoff/muna.toml
 	@echo "--- signoff/pending"
 	@cat signoff/pending

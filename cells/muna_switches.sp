@@ -21,6 +21,10 @@ XCFD dum vcm cap_cmim w=25.77u l=25.77u $ matches XCF
 XS2 int rst_h sum vss sg13_hv_nmos w=4u l=0.45u $ low enough in series with Cp to keep the reset loop's margin
 XS2D vcm rst_h dum vss sg13_hv_nmos w=4u l=0.45u $ matches XS2 for its injection
 
+* local return of Cf', S2d and S4: vcm arrives through the reference's impedance (10 kOhm in the
+* electrode model), and without it vcm moved at the S1d edge where int, held by C_L, did not
+XCVCM vcm vss cap_cmim w=36.47u l=36.47u $ 2 pF, about as stiff as C_L at the edge; 4 pF moved the zero figure by only 0.25 pA more
+
 * fixed load, auto-zero capacitor and S4
 XCL int vss cap_cmim w=51.58u l=51.58u $ 4 pF sets the loop bandwidth and noise in every phase
 XCAZ azo int cap_cmim w=51.58u l=51.58u $ 4 pF, about 1 % loss against the parasitic at azo

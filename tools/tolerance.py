@@ -3,7 +3,7 @@
 Runs the zero and inl benches once at typical with the decks' own reltol of 1e-4, through
 `signoff sim` with mismatch off, then runs the same generated deck again with reltol tightened
 tenfold to 1e-5, and writes both figures and their difference to doc/tolerance.md.
-Usage: python3 tools/tolerance.py [zero] [inl]   (both by default; about an hour on one core)
+Usage: python3 tools/tolerance.py [inl] [zero]   (both by default; about an hour on one core)
 """
 import os
 import re
@@ -51,7 +51,7 @@ def run(bench):
 
 
 def main():
-    benches = sys.argv[1:] or ["zero", "inl"]
+    benches = sys.argv[1:] or ["inl", "zero"]
     rows = []
     for bench in benches:
         loose, tight, loose_s, tight_s = run(bench)
