@@ -33,4 +33,4 @@ The testbench declared `rst_n` and `en` with an initial value of 0, which gives 
 The first sign-off run lost `loop` at tt: Newton's method, gmin and source stepping all failed, and ngspice's transient fallback ended in "timestep too small". At slow and fast the fallback did finish, but in the auto-zero configuration with S1d closed it left `dum` near 0.2 V, and the loop gain at 1 Hz read 7 dB instead of 95 dB. The cause is the middle nodes of the open stacked switches, which float between two off devices. A 1 TOhm shunt on every node (`rshunt`, in this AC bench only, where it cannot bias a sample) lets Newton's method converge directly at all three corners, and the deck now stops with an error when any configuration's loop gain at 1 Hz is under 60 dB, the sign of a wrong operating point.
 
 ## Zero-input error from a soft vcm at the switch edges
-The `zero` bench read -6.1 pA at tt, the same at 27 C and 70 C, and -14.3 pA at the fast corner, against 10 pA. The sample carried about -0.3 mV. A run that saved the switch nodes showed `int` rising by 0.9 mV each time S1 and S1d opened together. The dummy's Cf' returns to `vcm`, which reaches the channel through 10 kOhm and had almost no capacitance of its own, while the signal side's Cf returns to `int`, held by the 4 pF C_L. The two switches therefore split their channel charge differently. With a bench capacitor on `vcm` as a trial, the figure moved to +2.4 pA with 4 pF and +2.2 pA with 2 pF at tt, and to +3.6 pA with 4 pF at the fast corner. A 2 pF cap_cmim from `vcm` to `vss` is now inside `muna_switches`. `signoff sim` of `zero` then gave +2.15 pA at tt, +1.97 pA at tt and 70 C and +3.22 pA at the fast corner, and 3 sigma about the mean of 20 mismatch samples of 5.5 pA at tt and 7.1 pA at fast. About 0.8 pA of what is left is the electrode's 1 GOhm, because the virtual ground sits about 0.7 mV below `vcm` after S2d opens.
+The `zero` bench read -6.1 pA at tt, the same at 27 C and 70 C, and -14.3 pA at the fast corner, against 10 pA. The sample carried about -0.3 mV. A run that saved the switch nodes showed `int` rising by 0.9 mV each time S1 and S1d opened together. The dummy's Cf' returns to `vcm`, which reaches the channel through 10 kOhm and had almost no capacitance of its own, while the signal side's Cf returns to `int`, held by the 4 pF C_L. The two switches therefore split their channel charge differently. With a bench capacitor on `vcm` as a trial, the figure moved to +2.4 pA with 4 pF and +2.2 pA with 2 pF at tt, and to +3.6 pA with 4 pF at the fast corner. A 2 pF cap_cmim from `vcm` to `vss` is now inside `muna_switches`. `signoff sim` of `zero` then gave +2.15 pA at tt, +1.97 pA at tt and 70 C and +3.22 pA at the fast corner, and 3 sigma about the mean of 20 mismatch samples of 5.5 pA at tt and 7.1 pA at fast. Part of what is left is likely the electrode's 1 GOhm: in the debug run before the capacitor, `in` sat 0.83 mV below mid-rail on average over a conversion, 0.8 pA, because the virtual ground follows `dum`, which S2d leaves about 0.7 mV below `vcm`. That run was not repeated with the capacitor.
