@@ -43,7 +43,7 @@ or says why there is none yet.
      - The run times and the numerical error at ``reltol = 1e-4`` were underestimated.
      - minor
      - ``zero`` stays at four conversions; the tolerance is compared once.
-     - Run times in the README. The tenfold ``reltol`` comparison of ``zero`` and ``inl`` is not recorded yet (pending).
+     - Run times in the README. The tenfold ``reltol`` comparison is recorded in the document "Numerical tolerance of zero and inl" (made by ``tools/tolerance.py``): ``zero`` moved by 0.03 pA and ``inl`` by 2e-5 % at tt.
    * - R7
      - Leaving the wake reset opened S1, S2 and S4 on one edge, unlike every later conversion.
      - minor

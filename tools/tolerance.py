@@ -5,6 +5,7 @@ Runs the zero and inl benches once at typical with the decks' own reltol of 1e-4
 tenfold to 1e-5, and writes both figures and their difference to doc/tolerance.md.
 Usage: python3 tools/tolerance.py [inl] [zero]   (both by default; about an hour on one core)
 """
+import math
 import os
 import re
 import shutil
@@ -22,7 +23,10 @@ def figure(log, name):
     found = re.findall(rf"^{name}\s*=\s*(\S+)", log.read_text(), re.M)
     if not found:
         sys.exit(f"tolerance: no {name} in {log}")
-    return float(found[-1])
+    value = float(found[-1])
+    if not math.isfinite(value):
+        sys.exit(f"tolerance: {name} in {log} is {found[-1]}")
+    return value
 
 
 def run(bench):
@@ -64,7 +68,7 @@ def main():
         "mismatch, the schematic) with the deck's reltol of 1e-4 through `signoff sim`, and again",
         "with reltol 1e-5 on the same generated deck (design review, finding R6).",
         "",
-        "| figure | reltol 1e-4 | reltol 1e-5 | difference | run times |",
+        "| figure | reltol 1e-4 | reltol 1e-5 | difference | run times (signoff sim call, tightened run) |",
         "|---|---|---|---|---|",
         *rows,
         "",

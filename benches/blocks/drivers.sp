@@ -1,0 +1,66 @@
+* muna_drivers edges into the switch network's gates, and power-down through run
+* run from /work/main with the kit's .spiceinit there: cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && PDK=ihp-sg13g2 ngspice -b benches/blocks/drivers.sp
+
+* corner, tt as written: for slow use mos_ss, res_wcs, cap_wcs, vsup=3.0, vlog=1.08, .temp 0; for fast use mos_ff, res_bcs, cap_bcs, vsup=3.6, vlog=1.32, .temp 70
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vsup=3.3
+.param vlog=1.2
+.temp 27
+
+.include ../../cells/muna_drivers.sp
+.include ../../cells/muna_switches.sp
+.include sg13g2_stdcell.spice
+
+.options method=gear reltol=1e-4
+
+Vdd vdd 0 {vsup}
+Vlog vdd_logic 0 {vlog}
+* controller outputs through kit buffers, 5 ns edges; run falls at 8 us
+Vrun run_src 0 PWL(0 {vlog} 8u {vlog} 8.005u 0)
+Vphi1 phi1_src 0 PULSE(0 {vlog} 1u 5n 5n 2u 4u)
+Vrst rst_src 0 PULSE(0 {vlog} 1.5u 5n 5n 1u 4u)
+XBRUN run run_src vdd_logic 0 sg13g2_buf_2
+XBPHI1 phi1 phi1_src vdd_logic 0 sg13g2_buf_2
+XBPHI1D phi1d phi1_src vdd_logic 0 sg13g2_buf_2
+XBRST rst rst_src vdd_logic 0 sg13g2_buf_2
+XBPHI2 phi2 rst_src vdd_logic 0 sg13g2_buf_2
+Xdrv vdd 0 vdd_logic run phi1 phi1d rst phi2 pd pd_b phi1_h phi1d_h rst_h phi2_h muna_drivers
+
+* load: the switch network at its working levels
+Vcm vcm 0 {vsup/2}
+Rin in vcm 1G
+Cin in vcm 10p
+Xsw 0 in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h muna_switches
+Rsum sum vcm 100meg
+Rdum dum vcm 100meg
+Rint int vcm 100meg
+Razo azo vcm 100meg
+
+.control
+set num_threads=1
+tran 2n 10u
+meas tran vsup_v find v(vdd) at=0.5u
+meas tran vlog_v find v(vdd_logic) at=0.5u
+let half = vsup_v/2
+let halfl = vlog_v/2
+let v10 = 0.1*vsup_v
+let v90 = 0.9*vsup_v
+meas tran rise_ns trig v(phi1) val=halfl rise=2 targ v(phi1_h) val=half rise=2
+meas tran fall_ns trig v(phi1) val=halfl fall=2 targ v(phi1_h) val=half fall=2
+meas tran t1 when v(phi1_h)=half rise=2
+meas tran t1d when v(phi1d_h)=half rise=2
+meas tran edge_10_90_ns trig v(phi1_h) val=v10 rise=2 targ v(phi1_h) val=v90 rise=2
+meas tran high_v find v(phi1_h) at=2.5u
+meas tran pd_v find v(pd) at=9.5u
+meas tran phi1_h_pd find v(phi1_h) at=9.5u
+meas tran rst_h_pd find v(rst_h) at=9.5u
+let rise_ns = rise_ns*1e9
+let fall_ns = fall_ns*1e9
+let edge_10_90_ns = edge_10_90_ns*1e9
+let skew_ps = abs(t1 - t1d)*1e12
+print rise_ns fall_ns edge_10_90_ns skew_ps high_v pd_v phi1_h_pd rst_h_pd
+.endc
+.end

@@ -77,6 +77,30 @@ S1d alone) leads into cycle 5, so the first window opens 12 us after `en` and in
 at about 19 us. If `ovr` is seen during integrate up to cycle 52, S2 and S2d close with S1 kept
 closed until cycle 53 and the sample is flagged with `ovf`; a later trip only sets `ovf`.
 
+## Benches
+
+Each bench in `benches/` is a plain ngspice deck around `muna_channel`, driven from the electrode
+model in `benches/fixture.sp` (1 GOhm and 10 pF to a mid-rail source that also feeds `vcm`
+through 10 kOhm, a kit PMOS 1 uA reference left on in power-down, 5 ns edges through kit buffers,
+2 pF cap_cmim on `out`). The transient decks ramp `vdd` over the first 1 us, so ngspice takes the
+operating point of an unpowered channel, through its transient fallback, and the wake reset
+settles every node before the first sample. The ADC's two samples are read at the rising edges of
+`zero` and `valid`.
+
+| bench | stimulus | figures |
+|---|---|---|
+| supply | one conversion of 1 nA, then power-down with the reference left on | `active_ua`, `powerdown_na` |
+| supply_dead_logic | the same with `vdd_logic` at 0 | `powerdown_na` |
+| wake | 1 nA flowing through a power-down, then `en` | `start_us`, `done_us`, `first_error_pct` |
+| zero | no electrode current, four conversions after a wake-up | `input_pa`, the signed mean of the last two |
+| inl | 0.1, 0.5, 1, 2, 5, 8 and 10 nA, two conversions each | `inl_pct`, endpoint fit |
+| pattern | 10 pA to 30 nA, with 10 to 1, 30 to 1 and 20 to 5 nA steps and a power-down inside | `gain_error_pct` |
+| loop | integrator loop broken at `int`, in seven switch configurations (AC) | `phase_margin_deg`, `ota_gain_db` |
+| buffer | buffer loop broken at `fb`, 2 pF load (AC) | `phase_margin_deg` |
+
+The blocks' own benches, each loaded by its next stage, are in `benches/blocks/`; they are run
+by hand and not by CI.
+
 ## Results
 
 Every figure is from the schematic with estimated wire loads, from the sign-off run named in the
