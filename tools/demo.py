@@ -1,9 +1,4 @@
-"""MUNA demo: run the channel on a short pattern at typical and plot its output.
-
-Writes build/demo/ (deck, log, waveform table) and build/demo.png. The deck is tools/demo.sp;
-this script adds the typical-corner model lines, the kit's OSDI start-up file, and a copy of the
-cells with $ROOT set, then runs ngspice once.
-"""
+"""MUNA demo: the channel on a short pattern at tt, plotted to build/demo.png"""
 import os
 import subprocess
 import sys

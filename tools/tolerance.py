@@ -1,9 +1,6 @@
-"""Numerical tolerance of the zero and inl figures (design review R6).
+"""Tenfold reltol check of zero and inl at tt (design review R6)
 
-Runs the zero and inl benches once at typical with the decks' own reltol of 1e-4, through
-`signoff sim` with mismatch off, then runs the same generated deck again with reltol tightened
-tenfold to 1e-5, and writes both figures and their difference to doc/tolerance.md.
-Usage: python3 tools/tolerance.py [inl] [zero]   (both by default; about an hour on one core)
+Usage: python3 tools/tolerance.py [inl] [zero]   (both by default, about 25 minutes)
 """
 import math
 import os

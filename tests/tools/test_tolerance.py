@@ -1,5 +1,4 @@
-"""Short tests of the figure reader in tools/tolerance.py: a known answer, the last of several
-values, and a missing or garbled figure, which must fail."""
+"""Tests of the figure reader in tools/tolerance.py"""
 import sys
 import tempfile
 import unittest

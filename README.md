@@ -103,10 +103,35 @@ by hand and not by CI.
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads, from the sign-off run named in the
-last column (`make test` on this commit, `signoff run signoff/muna.toml`).
+Every figure below is from the schematic (no layout is drawn yet), with estimated wire loads, at
+the corners of the locked limits: tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, high R and C) and
+fast (ff, 3.6 V, 70 C, low R and C). All come from one run: `signoff run signoff/muna.toml`
+inside `make test`, in a clean clone on 2026-12-22 (commit c1908b1, whose circuits and benches
+are those of this commit).
 
-RESULTS_TABLE
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| active current (supply) | at most 100 uA | 38.8 uA | tt | met |
+| power-down current (supply) | at most 100 nA | 1.34 nA | fast | met |
+| power-down current with `vdd_logic` at 0 (supply_dead_logic, our row) | at most 100 nA | 2.08 nA | fast | met |
+| integration start after `en` (wake) | at most 20 us | 18.5 us | slow | met |
+| first 1 nA sample valid after `en` (wake) | at most 80 us | 62.5 us | slow | met |
+| first sample error (wake) | at most 1 % | 0.084 % | fast | met |
+| input error at 70 C, input at mid-rail (zero) | within 10 pA | 3.22 pA | fast | met |
+| residual offset, 3 sigma about the mean of 20 samples (zero) | within 10 pA | 7.06 pA | fast | met |
+| input error at 27 C, typical (zero, stretch) | within 1 pA | 2.15 pA | tt | missed |
+| nonlinearity, 100 pA to 10 nA (inl) | at most 0.5 % of 0.5 V | 0.0052 % | fast | met |
+| worst sample error over the pattern (pattern, typical) | at most 2 % | 0.98 % | tt | met |
+| the same at every corner, MIM moving by 10 % (pattern) | at most 15 % | 10.3 % | fast | met |
+| integrator loop phase margin, seven configurations (loop) | at least 60 deg | 74.8 deg | tt | met |
+| OTA open-loop gain at 1 Hz (loop, our row) | at least 70 dB | 95.1 dB | slow | met |
+| buffer phase margin with 2 pF (buffer) | at least 60 deg | 74.4 deg | fast | met |
+
+The document "Error budget" sets these figures beside the budget of each row and its terms. The
+rows of the model, the Allan measurement, the controller bench and the controller flow are not
+measured yet; they stand in `signoff/pending` with the parts still to build. A tenfold
+tighter `reltol` moved `zero` by 0.03 pA and `inl` by 2e-5 % at tt (the document "Numerical
+tolerance of zero and inl", made by `tools/tolerance.py`).
 
 ## Use
 
@@ -119,4 +144,12 @@ ngspice 45 with XSPICE and Icarus (`ivlng`), Icarus Verilog, Yosys and the IHP S
 `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item stands in `signoff/pending` with its reason.
 
-RUN_TIMES
+## Run times
+
+In the run named above, the sign-off step of `make test` took 1244 s of wall time on the eight
+cores of this machine; the controller build, its directed test, the synthesis check and the
+script tests before it take a few seconds. CI aims at 30 minutes within a limit of 120. The
+longest deck is `pattern`, 922 us of transient with the controller under d_cosim, at 488 to
+514 s per corner; `inl` takes 408 to 446 s, each of the 44 `zero` runs about 130 s, `supply` and
+`wake` about 100 s, and the AC benches `loop` and `buffer` 11 s and 1 s. Every ngspice run uses
+one thread, and the sign-off runs them side by side.
