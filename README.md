@@ -106,7 +106,7 @@ by hand and not by CI.
 Every figure below is from the schematic (no layout is drawn yet), with estimated wire loads, at
 the corners of the locked limits: tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, high R and C) and
 fast (ff, 3.6 V, 70 C, low R and C). All come from one run: `signoff run signoff/muna.toml`
-inside `make test`, in a clean clone on 2026-12-22 (commit c1908b1, whose circuits and benches
+inside `make test`, in a clean clone on 2026-12-22 (commit 0662e70, whose circuits and benches
 are those of this commit).
 
 | row | limit | worst | where | status |
@@ -146,10 +146,9 @@ failing item stands in `signoff/pending` with its reason.
 
 ## Run times
 
-In the run named above, the sign-off step of `make test` took 1244 s of wall time on the eight
-cores of this machine; the controller build, its directed test, the synthesis check and the
-script tests before it take a few seconds. CI aims at 30 minutes within a limit of 120. The
-longest deck is `pattern`, 922 us of transient with the controller under d_cosim, at 488 to
-514 s per corner; `inl` takes 408 to 446 s, each of the 44 `zero` runs about 130 s, `supply` and
-`wake` about 100 s, and the AC benches `loop` and `buffer` 11 s and 1 s. Every ngspice run uses
-one thread, and the sign-off runs them side by side.
+In the run named above, `.ci/run` took 1437 s of wall time on the eight cores of this machine,
+1436 s of it in the sign-off. CI aims at 30 minutes within a limit of 120. The longest deck is
+`pattern`, 922 us of transient with the controller under d_cosim, at 514 to 564 s per corner.
+`inl` takes 441 to 466 s, the 44 `zero` runs 133 to 178 s each, and `supply` and `wake` 85 to
+127 s. The AC benches `loop` and `buffer` take 11 s and 1 s. Every ngspice run uses one thread,
+and the sign-off runs them side by side.
