@@ -4,8 +4,8 @@
 .include benches/fixture.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* the operating point is taken in power-down, so in starts 1 V above mid-rail
-* vdd ramps up in 1 us, so the operating point is taken with the hv devices unpowered
+* vdd ramps up in 1 us, so the operating point is taken unpowered and in power-down, with in
+* 1 V above mid-rail
 VDD vdd 0 PWL(0 0 1u {vdd})
 VDDL vdd_logic 0 {vdd_logic}
 VI isrc 0 1

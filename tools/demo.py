@@ -14,8 +14,7 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 RUN = ROOT / "build" / "demo"
 MODELS = PDK / "libs.tech" / "ngspice" / "models"
 
-HEADER = f"""* MUNA demo at tt, 3.3 V, 27 C
-.lib {MODELS}/cornerMOSlv.lib mos_tt
+HEADER = f""".lib {MODELS}/cornerMOSlv.lib mos_tt
 .lib {MODELS}/cornerMOShv.lib mos_tt
 .lib {MODELS}/cornerRES.lib res_typ
 .lib {MODELS}/cornerCAP.lib cap_typ
@@ -33,26 +32,26 @@ def main():
     (RUN / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi))
     deck = (ROOT / "tools" / "demo.sp").read_text().replace("$PDK_ROOT", str(PDK.parent))
     title, body = deck.split("\n", 1)
-    (RUN / "demo.sp").write_text(title + "\n" + HEADER.split("\n", 1)[1] + body)
+    (RUN / "demo.sp").write_text(title + "\n" + HEADER + body)
     with open(RUN / "demo.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "demo.sp"], cwd=RUN, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0 or not (RUN / "demo.txt").exists():
         sys.exit(f"demo: ngspice failed, see {RUN / 'demo.log'}")
 
     rows = [line.split() for line in (RUN / "demo.txt").read_text().splitlines()[1:]]
-    t, out, zero, valid, isrc = (list(map(float, column)) for column in zip(*rows))
+    t, out, zero, valid, current = (list(map(float, column)) for column in zip(*rows))
     samples = []
     vzero = None
     for k in range(1, len(t)):
         if zero[k - 1] < 0.6 <= zero[k]:
             vzero = out[k]
         if valid[k - 1] < 0.6 <= valid[k] and vzero is not None:
-            samples.append((t[k], vzero - out[k], isrc[k]))
+            samples.append((t[k], vzero - out[k]))
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
     top.plot([x * 1e6 for x in t], out, lw=0.8)
     top.set_ylabel("out (V)")
     top.set_title("MUNA channel at tt, 3.3 V, 27 C (schematic, tools/demo.sp)")
-    bottom.step([x * 1e6 for x in t], isrc, where="post", label="electrode current")
+    bottom.step([x * 1e6 for x in t], current, where="post", label="electrode current")
     bottom.plot([s[0] * 1e6 for s in samples], [s[1] / 50e-6 * 1e-12 * 1e9 for s in samples], "o",
                 label="sample / (50 us / 1 pF)")
     bottom.set_ylabel("current (nA)")
@@ -60,7 +59,7 @@ def main():
     bottom.legend(loc="upper left")
     figure.tight_layout()
     figure.savefig(ROOT / "build" / "demo.png", dpi=100)
-    for time, sample, current in samples:
+    for time, sample in samples:
         print(f"valid at {time * 1e6:7.1f} us: sample {sample:.4f} V, {sample / 50e-6 * 1e-3:.4f} nA")
     print(f"plot: {ROOT / 'build' / 'demo.png'}")
 
