@@ -11,11 +11,22 @@ XCM mid vss cap_cmim w=2.53u l=2.53u $ 10 fF
 XS1DA dumin phi1d_h midd vss sg13_hv_nmos w=4u l=0.45u $ matches XS1A
 XS1DB midd phi1d_h dum vss sg13_hv_nmos w=4u l=0.45u $ matches XS1B
 XCMD midd vss cap_cmim w=2.53u l=2.53u $ matches XCM
-XCDUM dumin vss cap_cmim w=81.59u l=81.59u $ 10 pF, the electrode model's Cp
+XCDUM1 dumin vss cap_cmim w=25.77u l=25.77u $ ten units, 10 pF, the electrode model's Cp
+XCDUM2 dumin vss cap_cmim w=25.77u l=25.77u $ unit
+XCDUM3 dumin vss cap_cmim w=25.77u l=25.77u $ unit
+XCDUM4 dumin vss cap_cmim w=25.77u l=25.77u $ unit
+XCDUM5 dumin vss cap_cmim w=25.77u l=25.77u $ unit
+XCDUM6 dumin vss cap_cmim w=25.77u l=25.77u $ unit
+XCDUM7 dumin vss cap_cmim w=25.77u l=25.77u $ unit
+XCDUM8 dumin vss cap_cmim w=25.77u l=25.77u $ unit
+XCDUM9 dumin vss cap_cmim w=25.77u l=25.77u $ unit
+XCDUM10 dumin vss cap_cmim w=25.77u l=25.77u $ unit
 
-* Cf and its replica, bottom plates on the driven nodes
-XCF sum int cap_cmim w=25.77u l=25.77u $ 1 pF, 0.5 V at 10 nA over 50 us
-XCFD dum vcm cap_cmim w=25.77u l=25.77u $ matches XCF
+* Cf and its replica, top plates on sum and dum
+* Every large capacitor is made of one 1 pF MIM unit, repeated, so the drawn array matches unit for
+* unit; the first node of each is the top plate.
+XCF sum int cap_cmim w=25.77u l=25.77u $ one unit, 1 pF, 0.5 V at 10 nA over 50 us
+XCFD dum vcm cap_cmim w=25.77u l=25.77u $ one unit, matches XCF
 
 * S2 and S2d
 XS2 int rst_h sum vss sg13_hv_nmos w=4u l=0.45u $ low enough in series with Cp to keep the reset loop's margin
@@ -23,11 +34,18 @@ XS2D vcm rst_h dum vss sg13_hv_nmos w=4u l=0.45u $ matches XS2 for its injection
 
 * local return of Cf', S2d and S4: vcm arrives through the reference's impedance (10 kOhm in the
 * electrode model), and without it vcm moved at the S1d edge where int, held by C_L, did not
-XCVCM vcm vss cap_cmim w=36.47u l=36.47u $ 2 pF, about as stiff as C_L at the edge; 4 pF moved the zero figure by only 0.25 pA more
+XCVCM1 vcm vss cap_cmim w=25.77u l=25.77u $ two units, 2 pF, about as stiff as C_L at the edge; 4 pF moved the zero figure by only 0.25 pA more
+XCVCM2 vcm vss cap_cmim w=25.77u l=25.77u $ unit
 
 * fixed load, auto-zero capacitor and S4
-XCL int vss cap_cmim w=51.58u l=51.58u $ 4 pF sets the loop bandwidth and noise in every phase
-XCAZ azo int cap_cmim w=51.58u l=51.58u $ 4 pF, about 1 % loss against the parasitic at azo
+XCL1 int vss cap_cmim w=25.77u l=25.77u $ four units, 4 pF, sets the loop bandwidth and noise in every phase
+XCL2 int vss cap_cmim w=25.77u l=25.77u $ unit
+XCL3 int vss cap_cmim w=25.77u l=25.77u $ unit
+XCL4 int vss cap_cmim w=25.77u l=25.77u $ unit
+XCAZ1 azo int cap_cmim w=25.77u l=25.77u $ four units, 4 pF, about 1 % loss against the parasitic at azo
+XCAZ2 azo int cap_cmim w=25.77u l=25.77u $ unit
+XCAZ3 azo int cap_cmim w=25.77u l=25.77u $ unit
+XCAZ4 azo int cap_cmim w=25.77u l=25.77u $ unit
 XS4 vcm phi2_h azo vss sg13_hv_nmos w=2u l=0.45u $ settles 4 pF well inside a cycle, small injection
 
 .ends muna_switches

@@ -1,0 +1,9 @@
+* muna_core: the drawn core, OTA and switch network with the wires between them
+
+.include muna_ota.sp
+.include muna_switches.sp
+
+.subckt muna_core vdd vss in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h vbp vcp vcn vbn
+XSW vss in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h muna_switches
+XOTA vdd vss sum dum int vbp vcp vcn vbn muna_ota
+.ends muna_core
