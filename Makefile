@@ -1,23 +1,34 @@
 # MUNA build and tests
 
-.PHONY: all test test-tools demo clean
+.PHONY: all test test-tools demo venv clean
 
 all: ctrl
 
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+
 include mk/ctrl.mk
 
+# every Python package that the project imports, from requirements.txt
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # the whole sign-off, then what is still open
-test: all test-ctrl synth-ctrl test-tools
+test: all venv test-ctrl synth-ctrl test-tools
 	signoff run signoff/muna.toml
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
 # short tests of the project's own measurement scripts
-test-tools:
-	python3 -m unittest discover -s tests/tools -p 'test_*.py'
+test-tools: venv
+	$(PYTHON) -m unittest discover -s tests/tools -p 'test_*.py'
 
-demo: all
-	python3 tools/demo.py
+demo: all venv
+	$(PYTHON) tools/demo.py
 
 clean:
 	rm -rf build

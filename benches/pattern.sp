@@ -4,7 +4,8 @@
 .include benches/fixture.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* vdd ramps up in 1 us, so the operating point is taken with the hv devices unpowered
+* The transient starts from rest (uic): every node at 0 V and vdd ramping up in 1 us, as at
+* power-up. An operating point is not taken, because in power-down most nodes hang on junctions.
 VDD vdd 0 PWL(0 0 1u {vdd})
 VDDL vdd_logic 0 {vdd_logic}
 
@@ -21,15 +22,19 @@ XLOG clk en rst_n en_src vdd_logic muna_logic_in
 XDUT vdd vdd_logic 0 in vcm ibias out clk rst_n en zero valid ovf muna_channel
 XCOUT out 0 cap_cmim w=36.47u l=36.47u
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 .control
 set num_threads=1
 save out zero valid ovf
-tran 200n 922u
+tran 200n 922u uic
 
 * the current of each conversion, in A; above 10 nA is overrange and must be flagged
 compose current values 10e-12 100e-12 1e-9 1e-9 10e-9 10e-9 1e-9 1e-9 30e-9 30e-9 1e-9 1e-9 20e-9 20e-9 5e-9 5e-9
+* gain_error_pct: worst error of the samples of 1 nA and above (a flagged in-range sample counts
+* as 100 %, an unflagged overrange sample by its error); low_error_pa: worst absolute error of the
+* 10 pA and 100 pA samples, referred to the input through the nominal 1 pF and 50 us
 let gain_error_pct = 0
+let low_error_pa = 0
 let k = 1
 repeat 16
   let level = current[k-1]
@@ -54,6 +59,10 @@ repeat 16
   end
   if level < 0.95e-9
     let counted = 0
+    let input_error_pa = 1e12*abs((vzero - vsignal)*1e-12/50e-6 - level)
+    if input_error_pa > low_error_pa
+      let low_error_pa = input_error_pa
+    end
   end
   echo "conversion $&k: $&level A, sample $&vzero - $&vsignal V, flag $&flag, error $&error_pct %"
   if counted > gain_error_pct
@@ -61,6 +70,6 @@ repeat 16
   end
   let k = k + 1
 end
-print gain_error_pct
+print gain_error_pct low_error_pa
 .endc
 .end

@@ -4,7 +4,8 @@
 .include benches/fixture.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* vdd ramps up in 1 us, so the operating point is taken with the hv devices unpowered
+* The transient starts from rest (uic): every node at 0 V and vdd ramping up in 1 us, as at
+* power-up. An operating point is not taken, because in power-down most nodes hang on junctions.
 VDD vdd 0 PWL(0 0 1u {vdd})
 VDDL vdd_logic 0 {vdd_logic}
 VI isrc 0 PWL(0 0 10u 0 10.001u 1)
@@ -16,11 +17,11 @@ XLOG clk en rst_n en_src vdd_logic muna_logic_in
 XDUT vdd vdd_logic 0 in vcm ibias out clk rst_n en zero valid ovf muna_channel
 XCOUT out 0 cap_cmim w=36.47u l=36.47u
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 .control
 set num_threads=1
 save vdd#branch
-tran 200n 170u
+tran 200n 170u uic
 
 * one whole conversion, cycle 0 to cycle 0, then power-down once the bias lines have settled
 meas tran iactive avg vdd#branch from=64u to=119u

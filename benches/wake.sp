@@ -4,12 +4,16 @@
 .include benches/fixture.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* vdd ramps up in 1 us, so the operating point is taken unpowered and in power-down, with in
-* 1 V above mid-rail
+* The transient starts from rest (uic): every node at 0 V and vdd ramping up in 1 us, as at
+* power-up. An operating point is not taken, because in power-down most nodes hang on junctions.
+* in starts 1 V above mid-rail, where 1 nA holds it through a long power-down.
+.ic v(in)={vdd/2+1}
 VDD vdd 0 PWL(0 0 1u {vdd})
 VDDL vdd_logic 0 {vdd_logic}
 VI isrc 0 1
-VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic})
+* The first wake-up has en rising in mid-cycle. en then falls after the third sample and rises
+* again 10 ns after a rising clock edge, the phase that the synchroniser passes latest.
+VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic} 178u {vdd_logic} 178.005u 0 200.010u 0 200.015u {vdd_logic})
 
 XEL in vcm isrc vdd muna_electrode
 XREF ibias vdd muna_reference
@@ -17,25 +21,41 @@ XLOG clk en rst_n en_src vdd_logic muna_logic_in
 XDUT vdd vdd_logic 0 in vcm ibias out clk rst_n en zero valid ovf muna_channel
 XCOUT out 0 cap_cmim w=36.47u l=36.47u
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 .control
 set num_threads=1
 save out zero valid en xdut.phi1_h
-tran 200n 177u
+tran 200n 266u uic
 
-* S1 closes once for the wake reset and again where the first integrate phase starts
-let tenable = -1
-let tintegrate = -1
-let tvalid = -1
-meas tran tenable when v(en)=0.5 rise=1
-meas tran tintegrate when v(xdut.phi1_h)=1 rise=2
-meas tran tvalid when v(valid)=0.5 rise=1
-if tenable <= 0 or tintegrate <= 0 or tvalid <= 0
-  echo "wake: edge missing"
-  quit 1
+* S1 closes once for the wake reset and again where the first integrate phase starts; the
+* figures are the worst of the two wake-ups
+let start_us = 0
+let done_us = 0
+compose wake_at values 0 190u
+let k = 0
+repeat 2
+  let after = wake_at[k]
+  let tenable = -1
+  let tintegrate = -1
+  let tvalid = -1
+  meas tran tenable when v(en)=0.5 rise=1 td=$&after
+  meas tran tintegrate when v(xdut.phi1_h)=1 rise=2 td=$&after
+  meas tran tvalid when v(valid)=0.5 rise=1 td=$&after
+  if tenable <= 0 or tintegrate <= tenable or tvalid <= tenable
+    echo "wake: edge missing after $&after s"
+    quit 1
+  end
+  let start = (tintegrate - tenable)*1e6
+  let done = (tvalid - tenable)*1e6
+  echo "wake-up $&k: en at $&tenable s, start $&start us, first valid $&done us"
+  if start > start_us
+    let start_us = start
+  end
+  if done > done_us
+    let done_us = done
+  end
+  let k = k + 1
 end
-let start_us = (tintegrate - tenable)*1e6
-let done_us = (tvalid - tenable)*1e6
 
 let sample = vector(3)
 let k = 1

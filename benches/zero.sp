@@ -1,10 +1,11 @@
-* MUNA zero input: four conversions after a wake-up with no electrode current
+* MUNA zero input: three conversions after a wake-up with no electrode current
 
 .include cells/muna_channel.sp
 .include benches/fixture.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* vdd ramps up in 1 us, so the operating point is taken with the hv devices unpowered
+* The transient starts from rest (uic): every node at 0 V and vdd ramping up in 1 us, as at
+* power-up. An operating point is not taken, because in power-down most nodes hang on junctions.
 VDD vdd 0 PWL(0 0 1u {vdd})
 VDDL vdd_logic 0 {vdd_logic}
 VI isrc 0 0
@@ -16,15 +17,15 @@ XLOG clk en rst_n en_src vdd_logic muna_logic_in
 XDUT vdd vdd_logic 0 in vcm ibias out clk rst_n en zero valid ovf muna_channel
 XCOUT out 0 cap_cmim w=36.47u l=36.47u
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 .control
 set num_threads=1
 save out zero valid
-tran 200n 232u
+tran 200n 177u uic
 
 * the last two samples, referred to the input through the nominal 1 pF and 50 us
 let total = 0
-let k = 3
+let k = 2
 repeat 2
   let vzero = -99
   let vsignal = -99

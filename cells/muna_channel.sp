@@ -1,8 +1,7 @@
 * muna_channel: the MUNA front end, blocks and controller
 
 .include muna_bias.sp
-.include muna_ota.sp
-.include muna_switches.sp
+.include muna_core.sp
 .include muna_drivers.sp
 .include muna_buffer.sp
 .include muna_comparator.sp
@@ -30,8 +29,7 @@ XBOVF ovf covf vdd_logic vss sg13g2_buf_2
 * analog blocks
 XDRV vdd vss vdd_logic run phi1 phi1d rst phi2 pd pd_b phi1_h phi1d_h rst_h phi2_h muna_drivers
 XBIAS vdd vss ibias pd pd_b vbp vcp vcn vbn vbuf vcmp vthr muna_bias
-XSW vss in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h muna_switches
-XOTA vdd vss sum dum int vbp vcp vcn vbn muna_ota
+XCORE vdd vss in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h vbp vcp vcn vbn muna_core
 XBUF vdd vss azo out out vbuf muna_buffer
 XCMP vdd vss vdd_logic out vthr vcmp pd pd_b ovr muna_comparator
 
