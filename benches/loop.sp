@@ -1,12 +1,12 @@
 * MUNA integrator loop gain in every switch configuration, broken at int
 
 * The blocks are joined as in muna_channel, with the switch drivers held at DC logic levels and
-* the loop opened between the OTA output (into) and the switch network (int). Middlebrook's
-* double injection gives the loop gain: a series voltage run and a shunt current run.
+* the loop opened between the OTA's output devices (into) and the rest of int. benches/loop.py
+* builds muna_core_open, the core with that cut, and runs this deck. Middlebrook's double
+* injection gives the loop gain: a series voltage run and a shunt current run.
 * Nodes that the open switches leave floating get 100 MOhm bench resistors for the operating
 * point; against 1 pF and more they act below 2 kHz, far under every crossover.
 
-.include cells/muna_channel.sp
 .include benches/fixture.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -23,8 +23,7 @@ XEL in vcm isrc vdd muna_electrode
 XREF ibias vdd muna_reference
 XDRV vdd 0 vdd_logic run phi1 phi1d rst phi2 pd pd_b phi1_h phi1d_h rst_h phi2_h muna_drivers
 XBIAS vdd 0 ibias pd pd_b vbp vcp vcn vbn vbuf vcmp vthr muna_bias
-XSW 0 in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h muna_switches
-XOTA vdd 0 sum dum into vbp vcp vcn vbn muna_ota
+XCORE vdd 0 in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h vbp vcp vcn vbn into muna_core_open
 XBUF vdd 0 azo out out vbuf muna_buffer
 XCMP vdd 0 vdd_logic out vthr vcmp pd pd_b ovr muna_comparator
 XCOUT out 0 cap_cmim w=36.47u l=36.47u
@@ -48,9 +47,9 @@ IINJ 0 int DC 0 AC 0
 * The middle nodes of the open stacked switches float between two off devices. A 1 TOhm shunt
 * on every node (rshunt) lets Newton's method find the operating point directly at every corner;
 * without it ngspice fell back to a transient operating point that left `dum` unsettled or
-* failed. The nodesets start the loop nodes at mid-rail and the OTA's PMOS mirror on.
+* failed. The nodesets start the loop nodes at mid-rail.
 .options method=gear reltol=1e-4 rshunt=1e12
-.nodeset v(into)={vdd/2} v(int)={vdd/2} v(sum)={vdd/2} v(dum)={vdd/2} v(azo)={vdd/2} v(xota.mir)={vdd-1.3} v(xsw.dumin)={vdd/2}
+.nodeset v(into)={vdd/2} v(int)={vdd/2} v(sum)={vdd/2} v(dum)={vdd/2} v(azo)={vdd/2}
 .control
 set num_threads=1
 op
