@@ -1,19 +1,13 @@
 * muna_bias start-up and power-down, loaded by the OTA, buffer and comparator it feeds
-* run from /work/main with the kit's .spiceinit there: cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && PDK=ihp-sg13g2 ngspice -b benches/blocks/bias_start.sp
+* signoff sim sweeps/crossings.toml bias_start --corner tt (or any corner of that file)
 
-* corner, tt as written: for slow use mos_ss, res_wcs, cap_wcs, vsup=3.0, .temp 0; for fast use mos_ff, res_bcs, cap_bcs, vsup=3.6, .temp 70
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.param vsup=3.3
-.temp 27
+.param vsup={vdd}
 
-.include ../../cells/muna_bias.sp
-.include ../../cells/muna_ota.sp
-.include ../../cells/muna_buffer.sp
-.include ../../cells/muna_comparator.sp
-.include ../fixture.sp
-.param vdd={vsup}
+.include cells/muna_bias.sp
+.include cells/muna_ota.sp
+.include cells/muna_buffer.sp
+.include cells/muna_comparator.sp
+.include benches/fixture.sp
 
 .options method=gear reltol=1e-4
 

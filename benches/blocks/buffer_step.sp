@@ -1,11 +1,7 @@
 * buffer_step: muna_buffer follower settling with the ADC load, supply current
-* run from /work/main: ngspice -b benches/blocks/buffer_step.sp (tt); slow: sed 's/mos_tt/mos_ss/;s/cap_typ/cap_wcs/;s/vsup=3.3/vsup=3.0/;s/temp 27/temp 0/' benches/blocks/buffer_step.sp | ngspice -b; fast: the same with mos_ff, cap_bcs, 3.6, 70
+* signoff sim sweeps/crossings.toml buffer_step --corner tt (or any corner of that file)
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.temp 27
-.param vsup=3.3
+.param vsup={vdd}
 .param vcm={vsup/2}
 
 .include cells/muna_bias.sp

@@ -1,16 +1,11 @@
 * muna_comparator trip point against vthr, both directions, with the bias block feeding it
-* run from /work/main with the kit's .spiceinit there: cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && PDK=ihp-sg13g2 ngspice -b benches/blocks/comparator.sp
+* signoff sim sweeps/crossings.toml comparator --corner tt (or any corner of that file)
 
-* corner, tt as written: for slow use mos_ss, res_wcs, cap_wcs, vsup=3.0, vlog=1.08, .temp 0; for fast use mos_ff, res_bcs, cap_bcs, vsup=3.6, vlog=1.32, .temp 70
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.param vsup=3.3
-.param vlog=1.2
-.temp 27
+.param vsup={vdd}
+.param vlog={vdd_logic}
 
-.include ../../cells/muna_bias.sp
-.include ../../cells/muna_comparator.sp
+.include cells/muna_bias.sp
+.include cells/muna_comparator.sp
 
 .options method=gear reltol=1e-4
 

@@ -1,18 +1,12 @@
 * muna_drivers edges into the switch network's gates, and power-down through run
-* run from /work/main with the kit's .spiceinit there: cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && PDK=ihp-sg13g2 ngspice -b benches/blocks/drivers.sp
+* signoff sim sweeps/crossings.toml drivers --corner tt (or any corner of that file)
 
-* corner, tt as written: for slow use mos_ss, res_wcs, cap_wcs, vsup=3.0, vlog=1.08, .temp 0; for fast use mos_ff, res_bcs, cap_bcs, vsup=3.6, vlog=1.32, .temp 70
-.lib cornerMOSlv.lib mos_tt
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.param vsup=3.3
-.param vlog=1.2
-.temp 27
+.param vsup={vdd}
+.param vlog={vdd_logic}
 
-.include ../../cells/muna_drivers.sp
-.include ../../cells/muna_switches.sp
-.include sg13g2_stdcell.spice
+.include cells/muna_drivers.sp
+.include cells/muna_switches.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .options method=gear reltol=1e-4
 

@@ -1,15 +1,10 @@
 * muna_ota loop gain and phase margin in the integrator's switch configurations
-* run from /work/main with the kit's .spiceinit there: cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && PDK=ihp-sg13g2 ngspice -b benches/blocks/ota_loop.sp
+* signoff sim sweeps/crossings.toml ota_loop --corner tt (or any corner of that file)
 
-* corner, tt as written: for slow use mos_ss, res_wcs, cap_wcs, vsup=3.0, .temp 0; for fast use mos_ff, res_bcs, cap_bcs, vsup=3.6, .temp 70
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.param vsup=3.3
-.temp 27
+.param vsup={vdd}
 
-.include ../../cells/muna_bias.sp
-.include ../../cells/muna_ota.sp
+.include cells/muna_bias.sp
+.include cells/muna_ota.sp
 
 * The 1 TOhm paths only fix the DC operating point, so gmin is taken well below their conductance.
 .options method=gear reltol=1e-5 gmin=1e-15
