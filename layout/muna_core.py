@@ -1,0 +1,439 @@
+# MUNA core layout: the MIM array, the switch network and the OTA in one cell, muna_core
+# KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/muna_core.py [-rd png=doc/layout.png]
+# doc/layout.png is drawn by this script, through KLayout's LayoutView with the kit's sg13g2.lyp.
+
+import os
+import sys
+
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "prBoundary": (189, 4),
+}
+TEXT_DATATYPE = 25
+
+# MIM unit and array pitch
+UNIT = 25.77
+PLATE_MARGIN = 0.6
+PITCH = UNIT + 2 * PLATE_MARGIN + 0.6
+PAD_GAP = 3.0
+X0 = 1.0
+
+# Rows from the bottom, columns from the left. D dummy, F Cf, G Cf', A C_AZ, L C_L, U Cdum,
+# V the vcm capacitor.
+ARRAY = [
+    "DDFGDD",
+    "VDDDDV",
+    "ULAALU",
+    "ULAALU",
+    "UUUUUU",
+]
+TOP_NET = {"D": "vss", "F": "sum", "G": "dum", "A": "azo", "L": "int", "U": "dumin", "V": "vcm"}
+BOTTOM_NET = {"D": "vss", "F": "int", "G": "vcm", "A": "int", "L": "vss", "U": "vss", "V": "vss"}
+
+# switch rows under the array overhang, in the block's own x (left block)
+DEVICE_X = {"s1a": 2.0, "s1b": 5.0, "s2": 8.0, "s4": 17.0}
+BLOCK_X = 0.4
+CLOCK_Y = {"phi": -3.0, "rst": -5.0, "phi2": -7.0}
+VSS_RAIL_Y = -9.0
+WIRE = 0.3
+DEVICE_DROP = 9.0
+STRAP_DROP = DEVICE_DROP - 4.6
+BALANCE_LENGTH = 45.0
+
+
+class Drawing:
+    def __init__(self, layout):
+        self.layout = layout
+        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.text = {name: layout.layer(spec[0], TEXT_DATATYPE) for name, spec in LAYERS.items()}
+        self.pcells = {}
+
+    def box(self, cell, layer, x1, y1, x2, y2):
+        cell.shapes(self.index[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def hwire(self, cell, layer, x1, x2, y, width=WIRE):
+        self.box(cell, layer, x1, y - width / 2, x2, y + width / 2)
+
+    def vwire(self, cell, layer, x, y1, y2, width=WIRE):
+        self.box(cell, layer, x - width / 2, y1, x + width / 2, y2)
+
+    def label(self, cell, layer, name, x, y):
+        cell.shapes(self.text[layer]).insert(pya.DText(name, x, y))
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            values = {k: (v if isinstance(v, int) else str(v)) for k, v in params.items()}
+            self.pcells[key] = self.layout.create_cell(name, "SG13_dev", values)
+        return self.pcells[key]
+
+    def place(self, cell, child, x, y, mirror=False):
+        trans = pya.DTrans(pya.DTrans.M90 if mirror else pya.DTrans.R0, pya.DVector(x, y))
+        cell.insert(pya.DCellInstArray(child.cell_index(), trans))
+
+    def stack(self, cell, x, y, bottom, top):
+        """Via stack from the kit, with pads on the inner metals big enough for their minimum area."""
+        self.place(cell, self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1), x, y)
+        metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+        if bottom in metals:
+            last = metals.index(top) if top in metals else len(metals) - 1
+            for metal in metals[metals.index(bottom):last + 1]:
+                self.box(cell, metal, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def column_x(column):
+    return X0 + column * PITCH
+
+
+def row_y(array_y, row):
+    return array_y + row * PITCH + (PAD_GAP - 0.6 if row >= 2 else 0.0)
+
+
+def switch_block(draw, ota_top):
+    """One side's S1 pair, middle capacitor and S2, in the left block's coordinates."""
+    cell = draw.layout.create_cell("muna_switch_side")
+    y_dev = ota_top - DEVICE_DROP
+    nmos = draw.pcell("nmosHV", w="4u", l="0.45u", ng="1")
+
+    for key in ("s1a", "s1b", "s2"):
+        x = DEVICE_X[key]
+        draw.place(cell, nmos, x, y_dev)
+        # gate contact under the device, then Metal1 down to its clock line
+        draw.box(cell, "GatPoly", x + 0.34, y_dev - 1.2, x + 0.79, y_dev - 0.18)
+        draw.stack(cell, x + 0.565, y_dev - 0.9, "GatPoly", "Metal1")
+        clock_y = CLOCK_Y["rst"] if key == "s2" else CLOCK_Y["phi"]
+        draw.vwire(cell, "Metal1", x + 0.565, clock_y, y_dev - 0.9, 0.2)
+        draw.stack(cell, x + 0.565, clock_y, "Metal1", "Metal2")
+
+    # source and drain strips up to the joins
+    top = ota_top - STRAP_DROP
+    for key in ("s1a", "s1b", "s2"):
+        x = DEVICE_X[key]
+        for strip in (0.07, 0.9):
+            draw.box(cell, "Metal1", x + strip, y_dev + 4.0, x + strip + 0.16, top)
+    x_a, x_b, x_2 = DEVICE_X["s1a"], DEVICE_X["s1b"], DEVICE_X["s2"]
+    draw.box(cell, "Metal1", x_a + 0.9, top - 0.3, x_b + 0.23, top + 0.3)
+    draw.box(cell, "Metal1", x_b + 0.9, top - 0.3, x_2 + 0.23, top + 0.3)
+    draw.stack(cell, x_a + 0.15, top, "Metal1", "Metal2")
+    draw.stack(cell, x_b + 0.9 + 1.25, top, "Metal1", "Metal3")
+    draw.stack(cell, x_2 + 0.98, top, "Metal1", "Metal4")
+
+    # middle node to the 10 fF unit, bottom plate on vss
+    x_mid = 14.6
+    draw.stack(cell, (x_a + x_b + 1.13) / 2, top, "Metal1", "Metal2")
+    draw.hwire(cell, "Metal2", (x_a + x_b + 1.13) / 2, x_mid, top + 0.9)
+    draw.vwire(cell, "Metal2", (x_a + x_b + 1.13) / 2, top, top + 0.9)
+    draw.vwire(cell, "Metal2", x_mid, y_dev + 1.0, top + 0.9)
+    cap = draw.pcell("cmim", w="2.53u", l="2.53u")
+    draw.place(cell, cap, 10.6, y_dev - 0.5)
+    draw.stack(cell, x_mid, y_dev + 1.0, "Metal1", "TopMetal1")
+    draw.box(cell, "TopMetal1", 12.5, y_dev + 1.0 - 0.82, x_mid, y_dev + 1.0 + 0.82)
+    draw.box(cell, "Metal5", -0.4, y_dev - 1.1, 10.0, y_dev - 0.3)
+
+    # substrate tie under the capacitor
+    tap = draw.pcell("ptap1", w="0.78u", l="0.78u")
+    draw.place(cell, tap, 10.6, y_dev + 0.5)
+    draw.stack(cell, 10.99, y_dev + 0.89, "Metal1", "Metal5")
+    return cell, y_dev
+
+
+def draw_switches(draw, ota_size, sum_x, with_labels):
+    """The switch network, drawn in the core's coordinates."""
+    layout = draw.layout
+    cell = layout.create_cell("muna_switches")
+    ota_width, ota_top = ota_size
+    array_y = ota_top + 6.8
+    cx = X0 + (5 * PITCH + UNIT) / 2
+    right_edge = 2 * cx - BLOCK_X
+
+    def mirror(x):
+        return 2 * cx - x
+
+    # MIM array
+    unit = draw.pcell("cmim", w="25.77u", l="25.77u")
+    rows, cols = len(ARRAY), len(ARRAY[0])
+    for row in range(rows):
+        for col in range(cols):
+            draw.place(cell, unit, column_x(col), row_y(array_y, row))
+
+    # join neighbouring plates of one net; the row gap under row 2 holds the plate contacts
+    def neighbours():
+        for row in range(rows):
+            for col in range(cols):
+                if col + 1 < cols:
+                    yield (row, col), (row, col + 1)
+                if row + 1 < rows and row != 1:
+                    yield (row, col), (row + 1, col)
+
+    for (r1, c1), (r2, c2) in neighbours():
+        k1, k2 = ARRAY[r1][c1], ARRAY[r2][c2]
+        x1, y1 = column_x(c1), row_y(array_y, r1)
+        x2, y2 = column_x(c2), row_y(array_y, r2)
+        if BOTTOM_NET[k1] == BOTTOM_NET[k2]:
+            for (x, y), grow in (((x1, y1), (c2 - c1, r2 - r1)), ((x2, y2), (c1 - c2, r1 - r2))):
+                draw.box(cell, "Metal5",
+                         x - PLATE_MARGIN - (0.3 if grow[0] < 0 else 0), y - PLATE_MARGIN - (0.3 if grow[1] < 0 else 0),
+                         x + UNIT + PLATE_MARGIN + (0.3 if grow[0] > 0 else 0), y + UNIT + PLATE_MARGIN + (0.3 if grow[1] > 0 else 0))
+        if TOP_NET[k1] == TOP_NET[k2]:
+            if r1 == r2:
+                draw.box(cell, "TopMetal1", x1 + UNIT - 1, y1 + UNIT / 2 - 4, x2 + 1, y1 + UNIT / 2 + 4)
+            else:
+                draw.box(cell, "TopMetal1", x1 + UNIT / 2 - 4, y1 + UNIT - 1, x1 + UNIT / 2 + 4, y2 + 1)
+
+    y1, y2 = row_y(array_y, 1), row_y(array_y, 2)
+    # vss plates of rows 1 and 2 joined at the outer columns, clear of the contacts in the gap
+    draw.box(cell, "Metal5", column_x(0) - 0.6, y1 + UNIT, column_x(0) + 8, y2)
+    draw.box(cell, "Metal5", column_x(5) + 2, y1 + UNIT, column_x(5) + 10, y2)
+
+    def stub_down(x, y_plate, bottom):
+        """Contact from a plate's lower edge to a pad in the gap below it."""
+        y = y_plate - 1.6
+        draw.stack(cell, x, y, bottom, "TopMetal1")
+        draw.box(cell, "TopMetal1", x - 0.82, y, x + 0.82, y_plate + 1.0)
+
+    def stub_up(x, y_plate_above, bottom):
+        """Contact from a row 1 plate's upper edge to a pad in the gap above it."""
+        y = y_plate_above - 2.5
+        draw.stack(cell, x, y, bottom, "TopMetal1")
+        draw.box(cell, "TopMetal1", x - 0.82, y_plate_above - 4.2 - 1.0, x + 0.82, y)
+
+    # int: trunk on the centre line, C_L tops through the gap, C_AZ and Cf bottoms from below
+    gap_y = y2 - 1.6
+    draw.vwire(cell, "Metal3", cx, ota_top + 0.8, y2 + 5.0)
+    draw.stack(cell, cx, y2 + 5.0, "Metal3", "Metal5")
+    stub_down(column_x(1) + 13, y2, "Metal3")
+    stub_down(mirror(column_x(1) + 13), y2, "Metal3")
+    draw.hwire(cell, "Metal3", column_x(1) + 13, mirror(column_x(1) + 13), gap_y)
+    f_contact = column_x(2) + 13
+    draw.stack(cell, f_contact, array_y + 13, "Metal3", "Metal5")
+    x_int = BLOCK_X + DEVICE_X["s2"] + 0.98
+    draw.hwire(cell, "Metal3", x_int, cx, array_y + 13)
+    draw.stack(cell, x_int, array_y + 13, "Metal3", "Metal4")
+
+    # vcm: the mirror of int's branch through Cf' to S2d, and a Metal2 line to both vcm units
+    draw.stack(cell, mirror(f_contact), array_y + 13, "Metal2", "Metal5")
+    draw.hwire(cell, "Metal3", mirror(f_contact), mirror(x_int), array_y + 13)
+    draw.stack(cell, mirror(x_int), array_y + 13, "Metal3", "Metal4")
+    vcm_y = y1 + 6
+    stub_up(column_x(0) + 13, y2, "Metal2")
+    stub_up(mirror(column_x(0) + 13), y2, "Metal2")
+    draw.vwire(cell, "Metal2", column_x(0) + 13, vcm_y, y2 - 2.5)
+    draw.vwire(cell, "Metal2", mirror(column_x(0) + 13), vcm_y, y2 - 2.5)
+    draw.hwire(cell, "Metal2", BLOCK_X, mirror(column_x(0) + 13), vcm_y)
+    draw.vwire(cell, "Metal2", mirror(f_contact), array_y + 13, vcm_y)
+
+    # azo: C_AZ tops to S4 on the right, under the row 1 dummies
+    x_azo_pad = cx + 8
+    x_azo = mirror(BLOCK_X + DEVICE_X["s4"] + 0.98)
+    azo_y = y1 + 20
+    stub_down(x_azo_pad, y2, "Metal4")
+    draw.vwire(cell, "Metal4", x_azo_pad, azo_y, gap_y)
+    draw.hwire(cell, "Metal4", x_azo_pad, x_azo, azo_y)
+
+    # dumin: Cdum tops to S1dA
+    x_dumin = mirror(BLOCK_X + DEVICE_X["s1a"] + 0.15)
+    stub_down(x_dumin, y2, "Metal4")
+
+    # switch blocks, the right one mirrored
+    block, y_dev = switch_block(draw, ota_top)
+    draw.place(cell, block, BLOCK_X, 0)
+    draw.place(cell, block, right_edge, 0, mirror=True)
+    top = ota_top - STRAP_DROP
+    draw.vwire(cell, "Metal4", x_int, top, array_y + 13)
+    draw.vwire(cell, "Metal4", mirror(x_int), top, array_y + 13)
+    draw.vwire(cell, "Metal4", x_azo, top - 1.2, azo_y)
+    draw.vwire(cell, "Metal4", x_dumin, top, gap_y)
+    draw.stack(cell, x_dumin, top, "Metal2", "Metal4")
+    draw.hwire(cell, "Metal2", 0.0, BLOCK_X + DEVICE_X["s1a"] + 0.15, top)
+
+    # S4 beside S2d, sharing its vcm strip
+    s4 = draw.pcell("nmosHV", w="2u", l="0.45u", ng="1")
+    x_s4 = mirror(BLOCK_X + DEVICE_X["s4"])
+    draw.place(cell, s4, x_s4, y_dev, mirror=True)
+    draw.box(cell, "GatPoly", x_s4 - 0.79, y_dev - 1.2, x_s4 - 0.34, y_dev - 0.18)
+    draw.stack(cell, x_s4 - 0.565, y_dev - 0.9, "GatPoly", "Metal1")
+    draw.vwire(cell, "Metal1", x_s4 - 0.565, CLOCK_Y["phi2"], y_dev - 0.9, 0.2)
+    draw.stack(cell, x_s4 - 0.565, CLOCK_Y["phi2"], "Metal1", "Metal2")
+    draw.box(cell, "Metal1", x_s4 - 0.23, y_dev + 2.0, x_s4 - 0.07, top)
+    draw.box(cell, "Metal1", x_s4 - 1.06, y_dev + 2.0, x_s4 - 0.9, top - 1.2)
+    draw.box(cell, "Metal1", mirror(BLOCK_X + DEVICE_X["s2"] + 0.9), top - 0.3, x_s4 - 0.07, top + 0.3)
+    draw.stack(cell, x_azo, top - 1.2, "Metal1", "Metal4")
+
+    # clock lines under the OTA
+    draw.hwire(cell, "Metal2", 0.0, BLOCK_X + DEVICE_X["s1b"] + 1.0, CLOCK_Y["phi"])
+    draw.hwire(cell, "Metal2", mirror(BLOCK_X + DEVICE_X["s1b"] + 1.0), 2 * cx, CLOCK_Y["phi"])
+    draw.hwire(cell, "Metal2", 0.0, 2 * cx, CLOCK_Y["rst"])
+    draw.hwire(cell, "Metal2", x_s4 - 1.0, 2 * cx, CLOCK_Y["phi2"])
+
+    # sum and dum: Cf and Cf' tops down to a run between vss shields, under a vss Metal5 sheet
+    stack_y = ota_top + 5.2
+    run_y = ota_top + 2.15
+    x_sum_block = BLOCK_X + DEVICE_X["s1b"] + 0.9 + 1.25
+    for side in (1, -1):
+        def sx(x):
+            return x if side == 1 else mirror(x)
+        draw.stack(cell, sx(sum_x), stack_y, "Metal3", "TopMetal1")
+        draw.box(cell, "TopMetal1", sx(sum_x) - 0.82, stack_y, sx(sum_x) + 0.82, array_y + 1.0)
+        draw.vwire(cell, "Metal3", sx(sum_x), run_y, stack_y)
+        draw.vwire(cell, "Metal3", sx(x_sum_block), top, run_y + WIRE / 2)
+        draw.hwire(cell, "Metal3", sx(x_sum_block), sx(sum_x), run_y)
+        draw.hwire(cell, "Metal3", sx(x_sum_block + 0.9), sx(sum_x - 0.9), ota_top + 0.95)
+        draw.hwire(cell, "Metal3", sx(BLOCK_X), sx(sum_x - 0.9), ota_top + 3.35)
+        for x, y in ((12.0, ota_top + 0.95), (sum_x - 2.0, ota_top + 0.95),
+                     (5.0, ota_top + 3.35), (sum_x - 2.0, ota_top + 3.35)):
+            draw.stack(cell, sx(x), y, "Metal3", "Metal5")
+        draw.box(cell, "Metal5", sx(BLOCK_X), ota_top + 0.6, sx(column_x(2) - 1.2), array_y - 0.6)
+        draw.box(cell, "Metal5", sx(column_x(2) - 1.2), ota_top + 0.6, sx(sum_x - 1.0), array_y - 1.2)
+        # dummy tops to vss
+        draw.stack(cell, sx(21.0), ota_top + 4.0, "Metal5", "TopMetal1")
+        draw.box(cell, "TopMetal1", sx(21.0) - 0.82, ota_top + 4.0 - 0.82, sx(21.0) + 0.82, array_y + 1.0)
+        # vss spine at the edge
+        draw.box(cell, "Metal5", sx(BLOCK_X), VSS_RAIL_Y - 0.3, sx(BLOCK_X + 1.0), ota_top + 0.6)
+        draw.stack(cell, sx(BLOCK_X + 0.5), VSS_RAIL_Y, "Metal3", "Metal5")
+
+    # Cf's top plate fringes onto its own int bottom plate and Cf' onto vcm; an int line over
+    # dum's run gives dum the same coupling to int, so the two cancel in the gain
+    draw.stack(cell, cx, run_y, "Metal3", "Metal4")
+    draw.hwire(cell, "Metal4", cx, min(mirror(sum_x) + BALANCE_LENGTH, x_azo - 2.0), run_y, 1.0)
+
+    if with_labels:
+        labels = [
+            ("Metal2", "in", 0.2, top), ("Metal2", "phi1_h", 0.2, CLOCK_Y["phi"]),
+            ("Metal2", "rst_h", 0.2, CLOCK_Y["rst"]), ("Metal2", "phi1d_h", 2 * cx - 0.2, CLOCK_Y["phi"]),
+            ("Metal2", "phi2_h", 2 * cx - 0.2, CLOCK_Y["phi2"]), ("Metal2", "vcm", 0.6, vcm_y),
+            ("Metal3", "sum", sum_x - 3.0, run_y), ("Metal3", "dum", mirror(sum_x - 3.0), run_y),
+            ("Metal3", "int", cx, array_y), ("Metal4", "azo", x_azo, top + 2.0),
+            ("Metal5", "vss", BLOCK_X + 0.5, 0.0),
+        ]
+        for layer, name, x, y in labels:
+            draw.label(cell, layer, name, x, y)
+
+    geometry = {"array_y": array_y, "run_y": run_y, "right_edge": right_edge}
+    return cell, geometry
+
+
+def ota_stub(layout):
+    """Stand-in for the OTA when layout/ota.py is missing: its size and its pins only."""
+    cell = layout.create_cell("muna_ota")
+    metal3 = layout.layer(*LAYERS["Metal3"])
+    pins = {}
+    for name, x in (("sum", 40.0), ("int", 60.0), ("dum", 80.0)):
+        pins[name] = (metal3, pya.DBox(x - 0.25, 78.0, x + 0.25, 80.0).to_itype(layout.dbu))
+    for name, x in zip(["vdd", "vss", "vbp", "vcp", "vcn", "vbn"], range(10, 120, 20)):
+        pins[name] = (metal3, pya.DBox(x - 0.25, 0.0, x + 0.25, 2.0).to_itype(layout.dbu))
+    for layer, box in pins.values():
+        cell.shapes(layer).insert(box)
+    cell.shapes(layout.layer(*LAYERS["prBoundary"])).insert(pya.DBox(0, 0, 120.0, 80.0).to_itype(layout.dbu))
+    return cell, pins
+
+
+def new_layout():
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    return layout
+
+
+def draw_ota_or_stub(layout):
+    if os.path.exists(os.path.join(ROOT, "layout", "ota.py")):
+        from ota import draw_ota
+        return draw_ota(layout), False
+    return ota_stub(layout), True
+
+
+def ota_geometry(layout, ota, pins):
+    box = ota.dbbox()
+    size = (box.right, box.top)
+    centre = {name: pins[name][1].to_dtype(layout.dbu).center().x for name in ("sum", "dum", "int")}
+    return size, centre
+
+
+def build_core(layout):
+    draw = Drawing(layout)
+    (ota, pins), stub = draw_ota_or_stub(layout)
+    (ota_width, ota_top), pin_x = ota_geometry(layout, ota, pins)
+    cx = X0 + (5 * PITCH + UNIT) / 2
+    ota_x = cx - (pin_x["int"] if not stub else ota_width / 2)
+    sum_pin = ota_x + pin_x["sum"]
+    sum_x = min(max(sum_pin, column_x(2) + 1.5), column_x(2) + UNIT - 1.5)
+
+    frame = ((ota_width, ota_top), sum_x)
+    switches, geometry = draw_switches(draw, *frame, with_labels=False)
+    core = layout.create_cell("muna_core")
+    draw.place(core, switches, 0, 0)
+    draw.place(core, ota, ota_x, 0)
+
+    # sum, dum and int from the OTA's top edge
+    run_y = geometry["run_y"]
+    for side in (1, -1):
+        def sx(x):
+            return x if side == 1 else 2 * cx - x
+        draw.vwire(core, "Metal3", sx(sum_pin), ota_top - 0.5, run_y + WIRE / 2)
+        if abs(sum_pin - sum_x) > 1e-6:
+            draw.hwire(core, "Metal3", sx(sum_pin), sx(sum_x), run_y)
+    draw.vwire(core, "Metal3", cx, ota_top - 0.5, geometry["array_y"])
+
+    # OTA vss to the rail under the clock lines
+    vss_box = pins["vss"][1].to_dtype(layout.dbu).moved(pya.DVector(ota_x, 0))
+    draw.vwire(core, "Metal3", vss_box.center().x, VSS_RAIL_Y, vss_box.bottom + 0.5)
+    draw.hwire(core, "Metal3", BLOCK_X, geometry["right_edge"], VSS_RAIL_Y)
+
+    # port labels
+    top = ota_top - STRAP_DROP
+    labels = [
+        ("Metal2", "in", 0.2, top), ("Metal2", "phi1_h", 0.2, CLOCK_Y["phi"]),
+        ("Metal2", "rst_h", 0.2, CLOCK_Y["rst"]), ("Metal2", "phi1d_h", 2 * cx - 0.2, CLOCK_Y["phi"]),
+        ("Metal2", "phi2_h", 2 * cx - 0.2, CLOCK_Y["phi2"]), ("Metal2", "vcm", 0.6, row_y(geometry["array_y"], 1) + 6),
+        ("Metal3", "sum", sum_pin, ota_top + 1.0), ("Metal3", "dum", 2 * cx - sum_pin, ota_top + 1.0),
+        ("Metal3", "int", cx, ota_top + 1.0), ("Metal4", "azo", 2 * cx - (BLOCK_X + DEVICE_X["s4"] + 0.98), top + 2.0),
+        ("Metal3", "vss", BLOCK_X + 3.0, VSS_RAIL_Y),
+    ]
+    for name in ("vdd", "vbp", "vcp", "vcn", "vbn"):
+        box = pins[name][1].to_dtype(layout.dbu).moved(pya.DVector(ota_x, 0))
+        labels.append(("Metal3", name, box.center().x, box.center().y))
+    for layer, name, x, y in labels:
+        draw.label(core, layer, name, x, y)
+    return core, stub, frame
+
+
+def build_switches(layout, frame):
+    cell, _ = draw_switches(Drawing(layout), *frame, with_labels=True)
+    return cell
+
+
+def write(layout, top, path):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    options = pya.SaveLayoutOptions()
+    options.select_cell(top.cell_index())
+    layout.write(path, options)
+
+
+def picture(gds, png):
+    view = pya.LayoutView()
+    view.load_layout(gds)
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"].split(":")[0], "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    box = view.active_cellview().cell.dbbox()
+    width = 800
+    view.save_image(png, width, int(width * box.height() / box.width()))
+
+
+gds_dir = os.path.join(ROOT, "build", "gds")
+layout = new_layout()
+core, stub, frame = build_core(layout)
+write(layout, core, os.path.join(gds_dir, "muna_core.gds"))
+print("muna_core: %.1f x %.1f um%s" % (core.dbbox().width(), core.dbbox().height(), " (OTA stub)" if stub else ""))
+layout = new_layout()
+write(layout, build_switches(layout, frame), os.path.join(gds_dir, "muna_switches.gds"))
+
+png = globals().get("png")
+if png:
+    picture(os.path.join(gds_dir, "muna_core.gds"), os.path.join(ROOT, png) if not os.path.isabs(png) else png)
