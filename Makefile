@@ -8,6 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
 include mk/ctrl.mk
+include mk/layout.mk
 
 # every Python package that the project imports, from requirements.txt
 venv: $(VENV)/installed
@@ -18,7 +19,8 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # the whole sign-off, then what is still open
-test: all venv test-ctrl synth-ctrl test-tools
+test: all venv layout test-ctrl synth-ctrl test-tools
+	signoff run signoff/muna_core.toml
 	signoff run signoff/muna.toml
 	@echo "--- signoff/pending"
 	@cat signoff/pending

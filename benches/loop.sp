@@ -28,12 +28,9 @@ XBUF vdd 0 azo out out vbuf muna_buffer
 XCMP vdd 0 vdd_logic out vthr vcmp pd pd_b ovr muna_comparator
 XCOUT out 0 cap_cmim w=36.47u l=36.47u
 
-* estimated wiring, as in muna_channel
-CWIN in 0 100f
-CWSUM sum 0 30f
-CWDUM dum 0 30f
-CWINT int 0 50f
-CWAZO azo 0 30f
+* estimated wiring outside the core, as in muna_channel
+CWIN in 0 50f
+CWAZO azo 0 10f
 
 * operating point only
 RDSUM sum int 100meg

@@ -33,11 +33,9 @@ XCORE vdd vss in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h vbp vcp vcn vbn
 XBUF vdd vss azo out out vbuf muna_buffer
 XCMP vdd vss vdd_logic out vthr vcmp pd pd_b ovr muna_comparator
 
-* estimated wiring
-CWIN in vss 100f
-CWSUM sum vss 30f
-CWDUM dum vss 30f
-CWINT int vss 50f
-CWAZO azo vss 30f
+* estimated wiring outside the drawn core: in from the channel's pin, about 300 um of Metal2, and
+* azo to the buffer beside the core, about 60 um
+CWIN in vss 50f
+CWAZO azo vss 10f
 
 .ends muna_channel

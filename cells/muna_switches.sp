@@ -38,10 +38,10 @@ XCVCM1 vcm vss cap_cmim w=25.77u l=25.77u $ two units, 2 pF, about as stiff as C
 XCVCM2 vcm vss cap_cmim w=25.77u l=25.77u $ unit
 
 * fixed load, auto-zero capacitor and S4
-XCL1 int vss cap_cmim w=25.77u l=25.77u $ four units, 4 pF, sets the loop bandwidth and noise in every phase
-XCL2 int vss cap_cmim w=25.77u l=25.77u $ unit
-XCL3 int vss cap_cmim w=25.77u l=25.77u $ unit
-XCL4 int vss cap_cmim w=25.77u l=25.77u $ unit
+XCL1 vss int cap_cmim w=25.77u l=25.77u $ four units, 4 pF, sets the loop bandwidth and noise in every phase; top on vss to shield Cdum from int
+XCL2 vss int cap_cmim w=25.77u l=25.77u $ unit
+XCL3 vss int cap_cmim w=25.77u l=25.77u $ unit
+XCL4 vss int cap_cmim w=25.77u l=25.77u $ unit
 XCAZ1 azo int cap_cmim w=25.77u l=25.77u $ four units, 4 pF, about 1 % loss against the parasitic at azo
 XCAZ2 azo int cap_cmim w=25.77u l=25.77u $ unit
 XCAZ3 azo int cap_cmim w=25.77u l=25.77u $ unit

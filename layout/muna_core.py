@@ -27,15 +27,18 @@ X0 = 1.0
 
 # Rows from the bottom, columns from the left. D dummy, F Cf, G Cf', A C_AZ, L C_L, U Cdum,
 # V the vcm capacitor.
+# C_AZ and Cdum never touch: a top plate fringes onto its neighbour's, and azo follows int, so
+# azo to dumin would act like int to dum without the matching int to sum.
 ARRAY = [
     "DDFGDD",
     "VDDDDV",
-    "ULAALU",
-    "ULAALU",
+    "DLAALU",
+    "DLAALU",
+    "UDDDDU",
     "UUUUUU",
 ]
-TOP_NET = {"D": "vss", "F": "sum", "G": "dum", "A": "azo", "L": "int", "U": "dumin", "V": "vcm"}
-BOTTOM_NET = {"D": "vss", "F": "int", "G": "vcm", "A": "int", "L": "vss", "U": "vss", "V": "vss"}
+TOP_NET = {"D": "vss", "F": "sum", "G": "dum", "A": "azo", "L": "vss", "U": "dumin", "V": "vcm"}
+BOTTOM_NET = {"D": "vss", "F": "int", "G": "vcm", "A": "int", "L": "int", "U": "vss", "V": "vss"}
 
 # switch rows under the array overhang, in the block's own x (left block)
 DEVICE_X = {"s1a": 2.0, "s1b": 5.0, "s2": 8.0, "s4": 17.0}
@@ -204,13 +207,13 @@ def draw_switches(draw, ota_size, sum_x, with_labels):
         draw.stack(cell, x, y, bottom, "TopMetal1")
         draw.box(cell, "TopMetal1", x - 0.82, y_plate_above - 4.2 - 1.0, x + 0.82, y)
 
-    # int: trunk on the centre line, C_L tops through the gap, C_AZ and Cf bottoms from below
+    # int: trunk on the centre line to the C_AZ and C_L bottoms, Cf's bottom from below. C_L has
+    # its top plate on vss, so the Cdum tops beside it face vss rather than int.
     gap_y = y2 - 1.6
     draw.vwire(cell, "Metal3", cx, ota_top + 0.8, y2 + 5.0)
     draw.stack(cell, cx, y2 + 5.0, "Metal3", "Metal5")
-    stub_down(column_x(1) + 13, y2, "Metal3")
-    stub_down(mirror(column_x(1) + 13), y2, "Metal3")
-    draw.hwire(cell, "Metal3", column_x(1) + 13, mirror(column_x(1) + 13), gap_y)
+    for x in (column_x(1), column_x(4)):
+        draw.box(cell, "TopMetal1", x + UNIT / 2 - 4, y1 + UNIT - 1, x + UNIT / 2 + 4, y2 + 1)
     f_contact = column_x(2) + 13
     draw.stack(cell, f_contact, array_y + 13, "Metal3", "Metal5")
     x_int = BLOCK_X + DEVICE_X["s2"] + 0.98
