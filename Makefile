@@ -9,6 +9,7 @@ PYTHON := $(VENV)/bin/python
 
 include mk/ctrl.mk
 include mk/layout.mk
+include mk/crossings.mk
 
 # every Python package that the project imports, from requirements.txt
 venv: $(VENV)/installed

@@ -1,0 +1,64 @@
+* MUNA negative input current: 1 nA, -2 nA, -10 nA and back to 1 nA
+
+.include cells/muna_channel.sp
+.include benches/fixture.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* The transient starts from rest (uic): every node at 0 V and vdd ramping up in 1 us, as at
+* power-up. An operating point is not taken, because in power-down most nodes hang on junctions.
+VDD vdd 0 PWL(0 0 1u {vdd})
+VDDL vdd_logic 0 {vdd_logic}
+
+* current in nA for conversions 1 to 7: 1, -2, -2, -10, -10, 1, 1; each step falls in cycle 1,
+* after valid and before the settle phase
+VI isrc 0 PWL(0 1 65.5u 1 65.501u -2 175.5u -2 175.501u -10 285.5u -10 285.501u 1)
+VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic})
+
+XEL in vcm isrc vdd muna_electrode
+XREF ibias vdd muna_reference
+XLOG clk en rst_n en_src vdd_logic muna_logic_in
+XDUT vdd vdd_logic 0 in vcm ibias out clk rst_n en zero valid ovf muna_channel
+XCOUT out 0 cap_cmim w=36.47u l=36.47u
+
+.options method=gear reltol=1e-3
+.control
+set num_threads=1
+save out zero valid ovf
+tran 200n 397u uic
+
+let current = vector(7)
+let current[0] = 1e-9
+let current[1] = -2e-9
+let current[2] = -2e-9
+let current[3] = -10e-9
+let current[4] = -10e-9
+let current[5] = 1e-9
+let current[6] = 1e-9
+let sample = vector(7)
+let k = 1
+repeat 7
+  let vzero = -99
+  let vsignal = -99
+  let flag = -99
+  meas tran vzero find v(out) when v(zero)=0.5 rise=$&k
+  meas tran vsignal find v(out) when v(valid)=0.5 rise=$&k
+  meas tran flag find v(ovf) when v(valid)=0.5 rise=$&k
+  if vzero < 0.01 or vsignal < 0.01 or flag < -9
+    echo "negative: conversion $&k strobe missing"
+    quit 1
+  end
+  let sample[k-1] = vzero - vsignal
+  let level = current[k-1]
+  let ideal = level*50e-6/1e-12
+  echo "conversion $&k: $&level A, sample $&vzero - $&vsignal V, ideal $&ideal V, flag $&flag"
+  let k = k + 1
+end
+
+* -2 nA against the ideal -100 mV; -10 nA as read, where it clips; the first 1 nA sample after
+* -10 nA against the second
+let minus2_error_pct = 100*abs(sample[2] - (-0.1))/0.1
+let minus10_mv = 1000*sample[4]
+let recovery_error_pct = 100*abs(sample[5] - sample[6])/sample[6]
+print minus2_error_pct minus10_mv recovery_error_pct
+.endc
+.end
