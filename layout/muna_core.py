@@ -1,4 +1,4 @@
-# MUNA core layout: the MIM array, the switch network and the OTA in one cell, muna_core
+# MUNA core layout: the MIM array, the switch network and the OTA (drawn by ota.py) in one cell, muna_core
 # KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/muna_core.py [-rd png=doc/layout.png]
 # doc/layout.png is drawn by this script, through KLayout's LayoutView with the kit's sg13g2.lyp.
 
@@ -9,6 +9,7 @@ import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
+from ota import draw_ota  # noqa: E402
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
@@ -147,7 +148,7 @@ def switch_block(draw, ota_top):
     return cell, y_dev
 
 
-def draw_switches(draw, ota_size, sum_x, with_labels):
+def draw_switches(draw, ota_size, sum_x):
     """The switch network, drawn in the core's coordinates."""
     layout = draw.layout
     cell = layout.create_cell("muna_switches")
@@ -306,35 +307,8 @@ def draw_switches(draw, ota_size, sum_x, with_labels):
     draw.stack(cell, cx, run_y, "Metal3", "Metal4")
     draw.hwire(cell, "Metal4", cx, min(mirror(sum_x) + BALANCE_LENGTH, x_azo - 2.0), run_y, 1.0)
 
-    if with_labels:
-        labels = [
-            ("Metal2", "in", 0.2, top), ("Metal2", "phi1_h", 0.2, CLOCK_Y["phi"]),
-            ("Metal2", "rst_h", 0.2, CLOCK_Y["rst"]), ("Metal2", "phi1d_h", 2 * cx - 0.2, CLOCK_Y["phi"]),
-            ("Metal2", "phi2_h", 2 * cx - 0.2, CLOCK_Y["phi2"]), ("Metal2", "vcm", 0.6, vcm_y),
-            ("Metal3", "sum", sum_x - 3.0, run_y), ("Metal3", "dum", mirror(sum_x - 3.0), run_y),
-            ("Metal3", "int", cx, array_y), ("Metal4", "azo", x_azo, top + 2.0),
-            ("Metal5", "vss", BLOCK_X + 0.5, 0.0),
-        ]
-        for layer, name, x, y in labels:
-            draw.label(cell, layer, name, x, y)
-
     geometry = {"array_y": array_y, "run_y": run_y, "right_edge": right_edge}
     return cell, geometry
-
-
-def ota_stub(layout):
-    """Stand-in for the OTA when layout/ota.py is missing: its size and its pins only."""
-    cell = layout.create_cell("muna_ota")
-    metal3 = layout.layer(*LAYERS["Metal3"])
-    pins = {}
-    for name, x in (("sum", 40.0), ("int", 60.0), ("dum", 80.0)):
-        pins[name] = (metal3, pya.DBox(x - 0.25, 78.0, x + 0.25, 80.0).to_itype(layout.dbu))
-    for name, x in zip(["vdd", "vss", "vbp", "vcp", "vcn", "vbn"], range(10, 120, 20)):
-        pins[name] = (metal3, pya.DBox(x - 0.25, 0.0, x + 0.25, 2.0).to_itype(layout.dbu))
-    for layer, box in pins.values():
-        cell.shapes(layer).insert(box)
-    cell.shapes(layout.layer(*LAYERS["prBoundary"])).insert(pya.DBox(0, 0, 120.0, 80.0).to_itype(layout.dbu))
-    return cell, pins
 
 
 def new_layout():
@@ -342,13 +316,6 @@ def new_layout():
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     return layout
-
-
-def draw_ota_or_stub(layout):
-    if os.path.exists(os.path.join(ROOT, "layout", "ota.py")):
-        from ota import draw_ota
-        return draw_ota(layout), False
-    return ota_stub(layout), True
 
 
 def ota_geometry(layout, ota, pins):
@@ -360,15 +327,15 @@ def ota_geometry(layout, ota, pins):
 
 def build_core(layout):
     draw = Drawing(layout)
-    (ota, pins), stub = draw_ota_or_stub(layout)
+    ota, pins = draw_ota(layout)
     (ota_width, ota_top), pin_x = ota_geometry(layout, ota, pins)
     cx = X0 + (5 * PITCH + UNIT) / 2
-    ota_x = cx - (pin_x["int"] if not stub else ota_width / 2)
+    ota_x = cx - pin_x["int"]
     sum_pin = ota_x + pin_x["sum"]
     sum_x = min(max(sum_pin, column_x(2) + 1.5), column_x(2) + UNIT - 1.5)
 
     frame = ((ota_width, ota_top), sum_x)
-    switches, geometry = draw_switches(draw, *frame, with_labels=False)
+    switches, geometry = draw_switches(draw, *frame)
     core = layout.create_cell("muna_core")
     draw.place(core, switches, 0, 0)
     draw.place(core, ota, ota_x, 0)
@@ -403,12 +370,7 @@ def build_core(layout):
         labels.append(("Metal3", name, box.center().x, box.center().y))
     for layer, name, x, y in labels:
         draw.label(core, layer, name, x, y)
-    return core, stub, frame
-
-
-def build_switches(layout, frame):
-    cell, _ = draw_switches(Drawing(layout), *frame, with_labels=True)
-    return cell
+    return core
 
 
 def write(layout, top, path):
@@ -431,11 +393,9 @@ def picture(gds, png):
 
 gds_dir = os.path.join(ROOT, "build", "gds")
 layout = new_layout()
-core, stub, frame = build_core(layout)
+core = build_core(layout)
 write(layout, core, os.path.join(gds_dir, "muna_core.gds"))
-print("muna_core: %.1f x %.1f um%s" % (core.dbbox().width(), core.dbbox().height(), " (OTA stub)" if stub else ""))
-layout = new_layout()
-write(layout, build_switches(layout, frame), os.path.join(gds_dir, "muna_switches.gds"))
+print("muna_core: %.1f x %.1f um" % (core.dbbox().width(), core.dbbox().height()))
 
 png = globals().get("png")
 if png:

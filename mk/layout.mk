@@ -1,4 +1,4 @@
-# Core layout (build/gds/muna_core.gds, build/gds/muna_switches.gds) and its picture
+# Core layout (build/gds/muna_core.gds) and its picture, doc/layout.png
 
 .PHONY: layout
 

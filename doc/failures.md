@@ -34,3 +34,15 @@ The first sign-off run lost `loop` at tt: Newton's method, gmin and source stepp
 
 ## Zero-input error from a soft vcm at the switch edges
 The `zero` bench read -6.1 pA at tt, the same at 27 C and 70 C, and -14.3 pA at the fast corner, against 10 pA. The sample carried about -0.3 mV. A run that saved the switch nodes showed `int` rising by 0.9 mV each time S1 and S1d opened together. The dummy's Cf' returns to `vcm`, which reaches the channel through 10 kOhm and had almost no capacitance of its own, while the signal side's Cf returns to `int`, held by the 4 pF C_L. The two switches therefore split their channel charge differently. With a bench capacitor on `vcm` as a trial, the figure moved to +2.4 pA with 4 pF and +2.2 pA with 2 pF at tt, and to +3.6 pA with 4 pF at the fast corner. A 2 pF cap_cmim from `vcm` to `vss` is now inside `muna_switches`. `signoff sim` of `zero` then gave +2.15 pA at tt, +1.97 pA at tt and 70 C and +3.22 pA at the fast corner, and 3 sigma about the mean of 20 mismatch samples of 5.5 pA at tt and 7.1 pA at fast. Part of what is left is likely the electrode's 1 GOhm: in the debug run before the capacitor, `in` sat 0.83 mV below mid-rail on average over a conversion, 0.8 pA, because the virtual ground follows `dum`, which S2d leaves about 0.7 mV below `vcm`. That run was not repeated with the capacitor.
+
+## Transient benches started from ngspice's transient fallback
+Every transient bench ramped `vdd` from 0 and let ngspice take the operating point, which fell through Newton's method, gmin stepping and source stepping to the transient fallback. Copies of the `supply` deck at tt showed that the unpowered start was not the only cause: with `vdd` at its full value (channel in power-down) the same three methods failed. Shunts of 1 TOhm on the stacked switches' middle nodes alone, or fixed logic levels in place of the controller's bridges, changed nothing. A 1 TOhm shunt on every node (`rshunt`) let Newton's method converge directly, and 1e16 Ohm did not, so the cause is the many nodes that the unpowered or powered-down channel holds only through off hv devices. A shunt can't stay in these decks, because 1 TOhm at `in` or `sum` is 1.65 pA. The fallback's state also lingered: from it, `zero` read +16.1 pA at tt with three conversions and +2.15 pA with four, against -0.06 pA from rest at reltol 1e-4, and the power-down current after one conversion read 0.79 nA against 0.03 nA from rest. Each transient deck now starts from rest (`tran ... uic`), every node at 0 V with `vdd` ramping up in 1 us as at power-up, and the wake deck sets `in` 1 V above mid-rail with `.ic`, where 1 nA holds it through a long power-down. The earlier entry on the soft `vcm` gave figures from the fallback start, so part of its +2.15 pA was this effect.
+
+## Core charge gain 1 % high after the first extraction
+The core's own bench read +0.97 to +1.51 % against 1/Cf on the first extracted layout, against -0.05 % on the schematic. The extraction showed 9.4 fF from `int` to `dumin` and 3.0 fF from `azo` to `dumin`. C_L had its top plate on `int` beside Cdum's top plates, and the C_AZ units had Cdum units above them. `dumin` is joined to `dum` through S1d while integrating, and `azo` follows `int`, so both act like coupling from `int` to `dum` that has no twin on `sum`. C_L now has its top plate on `vss` and its bottom plate on `int`, and a sixth row of the array puts dummies between C_AZ and Cdum. The same bench then read -0.04 to +0.03 %, with `int` to `dumin` at 0.33 fF.
+
+## Cf' coupled to vcm where Cf coupled to int
+Magic gives each 1 pF unit about 1.7 fF from its top plate's edge to its own bottom plate. On Cf that lands between `sum` and `int`, but on Cf' between `dum` and `vcm`, so `dum` had 0.2 fF to `int` against 2.3 fF on `sum`, a 0.2 % gain error. A Metal4 line from the `int` trunk runs under the vss sheet along `dum`'s route (`BALANCE_LENGTH` in the layout script) and brings the two couplings to 2.83 and 2.80 fF.
+
+## Layout slips met while drawing the core
+The kit's `via_stack` PCell from GatPoly to Metal3 leaves a Metal2 landing under the minimum area, which gave 13 DRC errors in the OTA. The layout script adds a small Metal2 patch around such stacks. The same PCell compares `vn_columns` and `vn_rows` as numbers, so the script passes them as integers. A first balancing patch on Metal5, placed for the stand-in OTA's pins, shorted `int` to `dum` and `vss` once the real OTA moved `sum` and `dum` closer to the centre line. LVS of the whole core showed it, and the Metal4 line above replaced the patch.
