@@ -1,4 +1,4 @@
-* MUNA negative input current: 1 nA, -2 nA, -10 nA and back to 1 nA
+* MUNA negative input current: 1 nA, then -2, -10, -20 and -30 nA, and back to 1 nA
 
 .include cells/muna_channel.sp
 .include benches/fixture.sp
@@ -9,9 +9,10 @@
 VDD vdd 0 PWL(0 0 1u {vdd})
 VDDL vdd_logic 0 {vdd_logic}
 
-* current in nA for conversions 1 to 7: 1, -2, -2, -10, -10, 1, 1; each step falls in cycle 1,
+* current in nA for conversions 1 to 7: 1, -2, -10, -20, -30, 1, 1; each step falls in cycle 1,
 * after valid and before the settle phase
-VI isrc 0 PWL(0 1 65.5u 1 65.501u -2 175.5u -2 175.501u -10 285.5u -10 285.501u 1)
+VI isrc 0 PWL(0 1 65.5u 1 65.501u -2 120.5u -2 120.501u -10 175.5u -10 175.501u -20 230.5u -20
++ 230.501u -30 285.5u -30 285.501u 1)
 VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic})
 
 XEL in vcm isrc vdd muna_electrode
@@ -29,9 +30,9 @@ tran 200n 397u uic
 let current = vector(7)
 let current[0] = 1e-9
 let current[1] = -2e-9
-let current[2] = -2e-9
-let current[3] = -10e-9
-let current[4] = -10e-9
+let current[2] = -10e-9
+let current[3] = -20e-9
+let current[4] = -30e-9
 let current[5] = 1e-9
 let current[6] = 1e-9
 let sample = vector(7)
@@ -54,11 +55,14 @@ repeat 7
   let k = k + 1
 end
 
-* -2 nA against the ideal -100 mV; -10 nA as read, where it clips; the first 1 nA sample after
-* -10 nA against the second
-let minus2_error_pct = 100*abs(sample[2] - (-0.1))/0.1
-let minus10_mv = 1000*sample[4]
+* each negative sample against the 1 nA sample scaled to its current, so the MIM corner drops
+* out; where the error grows, out has left the buffer's range. Then the first 1 nA sample after
+* -30 nA against the second.
+let minus2_error_pct = 100*abs(sample[1] + 2*sample[0])/(2*sample[0])
+let minus10_error_pct = 100*abs(sample[2] + 10*sample[0])/(10*sample[0])
+let minus20_error_pct = 100*abs(sample[3] + 20*sample[0])/(20*sample[0])
+let minus30_error_pct = 100*abs(sample[4] + 30*sample[0])/(30*sample[0])
 let recovery_error_pct = 100*abs(sample[5] - sample[6])/sample[6]
-print minus2_error_pct minus10_mv recovery_error_pct
+print minus2_error_pct minus10_error_pct minus20_error_pct minus30_error_pct recovery_error_pct
 .endc
 .end

@@ -42,6 +42,8 @@ def figures(output, bench, corner):
     found = re.search(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", output, re.M)
     if not found:
         raise ValueError(f"no figures of {bench} at {corner}")
+    if found.group(1).startswith("ngspice:"):
+        raise ValueError(f"{bench} at {corner} did not simulate: {found.group(1)}")
     values = {}
     for item in found.group(1).split(", "):
         name, equals, value = item.partition("=")
@@ -65,6 +67,8 @@ def rows(table):
 
 
 def run(bench, corner, samples):
+    # signoff sim exits non-zero on a missed row too, so a run counts as failed only where its
+    # figures or its table can't be read
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples)]
     table = ROOT / "build" / "signoff" / f"crossings.sim.{bench}" / "spec" / "table.md"
     table.unlink(missing_ok=True)
@@ -74,7 +78,7 @@ def run(bench, corner, samples):
     try:
         values = figures(done.stdout, bench, corner) if samples == 0 else {}
         checked = rows(table.read_text())
-        failure = "" if done.returncode == 0 else f"signoff sim exited with {done.returncode}"
+        failure = ""
     except (OSError, ValueError) as error:
         values, checked, failure = {}, [], str(error)
     return {"bench": bench, "corner": corner, "samples": samples, "figures": values, "rows": checked,

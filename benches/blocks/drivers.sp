@@ -10,8 +10,10 @@
 
 .options method=gear reltol=1e-4
 
-Vdd vdd 0 {vsup}
-Vlog vdd_logic 0 {vlog}
+* The transient starts from rest (uic) with both supplies ramping up in 300 ns, because the
+* operating point failed at ff, 3.6 V, 70 C with wcs passives.
+Vdd vdd 0 PWL(0 0 0.3u {vsup})
+Vlog vdd_logic 0 PWL(0 0 0.3u {vlog})
 * controller outputs through kit buffers, 5 ns edges; run falls at 8 us
 Vrun run_src 0 PWL(0 {vlog} 8u {vlog} 8.005u 0)
 Vphi1 phi1_src 0 PULSE(0 {vlog} 1u 5n 5n 2u 4u)
@@ -35,7 +37,7 @@ Razo azo vcm 100meg
 
 .control
 set num_threads=1
-tran 2n 10u
+tran 2n 10u uic
 meas tran vsup_v find v(vdd) at=0.5u
 meas tran vlog_v find v(vdd_logic) at=0.5u
 let half = vsup_v/2

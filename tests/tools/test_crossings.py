@@ -35,6 +35,10 @@ class FiguresTest(unittest.TestCase):
         with self.assertRaises(ValueError):
             crossings.figures("ota_dc tt: gain_db_min=nan\n", "ota_dc", "tt")
 
+    def test_simulator_error_fails(self):
+        with self.assertRaises(ValueError):
+            crossings.figures("drivers tt: ngspice: Error: Transient op failed\n", "drivers", "tt")
+
     def test_garbled_item_fails(self):
         with self.assertRaises(ValueError):
             crossings.figures("ota_dc tt: gain_db_min 94\n", "ota_dc", "tt")
