@@ -1,7 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second review of the plan followed. Each finding
+The plan was reviewed before design work, a second review of the plan followed, and a fourth
+review read the plan for the drawn core, the model and the controller flow. Each finding
 below is one that held for the plan. The last column names the bench, test or run that covers it,
 or says why there is none yet.
 
@@ -28,7 +29,7 @@ or says why there is none yet.
      - A threshold 0.6 V below ``vcm`` at 3.3 V flags every full-scale sample at 3.0 V with the low MIM corner.
      - serious
      - ``vthr`` from a divider at 0.28 of ``vdd``.
-     - Crossing run of 10 nA at 3.0 V with the low MIM corner: not run yet, on the pending list.
+     - Crossing run ``full_scale`` at tt, 3.0 V and the low MIM corner with five mismatch samples, and the comparator's bench at six crossings (document "Crossing runs", made by ``make crossings``); our own rows there.
    * - R4
      - With ``vdd_logic`` at 0 the channel drew about 35 uA.
      - serious
@@ -42,8 +43,8 @@ or says why there is none yet.
    * - R6
      - The run times and the numerical error at ``reltol = 1e-4`` were underestimated.
      - minor
-     - ``zero`` stays at four conversions; the tolerance is compared once.
-     - Run times in the README. The tenfold ``reltol`` comparison is recorded in the document "Numerical tolerance of zero and inl" (made by ``tools/tolerance.py``): ``zero`` moved by 0.03 pA and ``inl`` by 2e-5 % at tt.
+     - The transient decks run at ``reltol = 1e-3`` and ``zero`` at three conversions, each shown once to move its figures by less than a tenth of their limits.
+     - Run times in the README. The comparison of every transient bench at every corner against ``reltol = 1e-4``, and of ``zero`` against four conversions, is the document "Numerical tolerance of the transient benches" (made by ``tools/tolerance.py``).
    * - R7
      - Leaving the wake reset opened S1, S2 and S4 on one edge, unlike every later conversion.
      - minor
@@ -58,7 +59,7 @@ or says why there is none yet.
      - Negative currents clip near -8 nA at 3.0 V without a flag.
      - minor
      - The datasheet states that negative currents clip beyond about -5 nA.
-     - Short run at -2 nA and -10 nA: not run yet (pending, with the datasheet).
+     - ``negative`` at tt and the slow corner, from 1 nA to -2, -10, -20 and -30 nA and back (document "Crossing runs"). The datasheet's statement waits for the datasheet.
    * - R10
      - A reference left on in power-down pushed 1 uA through the clamped reference device.
      - minor
@@ -89,3 +90,18 @@ or says why there is none yet.
      - serious
      - ``en`` low clears the whole controller asynchronously, with a synchronised release.
      - Directed controller test (clock stopped as ``en`` falls).
+   * - R16
+     - Coupling from ``int`` onto ``sum`` and ``dum`` had no budget, and 13 fF of it would take the tt gain error past 2 %.
+     - serious
+     - At most 3 fF from ``sum`` and ``dum`` to ``int`` and ``azo``, matched within 1 fF, with the routes under vss-plated units or between vss shields.
+     - Extracted parasitics in the README (2.83 and 2.80 fF to ``int``, 0 and 0.05 fF to ``azo``); our row ``core_charge_gain`` in the core's own configuration. The same bench found ``int`` and ``azo`` coupling onto ``dumin``, which the budget did not name (see "Design failures").
+   * - R17
+     - Two separately drawn blocks left the wires between them in neither layout.
+     - serious
+     - One core cell, ``muna_core``, holds the OTA, the switch network and the wires between them.
+     - Every channel bench simulates the extracted ``muna_core``; ``loop`` cuts the OTA's output from ``int`` inside the extracted netlist.
+   * - R20
+     - CI had used about 10,800 CPU seconds before extraction, 90 minutes on a 2-core machine.
+     - minor
+     - A budget of 6,000 s of user CPU time for ``.ci/run`` with the drawn core: transient decks at ``reltol = 1e-3``, ``zero`` at three conversions, start from rest.
+     - The user CPU time of ``.ci/run`` in the README; the tolerance document named under R6.
