@@ -46,3 +46,6 @@ Magic gives each 1 pF unit about 1.7 fF from its top plate's edge to its own bot
 
 ## Layout slips met while drawing the core
 The kit's `via_stack` PCell from GatPoly to Metal3 leaves a Metal2 landing under the minimum area, which gave 13 DRC errors in the OTA. The layout script adds a small Metal2 patch around such stacks. The same PCell compares `vn_columns` and `vn_rows` as numbers, so the script passes them as integers. A first balancing patch on Metal5, placed for the stand-in OTA's pins, shorted `int` to `dum` and `vss` once the real OTA moved `sum` and `dum` closer to the centre line. LVS of the whole core showed it, and the Metal4 line above replaced the patch.
+
+## Slow recovery after a clipping negative current
+The `negative` crossing run steps 1 nA to -2, -10, -20 and -30 nA, one conversion each, and back to 1 nA. Down to -20 nA every sample lies within 0.4 % of the 1 nA sample scaled to its current, at tt and at the slow corner. At -30 nA `int` runs into the top of the OTA's swing and the sample clips (2.91 V at `out` at tt, 2.52 V at the slow corner, against a 1.65 V and 1.50 V zero level). The first 1 nA sample after it then read 27.5 % low at tt and 25.0 % low at slow, and the second was right. Saved waveforms at tt show the cause. The settle phase closes S2 with S1 in cycle 2, so the 1.5 V that C_L still holds is shared with Cp, `sum` jumps by 0.2 V, and the OTA is still slewing `int` back when S2 opens. The rest is corrected through Cf in cycles 3 and 4 but not completely, and the charge left on Cp lands in the next window. Overrange in the positive direction doesn't show it, because the trip closes S2 early. Not mended yet: a reset of `int` before S1 closes would move an S2 edge next to the `valid` strobe (finding R13) or free the dummy's reset from Cdum (finding R11), so it needs the phase table reviewed again. It stays in the pending list.
