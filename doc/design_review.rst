@@ -104,4 +104,4 @@ or says why there is none yet.
      - CI had used about 10,800 CPU seconds before extraction, 90 minutes on a 2-core machine.
      - minor
      - A budget of 6,000 s of user CPU time for ``.ci/run`` with the drawn core: transient decks at ``reltol = 1e-3``, ``zero`` at three conversions, start from rest.
-     - The user CPU time of ``.ci/run`` in the README; the tolerance document named under R6.
+     - ``.ci/run`` on a clean clone of ed77cf5 took 5,002 s of user CPU time and 781 s of wall time on eight cores (README, Run times); the tolerance document named under R6.

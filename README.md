@@ -18,6 +18,9 @@ sample collecting 50 us of current. It is built on IHP SG13G2, with sg13_hv devi
 
  muna_ctrl (RTL) --> kit buffers --> level shifters (gated by run) --> S1 S1d S2 S2d S4
  muna_bias: 1 uA reference --> vbp vcp vcn vbn vbuf vcmp vthr, clamped in power-down
+
+ drawn (muna_core): the OTA, S1, S1d, S2, S2d, S4, the 10 fF middle nodes, Cf, Cf', Cdum, C_L,
+ C_AZ, the vcm capacitor and the wires between them; every other block is a schematic
 ```
 
 The electrode current charges the electrode capacitance Cp while S1 is open and flows onto Cf
@@ -32,13 +35,14 @@ I x 50 us / Cf, 0.5 V at 10 nA.
 | block | file | contents | current (tt) |
 |---|---|---|---|
 | muna_bias | cells/muna_bias.sp | reference input opened in power-down, unit mirrors, cascode lines, `vthr` divider at 0.28 of `vdd` | about 6 uA |
-| muna_ota | cells/muna_ota.sp | PMOS-input folded cascode, wide-swing PMOS mirror, single-ended output | 21 uA |
-| muna_switches | cells/muna_switches.sp | stacked S1 and S1d with 10 fF middle nodes, Cf, Cf', Cdum, S2, S2d, C_L, C_AZ, S4, 2 pF local return on `vcm` | 0 |
+| muna_core | cells/muna_core.sp, layout/muna_core.py | the drawn core: `muna_ota` and `muna_switches` and the wires between them | |
+| muna_ota | cells/muna_ota.sp | PMOS-input folded cascode, wide-swing PMOS mirror, single-ended output; inside `muna_core` | 21 uA |
+| muna_switches | cells/muna_switches.sp | stacked S1 and S1d with 10 fF middle nodes, Cf, Cf', Cdum, S2, S2d, C_L, C_AZ, S4, 2 pF local return on `vcm`, every large capacitor made of 1 pF MIM units; inside `muna_core` | 0 |
 | muna_drivers | cells/muna_drivers.sp | cross-coupled 1.2 V to 3.3 V shifters, each gated by `run`; `run` shifter pulled up to power-down | under 1 uA |
 | muna_buffer | cells/muna_buffer.sp | two-stage Miller follower, PMOS input, `fb` sense pin | 9 uA |
 | muna_comparator | cells/muna_comparator.sp | continuous-time comparator, `ovr` high while `out` is below `vthr` | 2 uA |
 | muna_ctrl | rtl/muna_ctrl.sv | conversion sequencer, run in ngspice under d_cosim with Icarus | 1.2 V |
-| muna_channel | cells/muna_channel.sp | the blocks, the controller and estimated wiring on `in`, `sum`, `dum`, `int`, `azo` | |
+| muna_channel | cells/muna_channel.sp | the blocks, the controller and estimated wiring on `in` and `azo` outside the core | |
 
 Pins of `muna_channel`:
 
@@ -77,78 +81,188 @@ S1d alone) leads into cycle 5, so the first window opens 12 us after `en` and in
 at about 19 us. If `ovr` is seen during integrate up to cycle 52, S2 and S2d close with S1 kept
 closed until cycle 53 and the sample is flagged with `ovf`; a later trip only sets `ovf`.
 
+## Layout
+
+The core is drawn by one short KLayout script, `layout/muna_core.py`, which places the OTA from
+`layout/ota.py` and writes `build/gds/muna_core.gds` and the picture `doc/layout.png` (`make
+layout`). Both use the kit's PCells with fixed placements and straight wires, so the floorplan
+reads from the scripts. The core is 165.6 um by 270.1 um (0.045 mm2).
+
+![MUNA core layout](doc/layout.png)
+
+The MIM array takes the upper part: 36 units of 1 pF (25.77 um square) in six rows. Cf and Cf'
+sit side by side in the middle of the bottom row with dummy units (both plates on `vss`) around
+them. C_AZ and C_L fill the middle of rows 2 and 3, with C_L's top plate on `vss`, so the Cdum
+units at the sides and in the top rows face `vss` rather than `int`, and a row of dummies keeps
+C_AZ away from Cdum. Top plates carry `sum`, `dum` and `azo`, bottom plates `int` and `vcm`. The
+OTA sits below the array on its centre line, with the input pair as a common-centroid array of
+16 fingers (ABBA and BAAB rows, a dummy finger at each end) in a well on its common source. `sum`
+and `dum` rise to Cf and Cf' as mirror images on Metal3, between `vss` shields and under a `vss`
+Metal5 sheet, with `int` on the centre line between them. S1 and S2 sit at the left, S1d and S2d
+as their mirror image at the right, with S4 beside S2d. `in` enters at the left edge and crosses
+no clock line.
+
+The core's own configuration, `signoff/muna_core.toml` (kind analog), checks DRC and LVS and
+holds the core to our own row: the fall of `int` per charge into `in` against 1/Cf of one MIM
+unit at the same corner, within 0.5 % (`benches/core.sp`), and its planted layout fault (a
+Cdum unit typed as a dummy in the array) must fail LVS. Its results in the run named under
+Results, where the fault was caught:
+
+| check | result |
+|---|---|
+| DRC (kit deck) | no error |
+| LVS | match, sizes within 1 % |
+| charge gain against 1/Cf (our row) | -0.042 % (slow) to +0.025 %, met |
+
+The extracted capacitances of the inner nets, from Magic's extraction at tt in that run, against
+the plan's budgets:
+
+| net | to ground | to `int` | to `azo` | budget |
+|---|---|---|---|---|
+| `sum` | 19.2 fF of wiring, 39.6 fF with the gate terms below | 2.83 fF | 0 | under 30 fF to ground, 3 fF to `int` and `azo` |
+| `dum` | 20.8 fF of wiring, 41.3 fF with the gate terms | 2.80 fF | 0.05 fF | as `sum`, matched within 5 fF to ground and 1 fF to `int` and `azo` |
+| `azo` | 32.8 fF | 13.4 fF | | 40 fF |
+| `int` | 155 fF in all | | 13.4 fF | none |
+| `in` | 0.86 fF | | | none |
+
+The kit's Magic rules count the gate area over the input pair's channels as capacitance from
+`sum` and `dum` to the pair's common source (16.5 fF each) and drains (3.9 fF each). With those
+terms the 30 fF budget to ground is missed, which stands in `signoff/pending`; the wiring alone
+meets it, and the two nets match within 1.7 fF either way. "To ground" here is everything but
+`int` and `azo`. The 13.4 fF from `azo` to `int` lies across C_AZ and costs no gain, so `azo`'s
+budget is held by the 32.8 fF to everything else. Cf's
+top plate fringes onto its own `int` plate, while Cf' fringes onto `vcm`, so a short Metal4 line
+from `int` runs along `dum`'s route to give `dum` the same coupling to `int` as `sum`. The
+document "Design failures" tells how the first extraction put `int` and `azo` next to Cdum.
+
 ## Benches
 
 Each bench in `benches/` is a plain ngspice deck around `muna_channel`, driven from the electrode
 model in `benches/fixture.sp` (1 GOhm and 10 pF to a mid-rail source that also feeds `vcm`
 through 10 kOhm, a kit PMOS 1 uA reference left on in power-down, 5 ns edges through kit buffers,
-2 pF cap_cmim on `out`). The transient decks ramp `vdd` over the first 1 us, so ngspice takes the
-operating point of an unpowered channel, through its transient fallback, and the wake reset
-settles every node before the first sample. The ADC's two samples are read at the rising edges of
-`zero` and `valid`.
+2 pF cap_cmim on `out`). Every channel bench simulates the extracted core. The transient decks
+start from rest (`tran ... uic`): every node at 0 V and `vdd` ramping up over the first 1 us, as
+at power-up, because an operating point of the powered-down channel only converged through
+ngspice's transient fallback and left a state that moved the figures (see "Design failures").
+The ADC's two samples are read at the rising edges of `zero` and `valid`.
 
 | bench | stimulus | figures |
 |---|---|---|
 | supply | one conversion of 1 nA, then power-down with the reference left on | `active_ua`, `powerdown_na` |
 | supply_dead_logic | the same with `vdd_logic` at 0 | `powerdown_na` |
-| wake | 1 nA flowing through a power-down, then `en` | `start_us`, `done_us`, `first_error_pct` |
-| zero | no electrode current, four conversions after a wake-up | `input_pa`, the signed mean of the last two |
+| wake | 1 nA flowing through a power-down, then `en` in mid-cycle; after three samples `en` falls and rises again 10 ns after a rising clock edge | `start_us`, `done_us` (the worse of the two wake-ups), `first_error_pct` |
+| zero | no electrode current, three conversions after a wake-up | `input_pa`, the signed mean of the last two |
 | inl | 0.1, 0.5, 1, 2, 5, 8 and 10 nA, two conversions each | `inl_pct`, endpoint fit |
-| pattern | 10 pA to 30 nA, with 10 to 1, 30 to 1 and 20 to 5 nA steps and a power-down inside | `gain_error_pct` |
-| loop | integrator loop broken at `int`, in seven switch configurations (AC) | `phase_margin_deg`, `ota_gain_db` |
+| pattern | 10 pA to 30 nA, with 10 to 1, 30 to 1 and 20 to 5 nA steps and a power-down inside | `gain_error_pct`, `low_error_pa` |
+| loop | integrator loop broken at the OTA's output inside the core, in seven switch configurations (AC) | `phase_margin_deg`, `ota_gain_db` |
 | buffer | buffer loop broken at `fb`, 2 pF load (AC) | `phase_margin_deg` |
+| core | the core alone with its bias, drivers and buffer, 200 fC into `in` (core configuration) | `gain_error_pct` |
 
-The blocks' own benches, each loaded by its next stage, are in `benches/blocks/`; they are run
-by hand and not by CI.
+In `pattern`, `gain_error_pct` is the worst error of the samples of 1 nA and above against
+I x 50 us / 1 pF, where a flagged in-range sample counts as 100 % and an unflagged overrange
+sample by its error. `low_error_pa` is the worst absolute error of the 10 pA and 100 pA samples,
+referred to the input through the nominal 1 pF and 50 us, held within 10 pA at tt by our row
+`low_current_error`. At the slow and fast corners the MIM's 10 % alone moves a 100 pA sample by
+10 pA, which `function_corners` covers.
+
+The drawn core holds the OTA and the switch network on one net `int`, so `loop` is a command
+bench: `benches/loop.py` copies `muna_core` from the netlist that signoff hands it, moves the
+OTA's two output devices from `int` to a new port, and runs `benches/loop.sp` with Middlebrook's
+injection there. The parasitics of `int` stay on the switch side.
+
+The blocks' own benches, each loaded by its next stage, are in `benches/blocks/`. They run under
+`signoff sim sweeps/crossings.toml BENCH --corner tt` (or any corner there) and are not part of
+CI.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), with estimated wire loads, at
-the corners of the locked limits: tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, high R and C) and
-fast (ff, 3.6 V, 70 C, low R and C). All come from one run: `signoff run signoff/muna.toml`
-inside `make test`, in a clean clone on 2026-12-22 (commit 0662e70, whose circuits and benches
-are those of this commit).
+All figures below come from one run: `.ci/run` in a clean clone of commit ed77cf5 with an empty
+HOME on 2026-12-22, whose `make test` ran `signoff run signoff/muna_core.toml` (SIGNOFF PASS) and
+`signoff run signoff/muna.toml` (SIGNOFF OPEN, only the rows of the parts still to build open).
+The core (OTA, switch network and the wires between them) is the extracted layout in every
+figure; the bias, drivers, buffer and comparator are schematics with estimated wires on `in` and
+`azo`. The corners are those of the locked limits: tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, high
+R and C) and fast (ff, 3.6 V, 70 C, low R and C).
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| active current (supply) | at most 100 uA | 38.8 uA | tt | met |
-| power-down current (supply) | at most 100 nA | 1.34 nA | fast | met |
-| power-down current with `vdd_logic` at 0 (supply_dead_logic, our row) | at most 100 nA | 2.08 nA | fast | met |
-| integration start after `en` (wake) | at most 20 us | 18.5 us | slow | met |
-| first 1 nA sample valid after `en` (wake) | at most 80 us | 62.5 us | slow | met |
-| first sample error (wake) | at most 1 % | 0.084 % | fast | met |
-| input error at 70 C, input at mid-rail (zero) | within 10 pA | 3.22 pA | fast | met |
-| residual offset, 3 sigma about the mean of 20 samples (zero) | within 10 pA | 7.06 pA | fast | met |
-| input error at 27 C, typical (zero, stretch) | within 1 pA | 2.15 pA | tt | missed |
-| nonlinearity, 100 pA to 10 nA (inl) | at most 0.5 % of 0.5 V | 0.0052 % | fast | met |
-| worst sample error over the pattern (pattern, typical) | at most 2 % | 0.98 % | tt | met |
-| the same at every corner, MIM moving by 10 % (pattern) | at most 15 % | 10.3 % | fast | met |
-| integrator loop phase margin, seven configurations (loop) | at least 60 deg | 74.8 deg | tt | met |
-| OTA open-loop gain at 1 Hz (loop, our row) | at least 70 dB | 95.1 dB | slow | met |
-| buffer phase margin with 2 pF (buffer) | at least 60 deg | 74.4 deg | fast | met |
+| row | limit | worst | where | netlist | status |
+|---|---|---|---|---|---|
+| active current (supply) | at most 100 uA | 38.2 uA | tt | extracted core | met |
+| power-down current (supply) | at most 100 nA | 0.52 nA | fast | extracted core | met |
+| power-down current with `vdd_logic` at 0 (supply_dead_logic, our row) | at most 100 nA | 0.89 nA | fast | extracted core | met |
+| integration start after `en`, worse of two `en` phases (wake) | at most 20 us | 18.99 us | slow | extracted core | met |
+| first 1 nA sample valid after `en`, worse of two `en` phases (wake) | at most 80 us | 62.99 us | slow | extracted core | met |
+| first sample error (wake) | at most 1 % | 0.104 % | fast | extracted core | met |
+| input error at 70 C, input at mid-rail (zero) | within 10 pA | -0.23 pA | fast | extracted core | met |
+| residual offset, 3 sigma about the mean of 20 samples (zero) | within 10 pA | 3.08 pA | fast | extracted core | met |
+| input error at 27 C, typical (zero, stretch) | within 1 pA | 0.03 pA | tt | extracted core | met |
+| nonlinearity, 100 pA to 10 nA (inl) | at most 0.5 % of 0.5 V | 0.0087 % | slow | extracted core | met |
+| worst sample error over the pattern (pattern, typical) | at most 2 % | 1.28 % | tt | extracted core | met |
+| the same at every corner, MIM moving by 10 % (pattern) | at most 15 % | 10.1 % | slow | extracted core | met |
+| 10 pA and 100 pA samples, absolute error (pattern, our row) | within 10 pA | 1.42 pA | tt | extracted core | met |
+| integrator loop phase margin, seven configurations (loop) | at least 60 deg | 73.8 deg | fast | extracted core | met |
+| OTA open-loop gain at 1 Hz (loop, our row) | at least 70 dB | 94.9 dB | slow | extracted core | met |
+| buffer phase margin with 2 pF (buffer) | at least 60 deg | 74.4 deg | fast | schematic (no core in this bench) | met |
+| core charge gain against 1/Cf (core, our row) | within 0.5 % | -0.042 % | slow | extracted core | met |
+
+The residual offset's 20 samples at fast lay between -3.1 and +2.7 pA about their mean. The
+stretch row is met, but its figure at `reltol = 1e-3` carries about 0.5 pA of numerical error
+(see below), so it is not a margin to rely on.
 
 The document "Error budget" sets these figures beside the budget of each row and its terms. The
 rows of the model, the Allan measurement, the controller bench and the controller flow are not
-measured yet; they stand in `signoff/pending` with the parts still to build. A tenfold
-tighter `reltol` moved `zero` by 0.03 pA and `inl` by 2e-5 % at tt (the document "Numerical
-tolerance of zero and inl", made by `tools/tolerance.py`).
+measured yet; they stand in `signoff/pending` with the parts still to build.
 
-## Use
+The transient decks run at `reltol = 1e-3` and `zero` at three conversions. The document
+"Numerical tolerance of the transient benches" (made by `tools/tolerance.py` on the schematic
+core, at commit e5e28ab) compares every transient bench at every corner against `reltol = 1e-4`
+and `zero` against four conversions. Every figure moved by less than a tenth of its tightest
+binding limit, and `zero` by at most 0.01 pA between three and four conversions. The largest
+moves were 0.55 pA of `zero` at 70 C and the slow corner (limit 10 pA) and 0.64 pA of
+`low_error_pa` at tt (limit 10 pA). At `reltol = 1e-3` the stretch row's `zero` figure at tt
+carries about 0.5 pA of numerical error, half its 1 pA limit.
 
-`make demo` runs the channel on a short pattern at typical and plots its output to
-`build/demo.png` (it needs matplotlib). `make test` builds the controller, runs its directed
-Icarus test and then `signoff run signoff/muna.toml`, and prints `signoff/pending`.
+## Crossings
 
-The project needs `signoff`, the sign-off command of this machine's image, together with
-ngspice 45 with XSPICE and Icarus (`ivlng`), Icarus Verilog, Yosys and the IHP SG13G2 PDK under
-`$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
-failing item stands in `signoff/pending` with its reason.
+`make crossings` runs each block's bench, the core's bench and three short channel decks once
+through `signoff sim` on `sweeps/crossings.toml`, outside CI, at the crossings of the specified
+ranges that the sign-off corners do not reach: slow and cold at 3.6 V, fast and hot at 3.0 V,
+slow and hot, fast and cold, the resistor and MIM corners against the opposite transistor corner,
+10 nA at 3.0 V with the low MIM corner (five mismatch samples), and 3.6 V at 70 C with
+`vdd_logic` at 0. The generated document "Crossing runs" holds every result. Every block row was
+met there: the OTA's gain stayed at 83.9 dB or more, the buffer's margin at 74.5 deg or more, the
+overrange threshold 0.66 V or more below the zero level, and the core's charge gain within
+0.07 % of 1/Cf. A 10 nA sample at 3.0 V and the low MIM corner was never flagged and stayed
+111 mV above the threshold, and the power-down current with `vdd_logic` at 0 was 0.19 nA at most.
+
+The same document holds the negative-current run (`benches/negative.sp`, tt and slow). A negative
+current moves `out` up from the zero level. Down to -20 nA every sample lay within 0.4 % of the
+1 nA sample scaled to its current. At -30 nA the sample clipped, at 2.91 V at tt and 2.52 V at
+the slow corner, and no flag is raised. After -10 nA the channel reads right at once, but after a
+clipping -30 nA the first 1 nA sample read 25 to 28 % low and only the second was right. The
+cause and the open mend are in "Design failures" and `signoff/pending`.
 
 ## Run times
 
-In the run named above, `.ci/run` took 1437 s of wall time on the eight cores of this machine,
-1436 s of it in the sign-off. CI aims at 30 minutes within a limit of 120. The longest deck is
-`pattern`, 922 us of transient with the controller under d_cosim, at 514 to 564 s per corner.
-`inl` takes 441 to 466 s, the 44 `zero` runs 133 to 178 s each, and `supply` and `wake` 85 to
-127 s. The AC benches `loop` and `buffer` take 11 s and 1 s. Every ngspice run uses one thread,
-and the sign-off runs them side by side.
+In the run named under Results, `.ci/run` took 781 s of wall time on the eight cores of this
+machine and 5,002 s of user CPU time (41 s of system time), against a budget of 6,000 s, which is
+about 45 minutes on a 2-core machine. The longest deck is `pattern`, 922 us of transient with the
+controller under d_cosim, at 298 to 332 s per corner. `inl` took 246 to 280 s, the 44 `zero`
+runs 58 to 71 s each, `wake` 84 to 97 s, `supply` 57 to 59 s, and the AC benches, the core's
+configuration, DRC, LVS and extraction a few seconds each. Every ngspice run uses one thread, and
+signoff runs them side by side. The extracted core made `pattern` about 1.25 times and `zero`
+about 1.35 times slower than the schematic at the same tolerance.
+
+## Use
+
+`make test` builds the controller, runs its directed Icarus test and its synthesis check, draws
+the core, runs the short tests of the project's scripts and then `signoff run` on
+`signoff/muna_core.toml` and `signoff/muna.toml`, and prints `signoff/pending`. `make demo` runs
+the channel's schematic on a short pattern at typical and plots its output to `build/demo.png`.
+Both install the Python packages that the project imports (`requirements.txt`) into a virtual
+environment under `build/venv`. `make layout` draws the core and its picture, and `make
+crossings` writes the document "Crossing runs" (about 10 minutes on three threads).
+
+The project needs `signoff`, the sign-off command of this machine's image, together with
+ngspice 45 with XSPICE and Icarus (`ivlng`), Icarus Verilog, Yosys, KLayout, Magic, Netgen and the
+IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that every failing item stands in `signoff/pending` with its reason.
