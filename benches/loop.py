@@ -5,13 +5,12 @@ between two instances. We copy muna_core from the netlist that signoff hands us 
 output devices (or, in the schematic, the OTA instance) from int to a new port, into, where
 benches/loop.sp injects. Everything else, the parasitics on int included, stays on the switch side.
 """
-import os
 import re
 import subprocess
 import sys
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from command import ROOT, assemble, signoff_paths, write_spiceinit
+
 DEVICES = {"sg13_hv_nmos": "vcn", "sg13_hv_pmos": "vcp"}
 
 
@@ -39,17 +38,9 @@ def open_core(netlist):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    osdi = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    (folder / ".spiceinit").write_text("".join(f"osdi {osdi / name}.osdi\n" for name in
-                                               ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
-    bench = (ROOT / "benches" / "loop.sp").read_text().replace("$PDK_ROOT", pdk)
-    bench = bench.replace(".include benches/", f".include {ROOT}/benches/")
-    title, body = bench.split("\n", 1)
-    deck = "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}",
-                      open_core(netlist.read_text()), body])
+    folder, header, netlist = signoff_paths()
+    write_spiceinit(folder)
+    deck = assemble(ROOT / "benches" / "loop.sp", header, netlist, open_core(netlist.read_text()))
     (folder / "run.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)

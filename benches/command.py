@@ -1,0 +1,77 @@
+"""Shared steps of the command benches: their decks, the kit's OSDI and one ngspice run"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
+
+
+def pdk_root():
+    return os.environ.get("PDK_ROOT", "/opt/pdk")
+
+
+def signoff_paths():
+    """The run folder, header and netlist that signoff hands a command bench"""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                Path(os.environ["SIGNOFF_NETLIST"]))
+    except KeyError as missing:
+        sys.exit(f"{missing.args[0]} is not set: run this bench through signoff")
+
+
+def write_spiceinit(folder):
+    osdi = Path(pdk_root()) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    (folder / ".spiceinit").write_text("".join(f"osdi {osdi / name}.osdi\n" for name in OSDI))
+
+
+def channel_subckt(controller):
+    """muna_channel without its .include lines, its d_cosim pointed at a compiled controller"""
+    text = (ROOT / "cells" / "muna_channel.sp").read_text()
+    text = re.sub(r"^\.include.*\n", "", text, flags=re.M | re.I)
+    if '"$ROOT/build/muna_ctrl"' not in text:
+        sys.exit("muna_channel no longer names $ROOT/build/muna_ctrl")
+    return text.replace('"$ROOT/build/muna_ctrl"', f'"{controller}"')
+
+
+def assemble(deck_path, header, netlist, extra=""):
+    """A bench deck with the corner's header, the cells' netlist and any extra subcircuits"""
+    deck = Path(deck_path).read_text().replace("$PDK_ROOT", pdk_root())
+    deck = deck.replace(".include benches/", f".include {ROOT}/benches/")
+    deck = re.sub(r"^\.include cells/.*\n", "", deck, flags=re.M | re.I)
+    title, body = deck.split("\n", 1)
+    return "\n".join([title, f".include {header}", f".include {netlist}", extra, body])
+
+
+def compile_controller(folder, name="muna_ctrl"):
+    image = folder / name
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl" / "muna_ctrl.sv")],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        sys.exit(f"iverilog failed on rtl/muna_ctrl.sv:\n{done.stderr}")
+    return image
+
+
+def run_ngspice(folder, name, deck, figures):
+    """Run one deck in batch and return the figures that it printed, failing on any miss"""
+    (folder / f"{name}.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        sys.exit(f"ngspice failed on {name}.sp, see {folder / (name + '.log')}")
+    return read_figures(done.stdout, figures, f"{name}.sp")
+
+
+def read_figures(text, figures, source):
+    values = {}
+    for figure in figures:
+        found = re.findall(rf"^{figure}\s*=\s*(\S+)", text, re.M)
+        if len(found) != 1:
+            sys.exit(f"{source}: expected one line '{figure} = number', found {len(found)}")
+        try:
+            values[figure] = float(found[0])
+        except ValueError:
+            sys.exit(f"{source}: {figure} = {found[0]} is not a number")
+    return values

@@ -1,0 +1,58 @@
+"""Model bench: the model's parameters from block runs, then one 1 nA sample of model and channel"""
+import subprocess
+import sys
+
+from command import (ROOT, assemble, channel_subckt, compile_controller, read_figures, run_ngspice,
+                     signoff_paths, write_spiceinit)
+
+CURRENT = 1e-9
+BLOCK_FIGURES = ("cf_ff", "gain_loss_pct", "drift_pa", "offset_pa", "leak_pa", "zero_v", "thr_v")
+SAMPLE_FIGURES = ("zero_v", "signal_v", "sample_v", "flagged")
+
+
+def run_model(folder, blocks):
+    image = folder / "model_conversion"
+    sources = [ROOT / "rtl" / "muna_ctrl.sv", ROOT / "model" / "muna_model.sv", ROOT / "model" / "tb_conversion.sv"]
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], capture_output=True, text=True)
+    if done.returncode != 0:
+        sys.exit(f"model: iverilog failed:\n{done.stderr}")
+    plusargs = [f"+cf={blocks['cf_ff'] * 1e-15:.6e}", f"+gain_loss={blocks['gain_loss_pct'] / 100:.6e}",
+                f"+i_leak={blocks['leak_pa'] * 1e-12:.6e}", f"+i_off={blocks['offset_pa'] * 1e-12:.6e}",
+                f"+v_zero={blocks['zero_v']:.6f}", f"+v_thr={blocks['thr_v']:.6f}",
+                f"+current={CURRENT:.6e}", "+noise=0"]
+    done = subprocess.run(["vvp", "-n", str(image), *plusargs], cwd=folder, capture_output=True, text=True)
+    (folder / "model.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        sys.exit(f"model: vvp failed, see {folder / 'model.log'}")
+    return read_figures(done.stdout, SAMPLE_FIGURES, "model")
+
+
+def main():
+    folder, header, netlist = signoff_paths()
+    write_spiceinit(folder)
+
+    blocks = run_ngspice(folder, "blocks", assemble(ROOT / "benches" / "model_blocks.sp", header, netlist),
+                         BLOCK_FIGURES)
+    print("parameters from block runs (benches/model_blocks.sp: core, bias, drivers and buffer at this corner)")
+    for name in BLOCK_FIGURES:
+        print(f"block_{name} = {blocks[name]:.6g}")
+
+    model = run_model(folder, blocks)
+    print("model figure: model/muna_model.sv under rtl/muna_ctrl.sv in Icarus, noise off, first sample after en")
+    print(f"sample_v = {model['sample_v']:.6f}")
+
+    controller = compile_controller(folder)
+    channel = run_ngspice(folder, "channel", assemble(ROOT / "benches" / "model_channel.sp", header, netlist,
+                                                      channel_subckt(controller)), SAMPLE_FIGURES)
+    print("transistor figure: benches/model_channel.sp, muna_channel with the controller under d_cosim, "
+          "first sample after en")
+    print(f"channel_sample_v = {channel['sample_v']:.6f}")
+
+    if model["flagged"] > 0.5 or channel["flagged"] > 0.5:
+        sys.exit("model: a 1 nA sample was flagged as overrange")
+    error_pct = 100 * abs(model["sample_v"] - channel["sample_v"]) / channel["sample_v"]
+    print(f"error_pct = {error_pct:.4f}")
+
+
+if __name__ == "__main__":
+    main()
