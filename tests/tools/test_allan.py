@@ -1,0 +1,219 @@
+"""Tests of tools/allan.py on records with a known answer"""
+import contextlib
+import io
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "tools"))
+import allan  # noqa: E402  (before numpy, so that its thread setting holds)
+import numpy as np  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+PERIOD = 55e-6
+SIGMA = 9e-12
+COUNT = 2 ** 17
+
+
+def white(seed, count=COUNT):
+    return np.random.default_rng(seed).normal(0, SIGMA, count)
+
+
+def write_record(path, samples, period=PERIOD, count=None):
+    with open(path, "w") as handle:
+        handle.write(f"# muna allan record\n# period_s {period:.6e}\n# unit A\n"
+                     f"# count {len(samples) if count is None else count}\n")
+        np.savetxt(handle, samples, fmt="%.8e")
+
+
+def slope(result):
+    # weighted by the degrees of freedom, so the few long averages don't swing the fit
+    return np.polyfit(np.log10(result.taus), np.log10(result.deviations), 1, w=np.sqrt(result.edfs))[0]
+
+
+def end_slope(result, points):
+    return np.polyfit(np.log10(result.taus[-points:]), np.log10(result.deviations[-points:]), 1)[0]
+
+
+def matches_white(taus, deviations_fa, sigma_fa, period):
+    """Averaging times in octaves of the period, and sigma itself at the first of them"""
+    expected = period * 2.0 ** np.arange(len(taus))
+    return bool(np.allclose(taus, expected, rtol=1e-6, atol=0)
+                and abs(deviations_fa[0] / sigma_fa - 1) < 0.02)
+
+
+class RecordTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def case(self, name):
+        """A case from tests/cases without its first line, which says what the case is"""
+        path = Path(self.folder.name) / name
+        path.write_text((CASES / name).read_text().split("\n", 1)[1])
+        return path
+
+    def text(self, body):
+        path = Path(self.folder.name) / "record.txt"
+        path.write_text(body)
+        return path
+
+    def assertRejected(self, path, message):
+        with self.assertRaisesRegex(allan.RecordError, message):
+            allan.read_record(path)
+
+    def assertMainFails(self, path, message):
+        errors = io.StringIO()
+        with contextlib.redirect_stdout(io.StringIO()) as output, contextlib.redirect_stderr(errors):
+            self.assertEqual(allan.main([str(path)]), 1)
+        self.assertEqual(output.getvalue(), "")
+        self.assertIn(message, errors.getvalue())
+
+    def test_truncated_record_fails_on_the_command_line(self):
+        done = subprocess.run([sys.executable, str(ROOT / "tools" / "allan.py"), str(self.case("allan_truncated.txt"))],
+                              capture_output=True, text=True)
+        self.assertEqual(done.returncode, 1)
+        self.assertIn("counts 8 samples but the record holds 6", done.stderr)
+        self.assertEqual(done.stdout, "")
+
+    def test_missing_file_fails(self):
+        self.assertRejected(Path(self.folder.name) / "absent.txt", "cannot open")
+        self.assertMainFails(Path(self.folder.name) / "absent.txt", "cannot open")
+
+    def test_garbled_header_fails(self):
+        self.assertRejected(self.case("allan_garbled_header.txt"), "period_s is not a number")
+
+    def test_garbled_value_fails(self):
+        self.assertRejected(self.case("allan_garbled_value.txt"), "unreadable sample")
+
+    def test_missing_header_fails(self):
+        self.assertRejected(self.text("-1.2e-12\n3.0e-13\n"), "first line")
+        self.assertRejected(self.text("# muna allan record\n# period_s 5.5e-05\n# count 2\n1e-12\n2e-12\n"),
+                            "unit")
+
+    def test_other_unit_fails(self):
+        self.assertRejected(self.text("# muna allan record\n# period_s 5.5e-05\n# unit fA\n# count 1\n1.2\n"),
+                            "unit must be A")
+
+    def test_period_not_positive_fails(self):
+        for period in ("0", "-5.5e-05", "inf"):
+            with self.subTest(period=period):
+                self.assertRejected(self.text(f"# muna allan record\n# period_s {period}\n# unit A\n"
+                                              "# count 1\n1e-12\n"), "must be positive")
+
+    def test_extra_samples_fail(self):
+        self.assertRejected(self.text("# muna allan record\n# period_s 5.5e-05\n# unit A\n# count 1\n1e-12\n2e-12\n"),
+                            "counts 1 samples but the record holds 2")
+
+    def test_non_finite_value_fails(self):
+        for value in ("nan", "inf", "-inf"):
+            with self.subTest(value=value):
+                self.assertRejected(self.text("# muna allan record\n# period_s 5.5e-05\n# unit A\n"
+                                              f"# count 3\n1e-12\n{value}\n2e-12\n"), "sample 2 is")
+
+    def test_two_values_on_a_line_fail(self):
+        self.assertRejected(self.text("# muna allan record\n# period_s 5.5e-05\n# unit A\n# count 2\n"
+                                      "1e-12 2e-12\n3e-12 4e-12\n"), "more than one value")
+
+    def test_short_record_fails(self):
+        path = Path(self.folder.name) / "short.txt"
+        write_record(path, white(1, allan.MIN_COUNT - 1))
+        period, samples = allan.read_record(path)
+        with self.assertRaisesRegex(allan.RecordError, "too few"):
+            allan.analyse(samples, period)
+        self.assertMainFails(path, "too few")
+
+    def test_shortest_record_gives_ten_averaging_times(self):
+        result = allan.analyse(white(1, allan.MIN_COUNT), PERIOD)
+        self.assertEqual(len(result.taus), 10)
+
+
+class DeviationTest(unittest.TestCase):
+    def test_white_noise_slope(self):
+        self.assertAlmostEqual(slope(allan.analyse(white(2), PERIOD)), -0.5, delta=0.05)
+
+    def test_white_noise_does_not_turn_up(self):
+        self.assertFalse(allan.analyse(white(3), PERIOD).turned_up)
+
+    def test_flicker_floor_does_not_turn_up(self):
+        # 1/f noise shaped over eight times the record, so that it has no period of its own
+        length = 8 * COUNT
+        frequencies = np.fft.rfftfreq(length)
+        frequencies[0] = np.inf
+        spectrum = np.fft.rfft(np.random.default_rng(10).normal(0, 1, length)) / np.sqrt(frequencies)
+        flicker = np.fft.irfft(spectrum, length)[:COUNT]
+        result = allan.analyse(white(11) + 0.2 * SIGMA * flicker / flicker.std(), PERIOD)
+        floor = result.deviations[-5:]
+        self.assertLess(floor.max() / floor.min(), 1.5)
+        self.assertGreater(result.deviations[result.min_index + 1:].max(), result.deviations[result.min_index])
+        self.assertFalse(result.turned_up)
+
+    def test_random_walk_turns_up(self):
+        # white noise and a random walk of 0.01 sigma a step meet near sqrt(3)/0.01 = 173 periods
+        walk = np.cumsum(np.random.default_rng(6).normal(0, 0.01 * SIGMA, COUNT))
+        result = allan.analyse(white(7) + walk, PERIOD)
+        self.assertTrue(result.turned_up)
+        self.assertIn(round(result.min_tau_s / PERIOD), (64, 128, 256, 512))
+
+    def test_linear_drift_turns_up(self):
+        result = allan.analyse(white(8) + np.linspace(0, SIGMA, COUNT), PERIOD)
+        self.assertTrue(result.turned_up)
+        self.assertAlmostEqual(end_slope(result, 3), 1, delta=0.15)
+
+    def test_command_line_figures(self):
+        walk = np.cumsum(np.random.default_rng(6).normal(0, 0.01 * SIGMA, COUNT))
+        with tempfile.TemporaryDirectory() as folder:
+            record = Path(folder) / "record.txt"
+            table = Path(folder) / "allan.csv"
+            write_record(record, white(7) + walk)
+            done = subprocess.run([sys.executable, str(ROOT / "tools" / "allan.py"), str(record), "--csv", str(table)],
+                                  capture_output=True, text=True)
+            rows = np.loadtxt(table, delimiter=",", skiprows=1)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+        self.assertEqual(sorted(figures), ["min_fa", "min_tau_s", "turned_up"])
+        best = np.argmin(rows[:, 1])
+        self.assertAlmostEqual(float(figures["min_fa"]) / rows[best, 1], 1, delta=1e-5)
+        self.assertAlmostEqual(float(figures["min_tau_s"]) / rows[best, 0], 1, delta=1e-5)
+        self.assertEqual(figures["turned_up"], "1")
+        self.assertTrue(np.all(rows[:, 2] < rows[:, 1]) and np.all(rows[:, 1] < rows[:, 3]))
+
+
+class ScaleTest(unittest.TestCase):
+    """White noise of known sigma and period, and the same with a factor of 2 in either"""
+
+    def analyse_file(self, samples, period):
+        with tempfile.TemporaryDirectory() as folder:
+            record = Path(folder) / "record.txt"
+            table = Path(folder) / "allan.csv"
+            write_record(record, samples, period)
+            with contextlib.redirect_stdout(io.StringIO()):
+                code = allan.main([str(record), "--csv", str(table)])
+            rows = np.loadtxt(table, delimiter=",", skiprows=1)
+        self.assertEqual(code, 0)
+        return rows[:, 0], rows[:, 1]
+
+    def test_known_levels_and_taus(self):
+        taus, deviations_fa = self.analyse_file(white(9), PERIOD)
+        self.assertTrue(matches_white(taus, deviations_fa, 1e15 * SIGMA, PERIOD))
+        self.assertAlmostEqual(taus[0], 55e-6, delta=1e-12)
+
+    def test_doubled_period_is_rejected(self):
+        taus, deviations_fa = self.analyse_file(white(9), 2 * PERIOD)
+        self.assertFalse(matches_white(taus, deviations_fa, 1e15 * SIGMA, PERIOD))
+
+    def test_doubled_scale_is_rejected(self):
+        taus, deviations_fa = self.analyse_file(2 * white(9), PERIOD)
+        self.assertFalse(matches_white(taus, deviations_fa, 1e15 * SIGMA, PERIOD))
+
+    def test_scale_read_as_double_is_rejected(self):
+        taus, deviations_fa = self.analyse_file(white(9), PERIOD)
+        self.assertFalse(matches_white(taus, 2 * deviations_fa, 1e15 * SIGMA, PERIOD))
+        self.assertFalse(matches_white(2 * taus, deviations_fa, 1e15 * SIGMA, PERIOD))
+
+
+if __name__ == "__main__":
+    unittest.main()

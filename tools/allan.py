@@ -1,0 +1,199 @@
+"""Overlapping Allan deviation of the input current from a record of the model
+
+A record holds four header lines, then one sample a line in amperes, one conversion apart:
+
+    # muna allan record
+    # period_s 5.5e-05
+    # unit A
+    # count 18000000
+    -1.2345e-12
+    3.0e-13
+
+Usage: allan.py RECORD [--csv FILE]
+"""
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+
+# The only matrix work is the small fits of the noise identification, where OpenBLAS threads
+# spin on cores that other runs share; this holds only if numpy is not imported yet.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import allantools  # noqa: E402
+import numpy as np  # noqa: E402
+
+TITLE = "# muna allan record"
+UNIT = "A"
+
+# Averaging times run in octaves from one period to a quarter of the record. The shortest
+# record that we accept gives ten of them, 1 to 512 periods.
+LONGEST_FRACTION = 4
+MIN_TAUS = 10
+MIN_COUNT = LONGEST_FRACTION * 2 ** (MIN_TAUS - 1)
+
+CONFIDENCE = 0.95
+ID_AVERAGES = 10000
+ID_MIN_AVERAGES = 30
+
+
+class RecordError(ValueError):
+    pass
+
+
+@dataclass
+class Result:
+    taus: np.ndarray
+    deviations: np.ndarray
+    lows: np.ndarray
+    highs: np.ndarray
+    alphas: np.ndarray
+    edfs: np.ndarray
+    min_index: int
+    turned_up: bool
+
+    @property
+    def min_fa(self):
+        return 1e15 * self.deviations[self.min_index]
+
+    @property
+    def min_tau_s(self):
+        return self.taus[self.min_index]
+
+
+def header_value(line, key, number, path):
+    words = line.split()
+    if len(words) != 3 or words[:2] != ["#", key]:
+        raise RecordError(f"{path}: expected '# {key} VALUE' in the header, found {line.strip()!r}")
+    try:
+        return number(words[2])
+    except ValueError:
+        raise RecordError(f"{path}: {key} is not a number: {words[2]!r}") from None
+
+
+def read_record(path):
+    """Sample period in s and the samples in A"""
+    try:
+        handle = open(path, encoding="ascii")
+    except OSError as error:
+        raise RecordError(f"{path}: cannot open the record ({error.strerror})") from None
+
+    with handle:
+        try:
+            lines = [handle.readline() for _ in range(4)]
+        except UnicodeDecodeError:
+            raise RecordError(f"{path}: the header is not ASCII text") from None
+        if lines[0].rstrip("\r\n") != TITLE:
+            raise RecordError(f"{path}: the first line is not {TITLE!r}")
+        period = header_value(lines[1], "period_s", float, path)
+        unit = header_value(lines[2], "unit", str, path)
+        count = header_value(lines[3], "count", int, path)
+        if not (math.isfinite(period) and period > 0):
+            raise RecordError(f"{path}: period_s must be positive, found {period}")
+        if unit != UNIT:
+            raise RecordError(f"{path}: unit must be {UNIT}, found {unit}")
+
+        try:
+            samples = np.loadtxt(handle, dtype=np.float64, comments=None, ndmin=1)
+        except (ValueError, UnicodeDecodeError) as error:
+            raise RecordError(f"{path}: unreadable sample ({error})") from None
+
+    if samples.ndim != 1:
+        raise RecordError(f"{path}: more than one value on a sample line")
+    if len(samples) != count:
+        raise RecordError(f"{path}: the header counts {count} samples but the record holds {len(samples)}")
+    bad = np.flatnonzero(~np.isfinite(samples))
+    if len(bad):
+        raise RecordError(f"{path}: sample {bad[0] + 1} is {samples[bad[0]]}")
+    return period, samples
+
+
+def noise_alpha(samples, m, previous):
+    """Power-law exponent of the noise at averaging factor m, from the lag-1 autocorrelation"""
+    segment = samples[:m * ID_AVERAGES]
+    if len(segment) // m < ID_MIN_AVERAGES:
+        return previous
+    alpha = allantools.autocorr_noise_id(segment, m, data_type="freq", dmin=0, dmax=2)[0]
+    return int(min(2, max(-2, alpha)))
+
+
+def degrees_of_freedom(alpha, m, phase_count):
+    # Greenhall's algorithm has no case for white phase noise within two averaging times of the
+    # end of the record; the table of NIST SP 1065 stands in there.
+    try:
+        return allantools.edf_greenhall(alpha, 2, m, phase_count, overlapping=True, modified=False)
+    except NotImplementedError:
+        return allantools.edf_simple(phase_count, m, alpha)
+
+
+def analyse(samples, period):
+    """Overlapping Allan deviation in octaves, confidence bounds, the minimum and the turn-up"""
+    samples = np.asarray(samples, dtype=np.float64)
+    if not (math.isfinite(period) and period > 0):
+        raise RecordError(f"the sample period must be positive, found {period}")
+    if len(samples) < MIN_COUNT:
+        raise RecordError(f"{len(samples)} samples are too few: at least {MIN_COUNT} give the "
+                          f"{MIN_TAUS} averaging times from 1 to {2 ** (MIN_TAUS - 1)} periods")
+
+    factors = 2 ** np.arange(int(math.log2(len(samples) // LONGEST_FRACTION)) + 1)
+    taus, deviations, _, _ = allantools.oadev(samples, rate=1 / period, data_type="freq",
+                                              taus=factors * period)
+    if len(taus) != len(factors):
+        raise RecordError(f"allantools returned {len(taus)} of {len(factors)} averaging times")
+
+    alphas = []
+    edfs = []
+    lows = []
+    highs = []
+    alpha = 0
+    for m, deviation in zip(factors, deviations):
+        alpha = noise_alpha(samples, int(m), alpha)
+        edf = degrees_of_freedom(alpha, int(m), len(samples) + 1)
+        low, high = allantools.confidence_interval(deviation, edf, ci=CONFIDENCE)
+        alphas.append(alpha)
+        edfs.append(edf)
+        lows.append(low)
+        highs.append(high)
+    lows = np.array(lows)
+    highs = np.array(highs)
+
+    # The curve has turned up when a later point's whole interval lies above the minimum's, so
+    # a rise within the scatter of the estimates never counts.
+    index = int(np.argmin(deviations))
+    turned_up = bool(np.any(lows[index + 1:] > highs[index]))
+    return Result(taus, deviations, lows, highs, np.array(alphas), np.array(edfs), index, turned_up)
+
+
+def write_csv(result, path):
+    with open(path, "w") as handle:
+        handle.write("tau_s,adev_fa,low_fa,high_fa,alpha,edf\n")
+        for row in zip(result.taus, result.deviations, result.lows, result.highs, result.alphas, result.edfs):
+            tau, deviation, low, high, alpha, edf = row
+            handle.write(f"{tau:.6e},{1e15 * deviation:.6e},{1e15 * low:.6e},{1e15 * high:.6e},"
+                         f"{alpha},{edf:.4g}\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Overlapping Allan deviation of a MUNA record")
+    parser.add_argument("record")
+    parser.add_argument("--csv", help="write tau, deviation and its bounds (fA) to this file")
+    arguments = parser.parse_args(argv)
+
+    try:
+        period, samples = read_record(arguments.record)
+        result = analyse(samples, period)
+    except RecordError as error:
+        print(f"allan: {error}", file=sys.stderr)
+        return 1
+
+    if arguments.csv:
+        write_csv(result, arguments.csv)
+    print(f"min_fa = {result.min_fa:.6g}")
+    print(f"min_tau_s = {result.min_tau_s:.6g}")
+    print(f"turned_up = {int(result.turned_up)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
