@@ -34,6 +34,10 @@ MIN_TAUS = 10
 MIN_COUNT = LONGEST_FRACTION * 2 ** (MIN_TAUS - 1)
 
 CONFIDENCE = 0.95
+
+# The noise type at each averaging time comes from the lag-1 autocorrelation of at most the
+# first 10000 averages, because allantools loops over them in Python. Where fewer than 30
+# averages remain, the type found at the previous averaging time is kept.
 ID_AVERAGES = 10000
 ID_MIN_AVERAGES = 30
 
@@ -102,7 +106,7 @@ def read_record(path):
     if samples.ndim != 1:
         raise RecordError(f"{path}: more than one value on a sample line")
     if len(samples) != count:
-        raise RecordError(f"{path}: the header counts {count} samples but the record holds {len(samples)}")
+        raise RecordError(f"{path}: the header gives count {count} but the record holds {len(samples)} samples")
     bad = np.flatnonzero(~np.isfinite(samples))
     if len(bad):
         raise RecordError(f"{path}: sample {bad[0] + 1} is {samples[bad[0]]}")
@@ -158,8 +162,8 @@ def analyse(samples, period):
     lows = np.array(lows)
     highs = np.array(highs)
 
-    # The curve has turned up when a later point's whole interval lies above the minimum's, so
-    # a rise within the scatter of the estimates never counts.
+    # The curve has turned up when the 95 % interval of a later point lies wholly above the
+    # minimum's interval, so a rise within the scatter of the estimates does not count.
     index = int(np.argmin(deviations))
     turned_up = bool(np.any(lows[index + 1:] > highs[index]))
     return Result(taus, deviations, lows, highs, np.array(alphas), np.array(edfs), index, turned_up)
@@ -176,8 +180,8 @@ def write_csv(result, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Overlapping Allan deviation of a MUNA record")
-    parser.add_argument("record")
-    parser.add_argument("--csv", help="write tau, deviation and its bounds (fA) to this file")
+    parser.add_argument("record", help="record of the model, in A")
+    parser.add_argument("--csv", help="write tau, the deviation and its 95 %% bounds in fA to this file")
     arguments = parser.parse_args(argv)
 
     try:

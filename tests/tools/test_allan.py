@@ -76,7 +76,7 @@ class RecordTest(unittest.TestCase):
         done = subprocess.run([sys.executable, str(ROOT / "tools" / "allan.py"), str(self.case("allan_truncated.txt"))],
                               capture_output=True, text=True)
         self.assertEqual(done.returncode, 1)
-        self.assertIn("counts 8 samples but the record holds 6", done.stderr)
+        self.assertIn("count 8 but the record holds 6 samples", done.stderr)
         self.assertEqual(done.stdout, "")
 
     def test_missing_file_fails(self):
@@ -106,7 +106,7 @@ class RecordTest(unittest.TestCase):
 
     def test_extra_samples_fail(self):
         self.assertRejected(self.text("# muna allan record\n# period_s 5.5e-05\n# unit A\n# count 1\n1e-12\n2e-12\n"),
-                            "counts 1 samples but the record holds 2")
+                            "count 1 but the record holds 2 samples")
 
     def test_non_finite_value_fails(self):
         for value in ("nan", "inf", "-inf"):
@@ -134,6 +134,14 @@ class RecordTest(unittest.TestCase):
 class DeviationTest(unittest.TestCase):
     def test_white_noise_slope(self):
         self.assertAlmostEqual(slope(allan.analyse(white(2), PERIOD)), -0.5, delta=0.05)
+
+    def test_differenced_white_noise_slope(self):
+        # white phase noise, where the degrees of freedom at the last point come from NIST SP 1065
+        samples = np.diff(np.random.default_rng(12).normal(0, SIGMA, COUNT + 1))
+        result = allan.analyse(samples, PERIOD)
+        self.assertAlmostEqual(slope(result), -1, delta=0.05)
+        self.assertAlmostEqual(result.deviations[0] / SIGMA, np.sqrt(3), delta=0.05)
+        self.assertFalse(result.turned_up)
 
     def test_white_noise_does_not_turn_up(self):
         self.assertFalse(allan.analyse(white(3), PERIOD).turned_up)
