@@ -59,37 +59,40 @@ module muna_model (
     real    pole_state [Poles];
     real    pole_decay [Poles];
     real    pole_kick  [Poles];
-    integer pole_every [Poles];
+    longint pole_every [Poles];
+    real    flicker_sum = 0.0;
     longint step_count = 0;
 
+    // Poles run from the fastest, so the ones due at a step come first
     function automatic void flicker_start();
         real frequency, ratio, sigma, decay;
-        integer every;
+        longint every;
         ratio = 10.0 ** 0.5;
+        flicker_sum = 0.0;
         for (int k = 0; k < Poles; k++) begin
-            frequency = 1.0e-6 * ratio ** k;
+            frequency = 10.0 / ratio ** k;
             sigma     = $sqrt(flicker_k * $ln(ratio));
             every     = 1;
-            while (every < (1 << 20) && 6.2832 * frequency * period * every * 2 < 0.1)
+            while (every < (64'd1 << 40) && 6.2832 * frequency * period * every * 2 < 0.1)
                 every = every * 2;
             decay = $exp(-6.2832 * frequency * period * every);
             pole_every[k] = every;
             pole_decay[k] = decay;
             pole_kick[k]  = sigma * $sqrt(1.0 - decay * decay);
             pole_state[k] = (noise != 0) ? sigma * gauss() : 0.0;
+            flicker_sum  += pole_state[k];
         end
     endfunction
 
     function automatic real flicker_step();
-        real sum;
-        sum = 0.0;
-        for (int k = 0; k < Poles; k++) begin
-            if (step_count % pole_every[k] == 0)
-                pole_state[k] = pole_decay[k] * pole_state[k] + pole_kick[k] * gauss();
-            sum += pole_state[k];
+        real next;
+        for (int k = 0; k < Poles && step_count % pole_every[k] == 0; k++) begin
+            next = pole_decay[k] * pole_state[k] + pole_kick[k] * gauss();
+            flicker_sum += next - pole_state[k];
+            pole_state[k] = next;
         end
         step_count++;
-        return sum;
+        return flicker_sum;
     endfunction
 
     // Noise current of one sample, A
