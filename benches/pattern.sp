@@ -32,7 +32,8 @@ tran 200n 922u uic
 compose current values 10e-12 100e-12 1e-9 1e-9 10e-9 10e-9 1e-9 1e-9 30e-9 30e-9 1e-9 1e-9 20e-9 20e-9 5e-9 5e-9
 * gain_error_pct: worst error of the samples of 1 nA and above (a flagged in-range sample counts
 * as 100 %, an unflagged overrange sample by its error); low_error_pa: worst absolute error of the
-* 10 pA and 100 pA samples, referred to the input through the nominal 1 pF and 50 us
+* 10 pA and 100 pA samples, referred to the input through the nominal 1 pF and 50 us, where a
+* flagged sample counts as the full 10 nA
 let gain_error_pct = 0
 let low_error_pa = 0
 let k = 1
@@ -60,6 +61,9 @@ repeat 16
   if level < 0.95e-9
     let counted = 0
     let input_error_pa = 1e12*abs((vzero - vsignal)*1e-12/50e-6 - level)
+    if flag > 0.5
+      let input_error_pa = 10000
+    end
     if input_error_pa > low_error_pa
       let low_error_pa = input_error_pa
     end

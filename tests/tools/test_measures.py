@@ -158,6 +158,12 @@ class PatternTest(DeckTest):
         self.samples[1] -= 3e-12 * SCALE
         self.assertAlmostEqual(self.measure()[1], 3, delta=1e-6)
 
+    def test_flagged_low_current_sample_counts_full_scale(self):
+        self.flags[0] = 1
+        gain_error, low_error = self.measure()
+        self.assertAlmostEqual(gain_error, 0, delta=1e-6)
+        self.assertAlmostEqual(low_error, 10000, delta=1e-6)
+
     def test_missing_strobe_fails(self):
         for strobe in (("zero", 1), ("valid", 16)):
             with self.subTest(strobe=strobe):
