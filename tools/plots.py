@@ -1,0 +1,108 @@
+"""Datasheet plots from a sign-off run's folders; writes doc/*.png (generated, committed with this script)"""
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "slow", "fast")
+SCALE = 50e-6 / 1e-12   # V per A through the nominal Cf and window
+
+
+def read_log(path, pattern, what):
+    if not path.exists():
+        sys.exit(f"plots: {path} is missing; run the sign-off first")
+    rows = [match.groups() for match in re.finditer(pattern, path.read_text(), re.M)]
+    if not rows:
+        sys.exit(f"plots: no {what} lines in {path}")
+    return [tuple(float(value) for value in row) for row in rows]
+
+
+def read_csv(path):
+    if not path.exists():
+        sys.exit(f"plots: {path} is missing; run the sign-off first")
+    with open(path) as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        sys.exit(f"plots: {path} is empty")
+    return {key: [float(row[key]) for row in rows] for key in rows[0]}
+
+
+def transfer(runs, label):
+    pattern = r"^conversion \d+: (\S+) A, sample (\S+) V, deviation (\S+) %"
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.2))
+    for corner in CORNERS:
+        rows = read_log(runs / "inl" / corner / "run.log", pattern, "inl conversion")
+        currents = [row[0] * 1e9 for row in rows]
+        top.plot(currents, [row[1] for row in rows], "o-", ms=3, label=corner)
+        bottom.plot(currents, [row[2] for row in rows], "o", ms=4, label=corner)
+    top.plot([0.1, 10], [0.1e-9 * SCALE, 10e-9 * SCALE], "k:", lw=0.8, label="I x 50 us / 1 pF")
+    top.set_ylabel("sample (V)")
+    top.legend(fontsize=8)
+    top.set_title(f"Transfer and endpoint nonlinearity ({label})", fontsize=9)
+    bottom.set_ylabel("deviation (% of 0.5 V)")
+    bottom.set_xlabel("electrode current (nA)")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "transfer.png", dpi=90)
+
+
+def pattern_plot(runs, label):
+    pattern = r"^conversion (\d+): (\S+) A, sample (\S+) - (\S+) V, flag (\S+), error (\S+) %"
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    for corner in CORNERS:
+        rows = read_log(runs / "pattern" / corner / "run.log", pattern, "pattern conversion")
+        numbers = [row[0] for row in rows]
+        readings = [(row[2] - row[3]) / SCALE * 1e9 for row in rows]
+        axis.plot(numbers, readings, "o-", ms=3, lw=0.8, label=f"sample, {corner}")
+        flagged = [(number, reading) for number, reading, row in zip(numbers, readings, rows) if row[4] > 0.5]
+        if flagged:
+            axis.plot(*zip(*flagged), "kx", ms=7)
+    applied = read_log(runs / "pattern" / "tt" / "run.log", pattern, "pattern conversion")
+    axis.step([row[0] for row in applied], [row[1] * 1e9 for row in applied], "k:", where="mid", lw=0.8,
+              label="applied current")
+    axis.set_yscale("log")
+    axis.set_xlabel("conversion")
+    axis.set_ylabel("current, sample / (50 us / 1 pF) (nA)")
+    axis.set_title(f"Pattern with power-down, x flagged by ovf ({label})", fontsize=9)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "pattern.png", dpi=90)
+
+
+def allan_plot(runs, label):
+    data = read_csv(runs / "allan" / "tt" / "allan.csv")
+    figure, axis = plt.subplots(figsize=(6.4, 4.0))
+    low = [value - bottom for value, bottom in zip(data["adev_fa"], data["low_fa"])]
+    high = [top - value for value, top in zip(data["adev_fa"], data["high_fa"])]
+    axis.errorbar(data["tau_s"], data["adev_fa"], yerr=[low, high], fmt="o-", ms=3, lw=0.8, capsize=2)
+    axis.axhline(100, color="r", lw=0.8, ls="--", label="stretch limit, 100 fA")
+    axis.set_xscale("log")
+    axis.set_yscale("log")
+    axis.set_xlabel("averaging time (s)")
+    axis.set_ylabel("Allan deviation of the input current (fA)")
+    axis.set_title(f"Model record at tt, 95 % bounds ({label})", fontsize=9)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "allan.png", dpi=90)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--runs", default=str(ROOT / "build" / "signoff" / "muna" / "spec"))
+    parser.add_argument("--label", required=True, help="the run that made the figures")
+    arguments = parser.parse_args()
+    runs = Path(arguments.runs)
+    transfer(runs, arguments.label)
+    pattern_plot(runs, arguments.label)
+    allan_plot(runs, arguments.label)
+    print("plots: doc/transfer.png doc/pattern.png doc/allan.png")
+
+
+if __name__ == "__main__":
+    main()
