@@ -1,0 +1,47 @@
+* MUNA integrator noise in each switch configuration
+
+* The blocks are joined as in muna_channel, with the switch drivers held at DC logic levels.
+* model/noise.py adds the parameters, the island node ($DUMIN) and the control section.
+* The 100 MOhm resistors only give the nodes that open switches leave floating an operating
+* point, and carry no noise. Against 1 pF and more they act below 2 kHz, where the difference of
+* the two samples removes what they change.
+
+.include benches/fixture.sp
+
+VDD vdd 0 {vdd}
+VDDL vdd_logic 0 {vdd_logic}
+VI isrc 0 DC 0 AC 1
+VRUN run 0 {vdd_logic}
+VPHI1 phi1 0 0
+VPHI1D phi1d 0 0
+VRST rst 0 0
+VPHI2 phi2 0 0
+
+XEL in vcm isrc vdd muna_electrode
+XREF ibias vdd muna_reference
+XDRV vdd 0 vdd_logic run phi1 phi1d rst phi2 pd pd_b phi1_h phi1d_h rst_h phi2_h muna_drivers
+XBIAS vdd 0 ibias pd pd_b vbp vcp vcn vbn vbuf vcmp vthr muna_bias
+XCORE vdd 0 in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h vbp vcp vcn vbn muna_core
+XBUF vdd 0 azo out out vbuf muna_buffer
+XCMP vdd 0 vdd_logic out vthr vcmp pd pd_b ovr muna_comparator
+XCOUT out 0 cap_cmim w=36.47u l=36.47u
+
+* estimated wiring outside the core, as in muna_channel
+CWIN in 0 50f
+CWAZO azo 0 10f
+
+* operating point only
+RDSUM sum int 100meg noisy=0
+RDDUM dum vcm 100meg noisy=0
+RDAZO azo vcm 100meg noisy=0
+
+* charge left on the input node, seen at int through Cf, with the dummy node that int follows
+ECHARGE1 charge1 0 in 0 {cin/cf}
+ECHARGE charge charge1 dum 0 1
+
+* level that the dummy island keeps once S2d opens, its charge over its capacitance
+EISLAND1 island1 0 dum vcm {cfd/(cfd+cdum)}
+EISLAND island island1 $DUMIN 0 {cdum/(cfd+cdum)}
+
+.options method=gear reltol=1e-4 rshunt=1e12 sparse
+.nodeset v(int)={vdd/2} v(sum)={vdd/2} v(dum)={vdd/2} v(azo)={vdd/2}
