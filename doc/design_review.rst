@@ -24,7 +24,7 @@ or says why there is none yet.
      - In hold and gap the loop had about 28 deg of margin, because C_AZ does not load ``int`` while S4 is open.
      - serious
      - A fixed 4 pF C_L at ``int``.
-     - ``loop`` over reset, both auto-zero cycles, hold and gap, integrate, overrange and wake. The noise estimate is not run yet (datasheet, pending).
+     - ``loop`` over reset, both auto-zero cycles, hold and gap, integrate, overrange and wake; ``noise``, the per-sample estimate from ``.noise`` with C_L in every configuration (8.89 pA at tt, document "Error budget").
    * - R3
      - A threshold 0.6 V below ``vcm`` at 3.3 V flags every full-scale sample at 3.0 V with the low MIM corner.
      - serious
@@ -69,7 +69,7 @@ or says why there is none yet.
      - The dummy node was reset with only Cf' attached, 17 pA rms per sample.
      - serious
      - S1d also closes during the reset and opens one cycle after S2d.
-     - Directed controller test for the sequence. The per-sample noise estimate is not run yet (datasheet, pending).
+     - Directed controller test for the sequence; ``noise`` names the dummy node's term in the per-sample estimate from ``.noise`` (5.96 pA at tt, document "Error budget").
    * - R12
      - While integrating I the OTA sinks 5I, so ``in`` sits 5I/gm above virtual ground, and the charge on Cp carries the previous current into the next sample (about 19 % after 30 nA falls to 1 nA).
      - serious

@@ -156,6 +156,7 @@ The ADC's two samples are read at the rising edges of `zero` and `valid`.
 | pattern | 10 pA to 30 nA, with 10 to 1, 30 to 1 and 20 to 5 nA steps and a power-down inside | `gain_error_pct`, `low_error_pa` |
 | loop | integrator loop broken at the OTA's output inside the core, in seven switch configurations (AC) | `phase_margin_deg`, `ota_gain_db` |
 | buffer | buffer loop broken at `fb`, 2 pF load (AC) | `phase_margin_deg` |
+| noise | the integrator in five switch configurations (`.noise`), an rppd and two closed switches | `white_pa` and its terms, `en_1hz_uv`, `flicker_k`, `flicker_floor_fa` |
 | core | the core alone with its bias, drivers and buffer, 200 fC into `in` (core configuration) | `gain_error_pct` |
 
 In `pattern`, `gain_error_pct` is the worst error of the samples of 1 nA and above against
@@ -169,6 +170,12 @@ The drawn core holds the OTA and the switch network on one net `int`, so `loop` 
 bench: `benches/loop.py` copies `muna_core` from the netlist that signoff hands it, moves the
 OTA's two output devices from `int` to a new port, and runs `benches/loop.sp` with Middlebrook's
 injection there. The parasitics of `int` stay on the switch side.
+
+`noise` is a command bench too. `model/noise.py` takes every level that a switch freezes from a
+`.noise` run of the configuration before it opens and combines them as the two samples do, so its
+figures are an estimate from `.noise`, because ngspice has no periodic noise analysis. The model
+bench calls its `estimate()` at its own corner. The figures and the method are in the document
+"Error budget", section Noise per sample.
 
 The blocks' own benches, each loaded by its next stage, are in `benches/blocks/`. They run under
 `signoff sim sweeps/crossings.toml BENCH --corner tt` (or any corner there) and are not part of

@@ -37,10 +37,81 @@ corner that gave the worst value, unless another run is named.
 
 | row | limit | budget | terms | simulated |
 |---|---|---|---|---|
-| noise per sample, tt | none | 9 pA rms | OTA noise into C_L times the noise gain (Cp + Cf) / Cf, doubled in power by the two-sample difference; kT/C on Cp when S1 opens; the dummy node's reset noise moved by Cp; the buffer at both samples | not run: the `.noise` estimate waits for the datasheet |
+| noise per sample, tt | none | 9 pA rms | OTA noise into C_L times the noise gain (Cp + Cf) / Cf, doubled in power by the two-sample difference; kT/C on Cp when S1 opens; the dummy node's reset noise moved by Cp; the buffer at both samples | 8.89 pA rms, tt, an estimate from `.noise` (below) |
 | integrator loop phase margin | 60 deg | 65 deg | the fixed 4 pF C_L at `int` in every configuration, feedback factor up to 0.8 in reset and auto-zero | 73.8 deg, fast |
 | OTA gain | 70 dB (our row) | 80 dB | folded cascode with cascoded PMOS mirror | 94.9 dB, slow |
 | buffer phase margin | 60 deg | 65 deg | Miller capacitor 1.35 pF with a left-half-plane zero, 2 pF load | 74.4 deg, fast (schematic buffer) |
 
-The noise budget is the plan's estimate and is not yet checked by a run; it stands on the pending
-list with the datasheet.
+## Noise per sample
+
+The noise per sample is an estimate from `.noise`, because ngspice has no periodic noise analysis.
+The bench `noise` (`model/noise.py`) simulates the extracted core with the schematic bias,
+drivers, buffer and comparator, and holds the switch drivers at DC levels for each switch
+configuration. Every level that a switch freezes is taken from a `.noise` run of the
+configuration that holds just before the switch opens, and the levels are combined as the
+difference of the zero and signal samples combines them. For example, the charge that Cp carries
+into a sample is Cp times the difference of the input node's level as S1 opens after the settle
+phase and after the integrate phase, 50 us apart. The levels that both samples share (Cf's reset,
+C_AZ as S4 opens, the dummy island between its resets) cancel and are left out. Every term is
+referred to the input through the nominal 1 pF and 50 us.
+
+The densities are integrated from 0.1 Hz to 1 GHz. The two-sample difference leaves under 0.05 %
+of the noise power below 1 kHz. The integrator's loop with C_L ends the OTA's terms near 1 MHz, but
+the switches freeze faster modes, the fastest being S1d between Cf' and Cdum near 100 MHz, so the
+upper edge is ten times that. Above 1 GHz the densities come from modes inside one node, such as
+the MIM plate resistance, which no switch freezes. Carrying the integral on to 100 GHz would add
+3.7 to 4.6 % to the noise power.
+
+| term (estimate from `.noise`) | first order, tt | tt | slow | fast |
+|---|---|---|---|---|
+| OTA and bias: on Cp at both S1 openings, on the dummy island through `vcm` in the resets, at `int` in both samples | 4.28 pA | 5.22 pA | 4.86 pA | 5.74 pA |
+| kT/C on Cp: S1's noise as S1 opens after settle and after integrate | 4.08 pA | 1.94 pA | 1.99 pA | 1.95 pA |
+| dummy node: both island resets moved by Cp, and S1d's own openings | 5.52 pA | 5.96 pA | 5.48 pA | 6.66 pA |
+| buffer at both samples | 2.73 pA | 3.46 pA | 3.49 pA | 3.60 pA |
+| S2, S4, drivers, comparator, MIM plates | | 0.79 pA | 0.73 pA | 0.87 pA |
+| white noise per sample, root sum of squares | 8.54 pA | 8.89 pA | 8.38 pA | 9.74 pA |
+
+The first-order figures follow the MUNA architecture, section Budgets. The OTA's is 2kT(Cp + Cf) / (Cf C_L) at `int`, doubled by
+the two samples. Our OTA term is 22 % above it at tt, because the folding sinks and the mirror
+add about as much as the input pair, and the bias lines add 1.3 pA. The Cp term's first order is
+one kT/Cp. S1's noise falls across Cp only within the loop's bandwidth, and above it mostly across
+the small capacitance of `sum`, so even two openings leave less than half of that. The dummy term's
+first order is two fresh kT/C samples on 11 pF moved by Cp (R19). The island's kT/C is shared
+between S2d, S1d and the electrode model's 10 kOhm to `vcm`, and after the settle reset it holds
+19.3 uV at tt against 19.4 uV for kT/11 pF. In the reset phase the OTA adds to it through C_AZ and
+S4 onto `vcm`. The buffer's block bench gives 96.5 uV at `out` up to 10 MHz, 2.73 pA for two
+samples, and this bench gives 95.6 uV there. Between 10 MHz and 1 GHz the buffer still passes
+78 uV, most of it from the nulling resistor and the output stage, which brings the term to
+3.46 pA. An ADC that samples with less bandwidth sees less of it.
+
+At tt the total meets the 9 pA budget, although the OTA (5.2 against 5 pA) and the buffer (3.5
+against 3 pA) are over their shares and the Cp term is well under its share. The electrode's own
+1 GOhm is left out, and it adds 0.41 pA over a 50 us window at 27 C.
+
+The flicker that auto-zero leaves is the input node's wander across the electrode's 1 GOhm. Its
+input current has S_i(f) = K / f with K = (e_n(1 Hz) / 1 GOhm)^2, where e_n is the density at
+`in` in the integrate configuration, and its Allan deviation is flat at sqrt(2 ln 2 K).
+
+| figure (estimate from `.noise`) | tt | slow | fast |
+|---|---|---|---|
+| e_n at 1 Hz | 3.99 uV/sqrt(Hz) | 3.90 uV/sqrt(Hz) | 4.20 uV/sqrt(Hz) |
+| slope of the power density, 0.1 to 10 Hz | -1.10 | -1.11 | -1.10 |
+| K | 1.60e-29 A^2 | 1.52e-29 A^2 | 1.76e-29 A^2 |
+| flicker floor of the Allan deviation | 4.70 fA | 4.59 fA | 4.94 fA |
+
+The design review of the plan (R19) quotes an earlier OTA run of 4.1 uV/sqrt(Hz) and a floor near 5 fA, close
+to these. With 8.89 pA per sample every 55 us, the white noise gives 66 fA at 1 s and reaches the
+flicker floor near 200 s.
+
+Each run also checks the kit. One rppd with no current through it makes 1.000 of its 4kTR at every
+corner, and closed hv switches of the sizes of S1 and S4 make 1.012 to 1.013 of theirs. Every
+density in every configuration is finite and not negative, each closed switch adds noise at every
+frequency, and the device densities add up to the output's within 1 %. The decks set the Sparse
+solver, because KLU breaks `.noise`. The integrate configuration's spectrum (`frequency_hz`,
+`int_v_per_rthz`, `input_v_per_rthz`) is written to `noise_spectrum.csv` in the run folder for the
+datasheet. Below about 2 kHz the bench's 100 MOhm across Cf, which only sets the operating point,
+shapes the density at `int`.
+
+The figures come from `signoff sim signoff/muna.toml noise --corner tt`, then `--corner slow` and
+`--corner fast`, at commit 4b570e6 of the branch wt-noise. Each corner took about 13 s of CPU time
+on one thread.
