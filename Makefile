@@ -1,6 +1,6 @@
 # MUNA build and tests
 
-.PHONY: all test test-tools demo venv clean
+.PHONY: all test test-tools demo plots venv clean
 
 all: ctrl
 
@@ -32,6 +32,11 @@ test-tools: venv
 
 demo: all venv
 	$(PYTHON) tools/demo.py
+
+# datasheet plots from the last sign-off run; RUN names that run in every title
+plots: venv
+	@test -n "$(RUN)" || { echo "make plots RUN='the run that made the figures'" >&2; exit 1; }
+	$(PYTHON) tools/plots.py --label "$(RUN)"
 
 clean:
 	rm -rf build

@@ -80,7 +80,15 @@ def allan_plot(runs, label):
     figure, axis = plt.subplots(figsize=(6.4, 4.0))
     low = [value - bottom for value, bottom in zip(data["adev_fa"], data["low_fa"])]
     high = [top - value for value, top in zip(data["adev_fa"], data["high_fa"])]
-    axis.errorbar(data["tau_s"], data["adev_fa"], yerr=[low, high], fmt="o-", ms=3, lw=0.8, capsize=2)
+    axis.errorbar(data["tau_s"], data["adev_fa"], yerr=[low, high], fmt="o-", ms=3, lw=0.8, capsize=2,
+                  label="model record")
+    log = runs / "allan" / "tt" / "command.log"
+    (white,), = read_log(log, r"^noise_white_pa = (\S+)", "white noise")
+    (floor,), = read_log(log, r"^floor_fa = (\S+)", "flicker floor")
+    taus = data["tau_s"]
+    axis.plot(taus, [white * 1e3 * (55e-6 / tau) ** 0.5 for tau in taus], "k:", lw=0.8,
+              label=f"white, {white:.2f} pA a sample")
+    axis.axhline(floor, color="k", lw=0.8, ls="-.", label=f"flicker floor, {floor:.1f} fA")
     axis.axhline(100, color="r", lw=0.8, ls="--", label="stretch limit, 100 fA")
     axis.set_xscale("log")
     axis.set_yscale("log")
@@ -92,6 +100,22 @@ def allan_plot(runs, label):
     figure.savefig(ROOT / "doc" / "allan.png", dpi=90)
 
 
+def noise_plot(runs, label):
+    data = read_csv(runs / "noise" / "tt" / "noise_spectrum.csv")
+    figure, axis = plt.subplots(figsize=(6.4, 4.0))
+    axis.loglog(data["frequency_hz"], [value * 1e9 for value in data["int_v_per_rthz"]], lw=0.9,
+                label="at int")
+    axis.loglog(data["frequency_hz"], [value * 1e9 for value in data["input_v_per_rthz"]], lw=0.9,
+                label="referred to the OTA input")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("noise density (nV/sqrt(Hz))")
+    axis.set_title(f"Integrate configuration at tt, .noise estimate ({label})", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(True, which="major", lw=0.3)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "noise.png", dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--runs", default=str(ROOT / "build" / "signoff" / "muna" / "spec"))
@@ -101,7 +125,8 @@ def main():
     transfer(runs, arguments.label)
     pattern_plot(runs, arguments.label)
     allan_plot(runs, arguments.label)
-    print("plots: doc/transfer.png doc/pattern.png doc/allan.png")
+    noise_plot(runs, arguments.label)
+    print("plots: doc/transfer.png doc/pattern.png doc/allan.png doc/noise.png")
 
 
 if __name__ == "__main__":
