@@ -173,8 +173,8 @@ injection there. The parasitics of `int` stay on the switch side.
 
 `noise` is a command bench too. `model/noise.py` takes every level that a switch freezes from a
 `.noise` run of the configuration before it opens and combines them as the two samples do, so its
-figures are an estimate from `.noise`, because ngspice has no periodic noise analysis. The model
-bench calls its `estimate()` at its own corner. The figures and the method are in the document
+figures are an estimate from `.noise`, because ngspice has no periodic noise analysis. The allan
+bench calls its `estimate()` again at its own corner to size the model's noise. The figures and the method are in the document
 "Error budget", section Noise per sample.
 
 The blocks' own benches, each loaded by its next stage, are in `benches/blocks/`. They run under
