@@ -1,0 +1,427 @@
+// Self-checking bench of muna_ctrl driving the channel model
+`timescale 1ns/1ps
+
+module tb_controller;
+
+    // The controller sees the comparator through two synchroniser flops and acts through its
+    // output register, so a trip in cycle p first moves a switch at the edge into cycle p + 3.
+    localparam int  Latency   = 3;
+    localparam int  TripLast  = 52;
+    localparam int  CycleLast = 54;
+    localparam real Window    = 50.0e-6;
+    localparam real Base      = 5.0e-9;
+
+    // With noise off the model delivers the collected charge over Cf to rounding, so 0.1 % of the
+    // sample is a twentieth of what one clock of collection time (2 %) would move it.
+    localparam real Tolerance = 1.0e-3;
+
+    // Stop by simulated time if the stimulus hangs on a cycle that never comes
+    localparam real WatchdogUs = 20000.0;
+
+    // Clock, gated so that it can stop at either level
+    logic clk = 1'b0;
+    logic clock_on = 1'b1;
+    always #500 if (clock_on) clk = ~clk;
+
+    // Pins
+    logic rst_n;
+    logic en;
+    logic force_on = 1'b0;
+    logic force_level = 1'b0;
+    logic comparator;
+    real  i_in = Base;
+    real  out;
+    wire  ovr = force_on ? force_level : comparator;
+    wire  run, phi1, phi1d, rst, phi2, zero, valid, ovf;
+
+    muna_ctrl controller (.*);
+    muna_model channel (.run, .phi1, .phi1d, .rst, .phi2, .i_in, .out, .ovr(comparator));
+
+    // Results
+    int failures = 0;
+    int unknown_outputs = 0;
+    int cycles_checked = 0;
+    int samples_checked = 0;
+    int flags_checked = 0;
+
+    function automatic string stamp();
+        return $sformatf("%0.3f us", $realtime / 1000.0);
+    endfunction
+
+    task automatic fail(input string message);
+        failures++;
+        $display("FAIL %s: %s", stamp(), message);
+    endtask
+
+    // Reference sequencer
+    int  position = 0;          // rising edges since the clear was released
+    int  cycle = -1;            // wake or conversion cycle, -1 before run rises
+    bit  waking = 1'b0;
+    int  conversion = 0;
+    int  trip_from = 0;         // first cycle with the overrange reset, 0 for none
+    bit  flag_pending = 1'b0;
+    bit  flag_expected = 1'b0;  // ovf due with the sample just closed
+    int  flag_cycle = -1;       // first integrate cycle with the comparator high
+    int  flag_cycle_closed = -1;
+    bit  window_steady = 1'b0;
+    real window_current = 0.0;
+    real window_start = 0.0;
+    bit  sample_known = 1'b0;
+    real sample_current = 0.0;
+    int  target_cycle = -1;     // cycle in which the stimulus makes out cross the trip level
+    int  crossing_cycle = -1;
+    real last_rise = -1.0;
+    real last_clear = -1.0;
+    event stepped;
+
+    function automatic string where_text();
+        if (cycle < 0)
+            return "before run";
+        if (waking)
+            return $sformatf("wake cycle %0d", cycle);
+        return $sformatf("conversion %0d cycle %0d", conversion, cycle);
+    endfunction
+
+    task automatic clear_reference();
+        position = 0;
+        cycle = -1;
+        waking = 1'b0;
+        trip_from = 0;
+        flag_pending = 1'b0;
+        flag_expected = 1'b0;
+        window_steady = 1'b0;
+        sample_known = 1'b0;
+    endtask
+
+    // Conversion closes at the edge into cycle 0
+    task automatic close_conversion();
+        if (crossing_cycle != target_cycle)
+            fail($sformatf("stimulus of conversion %0d: out crossed the trip level in cycle %0d, aimed at %0d",
+                           conversion, crossing_cycle, target_cycle));
+        flag_expected = flag_pending;
+        flag_cycle_closed = flag_pending ? flag_cycle : -1;
+        sample_known = window_steady && !flag_pending;
+        sample_current = window_current;
+        flag_pending = 1'b0;
+        trip_from = 0;
+    endtask
+
+    task automatic open_window();
+        conversion++;
+        window_steady = 1'b1;
+        window_current = i_in;
+        window_start = $realtime;
+        crossing_cycle = -1;
+    endtask
+
+    task automatic advance_reference();
+        // Comparator at the end of the cycle just ended
+        if (!waking && cycle >= 12 && ovr === 1'b1) begin
+            if (!flag_pending)
+                flag_cycle = cycle;
+            flag_pending = 1'b1;
+            if (trip_from == 0 && cycle + Latency <= TripLast)
+                trip_from = cycle + Latency;
+        end
+
+        position++;
+        if (position < 2) begin
+            waking = 1'b0;
+            cycle = -1;
+        end else if (position < 12) begin
+            waking = 1'b1;
+            cycle = position - 2;
+        end else begin
+            waking = 1'b0;
+            cycle = (position - 12 + 5) % (CycleLast + 1);
+        end
+
+        if (!waking && cycle == 0)
+            close_conversion();
+        if (!waking && cycle == 5)
+            open_window();
+    endtask
+
+    always @(negedge rst_n or negedge en) begin
+        last_clear = $realtime;
+        clear_reference();
+    end
+
+    always @(posedge clk) begin
+        last_rise = $realtime;
+        if (rst_n === 1'b1 && en === 1'b1)
+            advance_reference();
+        else
+            clear_reference();
+        -> stepped;
+    end
+
+    always @(i_in) window_steady = 1'b0;
+
+    always @(posedge comparator)
+        if (!waking && cycle >= 12 && crossing_cycle < 0)
+            crossing_cycle = cycle;
+
+    // Phase table as {run, phi1, phi1d, rst, phi2, zero, valid}
+    function automatic logic [6:0] expected_row();
+        logic [6:0] row;
+        if (cycle < 0)
+            return 7'b0000000;
+        if (waking)
+            return (cycle <= 7) ? 7'b1111100 : 7'b1110000;
+        case (cycle)
+            0, 5, 10: row = 7'b1000000;
+            1:        row = 7'b1000001;
+            2:        row = 7'b1111000;
+            3, 4:     row = 7'b1110000;
+            6, 7:     row = 7'b1011100;
+            8:        row = 7'b1010100;
+            9:        row = 7'b1000100;
+            11:       row = 7'b1000010;
+            default:  row = 7'b1110000;
+        endcase
+        if (trip_from > 0 && cycle >= trip_from && cycle <= TripLast)
+            row[3] = 1'b1;
+        return row;
+    endfunction
+
+    // Unknown outputs
+    logic [7:0] outputs;
+    assign outputs = {run, phi1, phi1d, rst, phi2, zero, valid, ovf};
+    string output_names [8] = '{"ovf", "valid", "zero", "phi2", "rst", "phi1d", "phi1", "run"};
+
+    task automatic count_unknowns(input string label);
+        for (int k = 0; k < 8; k++)
+            if ($isunknown(outputs[k])) begin
+                unknown_outputs++;
+                $display("UNKNOWN %s: %s is %b (%s)", stamp(), output_names[k], outputs[k], label);
+            end
+    endtask
+
+    // Every cycle, 100 ns after its rising edge
+    always @(posedge clk) begin
+        logic [6:0] want;
+        #100;
+        want = expected_row();
+        cycles_checked++;
+        count_unknowns(where_text());
+        if ({run, phi1, phi1d, rst, phi2, zero, valid} !== want)
+            fail($sformatf("%s: run phi1 phi1d rst phi2 zero valid = %b, table gives %b",
+                           where_text(), {run, phi1, phi1d, rst, phi2, zero, valid}, want));
+    end
+
+    task automatic check_cleared(input string label);
+        count_unknowns(label);
+        if (outputs !== 8'b0)
+            fail($sformatf("%s: outputs %b, all should be low", label, outputs));
+    endtask
+
+    // Edges fall on a rising clock edge or on the clear, once, and ovf moves only into cycle 0
+    logic [7:0] outputs_before = 8'bx;
+    real        changed_at [8] = '{-1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0};
+
+    always @(outputs) begin
+        for (int k = 0; k < 8; k++)
+            if (outputs[k] !== outputs_before[k]) begin
+                if ($realtime != last_rise && $realtime != last_clear)
+                    fail($sformatf("%s changed to %b away from a clock edge or clear", output_names[k], outputs[k]));
+                else if (changed_at[k] == $realtime)
+                    fail($sformatf("%s changed twice at one instant", output_names[k]));
+                else if (k == 0 && $realtime != last_clear && !(cycle == 0 && !waking))
+                    fail($sformatf("ovf changed to %b in %s, not at the edge into cycle 0", ovf, where_text()));
+                changed_at[k] = $realtime;
+            end
+        outputs_before = outputs;
+    end
+
+    // Strobes and the delivered sample
+    real zero_out = 0.0;
+    real zero_time = -1.0;
+
+    always @(posedge zero) begin
+        zero_out = out;
+        zero_time = $realtime;
+    end
+
+    always @(posedge valid) begin
+        real want, got;
+        string trips;
+        flags_checked++;
+        if (flag_expected)
+            trips = $sformatf("tripped in cycle %0d", flag_cycle_closed);
+        else
+            trips = "did not trip in integrate";
+        if (ovf !== flag_expected)
+            fail($sformatf("ovf = %b with valid in %s, but the comparator %s", ovf, where_text(), trips));
+        if (sample_known) begin
+            want = (sample_current + channel.i_leak + channel.i_off) * Window / channel.cf
+                   * (1.0 - channel.gain_loss);
+            got = zero_out - out;
+            samples_checked++;
+            if (zero_time < window_start)
+                fail($sformatf("valid in %s without zero since the window opened", where_text()));
+            else if (got - want > Tolerance * want || want - got > Tolerance * want)
+                fail($sformatf("sample %.6f V, %.3e A gives %.6f V", got, sample_current, want));
+        end
+    end
+
+    // Stimulus helpers
+    task automatic at_cycle(input int target, input real delay);
+        do @(stepped); while (waking || cycle != target);
+        #(delay);
+    endtask
+
+    task automatic at_wake(input int target, input real delay);
+        do @(stepped); while (!waking || cycle != target);
+        #(delay);
+    endtask
+
+    task automatic cycles(input int count, input real delay);
+        repeat (count) @(stepped);
+        #(delay);
+    endtask
+
+    // Current that takes out across the trip level 450 ns into cycle p of its window
+    function automatic real trip_current(input int p);
+        real charge;
+        charge = (channel.v_zero - channel.v_thr) * channel.cf / (1.0 - channel.gain_loss);
+        return charge / ((p - 5) * 1.0e-6 + 450.0e-9) - channel.i_leak - channel.i_off;
+    endfunction
+
+    // One conversion tripped in cycle p, current set in its settle phase, then a clean one
+    task automatic trip_then_clean(input int p);
+        at_cycle(2, 300);
+        i_in = trip_current(p);
+        target_cycle = p;
+        at_cycle(2, 300);
+        i_in = Base;
+        target_cycle = -1;
+    endtask
+
+    task automatic finish();
+        $display("checked %0d cycles, %0d strobes with ovf, %0d samples within %.2f %%",
+                 cycles_checked, flags_checked, samples_checked, 100.0 * Tolerance);
+        if (samples_checked == 0)
+            fail("no sample was checked");
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    endtask
+
+    initial begin
+        #(WatchdogUs * 1000.0);
+        fail($sformatf("watchdog: the stimulus still waits in %s", where_text()));
+        finish();
+    end
+
+    initial begin
+        // Reset with the clock running
+        // Drive both after time zero so that the asynchronous clear sees an edge.
+        #1 rst_n = 1'b0;
+        en = 1'b0;
+        #1 check_cleared("after reset");
+        cycles(3, 300);
+        rst_n = 1'b1;
+        cycles(3, 600);
+
+        // Wake with the comparator held high through the wake reset and cycles 5 to 9
+        force_on = 1'b1;
+        force_level = 1'b1;
+        en = 1'b1;
+        at_cycle(10, 300);
+        force_on = 1'b0;
+
+        // Clean conversions
+        at_cycle(0, 300);
+        at_cycle(0, 300);
+
+        // Trip in each integrate cycle, each followed by a clean conversion
+        for (int p = 12; p <= CycleLast; p++)
+            trip_then_clean(p);
+
+        // Comparator high outside integrate: hold, settle, reset and auto-zero, then the gap
+        at_cycle(0, 300);
+        force_on = 1'b1;
+        at_cycle(10, 300);
+        force_on = 1'b0;
+        at_cycle(0, 300);
+        at_cycle(10, 300);
+        force_on = 1'b1;
+        at_cycle(12, 300);
+        force_on = 1'b0;
+        at_cycle(0, 300);
+
+        // en falls with the clock stopped high, valid and ovf high after a trip
+        at_cycle(2, 300);
+        i_in = trip_current(30);
+        target_cycle = 30;
+        at_cycle(1, 300);
+        clock_on = 1'b0;
+        #1000 en = 1'b0;
+        #1 check_cleared("en low, clock stopped high");
+        #5000 check_cleared("en low, clock stopped high, 5 us on");
+        i_in = Base;
+        target_cycle = -1;
+        en = 1'b1;
+        #4000 check_cleared("en high, clock still stopped");
+        clock_on = 1'b1;
+
+        // en falls with the clock stopped low in the wake reset, every switch closed
+        at_wake(3, 800);
+        clock_on = 1'b0;
+        #700 en = 1'b0;
+        #1 check_cleared("en low in the wake reset, clock stopped low");
+        #5000 check_cleared("en low, clock stopped low, 5 us on");
+        clock_on = 1'b1;
+        cycles(3, 700);
+        en = 1'b1;
+        at_cycle(0, 300);
+
+        // Wake-ups from mid-conversion: integrate, a 300 ns dip in the reset phase, an
+        // overrange reset with its flag pending, and the wake reset itself
+        at_cycle(30, 300);
+        en = 1'b0;
+        #1 check_cleared("en low in integrate");
+        cycles(3, 700);
+        en = 1'b1;
+        at_cycle(0, 300);
+
+        at_cycle(7, 300);
+        en = 1'b0;
+        #1 check_cleared("en low in the reset phase");
+        #299 en = 1'b1;
+        at_cycle(0, 300);
+
+        at_cycle(2, 300);
+        i_in = trip_current(20);
+        target_cycle = 20;
+        at_cycle(40, 300);
+        en = 1'b0;
+        #1 check_cleared("en low in an overrange reset");
+        i_in = Base;
+        target_cycle = -1;
+        cycles(2, 900);
+        en = 1'b1;
+
+        at_wake(8, 300);
+        en = 1'b0;
+        #1 check_cleared("en low in the wake reset");
+        cycles(1, 500);
+        en = 1'b1;
+        at_cycle(0, 300);
+
+        // rst_n low mid-conversion
+        at_cycle(20, 300);
+        rst_n = 1'b0;
+        #1 check_cleared("rst_n low in integrate");
+        cycles(3, 700);
+        rst_n = 1'b1;
+
+        // Two clean conversions after the last wake
+        at_cycle(0, 300);
+        at_cycle(0, 300);
+        at_cycle(2, 300);
+        finish();
+    end
+
+endmodule
