@@ -8,6 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
 include mk/ctrl.mk
+include mk/flow.mk
 include mk/layout.mk
 include mk/crossings.mk
 

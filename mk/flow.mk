@@ -1,0 +1,6 @@
+# Stock OpenROAD flow on the controller, outputs in build/flow
+
+.PHONY: flow
+
+flow:
+	flow/run.sh build/flow
