@@ -24,7 +24,7 @@ module muna_ctrl (
     localparam int WakeLast     = 9;
     localparam int WakeExit     = 5;
     localparam int CycleLast    = 54;
-    localparam int TripFirst    = 13;
+    localparam int TripFirst    = 15;
     localparam int TripLast     = 52;
 
     logic       clear_n;
@@ -62,8 +62,9 @@ module muna_ctrl (
     end
 
     // Overrange windows
-    // The sample taken at the edge into cycle c reflects ovr during cycle c-1,
-    // so integrate (12 to 54) is seen at the edges into 13 to 54 and 0.
+    // The synchronised sample used at the edge into cycle c is ovr at the end of cycle c-3,
+    // so integrate (12 to 54) arrives at the edges into 15 to 54 and 0 to 2. ovf is set at
+    // the edge into 0, ahead of valid, so a trip in cycle 53 or 54 is not flagged.
     always_comb begin
         sample_ovr = ovr_sync && run_next && !wake_next
                      && (cycle_next >= 6'(TripFirst) || cycle_next == 6'd0);
