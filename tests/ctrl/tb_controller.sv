@@ -3,13 +3,20 @@
 
 module tb_controller;
 
-    // The controller sees the comparator through two synchroniser flops and acts through its
-    // output register, so a trip in cycle p first moves a switch at the edge into cycle p + 3.
-    localparam int  Latency   = 3;
-    localparam int  TripLast  = 52;
-    localparam int  CycleLast = 54;
-    localparam real Window    = 50.0e-6;
-    localparam real Base      = 5.0e-9;
+    // Sequence
+    localparam int  WakeCycles     = 10;
+    localparam int  WakeExit       = 5;
+    localparam int  IntegrateFirst = 12;
+    localparam int  CycleLast      = 54;
+    localparam real Window         = 50.0e-6;
+    localparam real Base           = 5.0e-9;
+
+    // A trip in any integrate cycle flags the sample, and one that the controller sees by cycle 52
+    // also closes S2 and S2d until cycle 53. The controller sees the comparator through two
+    // synchroniser flops and acts through its output register, so a trip in cycle p first moves
+    // a switch at the edge into cycle p + 3.
+    localparam int  TripLast       = 52;
+    localparam int  Latency        = 3;
 
     // With noise off the model delivers the collected charge over Cf to rounding, so 0.1 % of the
     // sample is a twentieth of what one clock of collection time (2 %) would move it.
@@ -116,7 +123,7 @@ module tb_controller;
 
     task automatic advance_reference();
         // Comparator at the end of the cycle just ended
-        if (!waking && cycle >= 12 && ovr === 1'b1) begin
+        if (!waking && cycle >= IntegrateFirst && ovr === 1'b1) begin
             if (!flag_pending)
                 flag_cycle = cycle;
             flag_pending = 1'b1;
@@ -124,16 +131,17 @@ module tb_controller;
                 trip_from = cycle + Latency;
         end
 
+        // run rises at the second edge after the release, with wake cycle 0
         position++;
         if (position < 2) begin
             waking = 1'b0;
             cycle = -1;
-        end else if (position < 12) begin
+        end else if (position < 2 + WakeCycles) begin
             waking = 1'b1;
             cycle = position - 2;
         end else begin
             waking = 1'b0;
-            cycle = (position - 12 + 5) % (CycleLast + 1);
+            cycle = (position - 2 - WakeCycles + WakeExit) % (CycleLast + 1);
         end
 
         if (!waking && cycle == 0)
@@ -159,7 +167,7 @@ module tb_controller;
     always @(i_in) window_steady = 1'b0;
 
     always @(posedge comparator)
-        if (!waking && cycle >= 12 && crossing_cycle < 0)
+        if (!waking && cycle >= IntegrateFirst && crossing_cycle < 0)
             crossing_cycle = cycle;
 
     // Phase table as {run, phi1, phi1d, rst, phi2, zero, valid}
@@ -336,7 +344,7 @@ module tb_controller;
         at_cycle(0, 300);
 
         // Trip in each integrate cycle, each followed by a clean conversion
-        for (int p = 12; p <= CycleLast; p++)
+        for (int p = IntegrateFirst; p <= CycleLast; p++)
             trip_then_clean(p);
 
         // Comparator high outside integrate: hold, settle, reset and auto-zero, then the gap
