@@ -13,6 +13,8 @@ orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HO
 "${orfs[@]}" "$work/logs/ihp-sg13g2/muna_ctrl/base/6_report.log"
 
 # One corner loaded at a time
+# make run hides the tool's exit status behind tee, so old figure files go first.
+rm -f "$work"/reports/ihp-sg13g2/muna_ctrl/base/timing_*.txt
 for corner in slow fast; do
     MUNA_CORNER=$corner "${orfs[@]}" run RUN_SCRIPT="$root/flow/timing.tcl" RUN_LOG_NAME_STEM="timing_$corner"
 done
