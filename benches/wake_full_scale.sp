@@ -1,0 +1,52 @@
+* MUNA wake-up at full scale: 10 nA flows through a power-down, then en rises
+
+.include cells/muna_channel.sp
+.include benches/fixture.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* In power-down in is high impedance and 10 nA lifts it at 1 V/ms toward its balance 10 V above
+* mid-rail, which only the pad's clamp stops. No clamp is modelled, so in starts at vdd.
+.ic v(in)={vdd}
+VDD vdd 0 PWL(0 0 1u {vdd})
+VDDL vdd_logic 0 {vdd_logic}
+VI isrc 0 10
+VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic})
+
+XEL in vcm isrc vdd muna_electrode
+XREF ibias vdd muna_reference
+XLOG clk en rst_n en_src vdd_logic muna_logic_in
+XDUT vdd vdd_logic 0 in vcm ibias out clk rst_n en zero valid ovf muna_channel
+XCOUT out 0 cap_cmim w=36.47u l=36.47u
+
+.options method=gear reltol=1e-3
+.control
+set num_threads=1
+save out zero valid ovf
+tran 200n 177u uic
+
+let sample = vector(3)
+let flags = vector(3)
+let k = 1
+repeat 3
+  let vzero = -99
+  let vsignal = -99
+  let flag = -99
+  meas tran vzero find v(out) when v(zero)=0.5 rise=$&k
+  meas tran vsignal find v(out) when v(valid)=0.5 rise=$&k
+  meas tran flag find v(ovf) when v(valid)=0.5 rise=$&k
+  if vzero < 0.01 or vsignal < 0.01 or flag < -9
+    echo "wake_full_scale: conversion $&k strobe missing"
+    quit 1
+  end
+  let sample[k-1] = vzero - vsignal
+  let flags[k-1] = flag
+  echo "conversion $&k: sample $&vzero - $&vsignal V, flag $&flag"
+  let k = k + 1
+end
+let first_v = sample[0]
+let settled_v = sample[2]
+let first_error_pct = 100*(sample[0] - sample[2])/sample[2]
+let first_flagged = flags[0] gt 0.5
+print first_v settled_v first_error_pct first_flagged
+.endc
+.end
