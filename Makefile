@@ -21,7 +21,7 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # the whole sign-off, then what is still open
-test: all venv layout test-ctrl synth-ctrl test-tools
+test: all venv layout synth-ctrl test-tools
 	signoff run signoff/muna_core.toml
 	signoff run signoff/muna.toml
 	@echo "--- signoff/pending"

@@ -19,7 +19,7 @@ or says why there is none yet.
      - 30 nA for one conversion, then 1 nA: with S1 opened on overrange, Cp kept 0.87 pC and the next unflagged sample read 84 % high.
      - serious
      - On overrange S2 and S2d close, S1 and S1d stay closed, S2 reopens at cycle 53 and the sample is flagged.
-     - ``pattern`` (30 nA to 1 nA, 20 nA to 5 nA; a flagged in-range sample counts as 100 %); ``loop`` (S1 and S2 closed); directed controller test.
+     - ``pattern`` (30 nA to 1 nA, 20 nA to 5 nA; a flagged in-range sample counts as 100 %); ``loop`` (S1 and S2 closed); ``controller`` bench.
    * - R2
      - In hold and gap the loop had about 28 deg of margin, because C_AZ does not load ``int`` while S4 is open.
      - serious
@@ -49,7 +49,7 @@ or says why there is none yet.
      - Leaving the wake reset opened S1, S2 and S4 on one edge, unlike every later conversion.
      - minor
      - The wake reset ends with two cycles of S1 and S1d alone, the same edges as the settle phase.
-     - ``wake``; directed controller test.
+     - ``wake``; ``controller`` bench (wake-ups from integrate, reset, an overrange reset and the wake reset).
    * - R8
      - The residual offset had been budgeted with leakage at 27 C.
      - minor
@@ -69,7 +69,7 @@ or says why there is none yet.
      - The dummy node was reset with only Cf' attached, 17 pA rms per sample.
      - serious
      - S1d also closes during the reset and opens one cycle after S2d.
-     - Directed controller test for the sequence; ``noise`` names the dummy node's term in the per-sample estimate from ``.noise`` (5.96 pA at tt, document "Error budget").
+     - ``controller`` bench for the sequence; ``noise`` names the dummy node's term in the per-sample estimate from ``.noise`` (5.96 pA at tt, document "Error budget").
    * - R12
      - While integrating I the OTA sinks 5I, so ``in`` sits 5I/gm above virtual ground, and the charge on Cp carries the previous current into the next sample (about 19 % after 30 nA falls to 1 nA).
      - serious
@@ -84,12 +84,12 @@ or says why there is none yet.
      - An overrange trip in the last integrate cycles closed S2 as S1 opened and spoiled the next sample.
      - serious
      - A trip seen at cycle 53 or later only sets ``ovf``.
-     - Directed controller test (trips at cycles 51 to 54).
+     - ``controller`` bench: a trip in every integrate cycle, 12 to 54, each followed by a clean conversion.
    * - R15
      - Stopping ``clk`` together with ``en`` left ``run`` high or froze the sequencer mid-conversion.
      - serious
      - ``en`` low clears the whole controller asynchronously, with a synchronised release.
-     - Directed controller test (clock stopped as ``en`` falls).
+     - ``controller`` bench (``en`` falls with the clock stopped high and stopped low).
    * - R16
      - Coupling from ``int`` onto ``sum`` and ``dum`` had no budget, and 13 fF of it would take the tt gain error past 2 %.
      - serious

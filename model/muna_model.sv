@@ -114,19 +114,25 @@ module muna_model (
     real t_last   = 0.0;
     real t_window = 0.0;
 
+    // Switches as they stood since the last event, because a pin event arrives after the edge
+    logic was_run = 1'b0, was_phi1 = 1'b0, was_rst = 1'b0;
+
     task automatic advance();
         real charge;
         charge = (i_in + i_leak + i_off) * ($realtime - t_last) * 1.0e-9;
         t_last = $realtime;
-        if (!run)
+        if (!was_run)
             q_cp = 0.0;
-        else if (!phi1)
+        else if (!was_phi1)
             q_cp += charge;
-        else if (!rst)
+        else if (!was_rst)
             q_f += charge;
     endtask
 
     task automatic settle();
+        was_run  = run;
+        was_phi1 = phi1;
+        was_rst  = rst;
         if (!run) begin
             q_cp = 0.0;
             q_f = 0.0;
@@ -151,7 +157,7 @@ module muna_model (
     // S1 opening closes a window: its noise draw lands on Cf with the collected charge
     always @(negedge phi1) begin
         advance();
-        if (run && !rst && ($realtime - t_window) * 1.0e-9 > 0.5 * window)
+        if (was_run && !was_rst && ($realtime - t_window) * 1.0e-9 > 0.5 * window)
             q_f += noise_draw() * window;
         t_window = $realtime;
         settle();
@@ -173,8 +179,8 @@ module muna_model (
         end
     end
 
-    // Keep out moving while charge flows onto Cf
-    always #100 if (run && phi1 && !rst) begin
+    // Keep out moving while charge flows onto Cf, off the clock's 500 ns grid
+    initial #50 forever #100 if (run && phi1 && !rst) begin
         advance();
     end
 

@@ -63,8 +63,10 @@ module muna_ctrl (
 
     // Overrange windows
     // The synchronised sample used at the edge into cycle c is ovr at the end of cycle c-3,
-    // so integrate (12 to 54) arrives at the edges into 15 to 54 and 0 to 2. ovf is set at
-    // the edge into 0, ahead of valid, so a trip in cycle 53 or 54 is not flagged.
+    // so integrate (12 to 54) arrives at the edges into 15 to 54 and 0 to 2. A trip in cycle 53
+    // or 54 would arrive after valid, so ovf also takes ovr itself at the edge into 0, where S1
+    // opens and out holds. That flop has all of cycle 0 to settle before the ADC reads ovf at
+    // valid.
     always_comb begin
         sample_ovr = ovr_sync && run_next && !wake_next
                      && (cycle_next >= 6'(TripFirst) || cycle_next == 6'd0);
@@ -117,7 +119,7 @@ module muna_ctrl (
             cycle       <= cycle_next;
             trip        <= trip_next;
             if (run_next && !wake_next && cycle_next == 6'd0) begin
-                ovf  <= mark || sample_ovr;
+                ovf  <= mark || sample_ovr || ovr;
                 mark <= 1'b0;
             end else if (sample_ovr) begin
                 mark <= 1'b1;
