@@ -49,3 +49,12 @@ The kit's `via_stack` PCell from GatPoly to Metal3 leaves a Metal2 landing under
 
 ## Slow recovery after a clipping negative current
 The `negative` crossing run steps 1 nA to -2, -10, -20 and -30 nA, one conversion each, and back to 1 nA. Down to -20 nA every sample lies within 0.4 % of the 1 nA sample scaled to its current, at tt and at the slow corner. At -30 nA `int` runs into the top of the OTA's swing and the sample clips (2.91 V at `out` at tt, 2.52 V at the slow corner, against a 1.65 V and 1.50 V zero level). The first 1 nA sample after it then read 27.5 % low at tt and 25.0 % low at slow, and the second was right. Saved waveforms at tt show the cause. The settle phase closes S2 with S1 in cycle 2, so the 1.5 V that C_L still holds is shared with Cp, `sum` jumps by 0.2 V, and the OTA is still slewing `int` back when S2 opens. The rest is corrected through Cf in cycles 3 and 4 but not completely, and the charge left on Cp lands in the next window. Overrange in the positive direction doesn't show it, because the trip closes S2 early. Not mended yet: a reset of `int` before S1 closes would move an S2 edge next to the `valid` strobe (finding R13) or free the dummy's reset from Cdum (finding R11), so it needs the phase table reviewed again. It stays in the pending list.
+
+## Controller's overrange window two cycles early
+The controller bench drove the model's comparator high in the gap (cycles 10 and 11) and the controller took it for a trip: S2 closed from cycle 13 to 52 and the sample was flagged. The RTL's comment assumed that the synchronised `ovr` used at the edge into cycle c was the comparator in cycle c-1, but with two synchroniser flops it is the comparator at the end of cycle c-3. The window now starts at the edge into cycle 15, so only a comparator high in integrate (from cycle 12) counts. No transistor bench was affected, because the comparator is never high in the gap there.
+
+## Overrange in the last two integrate cycles left unflagged
+With the same latency, a comparator trip in cycle 53 or 54 reached the controller only after `ovf` had been set for that sample at the edge into cycle 0, so the sample went out unflagged. The controller bench caught both cases. `out` holds after S1 opens, so the comparator still shows such a trip at the window's close. `ovf` now also takes `ovr` itself at the edge into cycle 0, and that flop has the whole of cycle 0 to settle before the ADC reads `ovf` at `valid`.
+
+## Model put a reset's charge onto Cf
+The model integrated the input current with the switch states after each edge, and no step ran while S1 and S2 were both closed. The whole closed interval's charge then landed on Cf as S2 opened, so after an overrange reset at 86 nA `out` fell to about -1.7 V. The controller bench showed it, and no checked figure was disturbed, because flagged samples are not compared. The model now keeps the switch states as they stood since the last event, and its 100 ns step runs off the clock's 500 ns grid.
