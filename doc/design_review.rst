@@ -100,6 +100,16 @@ or says why there is none yet.
      - serious
      - One core cell, ``muna_core``, holds the OTA, the switch network and the wires between them.
      - Every channel bench simulates the extracted ``muna_core``; ``loop`` cuts the OTA's output from ``int`` inside the extracted netlist.
+   * - R18
+     - A seeded noise draw of about 9 pA, 0.9 % of a 1 nA sample, in the model's agreement run would make the 2 % row depend on the seed.
+     - serious
+     - The ``model`` bench runs the model with its noise off. The noise path is tested on its own against the figures it is given.
+     - ``model`` at every corner (the model and the channel's first 1 nA sample after ``en``); the model's noise tests in ``make test-tools`` (a white draw against its rms, a flicker draw against its Allan floor); ``allan`` checks its record's white rms against the ``.noise`` figure.
+   * - R19
+     - The dummy node's reset noise is white, not a first difference, and a 100 s record cannot reach the Allan minimum near 190 s.
+     - serious
+     - The model draws the dummy reset noise inside its white term and steps once a conversion, for a record of 18 million conversions (990 s).
+     - ``noise`` gives the dummy term (5.96 pA at tt) and the white total; ``allan`` prints the minimum, its averaging time, the flicker floor, the knee and whether the curve turned up.
    * - R20
      - CI had used about 10,800 CPU seconds before extraction, 90 minutes on a 2-core machine.
      - minor
