@@ -110,6 +110,11 @@ or says why there is none yet.
      - serious
      - The model draws the dummy reset noise inside its white term and steps once a conversion, for a record of 18 million conversions (990 s).
      - ``noise`` gives the dummy term (5.96 pA at tt) and the white total; ``allan`` prints the minimum, its averaging time, the flicker floor, the knee and whether the curve turned up.
+   * - R21
+     - After a clipping negative current (-30 nA) the settle reset shared C_L's charge with Cp, and the first 1 nA sample read 25 to 28 % low.
+     - serious
+     - The settle reset runs from the falling edge in cycle 1, with S1 open, to the falling edge in cycle 3, so S2 closes half a cycle before S1 but still moves 1.5 cycles away from each window edge. Three variants were run ("Design failures").
+     - ``negative`` crossing run at tt and slow; ``zero``, ``pattern`` and ``wake`` in sign-off; the ``controller`` bench checks both halves of every cycle; the flow times ``rst``'s falling-edge launches.
    * - R20
      - CI had used about 10,800 CPU seconds before extraction, 90 minutes on a 2-core machine.
      - minor

@@ -57,8 +57,8 @@ RUNS = {
 PAIRS = (
     ("input node as S1 opens into cycles 0 and 5", ("integrate_charge", 1.0),
      ("integrate_in", C_INPUT / CF), 50 * CYCLE),
-    ("dummy island as S2d opens into cycles 3 and 8", ("reset_island", C_INPUT / CF),
-     ("settle_island", C_INPUT / CF), 5 * CYCLE),
+    ("dummy island as S2d opens in mid-cycle 3 and into cycle 8", ("reset_island", C_INPUT / CF),
+     ("settle_island", C_INPUT / CF), 4.5 * CYCLE),
     ("dummy node as S1d opens into cycle 9", ("auto_zero_dum", 1.0), None, 0.0),
     ("out at the zero and signal samples, cycles 11 and 1", ("hold_out", 1.0),
      ("hold_out", 1.0), 45 * CYCLE),

@@ -14,7 +14,7 @@ module muna_ctrl (
     output logic run,
     output logic phi1,
     output logic phi1d,
-    output logic rst,
+    output wire  rst,
     output logic phi2,
     output logic zero,
     output logic valid,
@@ -127,14 +127,29 @@ module muna_ctrl (
         end
     end
 
+    // Settle reset stretched by half a cycle at each end
+    // S2 and S2d close at the falling edge in cycle 1, while S1 is still open, so a large
+    // sample's charge on C_L is dumped before Cp joins, and they open in mid-cycle 3. After a
+    // clipping negative current the OTA then has time to pull int back before the window opens.
+    logic rst_edge;
+    logic rst_half;
+    assign rst = rst_edge | rst_half;
+
+    always_ff @(negedge clk or negedge clear_n) begin
+        if (!clear_n)
+            rst_half <= 1'b0;
+        else
+            rst_half <= run && !wake && (cycle == 6'd1 || cycle == 6'd2);
+    end
+
     // Registered outputs
     always_ff @(posedge clk or negedge clear_n) begin
         if (!clear_n) begin
-            {phi1, phi1d, rst, phi2} <= 4'b0000;
+            {phi1, phi1d, rst_edge, phi2} <= 4'b0000;
             zero                     <= 1'b0;
             valid                    <= 1'b0;
         end else begin
-            {phi1, phi1d, rst, phi2} <= switches;
+            {phi1, phi1d, rst_edge, phi2} <= switches;
             zero                     <= run_next && !wake_next && cycle_next == 6'd11;
             valid                    <= run_next && !wake_next && cycle_next == 6'd1;
         end

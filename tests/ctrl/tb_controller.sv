@@ -78,6 +78,7 @@ module tb_controller;
     int  target_cycle = -1;     // cycle in which the stimulus makes out cross the trip level
     int  crossing_cycle = -1;
     real last_rise = -1.0;
+    real last_fall = -1.0;
     real last_clear = -1.0;
     event stepped;
 
@@ -170,8 +171,9 @@ module tb_controller;
         if (!waking && cycle >= IntegrateFirst && crossing_cycle < 0)
             crossing_cycle = cycle;
 
-    // Phase table as {run, phi1, phi1d, rst, phi2, zero, valid}
-    function automatic logic [6:0] expected_row();
+    // Phase table as {run, phi1, phi1d, rst, phi2, zero, valid}; the settle reset runs from the
+    // falling edge in cycle 1 to the falling edge in cycle 3
+    function automatic logic [6:0] expected_row(input bit second_half);
         logic [6:0] row;
         if (cycle < 0)
             return 7'b0000000;
@@ -188,6 +190,8 @@ module tb_controller;
             11:       row = 7'b1000010;
             default:  row = 7'b1110000;
         endcase
+        if (second_half ? (cycle == 1 || cycle == 2) : cycle == 3)
+            row[3] = 1'b1;
         if (trip_from > 0 && cycle >= trip_from && cycle <= TripLast)
             row[3] = 1'b1;
         return row;
@@ -206,16 +210,26 @@ module tb_controller;
             end
     endtask
 
-    // Every cycle, 100 ns after its rising edge
-    always @(posedge clk) begin
+    // Every half cycle, 100 ns after each clock edge
+    task automatic check_row(input bit second_half);
         logic [6:0] want;
-        #100;
-        want = expected_row();
+        string half;
+        want = expected_row(second_half);
+        half = second_half ? ", second half" : "";
         cycles_checked++;
-        count_unknowns(where_text());
+        count_unknowns({where_text(), half});
         if ({run, phi1, phi1d, rst, phi2, zero, valid} !== want)
-            fail($sformatf("%s: run phi1 phi1d rst phi2 zero valid = %b, table gives %b",
-                           where_text(), {run, phi1, phi1d, rst, phi2, zero, valid}, want));
+            fail($sformatf("%s%s: run phi1 phi1d rst phi2 zero valid = %b, table gives %b",
+                           where_text(), half, {run, phi1, phi1d, rst, phi2, zero, valid}, want));
+    endtask
+
+    always @(posedge clk) begin
+        #100 check_row(1'b0);
+    end
+
+    always @(negedge clk) begin
+        last_fall = $realtime;
+        #100 if (clk === 1'b0) check_row(1'b1);
     end
 
     task automatic check_cleared(input string label);
@@ -224,14 +238,15 @@ module tb_controller;
             fail($sformatf("%s: outputs %b, all should be low", label, outputs));
     endtask
 
-    // Edges fall on a rising clock edge or on the clear, once, and ovf moves only into cycle 0
+    // Edges fall on a rising clock edge or on the clear, once, rst also on a falling edge, and
+    // ovf moves only into cycle 0
     logic [7:0] outputs_before = 8'bx;
     real        changed_at [8] = '{-1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0};
 
     always @(outputs) begin
         for (int k = 0; k < 8; k++)
             if (outputs[k] !== outputs_before[k]) begin
-                if ($realtime != last_rise && $realtime != last_clear)
+                if ($realtime != last_rise && $realtime != last_clear && !(k == 4 && $realtime == last_fall))
                     fail($sformatf("%s changed to %b away from a clock edge or clear", output_names[k], outputs[k]));
                 else if (changed_at[k] == $realtime)
                     fail($sformatf("%s changed twice at one instant", output_names[k]));

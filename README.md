@@ -63,9 +63,10 @@ The controller counts a 1 MHz clock, and a conversion takes 55 cycles.
 | cycles | S1 | S1d | S2, S2d | S4 | phase |
 |---|---|---|---|---|---|
 | 0 | open | open | open | open | hold, window closes |
-| 1 | open | open | open | open | hold, `valid` |
+| 1 | open | open | open, closed from mid-cycle | open | hold, `valid` |
 | 2 | closed | closed | closed | open | settle with reset |
-| 3 to 4 | closed | closed | open | open | settle |
+| 3 | closed | closed | closed to mid-cycle | open | settle with reset |
+| 4 | closed | closed | open | open | settle |
 | 5 | open | open | open | open | hold, window opens |
 | 6 to 7 | open | closed | closed | closed | reset |
 | 8 | open | closed | open | closed | auto-zero |
@@ -75,11 +76,19 @@ The controller counts a 1 MHz clock, and a conversion takes 55 cycles.
 
 The settle phase restarts Cp from the present current, because while integrating I the OTA also
 drives 4I into C_L and `in` sits 5I/gm above virtual ground. Without it a sample after a falling
-step reads high. An `en` low clears the controller at once. Its release passes a two-flop
+step reads high. Its reset of S2 and S2d runs from the falling clock edge in cycle 1, half a cycle
+after `valid` and while S1 is still open, to the falling edge in cycle 3. The OTA first dumps the
+charge on C_L without Cp, and has two cycles to bring `int` back from a clipped sample before S2
+opens, 1.5 cycles ahead of S1. This departs from the plan's phase table, where S2 closed with S1
+in cycle 2 and opened at cycle 3; the reason is in "Design failures" (slow recovery after a
+clipping negative current). An `en` low clears the controller at once. Its release passes a two-flop
 synchroniser, then a 10-cycle wake reset (eight cycles with every switch closed, two with S1 and
 S1d alone) leads into cycle 5, so the first window opens 12 us after `en` and integration starts
 at about 19 us. If `ovr` is seen during integrate up to cycle 52, S2 and S2d close with S1 kept
-closed until cycle 53 and the sample is flagged with `ovf`; a later trip only sets `ovf`.
+closed until cycle 53 and the sample is flagged with `ovf`; a later trip only sets `ovf`. The
+controller sees `ovr` through two synchroniser flops, so a comparator trip acts three cycles
+later, and one in the last two integrate cycles is caught by `ovf` taking `ovr` itself as the
+window closes.
 
 ## Layout
 

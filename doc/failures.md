@@ -48,7 +48,14 @@ Magic gives each 1 pF unit about 1.7 fF from its top plate's edge to its own bot
 The kit's `via_stack` PCell from GatPoly to Metal3 leaves a Metal2 landing under the minimum area, which gave 13 DRC errors in the OTA. The layout script adds a small Metal2 patch around such stacks. The same PCell compares `vn_columns` and `vn_rows` as numbers, so the script passes them as integers. A first balancing patch on Metal5, placed for the stand-in OTA's pins, shorted `int` to `dum` and `vss` once the real OTA moved `sum` and `dum` closer to the centre line. LVS of the whole core showed it, and the Metal4 line above replaced the patch.
 
 ## Slow recovery after a clipping negative current
-The `negative` crossing run steps 1 nA to -2, -10, -20 and -30 nA, one conversion each, and back to 1 nA. Down to -20 nA every sample lies within 0.4 % of the 1 nA sample scaled to its current, at tt and at the slow corner. At -30 nA `int` runs into the top of the OTA's swing and the sample clips (2.91 V at `out` at tt, 2.52 V at the slow corner, against a 1.65 V and 1.50 V zero level). The first 1 nA sample after it then read 27.5 % low at tt and 25.0 % low at slow, and the second was right. Saved waveforms at tt show the cause. The settle phase closes S2 with S1 in cycle 2, so the 1.5 V that C_L still holds is shared with Cp, `sum` jumps by 0.2 V, and the OTA is still slewing `int` back when S2 opens. The rest is corrected through Cf in cycles 3 and 4 but not completely, and the charge left on Cp lands in the next window. Overrange in the positive direction doesn't show it, because the trip closes S2 early. Not mended yet: a reset of `int` before S1 closes would move an S2 edge next to the `valid` strobe (finding R13) or free the dummy's reset from Cdum (finding R11), so it needs the phase table reviewed again. It stays in the pending list.
+The `negative` crossing run steps 1 nA to -2, -10, -20 and -30 nA, one conversion each, and back to 1 nA. Down to -20 nA every sample lies within 0.4 % of the 1 nA sample scaled to its current, at tt and at the slow corner. At -30 nA `int` runs into the top of the OTA's swing and the sample clips (2.91 V at `out` at tt, 2.52 V at the slow corner, against a 1.65 V and 1.50 V zero level). The first 1 nA sample after it then read 27.5 % low at tt and 25.0 % low at slow, and the second was right. Saved waveforms at tt show the cause. The settle phase closed S2 with S1 in cycle 2, so the 1.5 V that C_L still held was shared with Cp, `sum` jumped by 0.2 V, and the OTA was still slewing `int` back when S2 opened at cycle 3. The rest was corrected through Cf in cycles 3 and 4 but not completely, and the charge left on Cp landed in the next window.
+
+Three changes of the settle reset were run, each at tt with `negative` (our row: the first 1 nA sample within 1 % of the second) and `zero`:
+1. S2 closed for cycles 2 and 3, opening one cycle before S1. Recovery read 0.004 %, but S2's injection then had only one cycle to settle with Cp on `sum`, so `zero` moved by -2.2 pA (the stretch row missed, at -2.16 pA), the pattern's worst error rose from 1.28 to 1.56 % and its low-current error from 1.42 to 3.58 pA. Rejected.
+2. S2 opening at the falling edge in cycle 3. Recovery 0.75 % at tt, and `zero` moved by -0.5 pA.
+3. S2 closing at the falling edge in cycle 1, with S1 still open, so C_L's charge is dumped before Cp joins. `zero` did not move, and recovery read 0.94 % at tt but 1.35 % at the slow corner.
+
+The second and third together, the reset from the falling edge in cycle 1 to the falling edge in cycle 3, read 0.008 % at tt and 0.098 % at the slow corner, and the first sample after a wake-up improved from 0.091 to 0.012 % at tt. That is the controller now. S2 closes half a cycle before S1, which departs from the plan's rule that S1 never changes within a clock period of S2. The rule guards the window's edges, and those stay clear: S2 moves 1.5 cycles after S1 opens at cycle 0 and 1.5 cycles before it opens at cycle 5. The flow's constraints hold `rst`'s falling-edge launches to the same 20 ns as its rising ones.
 
 ## Controller's overrange window two cycles early
 The controller bench drove the model's comparator high in the gap (cycles 10 and 11) and the controller took it for a trip: S2 closed from cycle 13 to 52 and the sample was flagged. The RTL's comment assumed that the synchronised `ovr` used at the edge into cycle c was the comparator in cycle c-1, but with two synchroniser flops it is the comparator at the end of cycle c-3. The window now starts at the edge into cycle 15, so only a comparator high in integrate (from cycle 12) counts. No transistor bench was affected, because the comparator is never high in the gap there.
