@@ -167,6 +167,10 @@ The ADC's two samples are read at the rising edges of `zero` and `valid`.
 | buffer | buffer loop broken at `fb`, 2 pF load (AC) | `phase_margin_deg` |
 | noise | the integrator in five switch configurations (`.noise`), an rppd and two closed switches | `white_pa` and its terms, `en_1hz_uv`, `flicker_k`, `flicker_floor_fa` |
 | core | the core alone with its bias, drivers and buffer, 200 fC into `in` (core configuration) | `gain_error_pct` |
+| model | block runs for the model's parameters, then the model and the channel each deliver the first 1 nA sample after `en` | `error_pct` |
+| allan | the model's 18 million conversions at tt with its noise from `.noise`, then `tools/allan.py` | `min_fa`, `min_tau_s`, `turned_up` |
+| controller | Icarus bench of `rtl/muna_ctrl.sv` around the model, no corner | `failures`, `unknown_outputs` |
+| flow | the kit's stock OpenROAD flow on the controller, timed at the slow and fast corners | `setup_slack_ns`, `hold_slack_ns`, `route_violations` |
 
 In `pattern`, `gain_error_pct` is the worst error of the samples of 1 nA and above against
 I x 50 us / 1 pF, where a flagged in-range sample counts as 100 % and an unflagged overrange
@@ -185,6 +189,51 @@ injection there. The parasitics of `int` stay on the switch side.
 figures are an estimate from `.noise`, because ngspice has no periodic noise analysis. The allan
 bench calls its `estimate()` again at its own corner to size the model's noise. The figures and the method are in the document
 "Error budget", section Noise per sample.
+
+## Model, noise and Allan deviation
+
+`model/muna_model.sv` is a real-number model of the channel without its controller, with the
+controller's pins (`run`, `phi1`, `phi1d`, `rst`, `phi2` in, `ovr` out) and the electrode current
+as a `real`. The current charges Cp while S1 is open and moves onto Cf while it is closed, so a
+sample is (I + I_leak + I_off) x 50 us / Cf x (1 - g), plus one noise draw a conversion. Its
+parameters arrive as plusargs. The `model` bench (`benches/model.py`) takes them at each corner
+from one block run, `benches/model_blocks.sp`: the core, bias, drivers and buffer with the
+switches stepped by sources, which gives Cf from one MIM unit, the gain loss g from a 50 fC
+integration, the leakage and the offset across the electrode's 1 GOhm from 48 us with no current,
+the zero level and the trip level `vthr`. The model then runs under the controller's RTL in
+Icarus with its noise off, the channel runs with the controller under d_cosim, and each delivers
+the first 1 nA sample after `en`. The channel run is never read for a parameter.
+
+The model's white noise and its 1/f current come from the `noise` figures at the same corner.
+The 1/f current is a sum of fifteen relaxation processes, two a decade from 1 uHz to 10 Hz, and
+every draw is seeded. The `allan` bench runs `model/noise.py` at tt, steps the model once a
+conversion through `model/tb_allan.sv` for 18 million conversions (990 s of input, about 130 s of
+CPU), checks that the record's white rms is the `.noise` figure within 2 %, and passes the record
+to `tools/allan.py`. That tool computes the overlapping Allan deviation with allantools at
+averaging times in octaves up to a quarter of the record, with 95 % bounds, and counts the curve
+as turned up only where a later point's bounds lie wholly above the minimum's. Its tests, and
+those of the model's noise path, run in `make test`.
+
+## Controller bench and flow
+
+The `controller` bench (`benches/controller.py`) compiles `rtl/muna_ctrl.sv`, the model and
+`tests/ctrl/tb_controller.sv` in its run folder and runs them in Icarus. The testbench checks
+every output in both halves of every wake and conversion cycle against the phase table, that
+each edge falls on its clock edge, both strobes and the sample that the model delivers between
+them (within 0.1 %), an overrange trip in every integrate cycle from 12 to 54 each followed by a
+clean conversion, `en` falling with the clock stopped high and low, wake-ups from integrate, the
+reset phase, an overrange reset and the wake reset, and `rst_n` in mid-conversion. It counts
+every output that is X or Z at any check from reset on.
+
+`flow/run.sh` runs the kit's stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2) on the
+controller with `flow/config.mk`: synthesis through `read_slang`, the slow and fast corners with a
+hold margin of 0.1 ns, the clock tree with clusters of 8 and timing repaired after it, a 160 um
+die with a 120 um core, the cells' own track pitches and fill without decaps. The constraints
+(`flow/muna_ctrl.sdc`) hold a 1 MHz clock with a 5 % derate, every output within 20 ns of the
+clock edge that launches it, and `en`, `rst_n` and `ovr` as asynchronous inputs within 10 ns.
+The routed design is then timed at each corner with one corner loaded (`flow/timing.tcl`), and
+the `flow` bench reads both corners and the detailed router's report. `make flow` runs the same
+script into `build/flow`.
 
 The blocks' own benches, each loaded by its next stage, are in `benches/blocks/`. They run under
 `signoff sim sweeps/crossings.toml BENCH --corner tt` (or any corner there) and are not part of
@@ -270,8 +319,9 @@ about 1.35 times slower than the schematic at the same tolerance.
 
 ## Use
 
-`make test` builds the controller, runs its directed Icarus test and its synthesis check, draws
-the core, runs the short tests of the project's scripts and then `signoff run` on
+`make test` builds the controller and runs its synthesis check, draws the core, runs the short
+tests of the project's scripts (the Allan tool, the model's noise path, the noise script, the
+benches' measurement code, the loop cut and the tolerance and crossing generators) and then `signoff run` on
 `signoff/muna_core.toml` and `signoff/muna.toml`, and prints `signoff/pending`. `make demo` runs
 the channel's schematic on a short pattern at typical and plots its output to `build/demo.png`.
 Both install the Python packages that the project imports (`requirements.txt`) into a virtual
@@ -279,6 +329,7 @@ environment under `build/venv`. `make layout` draws the core and its picture, an
 crossings` writes the document "Crossing runs" (about 10 minutes on three threads).
 
 The project needs `signoff`, the sign-off command of this machine's image, together with
-ngspice 45 with XSPICE and Icarus (`ivlng`), Icarus Verilog, Yosys, KLayout, Magic, Netgen and the
-IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+ngspice 45 with XSPICE and Icarus (`ivlng`), Icarus Verilog, Yosys, KLayout, Magic, Netgen,
+OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under
+`$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every failing item stands in `signoff/pending` with its reason.
