@@ -44,11 +44,13 @@ let half = vsup_v/2
 let halfl = vlog_v/2
 let v10 = 0.1*vsup_v
 let v90 = 0.9*vsup_v
-meas tran rise_ns trig v(phi1) val=halfl rise=2 targ v(phi1_h) val=half rise=2
-meas tran fall_ns trig v(phi1) val=halfl fall=2 targ v(phi1_h) val=half fall=2
-meas tran t1 when v(phi1_h)=half rise=2
-meas tran t1d when v(phi1d_h)=half rise=2
-meas tran edge_10_90_ns trig v(phi1_h) val=v10 rise=2 targ v(phi1_h) val=v90 rise=2
+* Every edge is the one near 5 us, counted from 4 us, because a glitch on the gates while the
+* supplies ramp can add a crossing of one level and not of the other.
+meas tran rise_ns trig v(phi1) val=halfl rise=1 td=4u targ v(phi1_h) val=half rise=1 td=4u
+meas tran fall_ns trig v(phi1) val=halfl fall=1 td=4u targ v(phi1_h) val=half fall=1 td=4u
+meas tran t1 when v(phi1_h)=half rise=1 td=4u
+meas tran t1d when v(phi1d_h)=half rise=1 td=4u
+meas tran edge_10_90_ns trig v(phi1_h) val=v10 rise=1 td=4u targ v(phi1_h) val=v90 rise=1 td=4u
 meas tran high_v find v(phi1_h) at=2.5u
 meas tran pd_v find v(pd) at=9.5u
 meas tran phi1_h_pd find v(phi1_h) at=9.5u

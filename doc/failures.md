@@ -65,3 +65,6 @@ With the same latency, a comparator trip in cycle 53 or 54 reached the controlle
 
 ## Model put a reset's charge onto Cf
 The model integrated the input current with the switch states after each edge, and no step ran while S1 and S2 were both closed. The whole closed interval's charge then landed on Cf as S2 opened, so after an overrange reset at 86 nA `out` fell to about -1.7 V. The controller bench showed it, and no checked figure was disturbed, because flagged samples are not compared. The model now keeps the switch states as they stood since the last event, and its 100 ns step runs off the clock's 500 ns grid.
+
+## Driver edge misread at one crossing
+The crossing run of the drivers' block bench gave a 4000 ns gate edge at slow and hot, where every other figure of the same run showed a 0.6 ns rise. The bench counted the second crossing of 10 % and of 90 % of `vdd`, and while the supplies ramped the gate had crossed 10 % once without reaching 90 %, so the two counts fell on edges 4 us apart. The "Crossing runs" document of the previous session carried that miss while the README called every block row met. The bench now takes every edge after 4 us, and the edge reads 0.44 ns there.
