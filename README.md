@@ -302,9 +302,9 @@ overrange threshold 0.66 V or more below the zero level, and the core's charge g
 The same document holds the negative-current run (`benches/negative.sp`, tt and slow). A negative
 current moves `out` up from the zero level. Down to -20 nA every sample lay within 0.4 % of the
 1 nA sample scaled to its current. At -30 nA the sample clipped, at 2.91 V at tt and 2.52 V at
-the slow corner, and no flag is raised. After -10 nA the channel reads right at once, but after a
-clipping -30 nA the first 1 nA sample read 25 to 28 % low and only the second was right. The
-cause and the open mend are in "Design failures" and `signoff/pending`.
+the slow corner, and no flag is raised. The first 1 nA sample after that clipping sample read
+within 0.008 % of the next at tt and 0.098 % at slow. It read 25 to 28 % low before the settle
+reset was stretched to the falling edges in cycles 1 and 3 ("Design failures").
 
 ## Run times
 
