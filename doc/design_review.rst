@@ -69,7 +69,7 @@ or says why there is none yet.
      - The dummy node was reset with only Cf' attached, 17 pA rms per sample.
      - serious
      - S1d also closes during the reset and opens one cycle after S2d.
-     - ``controller`` bench for the sequence; ``noise`` names the dummy node's term in the per-sample estimate from ``.noise`` (5.96 pA at tt, document "Error budget").
+     - ``controller`` bench for the sequence; ``noise`` names the dummy node's term in the per-sample estimate from ``.noise`` (5.95 pA at tt, document "Error budget").
    * - R12
      - While integrating I the OTA sinks 5I, so ``in`` sits 5I/gm above virtual ground, and the charge on Cp carries the previous current into the next sample (about 19 % after 30 nA falls to 1 nA).
      - serious
@@ -104,12 +104,12 @@ or says why there is none yet.
      - A seeded noise draw of about 9 pA, 0.9 % of a 1 nA sample, in the model's agreement run would make the 2 % row depend on the seed.
      - serious
      - The ``model`` bench runs the model with its noise off. The noise path is tested on its own against the figures it is given.
-     - ``model`` at every corner (the model and the channel's first 1 nA sample after ``en``); the model's noise tests in ``make test-tools`` (a white draw against its rms, a flicker draw against its Allan floor); ``allan`` checks its record's white rms against the ``.noise`` figure.
+     - ``model`` at every corner (the model and the channel's first 1 nA sample after ``en``: 0.061, 0.196 and 0.006 % at tt, slow and fast in the CI run of fb173af); the model's noise tests in ``make test-tools`` (a white draw against its rms, a flicker draw against its Allan floor); ``allan`` checks its record's white rms against the ``.noise`` figure.
    * - R19
      - The dummy node's reset noise is white, not a first difference, and a 100 s record cannot reach the Allan minimum near 190 s.
      - serious
      - The model draws the dummy reset noise inside its white term and steps once a conversion, for a record of 18 million conversions (990 s).
-     - ``noise`` gives the dummy term (5.96 pA at tt) and the white total; ``allan`` prints the minimum, its averaging time, the flicker floor, the knee and whether the curve turned up.
+     - ``noise`` gives the dummy term (5.95 pA at tt) and the white total; ``allan`` prints the minimum (6.31 fA at 231 s in the CI run of fb173af), the flicker floor (4.70 fA), the knee (197 s) and whether the curve turned up (it did not).
    * - R21
      - After a clipping negative current (-30 nA) the settle reset shared C_L's charge with Cp, and the first 1 nA sample read 25 to 28 % low.
      - serious
@@ -118,5 +118,5 @@ or says why there is none yet.
    * - R20
      - CI had used about 10,800 CPU seconds before extraction, 90 minutes on a 2-core machine.
      - minor
-     - A budget of 6,000 s of user CPU time for ``.ci/run`` with the drawn core: transient decks at ``reltol = 1e-3``, ``zero`` at three conversions, start from rest.
-     - ``.ci/run`` on a clean clone of ed77cf5 took 5,002 s of user CPU time and 781 s of wall time on eight cores (README, Run times); the tolerance document named under R6.
+     - A budget of 6,000 s of user CPU time for ``.ci/run`` with the drawn core and 7,000 s with the model and flow: transient decks at ``reltol = 1e-3``, ``zero`` at three conversions, start from rest, the model stepped once a conversion.
+     - ``.ci/run`` on a clean clone of ed77cf5 took 5,002 s of user CPU time with the drawn core, and on a clean clone of fb173af, with the model, the Allan record and the flow, 6,333 s and 1,256 s of wall time on eight cores (README, Run times); the tolerance document named under R6.

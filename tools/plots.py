@@ -101,7 +101,8 @@ def allan_plot(runs, label):
 
 
 def noise_plot(runs, label):
-    data = read_csv(runs / "noise" / "tt" / "noise_spectrum.csv")
+    # the allan bench runs the noise estimate at tt in every sign-off, and leaves its spectrum
+    data = read_csv(runs / "allan" / "tt" / "noise_spectrum.csv")
     figure, axis = plt.subplots(figsize=(6.4, 4.0))
     axis.loglog(data["frequency_hz"], [value * 1e9 for value in data["int_v_per_rthz"]], lw=0.9,
                 label="at int")

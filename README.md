@@ -241,13 +241,13 @@ CI.
 
 ## Results
 
-All figures below come from one run: `.ci/run` in a clean clone of commit ed77cf5 with an empty
-HOME on 2026-12-22, whose `make test` ran `signoff run signoff/muna_core.toml` (SIGNOFF PASS) and
-`signoff run signoff/muna.toml` (SIGNOFF OPEN, only the rows of the parts still to build open).
-The core (OTA, switch network and the wires between them) is the extracted layout in every
-figure; the bias, drivers, buffer and comparator are schematics with estimated wires on `in` and
-`azo`. The corners are those of the locked limits: tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, high
-R and C) and fast (ff, 3.6 V, 70 C, low R and C).
+All figures below come from one run: `.ci/run` in a clean clone of commit fb173af with an empty
+HOME on 2026-12-23, whose `make test` ran `signoff run signoff/muna_core.toml` and
+`signoff run signoff/muna.toml`, both ending SIGNOFF PASS. The core (OTA, switch network and the
+wires between them) is the extracted layout in every channel figure; the bias, drivers, buffer
+and comparator are schematics with estimated wires on `in` and `azo`. The corners are those of
+the locked limits: tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, high R and C) and fast (ff, 3.6 V,
+70 C, low R and C). The datasheet (`doc/datasheet.md`) gives every row at each corner.
 
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|
@@ -256,26 +256,38 @@ R and C) and fast (ff, 3.6 V, 70 C, low R and C).
 | power-down current with `vdd_logic` at 0 (supply_dead_logic, our row) | at most 100 nA | 0.89 nA | fast | extracted core | met |
 | integration start after `en`, worse of two `en` phases (wake) | at most 20 us | 18.99 us | slow | extracted core | met |
 | first 1 nA sample valid after `en`, worse of two `en` phases (wake) | at most 80 us | 62.99 us | slow | extracted core | met |
-| first sample error (wake) | at most 1 % | 0.104 % | fast | extracted core | met |
-| input error at 70 C, input at mid-rail (zero) | within 10 pA | -0.23 pA | fast | extracted core | met |
-| residual offset, 3 sigma about the mean of 20 samples (zero) | within 10 pA | 3.08 pA | fast | extracted core | met |
-| input error at 27 C, typical (zero, stretch) | within 1 pA | 0.03 pA | tt | extracted core | met |
-| nonlinearity, 100 pA to 10 nA (inl) | at most 0.5 % of 0.5 V | 0.0087 % | slow | extracted core | met |
-| worst sample error over the pattern (pattern, typical) | at most 2 % | 1.28 % | tt | extracted core | met |
-| the same at every corner, MIM moving by 10 % (pattern) | at most 15 % | 10.1 % | slow | extracted core | met |
-| 10 pA and 100 pA samples, absolute error (pattern, our row) | within 10 pA | 1.42 pA | tt | extracted core | met |
+| first sample error (wake) | at most 1 % | 0.033 % | fast | extracted core | met |
+| input error at 70 C, input at mid-rail (zero) | within 10 pA | -0.83 pA | slow | extracted core | met |
+| residual offset, 3 sigma about the mean of 20 samples (zero) | within 10 pA | -3.63 pA | fast | extracted core | met |
+| input error at 27 C, typical (zero, stretch) | within 1 pA | -0.48 pA | tt | extracted core | met |
+| nonlinearity, 100 pA to 10 nA (inl) | at most 0.5 % of 0.5 V | 0.0101 % | slow | extracted core | met |
+| worst sample error over the pattern (pattern, typical) | at most 2 % | 1.35 % | tt | extracted core | met |
+| the same at every corner, MIM moving by 10 % (pattern) | at most 15 % | 10.15 % | slow | extracted core | met |
+| 10 pA and 100 pA samples, absolute error (pattern, our row) | within 10 pA | 1.86 pA | tt | extracted core | met |
 | integrator loop phase margin, seven configurations (loop) | at least 60 deg | 73.8 deg | fast | extracted core | met |
 | OTA open-loop gain at 1 Hz (loop, our row) | at least 70 dB | 94.9 dB | slow | extracted core | met |
 | buffer phase margin with 2 pF (buffer) | at least 60 deg | 74.4 deg | fast | schematic (no core in this bench) | met |
+| model against the transistors, first 1 nA sample (model) | at most 2 % | 0.196 % | slow | model and extracted core | met |
+| minimum Allan deviation of the model's record (allan, stretch) | at most 100 fA | 6.31 fA at 231 s | tt | model | met |
+| controller bench failures (controller) | 0 | 0 | no corner | RTL and model | met |
+| unknown controller outputs from reset on (controller) | 0 | 0 | no corner | RTL and model | met |
+| setup slack of the routed controller, 5 % derate (flow) | at least 0 | 8.40 ns | slow | routed | met |
+| hold slack of the routed controller, 5 % derate (flow) | at least 0 | 0.104 ns | fast | routed | met |
+| detailed routing violations (flow) | 0 | 0 | | routed | met |
 | core charge gain against 1/Cf (core, our row) | within 0.5 % | -0.042 % | slow | extracted core | met |
 
-The residual offset's 20 samples at fast lay between -3.1 and +2.7 pA about their mean. The
-stretch row is met, but its figure at `reltol = 1e-3` carries about 0.5 pA of numerical error
-(see below), so it is not a margin to rely on.
+Every planted fault was caught: the buffer's Miller capacitor at a tenth of its width
+(`buffer_stability`), the overrange divider's lower leg at 804 um for 504 um (`function_typical`,
+a 10 nA sample flagged), the overrange reset held one cycle longer (`controller_bench`) and a
+Cdum unit typed as a dummy in the array (LVS of the core). The model's parameters from its block
+run are Cf of 1000, 1100 and 901 fF at tt, slow and fast, a gain loss of 1.08, 0.96 and 1.28 %,
+leakage of -3.3, -3.3 and -2.6 pA and an offset current of 0.46, 0.34 and 0.60 pA. The `allan`
+record's white noise read 8.887 pA against 8.888 pA from `.noise`, and its curve did not turn up.
+The residual offset's 20 samples at fast lay between -3.6 and +2.3 pA about their mean. The
+stretch row's figure at `reltol = 1e-3` carries about 0.5 pA of numerical error (see below), so
+it is not a margin to rely on.
 
-The document "Error budget" sets these figures beside the budget of each row and its terms. The
-rows of the model, the Allan measurement, the controller bench and the controller flow are not
-measured yet; they stand in `signoff/pending` with the parts still to build.
+The document "Error budget" sets these figures beside the budget of each row and its terms.
 
 The transient decks run at `reltol = 1e-3` and `zero` at three conversions. The document
 "Numerical tolerance of the transient benches" (made by `tools/tolerance.py` on the schematic
@@ -308,14 +320,15 @@ reset was stretched to the falling edges in cycles 1 and 3 ("Design failures").
 
 ## Run times
 
-In the run named under Results, `.ci/run` took 781 s of wall time on the eight cores of this
-machine and 5,002 s of user CPU time (41 s of system time), against a budget of 6,000 s, which is
-about 45 minutes on a 2-core machine. The longest deck is `pattern`, 922 us of transient with the
-controller under d_cosim, at 298 to 332 s per corner. `inl` took 246 to 280 s, the 44 `zero`
-runs 58 to 71 s each, `wake` 84 to 97 s, `supply` 57 to 59 s, and the AC benches, the core's
-configuration, DRC, LVS and extraction a few seconds each. Every ngspice run uses one thread, and
-signoff runs them side by side. The extracted core made `pattern` about 1.25 times and `zero`
-about 1.35 times slower than the schematic at the same tolerance.
+In the run named under Results, `.ci/run` took 1,256 s of wall time on the eight cores of this
+machine and 6,333 s of user CPU time (69 s of system time), against a budget of 7,000 s, which is
+about 53 minutes on a 2-core machine. The longest deck is `pattern`, 922 us of transient with the
+controller under d_cosim, about 330 to 360 s per corner, and it runs once more for the divider
+fault. `inl` took about 300 to 320 s, the 44 `zero` runs about 70 s each, `wake` 96 to 121 s,
+`supply` 65 s, `allan` 163 s (130 s of it the model's 18 million conversions in Icarus), `model`
+31 to 37 s a corner, the flow 62 s of CPU, and the AC benches, the controller bench, the core's
+configuration, DRC, LVS and extraction a few seconds each. These times are wall times of runs
+that shared the cores. Every ngspice run uses one thread, and signoff runs them side by side.
 
 ## Use
 
@@ -326,7 +339,11 @@ benches' measurement code, the loop cut and the tolerance and crossing generator
 the channel's schematic on a short pattern at typical and plots its output to `build/demo.png`.
 Both install the Python packages that the project imports (`requirements.txt`) into a virtual
 environment under `build/venv`. `make layout` draws the core and its picture, and `make
-crossings` writes the document "Crossing runs" (about 10 minutes on three threads).
+crossings` writes the document "Crossing runs" (about 10 minutes on three threads). `make flow`
+runs the controller's OpenROAD flow into `build/flow`, and `make plots RUN='the run'` draws the
+datasheet's plots (`doc/transfer.png`, `doc/pattern.png`, `doc/allan.png`, `doc/noise.png`) from
+the last sign-off run's folders, naming that run in their titles. The datasheet is
+`doc/datasheet.md`.
 
 The project needs `signoff`, the sign-off command of this machine's image, together with
 ngspice 45 with XSPICE and Icarus (`ivlng`), Icarus Verilog, Yosys, KLayout, Magic, Netgen,

@@ -3,7 +3,7 @@
 The channel's error budget, row by row: the specification's limit, the share that the design
 sets aside for it, the terms that make it up with their first-order size from the circuit's
 values, and the figure simulated with the extracted core. Every simulated figure is from the sign-off
-run named in the README's Results section (`signoff run signoff/muna.toml`, 2026-12-22), at the
+run named in the README's Results section (`signoff run signoff/muna.toml` in the CI run of fb173af, 2026-12-23), at the
 corner that gave the worst value, unless another run is named.
 
 ## Current and timing
@@ -20,18 +20,18 @@ corner that gave the worst value, unless another run is named.
 
 | row | limit | budget | terms | simulated |
 |---|---|---|---|---|
-| first sample error | 1 % | 0.4 % | charge left on Cp by finite gain, (Cp / Cf) / A = 10 / 57 000 = 0.02 % at 95 dB; bias settled inside the wake reset | 0.104 %, fast |
-| gain error, tt | 2 % | 1.5 % | C_AZ against the parasitic at `azo` (about 1 %); finite gain, (Cp + Cf) / (Cf A) = 0.02 %; buffer gain; the previous current's charge on Cp, removed by the settle phase | 1.28 %, tt |
-| gain error, corners | 15 % | 12 % | the MIM capacitance's corner (10 %) on Cf, plus the terms above | 10.1 %, slow |
-| nonlinearity | 0.5 % of 0.5 V | 0.2 % | OTA gain over the 0.5 V swing at `int`, the buffer over the same swing, the C_AZ divider | 0.0087 %, slow |
+| first sample error | 1 % | 0.4 % | charge left on Cp by finite gain, (Cp / Cf) / A = 10 / 57 000 = 0.02 % at 95 dB; bias settled inside the wake reset | 0.033 %, fast |
+| gain error, tt | 2 % | 1.5 % | C_AZ against the parasitic at `azo` (about 1 %); finite gain, (Cp + Cf) / (Cf A) = 0.02 %; buffer gain; the previous current's charge on Cp, removed by the settle phase | 1.35 %, tt |
+| gain error, corners | 15 % | 12 % | the MIM capacitance's corner (10 %) on Cf, plus the terms above | 10.15 %, slow |
+| nonlinearity | 0.5 % of 0.5 V | 0.2 % | OTA gain over the 0.5 V swing at `int`, the buffer over the same swing, the C_AZ divider | 0.0101 %, slow |
 
 ## Input error
 
 | row | limit | budget | terms | simulated |
 |---|---|---|---|---|
-| input error at 70 C, input at mid-rail | 10 pA | 5 pA | the virtual ground's offset from `vcm` across the electrode's 1 GOhm (1 pA per mV); S1 and S1d charge left unequal on the two OTA inputs; junction leakage of S1 and S2 on `in` and `sum` less the dummy's matched leakage | -0.23 pA, fast |
-| residual offset, 3 sigma, tt and fast | 10 pA | 8 pA | mean: the terms above; spread: the OTA's offset, 0.93 mV sigma from its block bench, across 1 GOhm (0.93 pA), and S1 against S1d injection | 3.08 pA at fast |
-| input error at 27 C, tt (stretch) | 1 pA | none set | as for 70 C | 0.03 pA, met |
+| input error at 70 C, input at mid-rail | 10 pA | 5 pA | the virtual ground's offset from `vcm` across the electrode's 1 GOhm (1 pA per mV); S1 and S1d charge left unequal on the two OTA inputs; junction leakage of S1 and S2 on `in` and `sum` less the dummy's matched leakage | -0.83 pA, slow |
+| residual offset, 3 sigma, tt and fast | 10 pA | 8 pA | mean: the terms above; spread: the OTA's offset, 0.93 mV sigma from its block bench, across 1 GOhm (0.93 pA), and S1 against S1d injection | -3.63 pA at fast |
+| input error at 27 C, tt (stretch) | 1 pA | none set | as for 70 C | -0.48 pA, met |
 
 ## Noise and stability
 
@@ -66,10 +66,10 @@ the MIM plate resistance, which no switch freezes. Carrying the integral on to 1
 |---|---|---|---|---|
 | OTA and bias: on Cp at both S1 openings, on the dummy island through `vcm` in the resets, at `int` in both samples | 4.28 pA | 5.22 pA | 4.86 pA | 5.74 pA |
 | kT/C on Cp: S1's noise as S1 opens after settle and after integrate | 4.08 pA | 1.94 pA | 1.99 pA | 1.95 pA |
-| dummy node: both island resets moved by Cp, and S1d's own openings | 5.52 pA | 5.96 pA | 5.48 pA | 6.66 pA |
+| dummy node: both island resets moved by Cp, and S1d's own openings | 5.52 pA | 5.95 pA | 5.47 pA | 6.66 pA |
 | buffer at both samples | 2.73 pA | 3.46 pA | 3.49 pA | 3.60 pA |
 | S2, S4, drivers, comparator, MIM plates | | 0.79 pA | 0.73 pA | 0.87 pA |
-| white noise per sample, root sum of squares | 8.54 pA | 8.89 pA | 8.38 pA | 9.74 pA |
+| white noise per sample, root sum of squares | 8.54 pA | 8.89 pA | 8.38 pA | 9.73 pA |
 
 The first-order figures follow the MUNA architecture, section Budgets. The OTA's is 2kT(Cp + Cf) / (Cf C_L) at `int`, doubled by
 the two samples. Our OTA term is 22 % above it at tt, because the folding sinks and the mirror
@@ -113,5 +113,8 @@ datasheet. Below about 2 kHz the bench's 100 MOhm across Cf, which only sets the
 shapes the density at `int`.
 
 The figures come from `signoff sim signoff/muna.toml noise --corner tt`, then `--corner slow` and
-`--corner fast`, at commit 4b570e6 of the branch wt-noise. Each corner took about 13 s of CPU time
-on one thread.
+`--corner fast`, on the tree of commit fb173af, after the settle reset was stretched to the falling
+edges in cycles 1 and 3 (the dummy island's two resets are now 4.5 us apart, against 5 us). Each
+corner took about 13 s of CPU time on one thread. The sign-off itself runs the estimate at tt
+inside the `allan` bench, which gave the same 8.89 pA in the CI run of fb173af; the `noise` bench
+has no row, so `signoff run` does not run it.

@@ -1,0 +1,216 @@
+# MUNA picoampere current front end
+
+MUNA converts an electrode current of 10 pA to 10 nA into a voltage sample for an ADC every
+55 us, each sample collecting the current over 50 us. It is a pseudo-differential auto-zeroed
+capacitive transimpedance amplifier on IHP SG13G2: sg13_hv devices on a 3.0 to 3.6 V analog
+supply, a small sg13g2_stdcell controller on 1.2 V, and 0 to 70 C. The electrode charges its own
+capacitance while the input switch is open and the charge moves onto a 1 pF feedback capacitor
+while it is closed, so no current is lost between samples. A dummy input that repeats the signal
+side cancels the switches' injection and leakage in the amplifier's difference, and the ADC takes
+two samples per conversion, a zero level after the auto-zero and a signal level after
+integration, whose difference is I x 50 us / 1 pF (0.5 V at 10 nA).
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vdd | supply | 3.0 to 3.6 V | analog supply |
+| vdd_logic | supply | 1.08 to 1.32 V | controller supply |
+| vss | supply | 0 V | ground |
+| in | analog in | near `vcm` | electrode (working electrode current in) |
+| vcm | analog in | `vdd`/2 | working-electrode potential from the chip's reference; draws no DC current |
+| ibias | analog in | 1 uA | reference current into the channel |
+| out | analog out | about 0.8 V below to 1.3 V above its zero level | sample to the ADC, drives 2 pF |
+| clk | logic in | 1 MHz | conversion clock |
+| rst_n | logic in | low active | asynchronous reset |
+| en | logic in | high active | enable; low is power-down |
+| zero | logic out | | strobe: the ADC samples the zero level on its rising edge |
+| valid | logic out | | strobe: the ADC samples the signal level on its rising edge |
+| ovf | logic out | | the sample read at this `valid` is overrange |
+
+## Operation
+
+A conversion takes 55 cycles of the 1 MHz clock. S1 joins `in` to the amplifier's summing node,
+S2 resets the 1 pF feedback capacitor Cf, and S4 ties the auto-zero capacitor's output side to
+`vcm` while the zero level is set. S1d and S2d do the same on the dummy side.
+
+| cycles | S1 | S1d | S2, S2d | S4 | phase |
+|---|---|---|---|---|---|
+| 0 | open | open | open | open | hold, window closes |
+| 1 | open | open | open, closed from mid-cycle | open | hold, `valid` |
+| 2 | closed | closed | closed | open | settle with reset |
+| 3 | closed | closed | closed to mid-cycle | open | settle with reset |
+| 4 | closed | closed | open | open | settle |
+| 5 | open | open | open | open | hold, window opens |
+| 6 to 7 | open | closed | closed | closed | reset |
+| 8 | open | closed | open | closed | auto-zero |
+| 9 | open | open | open | closed | auto-zero |
+| 10 to 11 | open | open | open | open | gap, `zero` in 11 |
+| 12 to 54 | closed | closed | open | open | integrate |
+
+The window runs from S1's opening in cycle 5 to its opening in cycle 0, exactly 50 us. While S1
+is open the electrode current charges the electrode's own capacitance, and that charge moves onto
+Cf when S1 closes in cycle 12, so the sample holds all of it. The ADC samples `out` on the rising
+edge of `zero` (the zero level) and on the rising edge of `valid` (the signal level), and the
+sample is their difference:
+
+    V(zero) - V(valid) = I x 50 us / Cf
+
+For example, 2 nA gives 0.1 V with the nominal 1 pF. A positive current (into `in`) moves `out`
+down from the zero level. The settle phase restarts the electrode capacitance from the present
+current, so a step in the current shows in the next sample and no later one.
+
+| timing | value |
+|---|---|
+| clock | 1 MHz, 5 ns edges at the pins |
+| conversion | 55 cycles, 55 us |
+| window | 50 us, from the falling edge of S1 in cycle 5 to the next in cycle 0 |
+| `zero` | high for cycle 11 |
+| `valid` | high for cycle 1 |
+| `ovf` | set with the edge into cycle 0, valid at the rising edge of `valid`, held for one conversion |
+| `en` to start of integration | 10-cycle wake reset, then cycles 5 to 11 |
+| `en` to first `valid` | about 63 us |
+
+`en` low clears the controller at once, whether the clock runs or not. Its release passes two
+flops, and a 10-cycle wake reset (eight cycles with every switch closed, two with S1 and S1d
+alone) pulls `in` back to the virtual ground and leads into cycle 5, so the first window opens
+12 us after `en`. `rst_n` does the same as `en` low.
+
+## Electrical characteristics
+
+Every figure below comes from one run, `.ci/run` on a clean clone of commit fb173af with an empty
+HOME (the "CI run" in the source column), unless the source names another run. "Extracted" means
+that the drawn core (OTA and switch network) is its extracted layout, with the bias, drivers,
+buffer and comparator as schematics and estimated wires on `in` and `azo`. "Model" means
+`model/muna_model.sv`. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, high R and C) and
+fast (ff, 3.6 V, 70 C, low R and C). A dash marks a corner where the row is not run.
+
+| parameter | condition | tt | slow | fast | limit | source |
+|---|---|---|---|---|---|---|
+| supply current, active | 1 nA, one conversion, 1 uA reference included | 38.2 uA | - | - | at most 100 uA | CI run, `supply`, extracted |
+| supply current, power-down | `en` low, reference left on | - | - | 0.52 nA | at most 100 nA | CI run, `supply`, extracted |
+| supply current, power-down, `vdd_logic` at 0 | our row | - | - | 0.89 nA | at most 100 nA | CI run, `supply_dead_logic`, extracted |
+| integration start after `en` | worse of two `en` phases | 18.99 us | 18.99 us | 18.99 us | at most 20 us | CI run, `wake`, extracted |
+| first sample valid after `en` | 1 nA | 62.99 us | 62.99 us | 62.99 us | at most 80 us | CI run, `wake`, extracted |
+| first sample error | 1 nA, against the third sample | 0.012 % | 0.020 % | 0.033 % | at most 1 % | CI run, `wake`, extracted |
+| first sample error | 10 nA, `in` at `vdd` at `en` | 0.010 % | 0.013 % | 0.013 % | none | `signoff sim sweeps/crossings.toml wake_full_scale` at each corner, tree of 349f639, extracted |
+| input error, 70 C | no current, input at mid-rail | -0.77 pA | -0.83 pA | -0.70 pA | within 10 pA | CI run, `zero`, extracted |
+| input error, 27 C | no current, stretch row | -0.48 pA | - | - | within 1 pA | CI run, `zero`, extracted |
+| residual offset, 3 sigma of 20 mismatch samples | about the mean | -2.73 to 2.21 pA | - | -3.63 to 2.31 pA | within 10 pA | CI run, `zero`, extracted |
+| endpoint nonlinearity | 100 pA to 10 nA | 0.0025 % | 0.0101 % | 0.0028 % | at most 0.5 % of 0.5 V | CI run, `inl`, extracted |
+| worst sample error over the pattern | 1 nA and above, against I x 50 us / 1 pF | 1.35 % | 10.15 % | 9.48 % | 2 % at tt, 15 % | CI run, `pattern`, extracted |
+| low-current error | 10 pA and 100 pA samples, our row | 1.86 pA | - | - | within 10 pA | CI run, `pattern`, extracted |
+| integrator loop phase margin | worst of seven switch configurations | 73.8 deg | 74.5 deg | 73.8 deg | at least 60 deg | CI run, `loop`, extracted |
+| OTA gain at 1 Hz | our row | 95.6 dB | 94.9 dB | 96.1 dB | at least 70 dB | CI run, `loop`, extracted |
+| buffer phase margin | 2 pF load | 86.7 deg | 97.7 deg | 74.4 deg | at least 60 deg | CI run, `buffer`, schematic buffer |
+| core charge gain against 1/Cf | our row, core alone | -0.017 % | -0.042 % | +0.025 % | within 0.5 % | CI run, `core` in the core's configuration, extracted |
+| Cf, one MIM unit | | 1000 fF | 1100 fF | 901 fF | none | CI run, `model` block run |
+| model against transistors | first 1 nA sample after `en` | 0.061 % | 0.196 % | 0.006 % | at most 2 % | CI run, `model`: model (noise off) and extracted channel |
+| white noise per sample | referred to the input through 1 pF and 50 us | 8.89 pA rms | 8.38 pA rms | 9.73 pA rms | none (9 pA budget at tt) | estimate from `.noise`: `signoff sim signoff/muna.toml noise` at each corner, tree of fb173af, extracted; tt also in the CI run, `allan` |
+| flicker floor of the Allan deviation | sqrt(2 ln 2 K) | 4.70 fA | 4.59 fA | 4.94 fA | none | estimate from `.noise`, as above |
+| minimum Allan deviation | 18 million conversions | 6.31 fA at 231 s | - | - | at most 100 fA, stretch | CI run, `allan`, model |
+| overrange trip below the zero level | `vthr` against the zero level | 0.725 V | 0.660 V | 0.791 V | none | CI run, `model` block run |
+| controller bench | failed checks, unknown outputs | 0, 0 | - | - | 0 | CI run, `controller`, RTL and model in Icarus |
+| controller flow | setup and hold slack, 5 % derate; route violations | 8.40 ns, 0.104 ns; 0 | - | - | at least 0; 0 | CI run, `flow`, routed netlist timed at the kit's slow and fast corners |
+
+The pattern's error at the slow and fast corners is mostly the MIM corner, which moves Cf by 10 %
+(1100 fF and 901 fF above). A system that calibrates the gain once, with a known current, removes
+it. The worst figure of the controller flow's two kit corners is listed: setup 8.40 ns (slow) and
+9.32 ns (fast), hold 0.390 ns (slow) and 0.104 ns (fast).
+
+## Noise and Allan deviation
+
+The noise per sample is an estimate from `.noise`, because ngspice has no periodic noise
+analysis. Each level that a switch freezes is taken from a `.noise` run of the switch
+configuration that holds just before that switch opens, and the levels are combined as the
+zero-minus-signal difference combines them. The terms at tt are the OTA and bias (5.22 pA), the
+dummy node's two resets moved by the electrode capacitance (5.95 pA), the buffer at both samples
+(3.46 pA), kT/C on the electrode capacitance as S1 opens (1.94 pA) and the other switches,
+drivers and MIM plates (0.79 pA), 8.89 pA rms in all. The document "Error budget" holds the
+method, the band and every term at each corner.
+
+![Noise density in the integrate configuration](noise.png)
+
+The amplifier's flicker noise does not cancel entirely. `in` follows the virtual ground, so the
+OTA's input-referred density, 3.99 uV/sqrt(Hz) at 1 Hz at tt, drives a real current through the
+electrode's 1 GOhm, with a spectrum of K / f (K = 1.6e-29 A^2). Its Allan deviation is flat at
+4.70 fA. The white noise alone averages as 8.89 pA x sqrt(55 us / tau), 66 fA at 1 s, and meets
+the flicker floor near 197 s.
+
+The Allan curve below is the model's: 18 million conversions (990 s of input) with the white
+noise and the 1/f current of the tt estimate, stepped once a conversion and measured by
+`tools/allan.py` (overlapping Allan deviation, 95 % bounds). Its minimum is 6.31 fA at 231 s. The
+curve flattens toward the flicker floor and does not turn up within the record, because the
+model holds no drift term. Drift of the electrode, the reference or the temperature will set
+where a real system's curve turns up.
+
+![Allan deviation of the model's record](allan.png)
+
+## Transfer and pattern
+
+The transfer is linear within 0.01 % of 0.5 V from 100 pA to 10 nA at every corner. The gain
+follows Cf, whose MIM corner moves it by 10 %.
+
+![Transfer and nonlinearity](transfer.png)
+
+The pattern steps the current across the range and beyond it, with a power-down and wake-up
+inside. Every in-range sample of 1 nA and above is within 1.35 % of I x 50 us / 1 pF at tt, and
+the 10 pA and 100 pA samples within 1.86 pA. The 30 nA and 20 nA samples are flagged by `ovf`
+(marked x).
+
+![Pattern samples](pattern.png)
+
+## Wake-up
+
+In power-down `in` is high impedance, so the electrode current keeps charging the electrode's
+capacitance. At 10 nA `in` climbs at 1 V/ms toward a level that only the pad's clamp stops. The
+wake reset pulls `in` back to the virtual ground, and the first sample after `en` then reads
+within 0.013 % of the settled sample at every corner, even with `in` starting at `vdd`. At 1 nA
+the first sample is within 0.033 %. The first sample is valid 63 us after `en`.
+
+## Negative currents
+
+A current out of `in` moves `out` up from the zero level. The sample stays linear down to
+-20 nA (within 0.4 % of the 1 nA sample scaled to its current, tt and slow). Near -25 nA `int`
+reaches the top of the OTA's swing and the sample clips, at 2.91 V on `out` at tt and 2.52 V at
+the slow corner. Negative currents are never flagged. The first sample after a clipping -30 nA
+reads within 0.1 % (0.008 % at tt, 0.098 % at slow), because the settle reset dumps the charge on
+the load capacitor before the electrode capacitance joins. These figures come from
+`make crossings` on the tree of 2eb7cc2 (document "Crossing runs").
+
+## Overrange
+
+The comparator watches `out` against `vthr`, 0.28 of `vdd` from a resistor divider, and trips
+0.66 V below the zero level at 3.0 V and 0.79 V at 3.6 V. Full scale at the low MIM corner is
+0.56 V, and a 10 nA sample at 3.0 V and the low MIM corner stayed 111 mV above the trip level
+(document "Crossing runs"). The controller sees `ovr` through two synchroniser flops, so a trip
+acts three cycles later. A trip up to cycle 49 closes S2 and S2d from three cycles later with S1
+kept closed until cycle 53, and a trip in cycles 50 to 54 leaves the sample running. Either way the sample is flagged with `ovf` at the next `valid`, including a trip
+in the last integrate cycle, and the next conversion is clean. A flagged sample must be
+discarded. The controller bench checks a trip in every integrate cycle.
+
+## Power-down
+
+`en` low clears the controller at once, which opens every switch, clamps the bias lines and opens the `ibias`
+path. The supply current falls to 0.52 nA at 3.6 V, 70 C and the fast corner, and to 0.89 nA if
+`vdd_logic` is also removed, because the `run` level shifter is pulled up to power-down. The
+1 uA reference at `ibias` may stay on.
+
+## Layout
+
+The core (OTA and switch network) is drawn by `layout/muna_core.py` and measures 165.6 um by
+270.1 um (0.045 mm2), most of it 36 MIM units of 1 pF. Cf and Cf' sit side by side in one
+interleaved array with C_AZ, C_L, Cdum and the `vcm` capacitor, and the OTA's input pair is a
+common-centroid array of 16 fingers. The core passes the kit's DRC and LVS. Its extracted
+parasitics at tt are 2.83 fF from `sum` to `int` and 2.80 fF from `dum` to `int`, 32.8 fF on
+`azo`, and 19.2 and 20.8 fF of wiring from `sum` and `dum` to ground (39.6 and 41.3 fF once the
+kit's extraction of the input pair's gate area is counted, over the plan's 30 fF; this stands in
+the pending list).
+
+![Core layout](layout.png)
+
+## Plots
+
+The plots are made by `make plots RUN='the run'` (`tools/plots.py`) from a sign-off run's
+folders. Those above name the CI run of fb173af in their titles, and the layout picture is made
+by `make layout`.
