@@ -3,7 +3,7 @@ import math
 import subprocess
 import sys
 
-from command import ROOT, read_figures, signoff_paths, write_spiceinit
+from command import ROOT, compile_icarus, read_figures, signoff_paths, write_spiceinit
 
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "model"))
@@ -28,11 +28,7 @@ def main():
     print(f"noise_white_pa = {figures['white_pa']:.4f}")
     print(f"noise_flicker_k = {flicker_k:.4e}")
 
-    image = folder / "tb_allan"
-    sources = [ROOT / "model" / "muna_model.sv", ROOT / "model" / "tb_allan.sv"]
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], capture_output=True, text=True)
-    if done.returncode != 0:
-        sys.exit(f"allan: iverilog failed:\n{done.stderr}")
+    image = compile_icarus(folder / "tb_allan", ["model/muna_model.sv", "model/tb_allan.sv"], "allan")
     record = folder / "allan_record.txt"
     done = subprocess.run(["vvp", "-n", str(image), f"+record={record}", f"+count={CONVERSIONS}",
                            f"+current={CURRENT:.6e}", "+noise=1", f"+white={white:.6e}",
@@ -58,7 +54,7 @@ def main():
         sys.exit(f"allan: the record's white noise, {drawn * 1e12:.3f} pA, is not the model's "
                  f"{white * 1e12:.3f} pA")
 
-    floor = math.sqrt(2 * math.log(2) * flicker_k)
+    floor = noise.allan_floor(flicker_k)
     print("figures: the model's record through tools/allan.py (overlapping Allan deviation, allantools)")
     print(f"min_fa = {result.min_fa:.4f}")
     print(f"min_tau_s = {result.min_tau_s:.4g}")

@@ -13,11 +13,17 @@ def pdk_root():
     return os.environ.get("PDK_ROOT", "/opt/pdk")
 
 
+def run_folder():
+    """The run folder that signoff hands every command bench"""
+    if "SIGNOFF_DIR" not in os.environ:
+        sys.exit("SIGNOFF_DIR is not set: run this bench through signoff")
+    return Path(os.environ["SIGNOFF_DIR"])
+
+
 def signoff_paths():
-    """The run folder, header and netlist that signoff hands a command bench"""
+    """The run folder, header and netlist that signoff hands a command bench with a corner"""
     try:
-        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
-                Path(os.environ["SIGNOFF_NETLIST"]))
+        return (run_folder(), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
     except KeyError as missing:
         sys.exit(f"{missing.args[0]} is not set: run this bench through signoff")
 
@@ -45,13 +51,17 @@ def assemble(deck_path, header, netlist, extra=""):
     return "\n".join([title, f".include {header}", f".include {netlist}", extra, body])
 
 
-def compile_controller(folder, name="muna_ctrl"):
-    image = folder / name
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl" / "muna_ctrl.sv")],
+def compile_icarus(image, sources, bench):
+    """An Icarus image of the project's sources, compiled in the run folder so that a patched copy is what runs"""
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), *(str(ROOT / name) for name in sources)],
                           capture_output=True, text=True)
     if done.returncode != 0:
-        sys.exit(f"iverilog failed on rtl/muna_ctrl.sv:\n{done.stderr}")
+        sys.exit(f"{bench}: iverilog failed:\n{done.stderr}")
     return image
+
+
+def compile_controller(folder):
+    return compile_icarus(folder / "muna_ctrl", ["rtl/muna_ctrl.sv"], "muna_ctrl")
 
 
 def run_ngspice(folder, name, deck, figures):

@@ -1,10 +1,8 @@
 """Controller bench: rtl/muna_ctrl.sv around the channel model in Icarus, with its reset test"""
-import os
 import subprocess
 import sys
-from pathlib import Path
 
-from command import ROOT, read_figures
+from command import compile_icarus, read_figures, run_folder
 
 SOURCES = ("rtl/muna_ctrl.sv", "model/muna_model.sv", "tests/ctrl/tb_controller.sv")
 FIGURES = ("failures", "unknown_outputs")
@@ -14,16 +12,8 @@ PLUSARGS = ("+cf=1e-12", "+gain_loss=0", "+i_leak=0", "+i_off=0", "+v_zero=1.65"
 
 
 def main():
-    if "SIGNOFF_DIR" not in os.environ:
-        sys.exit("SIGNOFF_DIR is not set: run this bench through signoff")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    image = folder / "tb_controller"
-
-    # Compile from this copy's sources, so that a patched RTL is the one simulated
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), *(str(ROOT / name) for name in SOURCES)],
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        sys.exit(f"controller: iverilog failed:\n{done.stderr}")
+    folder = run_folder()
+    image = compile_icarus(folder / "tb_controller", SOURCES, "controller")
 
     done = subprocess.run(["vvp", "-n", str(image), *PLUSARGS], cwd=folder, capture_output=True, text=True)
     (folder / "controller.log").write_text(done.stdout + done.stderr)

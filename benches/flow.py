@@ -1,13 +1,12 @@
 """Flow bench: flow/run.sh on muna_ctrl, then slack at both corners and the detailed router's violations"""
 import math
-import os
 import re
 import resource
 import subprocess
 import sys
 from pathlib import Path
 
-from command import ROOT
+from command import ROOT, run_folder
 
 CORNERS = ("slow", "fast")
 STAGE = Path("ihp-sg13g2") / "muna_ctrl" / "base"
@@ -53,9 +52,7 @@ def read_violations(report, log):
 
 
 def main():
-    if "SIGNOFF_DIR" not in os.environ:
-        sys.exit("SIGNOFF_DIR is not set: run this bench through signoff")
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder = run_folder()
     work = folder / "flow"
 
     with open(folder / "flow.log", "w") as log:

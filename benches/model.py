@@ -2,8 +2,8 @@
 import subprocess
 import sys
 
-from command import (ROOT, assemble, channel_subckt, compile_controller, read_figures, run_ngspice,
-                     signoff_paths, write_spiceinit)
+from command import (ROOT, assemble, channel_subckt, compile_controller, compile_icarus, read_figures,
+                     run_ngspice, signoff_paths, write_spiceinit)
 
 CURRENT = 1e-9
 BLOCK_FIGURES = ("cf_ff", "gain_loss_pct", "drift_pa", "offset_pa", "leak_pa", "zero_v", "thr_v")
@@ -11,11 +11,8 @@ SAMPLE_FIGURES = ("zero_v", "signal_v", "sample_v", "flagged")
 
 
 def run_model(folder, blocks):
-    image = folder / "model_conversion"
-    sources = [ROOT / "rtl" / "muna_ctrl.sv", ROOT / "model" / "muna_model.sv", ROOT / "model" / "tb_conversion.sv"]
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], capture_output=True, text=True)
-    if done.returncode != 0:
-        sys.exit(f"model: iverilog failed:\n{done.stderr}")
+    image = compile_icarus(folder / "model_conversion",
+                           ["rtl/muna_ctrl.sv", "model/muna_model.sv", "model/tb_conversion.sv"], "model")
     plusargs = [f"+cf={blocks['cf_ff'] * 1e-15:.6e}", f"+gain_loss={blocks['gain_loss_pct'] / 100:.6e}",
                 f"+i_leak={blocks['leak_pa'] * 1e-12:.6e}", f"+i_off={blocks['offset_pa'] * 1e-12:.6e}",
                 f"+v_zero={blocks['zero_v']:.6f}", f"+v_thr={blocks['thr_v']:.6f}",

@@ -8,7 +8,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
+sys.path.insert(0, str(ROOT / "benches"))
+from command import write_spiceinit  # noqa: E402
 BOLTZMANN = 1.380649e-23
 
 CYCLE = 1e-6
@@ -294,8 +295,7 @@ def estimate(folder, header, netlist):
     folder, header, netlist = Path(folder), Path(header).resolve(), Path(netlist).resolve()
     work = folder / "noise"
     work.mkdir(parents=True, exist_ok=True)
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    (work / ".spiceinit").write_text("".join(f"osdi {osdi / name}.osdi\n" for name in OSDI))
+    write_spiceinit(work)
     netlist_text = netlist.read_text()
     core = core_groups(netlist_text)
     ratios = check_kit(work, header, netlist)
