@@ -305,7 +305,8 @@ through `signoff sim` on `sweeps/crossings.toml`, outside CI, at the crossings o
 ranges that the sign-off corners do not reach: slow and cold at 3.6 V, fast and hot at 3.0 V,
 slow and hot, fast and cold, the resistor and MIM corners against the opposite transistor corner,
 10 nA at 3.0 V with the low MIM corner (five mismatch samples), and 3.6 V at 70 C with
-`vdd_logic` at 0. The generated document "Crossing runs" holds every result. Every block row was
+`vdd_logic` at 0. The generated document "Crossing runs", last made on the tree of commit
+2eb7cc2 with the extracted core, holds every result. Every block row was
 met there: the OTA's gain stayed at 83.9 dB or more, the buffer's margin at 74.5 deg or more, the
 overrange threshold 0.66 V or more below the zero level, and the core's charge gain within
 0.07 % of 1/Cf. A 10 nA sample at 3.0 V and the low MIM corner was never flagged and stayed
@@ -329,6 +330,11 @@ fault. `inl` took about 300 to 320 s, the 44 `zero` runs about 70 s each, `wake`
 31 to 37 s a corner, the flow 62 s of CPU, and the AC benches, the controller bench, the core's
 configuration, DRC, LVS and extraction a few seconds each. These times are wall times of runs
 that shared the cores. Every ngspice run uses one thread, and signoff runs them side by side.
+
+After a tidy of the command benches' Python (commit bdeb1d3, no change to any circuit, deck or
+RTL), `.ci/run` ran once more on a clean clone with an empty HOME: SIGNOFF PASS for both
+configurations, every figure identical to the run above, 1,182 s of wall time and 5,976 s of user
+CPU time (67 s system). `make demo` then ran in that clone with the same empty HOME in 79 s.
 
 ## Use
 

@@ -165,8 +165,9 @@ the 10 pA and 100 pA samples within 1.86 pA. The 30 nA and 20 nA samples are fla
 In power-down `in` is high impedance, so the electrode current keeps charging the electrode's
 capacitance. At 10 nA `in` climbs at 1 V/ms toward a level that only the pad's clamp stops. The
 wake reset pulls `in` back to the virtual ground, and the first sample after `en` then reads
-within 0.013 % of the settled sample at every corner, even with `in` starting at `vdd`. At 1 nA
-the first sample is within 0.033 %. The first sample is valid 63 us after `en`.
+within 0.013 % of the settled sample at every corner, even with `in` starting at `vdd` (the
+`wake_full_scale` runs named in the table above, extracted core). At 1 nA the first sample is
+within 0.033 % (CI run of fb173af, `wake`, extracted core). The first sample is valid 63 us after `en`.
 
 ## Negative currents
 
@@ -176,14 +177,14 @@ reaches the top of the OTA's swing and the sample clips, at 2.91 V on `out` at t
 the slow corner. Negative currents are never flagged. The first sample after a clipping -30 nA
 reads within 0.1 % (0.008 % at tt, 0.098 % at slow), because the settle reset dumps the charge on
 the load capacitor before the electrode capacitance joins. These figures come from
-`make crossings` on the tree of 2eb7cc2 (document "Crossing runs").
+`make crossings` on the tree of 2eb7cc2 with the extracted core (document "Crossing runs").
 
 ## Overrange
 
 The comparator watches `out` against `vthr`, 0.28 of `vdd` from a resistor divider, and trips
 0.66 V below the zero level at 3.0 V and 0.79 V at 3.6 V. Full scale at the low MIM corner is
 0.56 V, and a 10 nA sample at 3.0 V and the low MIM corner stayed 111 mV above the trip level
-(document "Crossing runs"). The controller sees `ovr` through two synchroniser flops, so a trip
+(document "Crossing runs", extracted core). The controller sees `ovr` through two synchroniser flops, so a trip
 acts three cycles later. A trip up to cycle 49 closes S2 and S2d from three cycles later with S1
 kept closed until cycle 53, and a trip in cycles 50 to 54 leaves the sample running. Either way the sample is flagged with `ovf` at the next `valid`, including a trip
 in the last integrate cycle, and the next conversion is clean. A flagged sample must be
@@ -201,8 +202,8 @@ path. The supply current falls to 0.52 nA at 3.6 V, 70 C and the fast corner, an
 The core (OTA and switch network) is drawn by `layout/muna_core.py` and measures 165.6 um by
 270.1 um (0.045 mm2), most of it 36 MIM units of 1 pF. Cf and Cf' sit side by side in one
 interleaved array with C_AZ, C_L, Cdum and the `vcm` capacitor, and the OTA's input pair is a
-common-centroid array of 16 fingers. The core passes the kit's DRC and LVS. Its extracted
-parasitics at tt are 2.83 fF from `sum` to `int` and 2.80 fF from `dum` to `int`, 32.8 fF on
+common-centroid array of 16 fingers. The core passes the kit's DRC and LVS in the CI run of fb173af. Its extracted
+parasitics at tt, measured in the CI run of ed77cf5 on the same layout (Magic), are 2.83 fF from `sum` to `int` and 2.80 fF from `dum` to `int`, 32.8 fF on
 `azo`, and 19.2 and 20.8 fF of wiring from `sum` and `dum` to ground (39.6 and 41.3 fF once the
 kit's extraction of the input pair's gate area is counted, over the plan's 30 fF; this stands in
 the pending list).
