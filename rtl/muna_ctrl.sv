@@ -1,6 +1,6 @@
 // Conversion sequencer for one MUNA channel, clocked at 1 MHz. A low rst_n or en clears every
 // flop at once, and the release passes a two-flop synchroniser whose second stage is run.
-// Power-up gives a 10-cycle wake reset that drops into cycle 5 of the 55-cycle conversion loop,
+// Power-up gives an 8-cycle wake reset that drops into cycle 5 of the 55-cycle conversion loop,
 // so the first sample is collected without a preceding valid strobe. Overrange is synchronised
 // and marks the conversion, and a trip early in integrate also holds rst until cycle 53.
 
@@ -21,7 +21,7 @@ module muna_ctrl (
     output logic ovf
 );
 
-    localparam int WakeLast     = 9;
+    localparam int WakeLast     = 7;
     localparam int WakeExit     = 5;
     localparam int CycleLast    = 54;
     localparam int TripFirst    = 15;
@@ -79,7 +79,7 @@ module muna_ctrl (
     always_comb begin
         switches = 4'b0000;
         if (run_next && wake_next) begin
-            switches = (cycle_next <= 6'd7) ? 4'b1111 : 4'b1100;
+            switches = (cycle_next <= 6'd5) ? 4'b1111 : 4'b1100;
         end else if (run_next) begin
             if (cycle_next == 6'd2)
                 switches = 4'b1110;

@@ -4,7 +4,7 @@
 module tb_controller;
 
     // Sequence
-    localparam int  WakeCycles     = 10;
+    localparam int  WakeCycles     = 8;
     localparam int  WakeExit       = 5;
     localparam int  IntegrateFirst = 12;
     localparam int  CycleLast      = 54;
@@ -178,7 +178,7 @@ module tb_controller;
         if (cycle < 0)
             return 7'b0000000;
         if (waking)
-            return (cycle <= 7) ? 7'b1111100 : 7'b1110000;
+            return (cycle <= 5) ? 7'b1111100 : 7'b1110000;
         case (cycle)
             0, 5, 10: row = 7'b1000000;
             1:        row = 7'b1000001;
@@ -426,7 +426,7 @@ module tb_controller;
         cycles(2, 900);
         en = 1'b1;
 
-        at_wake(8, 300);
+        at_wake(6, 300);
         en = 1'b0;
         #1 check_cleared("en low in the wake reset");
         cycles(1, 500);
