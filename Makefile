@@ -1,6 +1,6 @@
 # MUNA build and tests
 
-.PHONY: all test test-tools demo plots venv clean
+.PHONY: all test test-tools demo plots venv clean ripple
 
 all: ctrl
 
@@ -41,3 +41,7 @@ plots: venv
 
 clean:
 	rm -rf build
+
+# supply rejection at typical, outside CI (about 5 minutes)
+ripple: all venv
+	$(PYTHON) tools/ripple.py

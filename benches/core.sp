@@ -26,7 +26,8 @@ XBPHI2 phi2 phi2_src vdd_logic 0 sg13g2_buf_2
 * 10 nA for 20 us into in: 200 fC
 VI isrc 0 PWL(0 0 12u 0 12.001u 10 32u 10 32.001u 0)
 
-XEL in vcm isrc vdd muna_electrode
+VSOL sol 0 {vdd/2}
+XEL in vcm vpark sol isrc muna_electrode
 XREF ibias vdd muna_reference
 XDRV vdd 0 vdd_logic run phi1 phi1d rst phi2 pd pd_b phi1_h phi1d_h rst_h phi2_h muna_drivers
 XBIAS vdd 0 ibias pd pd_b vbp vcp vcn vbn vbuf vcmp vthr muna_bias

@@ -11,17 +11,21 @@ VDDL vdd_logic 0 {vdd_logic}
 VI isrc 0 10
 VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic})
 
-XEL in vcm isrc vdd muna_electrode
+VSOL sol 0 {vdd/2}
+XEL in vcm vpark sol isrc muna_electrode
 XREF ibias vdd muna_reference
 XLOG clk en rst_n en_src vdd_logic muna_logic_in
-XDUT vdd vdd_logic 0 in vcm ibias out clk rst_n en zero valid ovf muna_channel
+XDUT vdd vdd_logic 0 in vcm vpark ibias out clk rst_n en zero valid ovf muna_channel
 XCOUT out 0 cap_cmim w=36.47u l=36.47u
 
 .options method=gear reltol=1e-3
 .control
 set num_threads=1
-save out zero valid ovf xdut.vthr
+save out vcm zero valid ovf xdut.vthr
 tran 200n 122u uic
+
+* every sample is out against vcm, the reference that the ADC takes
+let outref = v(out) - v(vcm)
 
 * the second conversion: its sample, its flag and how far out stayed above vthr
 let vzero = -99
@@ -29,12 +33,12 @@ let vsignal = -99
 let flag = -99
 let tzero = -1
 let tvalid = -1
-meas tran vzero find v(out) when v(zero)=0.5 rise=2
-meas tran vsignal find v(out) when v(valid)=0.5 rise=2
+meas tran vzero find outref when v(zero)=0.5 rise=2
+meas tran vsignal find outref when v(valid)=0.5 rise=2
 meas tran flag find v(ovf) when v(valid)=0.5 rise=2
 meas tran tzero when v(zero)=0.5 rise=2
 meas tran tvalid when v(valid)=0.5 rise=2
-if vzero < 0.01 or vsignal < 0.01 or flag < -9 or tvalid <= tzero
+if vzero < -90 or vsignal < -90 or flag < -9 or tvalid <= tzero
   echo "full_scale: strobe missing"
   quit 1
 end

@@ -13,17 +13,21 @@ VI isrc 0 PWL(0 0.1 120.5u 0.1 120.501u 0.5 230.5u 0.5 230.501u 1 340.5u 1 340.5
 + 450.5u 2 450.501u 5 560.5u 5 560.501u 8 670.5u 8 670.501u 10)
 VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic})
 
-XEL in vcm isrc vdd muna_electrode
+VSOL sol 0 {vdd/2}
+XEL in vcm vpark sol isrc muna_electrode
 XREF ibias vdd muna_reference
 XLOG clk en rst_n en_src vdd_logic muna_logic_in
-XDUT vdd vdd_logic 0 in vcm ibias out clk rst_n en zero valid ovf muna_channel
+XDUT vdd vdd_logic 0 in vcm vpark ibias out clk rst_n en zero valid ovf muna_channel
 XCOUT out 0 cap_cmim w=36.47u l=36.47u
 
 .options method=gear reltol=1e-3
 .control
 set num_threads=1
-save out zero valid
+save out vcm zero valid
 tran 200n 782u uic
+
+* every sample is out against vcm, the reference that the ADC takes
+let outref = v(out) - v(vcm)
 
 compose current values 0.1e-9 0.1e-9 0.5e-9 0.5e-9 1e-9 1e-9 2e-9 2e-9 5e-9 5e-9 8e-9 8e-9 10e-9 10e-9
 let sample = vector(14)
@@ -31,9 +35,9 @@ let k = 1
 repeat 14
   let vzero = -99
   let vsignal = -99
-  meas tran vzero find v(out) when v(zero)=0.5 rise=$&k
-  meas tran vsignal find v(out) when v(valid)=0.5 rise=$&k
-  if vzero < 0.01 or vsignal < 0.01
+  meas tran vzero find outref when v(zero)=0.5 rise=$&k
+  meas tran vsignal find outref when v(valid)=0.5 rise=$&k
+  if vzero < -90 or vsignal < -90
     echo "inl: conversion $&k strobe missing"
     quit 1
   end

@@ -19,7 +19,8 @@ VPHI1D phi1d 0 0
 VRST rst 0 0
 VPHI2 phi2 0 0
 
-XEL in vcm isrc vdd muna_electrode
+VSOL sol 0 {vdd/2}
+XEL in vcm vpark sol isrc muna_electrode
 XREF ibias vdd muna_reference
 XDRV vdd 0 vdd_logic run phi1 phi1d rst phi2 pd pd_b phi1_h phi1d_h rst_h phi2_h muna_drivers
 XBIAS vdd 0 ibias pd pd_b vbp vcp vcn vbn vbuf vcmp vthr muna_bias
@@ -28,9 +29,16 @@ XBUF vdd 0 azo out out vbuf muna_buffer
 XCMP vdd 0 vdd_logic out vthr vcmp pd pd_b ovr muna_comparator
 XCOUT out 0 cap_cmim w=36.47u l=36.47u
 
-* estimated wiring outside the core, as in muna_channel
+* the pin and the estimated wiring, as in muna_channel
+XPIN vdd 0 in vpark pd muna_pin
 CWIN in 0 50f
 CWAZO azo 0 10f
+CWPHI1 phi1_h 0 5f
+CWPHI1D phi1d_h 0 33f
+CWRST rst_h 0 5f
+CWPHI2 phi2_h 0 33f
+CWVCM vcm 0 50f
+CWVPARK vpark 0 17f
 
 * operating point only
 RDSUM sum int 100meg

@@ -7,22 +7,32 @@
 VDD vdd 0 PWL(0 0 1u {vdd})
 VDDL vdd_logic 0 {vdd_logic}
 
-* S1 and S1d stay closed. Reset with S4 until 10 us, then 50 us of integration with no current
-* for the leakage and offset. A second reset ends as in the conversion, S2 at 62 us and S4 at
-* 63 us, the zero level is read at 64 us, and 1 nA flows for exactly 50 us from 64.5 us.
+* Reset with S4 until 10 us, then one conversion's cycles 5 to 1 with no current, one cycle a
+* microsecond from cycle 5 at 12 us: S1 and S1d open, the reset of cycles 6 to 8 with S4 to
+* cycle 9, zero read in cycle 11 (18.5 us), integration from 19 us, S1 and S1d open again at
+* 62 us and the signal read in cycle 1 (63.1 us). The leakage and the charge of these edges
+* reach the model as one current, because a static integration misses the edges' part. A
+* second reset then ends as in the conversion, S2 at 66.5 us and S4 at 73 us, so the loop has
+* settled from the S2 edge as it has by cycle 11, the zero level is read at 74 us, and 1 nA flows
+* for exactly 50 us from 74.5 us.
 VRUN run_src 0 {vdd_logic}
-VPHI1 phi1_src 0 {vdd_logic}
-VPHI1D phi1d_src 0 {vdd_logic}
-VRST rst_src 0 PWL(0 {vdd_logic} 10u {vdd_logic} 10.005u 0 60u 0 60.005u {vdd_logic} 62u {vdd_logic} 62.005u 0)
-VPHI2 phi2_src 0 PWL(0 {vdd_logic} 9u {vdd_logic} 9.005u 0 60u 0 60.005u {vdd_logic} 63u {vdd_logic} 63.005u 0)
+VPHI1 phi1_src 0 PWL(0 {vdd_logic} 12u {vdd_logic} 12.005u 0 19u 0 19.005u {vdd_logic} 62u {vdd_logic} 62.005u 0
++ 64u 0 64.005u {vdd_logic})
+VPHI1D phi1d_src 0 PWL(0 {vdd_logic} 12u {vdd_logic} 12.005u 0 13u 0 13.005u {vdd_logic} 16u {vdd_logic} 16.005u 0
++ 19u 0 19.005u {vdd_logic} 62u {vdd_logic} 62.005u 0 64u 0 64.005u {vdd_logic})
+VRST rst_src 0 PWL(0 {vdd_logic} 10u {vdd_logic} 10.005u 0 13u 0 13.005u {vdd_logic} 15u {vdd_logic} 15.005u 0
++ 64.5u 0 64.505u {vdd_logic} 66.5u {vdd_logic} 66.505u 0)
+VPHI2 phi2_src 0 PWL(0 {vdd_logic} 9u {vdd_logic} 9.005u 0 13u 0 13.005u {vdd_logic} 17u {vdd_logic} 17.005u 0
++ 64.5u 0 64.505u {vdd_logic} 73u {vdd_logic} 73.005u 0)
 XBRUN run run_src vdd_logic 0 sg13g2_buf_2
 XBPHI1 phi1 phi1_src vdd_logic 0 sg13g2_buf_2
 XBPHI1D phi1d phi1d_src vdd_logic 0 sg13g2_buf_2
 XBRST rst rst_src vdd_logic 0 sg13g2_buf_2
 XBPHI2 phi2 phi2_src vdd_logic 0 sg13g2_buf_2
-VI isrc 0 PWL(0 0 64.5u 0 64.501u 1 114.5u 1 114.501u 0)
+VI isrc 0 PWL(0 0 74.5u 0 74.501u 1 124.5u 1 124.501u 0)
 
-XEL in vcm isrc vdd muna_electrode
+VSOL sol 0 {vdd/2}
+XEL in vcm vpark sol isrc muna_electrode
 XREF ibias vdd muna_reference
 XDRV vdd 0 vdd_logic run phi1 phi1d rst phi2 pd pd_b phi1_h phi1d_h rst_h phi2_h muna_drivers
 XBIAS vdd 0 ibias pd pd_b vbp vcp vcn vbn vbuf vcmp vthr muna_bias
@@ -30,9 +40,16 @@ XCORE vdd 0 in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h vbp vcp vcn vbn m
 XBUF vdd 0 azo out out vbuf muna_buffer
 XCOUT out 0 cap_cmim w=36.47u l=36.47u
 
-* estimated wiring outside the core, as in muna_channel
+* the pin and the estimated wiring, as in muna_channel
+XPIN vdd 0 in vpark pd muna_pin
 CWIN in 0 50f
 CWAZO azo 0 10f
+CWPHI1 phi1_h 0 5f
+CWPHI1D phi1d_h 0 33f
+CWRST rst_h 0 5f
+CWPHI2 phi2_h 0 33f
+CWVCM vcm 0 50f
+CWVPARK vpark 0 17f
 
 * one unit of the MIM array on its own, charged with 1 pC, gives Cf at this corner
 XCREF cref 0 cap_cmim w=25.77u l=25.77u
@@ -41,31 +58,36 @@ IREF 0 cref PWL(0 0 2u 0 2.001u 1u 3u 1u 3.001u 0)
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save out cref in vthr xel.mid
-tran 100n 117u uic
+save out cref in vthr sol
+tran 100n 127u uic
 
 meas tran vref0 find v(cref) at=1.9u
 meas tran vref1 find v(cref) at=3.5u
 let cf = 1e-12/(vref1 - vref0)
 
-* drift over 48 us with no current, and the offset across the electrode's 1 GOhm
-meas tran drift0 find v(out) at=11u
-meas tran drift1 find v(out) at=59u
-let across = v(xel.mid) - v(in)
-meas tran offset avg across from=20u to=59u
+* the zero-current sample, the static drift inside its integration, and the offset across the
+* electrode's 1 GOhm
+meas tran conv_zero find v(out) at=18.5u
+meas tran conv_signal find v(out) at=63.1u
+meas tran drift0 find v(out) at=25u
+meas tran drift1 find v(out) at=60u
+let across = v(sol) - v(in)
+meas tran offset avg across from=25u to=60u
+let rate = (drift0 - drift1)/35e-6
 
 * 50 fC of signal plus the drift over the 52.5 us between the reads
-meas tran zero_level find v(out) at=64u
-meas tran signal_level find v(out) at=116.5u
+meas tran zero_level find v(out) at=74u
+meas tran signal_level find v(out) at=126.5u
 meas tran threshold find v(vthr) at=59u
 let zero_v = zero_level
 let thr_v = threshold
-let per_coulomb = ((zero_level - signal_level) - (drift0 - drift1)*52.5/48)/50e-15
+let per_coulomb = ((zero_level - signal_level) - rate*52.5e-6)/50e-15
 let cf_ff = cf*1e15
 let gain_loss_pct = 100*(1 - per_coulomb*cf)
-let drift_pa = 1e12*(drift0 - drift1)/(per_coulomb*48e-6)
+let drift_pa = 1e12*rate/per_coulomb
+let sample_pa = 1e12*(conv_zero - conv_signal)/(per_coulomb*50e-6)
 let offset_pa = 1e12*offset/1e9
-let leak_pa = drift_pa - offset_pa
+let leak_pa = sample_pa - offset_pa
 print cf_ff gain_loss_pct drift_pa offset_pa leak_pa zero_v thr_v
 .endc
 .end

@@ -1,4 +1,4 @@
-* MUNA model bench, transistor side: the channel's first 1 nA sample after en
+* MUNA model bench, transistor side: the channel's first sample after en, at 1 nA or with no current
 
 .include cells/muna_channel.sp
 .include benches/fixture.sp
@@ -7,28 +7,33 @@
 * The transient starts from rest (uic), as in the channel benches.
 VDD vdd 0 PWL(0 0 1u {vdd})
 VDDL vdd_logic 0 {vdd_logic}
-VI isrc 0 1
+.param current_na=1
+VI isrc 0 {current_na}
 VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic})
 
-XEL in vcm isrc vdd muna_electrode
+VSOL sol 0 {vdd/2}
+XEL in vcm vpark sol isrc muna_electrode
 XREF ibias vdd muna_reference
 XLOG clk en rst_n en_src vdd_logic muna_logic_in
-XDUT vdd vdd_logic 0 in vcm ibias out clk rst_n en zero valid ovf muna_channel
+XDUT vdd vdd_logic 0 in vcm vpark ibias out clk rst_n en zero valid ovf muna_channel
 XCOUT out 0 cap_cmim w=36.47u l=36.47u
 
 .options method=gear reltol=1e-3
 .control
 set num_threads=1
-save out zero valid ovf
+save out vcm zero valid ovf
 tran 200n 66u uic
+
+* every sample is out against vcm, the reference that the ADC takes
+let outref = v(out) - v(vcm)
 
 let vzero = -99
 let vsignal = -99
 let flag = -99
-meas tran vzero find v(out) when v(zero)=0.5 rise=1
-meas tran vsignal find v(out) when v(valid)=0.5 rise=1
+meas tran vzero find outref when v(zero)=0.5 rise=1
+meas tran vsignal find outref when v(valid)=0.5 rise=1
 meas tran flag find v(ovf) when v(valid)=0.5 rise=1
-if vzero < 0.01 or vsignal < 0.01 or flag < -9
+if vzero < -90 or vsignal < -90 or flag < -9
   echo "model_channel: strobe missing"
   quit 1
 end

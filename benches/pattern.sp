@@ -16,17 +16,21 @@ VI isrc 0 PWL(0 0.01 65.5u 0.01 65.501u 0.1 120.5u 0.1 120.501u 1 230.5u 1 230.5
 * en falls after the twelfth valid and rises again 20 us later
 VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic} 672.3u {vdd_logic} 672.305u 0 692.5u 0 692.505u {vdd_logic})
 
-XEL in vcm isrc vdd muna_electrode
+VSOL sol 0 {vdd/2}
+XEL in vcm vpark sol isrc muna_electrode
 XREF ibias vdd muna_reference
 XLOG clk en rst_n en_src vdd_logic muna_logic_in
-XDUT vdd vdd_logic 0 in vcm ibias out clk rst_n en zero valid ovf muna_channel
+XDUT vdd vdd_logic 0 in vcm vpark ibias out clk rst_n en zero valid ovf muna_channel
 XCOUT out 0 cap_cmim w=36.47u l=36.47u
 
 .options method=gear reltol=1e-3
 .control
 set num_threads=1
-save out zero valid ovf
+save out vcm zero valid ovf
 tran 200n 922u uic
+
+* every sample is out against vcm, the reference that the ADC takes
+let outref = v(out) - v(vcm)
 
 * the current of each conversion, in A; above 10 nA is overrange and must be flagged
 compose current values 10e-12 100e-12 1e-9 1e-9 10e-9 10e-9 1e-9 1e-9 30e-9 30e-9 1e-9 1e-9 20e-9 20e-9 5e-9 5e-9
@@ -42,10 +46,10 @@ repeat 16
   let vzero = -99
   let vsignal = -99
   let flag = -99
-  meas tran vzero find v(out) when v(zero)=0.5 rise=$&k
-  meas tran vsignal find v(out) when v(valid)=0.5 rise=$&k
+  meas tran vzero find outref when v(zero)=0.5 rise=$&k
+  meas tran vsignal find outref when v(valid)=0.5 rise=$&k
   meas tran flag find v(ovf) when v(valid)=0.5 rise=$&k
-  if vzero < 0.01 or vsignal < 0.01 or flag < -9
+  if vzero < -90 or vsignal < -90 or flag < -9
     echo "conversion $&k: strobe missing"
     quit 1
   end

@@ -1,4 +1,4 @@
-* MUNA supply current: one 1 nA conversion, then power-down with the reference left on
+* MUNA supply current: one 1 nA conversion, then power-down with the reference left on and 10 nA flowing
 
 .include cells/muna_channel.sp
 .include benches/fixture.sp
@@ -8,19 +8,21 @@
 * power-up. An operating point is not taken, because in power-down most nodes hang on junctions.
 VDD vdd 0 PWL(0 0 1u {vdd})
 VDDL vdd_logic 0 {vdd_logic}
-VI isrc 0 PWL(0 0 10u 0 10.001u 1)
+* 1 nA through the conversion, 10 nA from just before en falls
+VI isrc 0 PWL(0 0 10u 0 10.001u 1 119.5u 1 119.501u 10)
 VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic} 120u {vdd_logic} 120.005u 0)
 
-XEL in vcm isrc vdd muna_electrode
+VSOL sol 0 {vdd/2}
+XEL in vcm vpark sol isrc muna_electrode
 XREF ibias vdd muna_reference
 XLOG clk en rst_n en_src vdd_logic muna_logic_in
-XDUT vdd vdd_logic 0 in vcm ibias out clk rst_n en zero valid ovf muna_channel
+XDUT vdd vdd_logic 0 in vcm vpark ibias out clk rst_n en zero valid ovf muna_channel
 XCOUT out 0 cap_cmim w=36.47u l=36.47u
 
 .options method=gear reltol=1e-3
 .control
 set num_threads=1
-save vdd#branch
+save vdd#branch in vpark
 tran 200n 170u uic
 
 * one whole conversion, cycle 0 to cycle 0, then power-down once the bias lines have settled
@@ -28,6 +30,16 @@ meas tran iactive avg vdd#branch from=64u to=119u
 meas tran ipd avg vdd#branch from=150u to=170u
 let active_ua = -iactive*1e6
 let powerdown_na = -ipd*1e9
-print active_ua powerdown_na
+
+* the park switch holds the flowing electrode at vpark through the power-down
+let offset = abs(v(in) - v(vpark))
+let worst = -1
+meas tran worst max offset from=121u to=170u
+if worst < 0
+  echo "supply: no hold figure"
+  quit 1
+end
+let hold_mv = worst*1e3
+print active_ua powerdown_na hold_mv
 .endc
 .end

@@ -6,26 +6,30 @@
 
 * The transient starts from rest (uic): every node at 0 V and vdd ramping up in 1 us, as at
 * power-up. An operating point is not taken, because in power-down most nodes hang on junctions.
-* in starts 1 V above mid-rail, where 1 nA holds it through a long power-down.
-.ic v(in)={vdd/2+1}
 VDD vdd 0 PWL(0 0 1u {vdd})
 VDDL vdd_logic 0 {vdd_logic}
 VI isrc 0 1
 * The first wake-up has en rising in mid-cycle. en then falls after the third sample and rises
 * again 10 ns after a rising clock edge, the phase that the synchroniser passes latest.
-VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic} 178u {vdd_logic} 178.005u 0 200.010u 0 200.015u {vdd_logic})
+* A third wake-up runs on a clock 5 % slow, from 270 us, with en again 10 ns after a rising edge.
+VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic} 178u {vdd_logic} 178.005u 0 200.010u 0 200.015u {vdd_logic}
++ 266u {vdd_logic} 266.005u 0 273.167896u 0 273.172896u {vdd_logic})
 
-XEL in vcm isrc vdd muna_electrode
+VSOL sol 0 {vdd/2}
+XEL in vcm vpark sol isrc muna_electrode
 XREF ibias vdd muna_reference
-XLOG clk en rst_n en_src vdd_logic muna_logic_in
-XDUT vdd vdd_logic 0 in vcm ibias out clk rst_n en zero valid ovf muna_channel
+XLOG clk en rst_n en_src vdd_logic muna_logic_in pulses=270
+XDUT vdd vdd_logic 0 in vcm vpark ibias out clk rst_n en zero valid ovf muna_channel
 XCOUT out 0 cap_cmim w=36.47u l=36.47u
 
 .options method=gear reltol=1e-3
 .control
 set num_threads=1
-save out zero valid en xdut.phi1_h
-tran 200n 266u uic
+save out vcm zero valid en xdut.phi1_h
+tran 200n 293u uic
+
+* every sample is out against vcm, the reference that the ADC takes
+let outref = v(out) - v(vcm)
 
 * S1 closes once for the wake reset and again where the first integrate phase starts; the
 * figures are the worst of the two wake-ups
@@ -62,9 +66,9 @@ let k = 1
 repeat 3
   let vzero = -99
   let vsignal = -99
-  meas tran vzero find v(out) when v(zero)=0.5 rise=$&k
-  meas tran vsignal find v(out) when v(valid)=0.5 rise=$&k
-  if vzero < 0.01 or vsignal < 0.01
+  meas tran vzero find outref when v(zero)=0.5 rise=$&k
+  meas tran vsignal find outref when v(valid)=0.5 rise=$&k
+  if vzero < -90 or vsignal < -90
     echo "wake: conversion $&k strobe missing"
     quit 1
   end
@@ -74,5 +78,17 @@ repeat 3
 end
 let first_error_pct = 100*abs(sample[0] - sample[2])/sample[2]
 print start_us done_us first_error_pct
+
+* the wake-up on the slow clock
+let tenable = -1
+let tintegrate = -1
+meas tran tenable when v(en)=0.5 rise=1 td=270u
+meas tran tintegrate when v(xdut.phi1_h)=1 rise=2 td=270u
+if tenable <= 0 or tintegrate <= tenable
+  echo "wake: edge missing with the slow clock"
+  quit 1
+end
+let start_slow_us = (tintegrate - tenable)*1e6
+print start_slow_us
 .endc
 .end

@@ -4,25 +4,28 @@
 .include benches/fixture.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* In power-down in is high impedance and 10 nA lifts it at 1 V/ms toward its balance 10 V above
-* mid-rail, which only the pad's clamp stops. No clamp is modelled, so in starts at vdd.
-.ic v(in)={vdd}
+* In power-down the park switch holds in at vpark while the 10 nA flows, so the deck starts from
+* rest like the others and the electrode is held from the start.
 VDD vdd 0 PWL(0 0 1u {vdd})
 VDDL vdd_logic 0 {vdd_logic}
 VI isrc 0 10
 VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic})
 
-XEL in vcm isrc vdd muna_electrode
+VSOL sol 0 {vdd/2}
+XEL in vcm vpark sol isrc muna_electrode
 XREF ibias vdd muna_reference
 XLOG clk en rst_n en_src vdd_logic muna_logic_in
-XDUT vdd vdd_logic 0 in vcm ibias out clk rst_n en zero valid ovf muna_channel
+XDUT vdd vdd_logic 0 in vcm vpark ibias out clk rst_n en zero valid ovf muna_channel
 XCOUT out 0 cap_cmim w=36.47u l=36.47u
 
 .options method=gear reltol=1e-3
 .control
 set num_threads=1
-save out zero valid ovf
+save out vcm zero valid ovf
 tran 200n 177u uic
+
+* every sample is out against vcm, the reference that the ADC takes
+let outref = v(out) - v(vcm)
 
 let sample = vector(3)
 let flags = vector(3)
@@ -31,10 +34,10 @@ repeat 3
   let vzero = -99
   let vsignal = -99
   let flag = -99
-  meas tran vzero find v(out) when v(zero)=0.5 rise=$&k
-  meas tran vsignal find v(out) when v(valid)=0.5 rise=$&k
+  meas tran vzero find outref when v(zero)=0.5 rise=$&k
+  meas tran vsignal find outref when v(valid)=0.5 rise=$&k
   meas tran flag find v(ovf) when v(valid)=0.5 rise=$&k
-  if vzero < 0.01 or vsignal < 0.01 or flag < -9
+  if vzero < -90 or vsignal < -90 or flag < -9
     echo "wake_full_scale: conversion $&k strobe missing"
     quit 1
   end

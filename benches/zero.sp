@@ -11,17 +11,21 @@ VDDL vdd_logic 0 {vdd_logic}
 VI isrc 0 0
 VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic})
 
-XEL in vcm isrc vdd muna_electrode
+VSOL sol 0 {vdd/2}
+XEL in vcm vpark sol isrc muna_electrode
 XREF ibias vdd muna_reference
 XLOG clk en rst_n en_src vdd_logic muna_logic_in
-XDUT vdd vdd_logic 0 in vcm ibias out clk rst_n en zero valid ovf muna_channel
+XDUT vdd vdd_logic 0 in vcm vpark ibias out clk rst_n en zero valid ovf muna_channel
 XCOUT out 0 cap_cmim w=36.47u l=36.47u
 
 .options method=gear reltol=1e-3
 .control
 set num_threads=1
-save out zero valid
+save out vcm zero valid
 tran 200n 177u uic
+
+* every sample is out against vcm, the reference that the ADC takes
+let outref = v(out) - v(vcm)
 
 * the last two samples, referred to the input through the nominal 1 pF and 50 us
 let total = 0
@@ -29,9 +33,9 @@ let k = 2
 repeat 2
   let vzero = -99
   let vsignal = -99
-  meas tran vzero find v(out) when v(zero)=0.5 rise=$&k
-  meas tran vsignal find v(out) when v(valid)=0.5 rise=$&k
-  if vzero < 0.01 or vsignal < 0.01
+  meas tran vzero find outref when v(zero)=0.5 rise=$&k
+  meas tran vsignal find outref when v(valid)=0.5 rise=$&k
+  if vzero < -90 or vsignal < -90
     echo "zero: conversion $&k strobe missing"
     quit 1
   end

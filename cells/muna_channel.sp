@@ -5,8 +5,9 @@
 .include muna_drivers.sp
 .include muna_buffer.sp
 .include muna_comparator.sp
+.include muna_pin.sp
 
-.subckt muna_channel vdd vdd_logic vss in vcm ibias out clk rst_n en zero valid ovf
+.subckt muna_channel vdd vdd_logic vss in vcm vpark ibias out clk rst_n en zero valid ovf
 
 * controller RTL under d_cosim
 AIN [clk rst_n en ovr] [dclk drst_n den dovr] ctrl_in
@@ -27,15 +28,35 @@ XBVALID valid cvalid vdd_logic vss sg13g2_buf_2
 XBOVF ovf covf vdd_logic vss sg13g2_buf_2
 
 * analog blocks
+XPIN vdd vss in vpark pd muna_pin
 XDRV vdd vss vdd_logic run phi1 phi1d rst phi2 pd pd_b phi1_h phi1d_h rst_h phi2_h muna_drivers
 XBIAS vdd vss ibias pd pd_b vbp vcp vcn vbn vbuf vcmp vthr muna_bias
 XCORE vdd vss in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h vbp vcp vcn vbn muna_core
 XBUF vdd vss azo out out vbuf muna_buffer
 XCMP vdd vss vdd_logic out vthr vcmp pd pd_b ovr muna_comparator
 
-* estimated wiring outside the drawn core: in from the channel's pin, about 300 um of Metal2, and
-* azo to the buffer beside the core, about 60 um
-CWIN in vss 50f
-CWAZO azo vss 10f
+* estimated wiring between the blocks, in fF at about 0.17 fF per um of Metal2
+* The floorplan puts the pin and the controller with the drivers at the core's left edge, the
+* bias below the OTA, and the buffer and comparator at the right edge beside azo. phi1d_h and
+* phi2_h cross the core's width to reach S1d and S4.
+CWIN in vss 50f $ pad to S1, 300 um
+CWAZO azo vss 10f $ core to the buffer, 60 um
+CWPHI1 phi1_h vss 5f $ 30 um
+CWPHI1D phi1d_h vss 33f $ 200 um
+CWRST rst_h vss 5f $ 30 um
+CWPHI2 phi2_h vss 33f $ 200 um
+CWPD pd vss 60f $ to the pin, the bias and the comparator, 350 um
+CWPDB pd_b vss 40f $ to the bias and the comparator, 250 um
+CWVBP vbp vss 8f $ bias to the OTA, 50 um each
+CWVCP vcp vss 8f
+CWVCN vcn vss 8f
+CWVBN vbn vss 8f
+CWVBUF vbuf vss 25f $ bias to the buffer and comparator, 150 um each
+CWVCMP vcmp vss 25f
+CWVTHR vthr vss 25f
+CWOUT out vss 17f $ buffer to the comparator and the output pin, 100 um
+CWOVR ovr vss 60f $ comparator back to the controller, 350 um
+CWVCM vcm vss 50f $ pin to the core, 300 um
+CWVPARK vpark vss 17f $ pin to the guard feed, 100 um
 
 .ends muna_channel

@@ -20,7 +20,7 @@ module muna_model (
     // Parameters of the corner, from block runs, set by plusargs
     real cf         = 1.0e-12;   // F, Cf at the corner
     real gain_loss  = 0.0;       // g: charge left on Cp, the C_AZ divider and the buffer
-    real i_leak     = 0.0;       // A, switch leakage into sum less the dummy's
+    real i_leak     = 0.0;       // A, leakage and the conversion's switch edges less the dummy's
     real i_off      = 0.0;       // A, OTA offset across the electrode's 1 GOhm
     real v_zero     = 1.65;      // V, out with S4 closed
     real v_thr      = 0.92;      // V, out where the comparator trips

@@ -68,13 +68,14 @@ PAIRS = (
 TERMS = {
     "ota": ("ota", "bias"),
     "cp": ("s1",),
-    "dummy": ("s1d", "s2d", "reference"),
+    "dummy": ("s1d", "s2d"),
+    "vcm": ("vcm_line",),
     "buffer": ("buffer",),
-    "other": ("s2", "s4", "drivers", "comparator", "passive"),
+    "other": ("s2", "s4", "drivers", "comparator", "passive", "pin", "park_line"),
 }
 OUTSIDE = {"xbias": "bias", "xref": "bias", "xbuf": "buffer", "xcmp": "comparator",
-           "xdrv": "drivers", "xcout": "passive"}
-ELECTRODE = {"rel": "electrode", "rvcm": "reference"}
+           "xdrv": "drivers", "xcout": "passive", "xpin": "pin"}
+ELECTRODE = {"rel": "electrode", "rvcm": "vcm_line", "rpark": "park_line"}
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 
 

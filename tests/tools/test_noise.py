@@ -187,7 +187,7 @@ class GroupsTest(unittest.TestCase):
         groups = noise.core_groups(EXTRACTED)
         self.assertEqual(noise.group_of("n.xcore.x3.nsg13_hv_nmos", groups), "s2d")
         self.assertEqual(noise.group_of("r.xcore.x6.r1", groups), "passive")
-        self.assertEqual(noise.group_of("r.xel.rvcm", groups), "reference")
+        self.assertEqual(noise.group_of("r.xel.rvcm", groups), "vcm_line")
         self.assertEqual(noise.group_of("r.xel.rel", groups), "electrode")
         self.assertEqual(noise.group_of("n.xbuf.xm2.nsg13_hv_pmos", groups), "buffer")
 
