@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[2]
 EDGE = 10e-9
 LOGIC = 1.2
 ZERO_LEVEL = 2.0
+VCM = 1.65
 SCALE = 50e-6 / 1e-12
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -72,7 +73,7 @@ def channel(stop, samples, flags=None, missing=()):
             zero.append(start + period / 4)
         if ("valid", k) not in missing:
             valid.append(start + 3 * period / 4)
-    return "\n".join([f"VOUT out 0 {pwl(out)}", f"VOVF ovf 0 {pwl(ovf)}",
+    return "\n".join([f"VOUT out 0 {pwl(out)}", f"VVCM vcm 0 {VCM}", f"VOVF ovf 0 {pwl(ovf)}",
                       f"VZERO zero 0 {pulses(zero, LOGIC)}", f"VVALID valid 0 {pulses(valid, LOGIC)}"])
 
 
@@ -226,17 +227,22 @@ class ZeroTest(DeckTest):
 
 
 class WakeTest(DeckTest):
-    """Two wake-ups, en rising at 5 us and 200 us, with three conversions after the first"""
+    """Two wake-ups, en rising at 5 us and 200 us, with three conversions after the first, and a
+    third wake-up at 275 us on the slow clock"""
 
     deck = "wake.sp"
     EN = [(0, 0), (5e-6, 0), (5e-6 + EDGE, LOGIC), (170e-6, LOGIC), (170e-6 + EDGE, 0),
-          (200e-6, 0), (200e-6 + EDGE, LOGIC)]
+          (200e-6, 0), (200e-6 + EDGE, LOGIC), (266e-6, LOGIC), (266e-6 + EDGE, 0),
+          (275e-6, 0), (275e-6 + EDGE, LOGIC)]
     ZERO = [30e-6, 85e-6, 140e-6]
     VALID = [130e-6, 185e-6]
 
-    def circuit(self, starts_us, dones_us, samples=(0.05, 0.05, 0.05), second_valid=True, zero_strobes=3):
-        self.assertLessEqual(200 + max(dones_us[1], starts_us[1]) + 2, stop_time(self.deck) * 1e6)
-        phi1 = [10e-6, 5e-6 + starts_us[0] * 1e-6, 205e-6, 200e-6 + starts_us[1] * 1e-6]
+    def circuit(self, starts_us, dones_us, samples=(0.05, 0.05, 0.05), second_valid=True, zero_strobes=3,
+                slow_start_us=17.0):
+        self.assertLessEqual(200 + max(dones_us[1], starts_us[1]) + 2, 266)
+        self.assertLessEqual(275 + slow_start_us + 0.5, stop_time(self.deck) * 1e6)
+        phi1 = [10e-6, 5e-6 + starts_us[0] * 1e-6, 205e-6, 200e-6 + starts_us[1] * 1e-6,
+                278e-6, 275e-6 + slow_start_us * 1e-6]
         valid = [5e-6 + dones_us[0] * 1e-6, *self.VALID]
         if second_valid:
             valid.append(200e-6 + dones_us[1] * 1e-6)
@@ -244,27 +250,32 @@ class WakeTest(DeckTest):
         for zero, signal, sample in zip(self.ZERO, valid, samples):
             out += [(zero - 5e-6, ZERO_LEVEL), (zero + 5e-6, ZERO_LEVEL),
                     (signal - 5e-6, ZERO_LEVEL - sample), (signal + 5e-6, ZERO_LEVEL - sample)]
-        return "\n".join([f"VEN en 0 {pwl(self.EN)}", f"VOUT out 0 {pwl(out)}",
+        return "\n".join([f"VEN en 0 {pwl(self.EN)}", f"VOUT out 0 {pwl(out)}", f"VVCM vcm 0 {VCM}",
                           f"VZERO zero 0 {pulses(self.ZERO[:zero_strobes], LOGIC)}", f"VVALID valid 0 {pulses(valid, LOGIC)}",
-                          ".subckt phases tie", f"VPHI1 phi1_h tie {pulses(phi1, 3.3, 2e-6)}", ".ends phases",
+                          ".subckt phases tie", f"VPHI1 phi1_h tie {pulses(phi1, 3.3, 0.4e-6)}", ".ends phases",
                           "XDUT 0 phases"])
 
     def measure(self, *arguments, **options):
-        return self.figures(self.circuit(*arguments, **options), "start_us", "done_us", "first_error_pct")
+        return self.figures(self.circuit(*arguments, **options), "start_us", "done_us", "first_error_pct",
+                            "start_slow_us")
 
     def test_worst_start_first_and_worst_done_last(self):
-        start, done, _ = self.measure((20, 12), (50, 60))
+        start, done, _, _ = self.measure((20, 12), (50, 60))
         self.assertAlmostEqual(start, 20, delta=0.01)
         self.assertAlmostEqual(done, 60, delta=0.01)
 
     def test_worst_start_last_and_worst_done_first(self):
-        start, done, _ = self.measure((12, 20), (60, 50))
+        start, done, _, _ = self.measure((12, 20), (60, 50))
         self.assertAlmostEqual(start, 20, delta=0.01)
         self.assertAlmostEqual(done, 60, delta=0.01)
 
     def test_first_sample_against_the_third(self):
         self.assertAlmostEqual(self.measure((12, 12), (60, 60), (0.0505, 0.03, 0.05))[2], 1, delta=1e-6)
         self.assertAlmostEqual(self.measure((12, 12), (60, 60), (0.0495, 0.07, 0.05))[2], 1, delta=1e-6)
+
+    def test_start_on_the_slow_clock(self):
+        self.assertAlmostEqual(self.measure((12, 12), (60, 60), slow_start_us=16.0)[3], 16.0, delta=0.01)
+        self.assertAlmostEqual(self.measure((12, 20), (60, 60), slow_start_us=17.0)[3], 17.0, delta=0.01)
 
     def test_missing_valid_after_the_second_wake_up_fails(self):
         self.assertFails(self.circuit((12, 12), (60, 60), second_valid=False), "edge missing", "start_us")
