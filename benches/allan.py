@@ -10,8 +10,8 @@ sys.path.insert(0, str(ROOT / "model"))
 import allan  # noqa: E402
 import noise  # noqa: E402
 
-# 18 million conversions are 990 s of input, which puts averaging times up to about 250 s on the
-# curve, past the 190 s where the white noise meets the flicker floor.
+# 18 million conversions are 990 s of input. The curve runs to 231 s, and the minimum is searched
+# up to 115 s, an eighth of the record.
 CONVERSIONS = 18_000_000
 SEED = 1
 CURRENT = 1e-9
@@ -54,11 +54,17 @@ def main():
         sys.exit(f"allan: the record's white noise, {drawn * 1e12:.3f} pA, is not the model's "
                  f"{white * 1e12:.3f} pA")
 
-    floor = noise.allan_floor(flicker_k)
     print("figures: the model's record through tools/allan.py (overlapping Allan deviation, allantools)")
     print(f"min_fa = {result.min_fa:.4f}")
+    print(f"min_low_fa = {result.min_low_fa:.4f}")
+    print(f"min_high_fa = {result.min_high_fa:.4f}")
     print(f"min_tau_s = {result.min_tau_s:.4g}")
+    print(f"longest_tau_s = {result.longest_tau_s:.4g}")
+    print(f"floor_tau_s = {result.floor_tau_s:.4g}")
     print(f"turned_up = {int(result.turned_up)}")
+
+    floor = noise.allan_floor(flicker_k)
+    print("the flicker floor and where the white noise meets it, from the .noise figures")
     print(f"floor_fa = {floor * 1e15:.4f}")
     print(f"knee_s = {white ** 2 * period / floor ** 2:.4g}")
 

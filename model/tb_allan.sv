@@ -11,6 +11,7 @@ module tb_allan;
     muna_model channel (.*);
 
     integer count = 0;
+    integer written;
     integer file;
     string  record = "allan_record.txt";
     real    current = 1.0e-9;
@@ -31,10 +32,11 @@ module tb_allan;
             $fatal(1);
         end
         $fwrite(file, "# muna allan record\n# period_s %.6e\n# unit A\n# count %0d\n", channel.period, count);
-        for (int k = 0; k < count; k++)
+        for (written = 0; written < count; written++)
             $fwrite(file, "%.6e\n", channel.convert(current) * nominal);
+        $fwrite(file, "# end %0d\n", written);
         $fclose(file);
-        $display("conversions = %0d", count);
+        $display("conversions = %0d", written);
         $finish;
     end
 

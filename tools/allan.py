@@ -1,6 +1,7 @@
 """Overlapping Allan deviation of the input current from a record of the model
 
-A record holds four header lines, then one sample a line in amperes, one conversion apart:
+A record holds four header lines, one sample a line in amperes, one conversion apart, and an
+end line with the number of samples written:
 
     # muna allan record
     # period_s 5.5e-05
@@ -8,17 +9,20 @@ A record holds four header lines, then one sample a line in amperes, one convers
     # count 18000000
     -1.2345e-12
     3.0e-13
+    ...
+    # end 18000000
 
 Usage: allan.py RECORD [--csv FILE]
 """
 import argparse
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 
-# The only matrix work is the small fits of the noise identification, where OpenBLAS threads
-# spin on cores that other runs share; this holds only if numpy is not imported yet.
+# The only matrix work is small fits (the noise identification and the floor), where OpenBLAS
+# threads spin on cores that other runs share; this holds only if numpy is not imported yet.
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import allantools  # noqa: E402
@@ -26,6 +30,11 @@ import numpy as np  # noqa: E402
 
 TITLE = "# muna allan record"
 UNIT = "A"
+END = re.compile(r"# end (\d+)")
+
+# No sample of the channel comes near 1 uA, so a larger value is a damaged line, such as an
+# exponent that lost a digit.
+LARGEST = 1e-6
 
 # Averaging times run in octaves from one period to a quarter of the record. The shortest
 # record that we accept gives ten of them, 1 to 512 periods.
@@ -35,11 +44,20 @@ MIN_COUNT = LONGEST_FRACTION * 2 ** (MIN_TAUS - 1)
 
 CONFIDENCE = 0.95
 
+# The minimum is searched only where the estimate is firm: at least 10 degrees of freedom, or
+# an averaging time of at most an eighth of the record.
+ADMIT_EDF = 10
+ADMIT_FRACTION = 8
+
 # The noise type at each averaging time comes from the lag-1 autocorrelation of at most the
-# first 10000 averages, because allantools loops over them in Python. Where fewer than 30
-# averages remain, the type found at the previous averaging time is kept.
+# first 10000 averages, because allantools loops over them in Python. Below 1000 averages the
+# type found at the last averaging time with enough of them is kept. In 200 seeded records of
+# each, 30 averages took white noise for another type in 19 % and 1/f noise in 71 %, and 1000
+# averages in none and 3.5 %.
 ID_AVERAGES = 10000
-ID_MIN_AVERAGES = 30
+ID_MIN_AVERAGES = 1000
+
+CHUNK = 1 << 24
 
 
 class RecordError(ValueError):
@@ -54,7 +72,9 @@ class Result:
     highs: np.ndarray
     alphas: np.ndarray
     edfs: np.ndarray
+    admitted: np.ndarray
     min_index: int
+    floor_tau_s: float
     turned_up: bool
 
     @property
@@ -62,8 +82,20 @@ class Result:
         return 1e15 * self.deviations[self.min_index]
 
     @property
+    def min_low_fa(self):
+        return 1e15 * self.lows[self.min_index]
+
+    @property
+    def min_high_fa(self):
+        return 1e15 * self.highs[self.min_index]
+
+    @property
     def min_tau_s(self):
         return self.taus[self.min_index]
+
+    @property
+    def longest_tau_s(self):
+        return self.taus[np.flatnonzero(self.admitted)[-1]]
 
 
 def header_value(line, key, number, path):
@@ -76,40 +108,83 @@ def header_value(line, key, number, path):
         raise RecordError(f"{path}: {key} is not a number: {words[2]!r}") from None
 
 
+def read_header(handle, path):
+    try:
+        lines = [handle.readline().decode("ascii") for _ in range(4)]
+    except UnicodeDecodeError:
+        raise RecordError(f"{path}: the header is not ASCII text") from None
+    if lines[0].rstrip("\r\n") != TITLE:
+        raise RecordError(f"{path}: the first line is not {TITLE!r}")
+    period = header_value(lines[1], "period_s", float, path)
+    unit = header_value(lines[2], "unit", str, path)
+    count = header_value(lines[3], "count", int, path)
+    if not (math.isfinite(period) and period > 0):
+        raise RecordError(f"{path}: period_s must be positive, found {period}")
+    if unit != UNIT:
+        raise RecordError(f"{path}: unit must be {UNIT}, found {unit}")
+    return period, count
+
+
+def read_end(handle, path, start):
+    """Offset of the end line and the count that it gives"""
+    size = handle.seek(0, os.SEEK_END)
+    tail_start = max(0, size - 256)
+    handle.seek(tail_start)
+    tail = handle.read()
+    if not tail.endswith(b"\n"):
+        raise RecordError(f"{path}: the last line has no newline, so the record was cut inside it")
+    offset = tail_start + tail.rfind(b"\n", 0, len(tail) - 1) + 1
+    last = tail[offset - tail_start:].decode("ascii", errors="replace").rstrip("\r\n")
+    match = END.fullmatch(last)
+    if offset < start or not match:
+        raise RecordError(f"{path}: the record has no end line '# end COUNT' (its last line is "
+                          f"{last!r}), so it was not finished")
+    return offset, int(match[1])
+
+
+def count_lines(handle, start, stop):
+    handle.seek(start)
+    lines = 0
+    while handle.tell() < stop:
+        lines += handle.read(min(CHUNK, stop - handle.tell())).count(b"\n")
+    return lines
+
+
 def read_record(path):
     """Sample period in s and the samples in A"""
     try:
-        handle = open(path, encoding="ascii")
+        handle = open(path, "rb")
     except OSError as error:
         raise RecordError(f"{path}: cannot open the record ({error.strerror})") from None
 
     with handle:
-        try:
-            lines = [handle.readline() for _ in range(4)]
-        except UnicodeDecodeError:
-            raise RecordError(f"{path}: the header is not ASCII text") from None
-        if lines[0].rstrip("\r\n") != TITLE:
-            raise RecordError(f"{path}: the first line is not {TITLE!r}")
-        period = header_value(lines[1], "period_s", float, path)
-        unit = header_value(lines[2], "unit", str, path)
-        count = header_value(lines[3], "count", int, path)
-        if not (math.isfinite(period) and period > 0):
-            raise RecordError(f"{path}: period_s must be positive, found {period}")
-        if unit != UNIT:
-            raise RecordError(f"{path}: unit must be {UNIT}, found {unit}")
+        period, count = read_header(handle, path)
+        start = handle.tell()
+        stop, written = read_end(handle, path, start)
+        lines = count_lines(handle, start, stop)
+        if lines != count:
+            raise RecordError(f"{path}: the header gives count {count} but the record holds {lines} samples")
+        if written != lines:
+            raise RecordError(f"{path}: the end line gives {written} samples but the record holds {lines}")
 
+        handle.seek(start)
         try:
-            samples = np.loadtxt(handle, dtype=np.float64, comments=None, ndmin=1)
+            samples = np.loadtxt(handle, dtype=np.float64, comments=None, ndmin=1, max_rows=lines,
+                                 encoding="ascii")
         except (ValueError, UnicodeDecodeError) as error:
             raise RecordError(f"{path}: unreadable sample ({error})") from None
 
     if samples.ndim != 1:
         raise RecordError(f"{path}: more than one value on a sample line")
     if len(samples) != count:
-        raise RecordError(f"{path}: the header gives count {count} but the record holds {len(samples)} samples")
+        raise RecordError(f"{path}: {count} sample lines gave {len(samples)} samples")
     bad = np.flatnonzero(~np.isfinite(samples))
     if len(bad):
         raise RecordError(f"{path}: sample {bad[0] + 1} is {samples[bad[0]]}")
+    large = np.flatnonzero(np.abs(samples) > LARGEST)
+    if len(large):
+        raise RecordError(f"{path}: sample {large[0] + 1} is {samples[large[0]]:g} A, beyond "
+                          f"{LARGEST * 1e6:g} uA, which no sample of the channel reaches")
     return period, samples
 
 
@@ -131,11 +206,34 @@ def degrees_of_freedom(alpha, m, phase_count):
         return allantools.edf_simple(phase_count, m, alpha)
 
 
+def knee(taus, deviations, edfs):
+    """Averaging time where a white slope meets a flat floor, inf where no floor shows
+
+    The Allan variance of white noise and a 1/f floor is a / tau + b, whose slope is half of
+    white noise's at a / b, so we fit that pair to the points up to the minimum. Each point's
+    variance is weighted by its degrees of freedom against the fitted curve, refitted a few times.
+    """
+    if len(taus) < 2:
+        return float(taus[0])
+    variances = deviations ** 2
+    model = variances
+    design = np.column_stack([1 / taus, np.ones_like(taus)])
+    for _ in range(5):
+        weights = np.sqrt(edfs / 2) / model
+        (white, floor), *_ = np.linalg.lstsq(design * weights[:, None], variances * weights, rcond=None)
+        model = np.maximum(design @ (white, floor), 1e-3 * variances)
+    if floor <= 0:
+        return math.inf
+    return float(max(white / floor, taus[0]))
+
+
 def analyse(samples, period):
-    """Overlapping Allan deviation in octaves, confidence bounds, the minimum and the turn-up"""
+    """Overlapping Allan deviation in octaves, confidence bounds, the minimum, floor and turn-up"""
     samples = np.asarray(samples, dtype=np.float64)
     if not (math.isfinite(period) and period > 0):
         raise RecordError(f"the sample period must be positive, found {period}")
+    if len(samples) and np.all(samples == samples[0]):
+        raise RecordError(f"every sample is {samples[0]:g} A, so the record holds no noise")
     if len(samples) < MIN_COUNT:
         raise RecordError(f"{len(samples)} samples are too few: at least {MIN_COUNT} give the "
                           f"{MIN_TAUS} averaging times from 1 to {2 ** (MIN_TAUS - 1)} periods")
@@ -145,6 +243,10 @@ def analyse(samples, period):
                                               taus=factors * period)
     if len(taus) != len(factors):
         raise RecordError(f"allantools returned {len(taus)} of {len(factors)} averaging times")
+    flat = np.flatnonzero(~(deviations > 0))
+    if len(flat):
+        raise RecordError(f"the deviation is {deviations[flat[0]]} at {factors[flat[0]]} periods, so "
+                          "the averages of the record do not vary")
 
     alphas = []
     edfs = []
@@ -161,21 +263,27 @@ def analyse(samples, period):
         highs.append(high)
     lows = np.array(lows)
     highs = np.array(highs)
+    edfs = np.array(edfs)
+    admitted = (edfs >= ADMIT_EDF) | (factors * ADMIT_FRACTION <= len(samples))
+
+    index = int(np.argmin(np.where(admitted, deviations, np.inf)))
+    floor_tau = knee(taus[:index + 1], deviations[:index + 1], edfs[:index + 1])
 
     # The curve has turned up when the 95 % interval of a later point lies wholly above the
     # minimum's interval, so a rise within the scatter of the estimates does not count.
-    index = int(np.argmin(deviations))
     turned_up = bool(np.any(lows[index + 1:] > highs[index]))
-    return Result(taus, deviations, lows, highs, np.array(alphas), np.array(edfs), index, turned_up)
+    return Result(taus, deviations, lows, highs, np.array(alphas), edfs, admitted, index, floor_tau,
+                  turned_up)
 
 
 def write_csv(result, path):
     with open(path, "w") as handle:
-        handle.write("tau_s,adev_fa,low_fa,high_fa,alpha,edf\n")
-        for row in zip(result.taus, result.deviations, result.lows, result.highs, result.alphas, result.edfs):
-            tau, deviation, low, high, alpha, edf = row
+        handle.write("tau_s,adev_fa,low_fa,high_fa,alpha,edf,admitted\n")
+        rows = zip(result.taus, result.deviations, result.lows, result.highs, result.alphas, result.edfs,
+                   result.admitted)
+        for tau, deviation, low, high, alpha, edf, admitted in rows:
             handle.write(f"{tau:.6e},{1e15 * deviation:.6e},{1e15 * low:.6e},{1e15 * high:.6e},"
-                         f"{alpha},{edf:.4g}\n")
+                         f"{alpha},{edf:.4g},{int(admitted)}\n")
 
 
 def main(argv=None):
@@ -194,7 +302,11 @@ def main(argv=None):
     if arguments.csv:
         write_csv(result, arguments.csv)
     print(f"min_fa = {result.min_fa:.6g}")
+    print(f"min_low_fa = {result.min_low_fa:.6g}")
+    print(f"min_high_fa = {result.min_high_fa:.6g}")
     print(f"min_tau_s = {result.min_tau_s:.6g}")
+    print(f"floor_tau_s = {result.floor_tau_s:.6g}")
+    print(f"longest_tau_s = {result.longest_tau_s:.6g}")
     print(f"turned_up = {int(result.turned_up)}")
     return 0
 

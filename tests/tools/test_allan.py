@@ -27,6 +27,17 @@ def write_record(path, samples, period=PERIOD, count=None):
         handle.write(f"# muna allan record\n# period_s {period:.6e}\n# unit A\n"
                      f"# count {len(samples) if count is None else count}\n")
         np.savetxt(handle, samples, fmt="%.8e")
+        handle.write(f"# end {len(samples)}\n")
+
+
+def flicker(seed, count=COUNT):
+    """1/f noise of unit rms, shaped over eight times the record so that it has no period of its own"""
+    length = 8 * count
+    frequencies = np.fft.rfftfreq(length)
+    frequencies[0] = np.inf
+    spectrum = np.fft.rfft(np.random.default_rng(seed).normal(0, 1, length)) / np.sqrt(frequencies)
+    samples = np.fft.irfft(spectrum, length)[:count]
+    return samples / samples.std()
 
 
 def slope(result):
@@ -72,12 +83,51 @@ class RecordTest(unittest.TestCase):
         self.assertEqual(output.getvalue(), "")
         self.assertIn(message, errors.getvalue())
 
-    def test_truncated_record_fails_on_the_command_line(self):
-        done = subprocess.run([sys.executable, str(ROOT / "tools" / "allan.py"), str(self.case("allan_truncated.txt"))],
+    def assertCommandFails(self, path, message):
+        done = subprocess.run([sys.executable, str(ROOT / "tools" / "allan.py"), str(path)],
                               capture_output=True, text=True)
         self.assertEqual(done.returncode, 1)
-        self.assertIn("count 8 but the record holds 6 samples", done.stderr)
+        self.assertIn(message, done.stderr)
+        self.assertNotIn("Traceback", done.stderr)
         self.assertEqual(done.stdout, "")
+
+    def test_truncated_record_fails_on_the_command_line(self):
+        self.assertCommandFails(self.case("allan_truncated.txt"), "count 8 but the record holds 6 samples")
+
+    def test_cut_last_line_fails(self):
+        path = self.case("allan_cut_line.txt")
+        self.assertFalse(path.read_bytes().endswith(b"\n"))
+        self.assertRejected(path, "last line has no newline")
+        self.assertMainFails(path, "last line has no newline")
+
+    def test_cut_inside_a_long_record_fails(self):
+        # two bytes off the end of a record leave its last line inside a number
+        path = Path(self.folder.name) / "record.txt"
+        write_record(path, white(4, 4096))
+        path.write_bytes(path.read_bytes()[:-len("# end 4096\n")][:-2])
+        self.assertRejected(path, "last line has no newline")
+
+    def test_value_beyond_range_fails(self):
+        self.assertRejected(self.case("allan_beyond_range.txt"), "sample 4 is -0.441 A, beyond 1 uA")
+        self.assertMainFails(self.case("allan_beyond_range.txt"), "sample 4 is -0.441 A")
+
+    def test_missing_end_line_fails(self):
+        self.assertRejected(self.case("allan_no_end.txt"), "no end line")
+        self.assertMainFails(self.case("allan_no_end.txt"), "no end line")
+        self.assertRejected(self.text("# muna allan record\n# period_s 5.5e-05\n# unit A\n# count 0\n"),
+                            "no end line")
+
+    def test_end_line_count_mismatch_fails(self):
+        self.assertRejected(self.text("# muna allan record\n# period_s 5.5e-05\n# unit A\n# count 2\n"
+                                      "1e-12\n2e-12\n# end 3\n"), "end line gives 3 samples but the record holds 2")
+
+    def test_constant_record_fails(self):
+        self.assertCommandFails(self.case("allan_constant.txt"), "every sample is 9.86e-10 A")
+        with self.assertRaisesRegex(allan.RecordError, "holds no noise"):
+            allan.analyse(np.full(8 * allan.MIN_COUNT, 1e-9), PERIOD)
+        # alternate samples whose pairs cancel vary, but their averages do not
+        with self.assertRaisesRegex(allan.RecordError, "do not vary"):
+            allan.analyse(np.tile([1e-12, -1e-12], 4 * allan.MIN_COUNT), PERIOD)
 
     def test_missing_file_fails(self):
         self.assertRejected(Path(self.folder.name) / "absent.txt", "cannot open")
@@ -91,32 +141,32 @@ class RecordTest(unittest.TestCase):
 
     def test_missing_header_fails(self):
         self.assertRejected(self.text("-1.2e-12\n3.0e-13\n"), "first line")
-        self.assertRejected(self.text("# muna allan record\n# period_s 5.5e-05\n# count 2\n1e-12\n2e-12\n"),
+        self.assertRejected(self.text("# muna allan record\n# period_s 5.5e-05\n# count 2\n1e-12\n2e-12\n# end 2\n"),
                             "unit")
 
     def test_other_unit_fails(self):
-        self.assertRejected(self.text("# muna allan record\n# period_s 5.5e-05\n# unit fA\n# count 1\n1.2\n"),
+        self.assertRejected(self.text("# muna allan record\n# period_s 5.5e-05\n# unit fA\n# count 1\n1.2\n# end 1\n"),
                             "unit must be A")
 
     def test_period_not_positive_fails(self):
         for period in ("0", "-5.5e-05", "inf"):
             with self.subTest(period=period):
                 self.assertRejected(self.text(f"# muna allan record\n# period_s {period}\n# unit A\n"
-                                              "# count 1\n1e-12\n"), "must be positive")
+                                              "# count 1\n1e-12\n# end 1\n"), "must be positive")
 
     def test_extra_samples_fail(self):
-        self.assertRejected(self.text("# muna allan record\n# period_s 5.5e-05\n# unit A\n# count 1\n1e-12\n2e-12\n"),
+        self.assertRejected(self.text("# muna allan record\n# period_s 5.5e-05\n# unit A\n# count 1\n1e-12\n2e-12\n# end 2\n"),
                             "count 1 but the record holds 2 samples")
 
     def test_non_finite_value_fails(self):
         for value in ("nan", "inf", "-inf"):
             with self.subTest(value=value):
                 self.assertRejected(self.text("# muna allan record\n# period_s 5.5e-05\n# unit A\n"
-                                              f"# count 3\n1e-12\n{value}\n2e-12\n"), "sample 2 is")
+                                              f"# count 3\n1e-12\n{value}\n2e-12\n# end 3\n"), "sample 2 is")
 
     def test_two_values_on_a_line_fail(self):
         self.assertRejected(self.text("# muna allan record\n# period_s 5.5e-05\n# unit A\n# count 2\n"
-                                      "1e-12 2e-12\n3e-12 4e-12\n"), "more than one value")
+                                      "1e-12 2e-12\n3e-12 4e-12\n# end 2\n"), "more than one value")
 
     def test_short_record_fails(self):
         path = Path(self.folder.name) / "short.txt"
@@ -147,17 +197,62 @@ class DeviationTest(unittest.TestCase):
         self.assertFalse(allan.analyse(white(3), PERIOD).turned_up)
 
     def test_flicker_floor_does_not_turn_up(self):
-        # 1/f noise shaped over eight times the record, so that it has no period of its own
-        length = 8 * COUNT
-        frequencies = np.fft.rfftfreq(length)
-        frequencies[0] = np.inf
-        spectrum = np.fft.rfft(np.random.default_rng(10).normal(0, 1, length)) / np.sqrt(frequencies)
-        flicker = np.fft.irfft(spectrum, length)[:COUNT]
-        result = allan.analyse(white(11) + 0.2 * SIGMA * flicker / flicker.std(), PERIOD)
+        result = allan.analyse(white(11) + 0.2 * SIGMA * flicker(10), PERIOD)
         floor = result.deviations[-5:]
         self.assertLess(floor.max() / floor.min(), 1.5)
         self.assertGreater(result.deviations[result.min_index + 1:].max(), result.deviations[result.min_index])
         self.assertFalse(result.turned_up)
+
+    def test_floor_averaging_time(self):
+        # Unit 1/f noise is flat at some level between 16 and 4096 periods, so scaled to
+        # SIGMA / 16 over that level it meets white noise of SIGMA at 256 periods.
+        level = np.median(allan.analyse(flicker(20), PERIOD).deviations[4:13])
+        knee = 256
+        for seed in (21, 22, 23):
+            with self.subTest(seed=seed):
+                samples = white(seed) + SIGMA / np.sqrt(knee) / level * flicker(seed + 10)
+                result = allan.analyse(samples, PERIOD)
+                self.assertAlmostEqual(np.log2(result.floor_tau_s / PERIOD / knee), 0, delta=0.5)
+                self.assertGreater(result.longest_tau_s, 16 * result.floor_tau_s)
+                self.assertFalse(result.turned_up)
+
+    def test_white_noise_shows_no_floor(self):
+        for seed in range(30, 40):
+            with self.subTest(seed=seed):
+                result = allan.analyse(white(seed), PERIOD)
+                self.assertGreater(result.floor_tau_s, result.longest_tau_s / 2)
+
+    def test_minimum_only_where_admitted(self):
+        result = allan.analyse(white(5), PERIOD)
+        factors = np.rint(result.taus / PERIOD)
+        self.assertTrue(np.array_equal(result.admitted, (result.edfs >= 10) | (factors <= COUNT / 8)))
+        self.assertEqual(factors[-1], COUNT / 4)
+        self.assertFalse(result.admitted[-1])
+        self.assertTrue(result.admitted[result.min_index])
+        self.assertEqual(result.longest_tau_s, result.taus[np.flatnonzero(result.admitted)[-1]])
+        self.assertLessEqual(result.min_low_fa, result.min_fa)
+        self.assertLessEqual(result.min_fa, result.min_high_fa)
+
+    def test_noise_type_held_where_averages_are_few(self):
+        result = allan.analyse(white(13), PERIOD)
+        averages = COUNT // np.rint(result.taus / PERIOD)
+        enough = np.flatnonzero(averages >= allan.ID_MIN_AVERAGES)
+        self.assertTrue(np.all(result.alphas[enough] == 0))
+        self.assertTrue(np.all(result.alphas[enough[-1] + 1:] == result.alphas[enough[-1]]))
+
+    def test_coverage_at_the_longest_admitted_tau(self):
+        # 200 white records of 16384 samples, whose longest admitted averaging time is 2048
+        # periods with 8 averages. At 95 % coverage the count falls outside 182 to 198 with a
+        # chance of 0.6 %, and the noise type from 30 averages gave 165.
+        inside = 0
+        for seed in range(200):
+            result = allan.analyse(np.random.default_rng(seed).normal(0, SIGMA, 16384), PERIOD)
+            last = np.flatnonzero(result.admitted)[-1]
+            self.assertEqual(round(result.taus[last] / PERIOD), 2048)
+            true = SIGMA / np.sqrt(2048)
+            inside += bool(result.lows[last] <= true <= result.highs[last])
+        self.assertGreaterEqual(inside, 182)
+        self.assertLessEqual(inside, 198)
 
     def test_random_walk_turns_up(self):
         # white noise and a random walk of 0.01 sigma a step meet near sqrt(3)/0.01 = 173 periods
@@ -182,8 +277,11 @@ class DeviationTest(unittest.TestCase):
             rows = np.loadtxt(table, delimiter=",", skiprows=1)
         self.assertEqual(done.returncode, 0, done.stderr)
         figures = dict(line.split(" = ") for line in done.stdout.splitlines())
-        self.assertEqual(sorted(figures), ["min_fa", "min_tau_s", "turned_up"])
-        best = np.argmin(rows[:, 1])
+        self.assertEqual(sorted(figures), ["floor_tau_s", "longest_tau_s", "min_fa", "min_high_fa", "min_low_fa",
+                                           "min_tau_s", "turned_up"])
+        best = np.argmin(np.where(rows[:, 6] == 1, rows[:, 1], np.inf))
+        self.assertAlmostEqual(float(figures["min_low_fa"]) / rows[best, 2], 1, delta=1e-5)
+        self.assertAlmostEqual(float(figures["min_high_fa"]) / rows[best, 3], 1, delta=1e-5)
         self.assertAlmostEqual(float(figures["min_fa"]) / rows[best, 1], 1, delta=1e-5)
         self.assertAlmostEqual(float(figures["min_tau_s"]) / rows[best, 0], 1, delta=1e-5)
         self.assertEqual(figures["turned_up"], "1")
