@@ -23,7 +23,7 @@ module tb_controller;
     localparam real Tolerance = 1.0e-3;
 
     // Stop by simulated time if the stimulus hangs on a cycle that never comes
-    localparam real WatchdogUs = 20000.0;
+    localparam real WatchdogUs = 50000.0;
 
     // Clock, gated so that it can stop at either level
     logic clk = 1'b0;
@@ -321,11 +321,44 @@ module tb_controller;
         target_cycle = -1;
     endtask
 
+    // en falls in one half of conversion cycle c with the clock stopped there, high in the first
+    // half and low in the second. The conversion before it trips in cycle 20 and so does this
+    // one, so ovf is high throughout and rst is held from cycle 23.
+    int drops_checked = 0;
+
+    task automatic drop_en(input int c, input bit second_half);
+        string label;
+        label = $sformatf("en low in cycle %0d with the clock stopped high", c);
+        if (second_half)
+            label = $sformatf("en low in cycle %0d with the clock stopped low", c);
+        at_cycle(2, 300);
+        i_in = trip_current(20);
+        target_cycle = 20;
+        at_cycle(0, 0);
+        if (c > 0)
+            at_cycle(c, 0);
+        #(second_half ? 800 : 300);
+        clock_on = 1'b0;
+        if (ovf !== 1'b1)
+            fail({label, ": ovf was not high before en fell"});
+        #100 en = 1'b0;
+        drops_checked++;
+        #1 check_cleared(label);
+        #2000 check_cleared({label, ", 2 us on"});
+        i_in = Base;
+        target_cycle = -1;
+        en = 1'b1;
+        #1000 check_cleared({label, ", en high again"});
+        clock_on = 1'b1;
+    endtask
+
     task automatic finish();
-        $display("checked %0d cycles, %0d strobes with ovf, %0d samples within %.2f %%",
-                 cycles_checked, flags_checked, samples_checked, 100.0 * Tolerance);
+        $display("checked %0d cycles, %0d strobes with ovf, %0d samples within %.2f %%, %0d en drops",
+                 cycles_checked, flags_checked, samples_checked, 100.0 * Tolerance, drops_checked);
         if (samples_checked == 0)
             fail("no sample was checked");
+        if (drops_checked != 2 * (CycleLast + 1))
+            fail($sformatf("%0d en drops, one a half cycle gives %0d", drops_checked, 2 * (CycleLast + 1)));
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
@@ -439,6 +472,12 @@ module tb_controller;
         #1 check_cleared("rst_n low in integrate");
         cycles(3, 700);
         rst_n = 1'b1;
+
+        // en low in every half cycle of a conversion
+        for (int c = 0; c <= CycleLast; c++) begin
+            drop_en(c, 1'b0);
+            drop_en(c, 1'b1);
+        end
 
         // Two clean conversions after the last wake
         at_cycle(0, 300);
