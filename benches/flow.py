@@ -12,20 +12,26 @@ CORNERS = ("slow", "fast")
 STAGE = Path("ihp-sg13g2") / "muna_ctrl" / "base"
 
 
+SLACKS = ("register_slack_ns", "output_slack_ns", "async_slack_ns", "hold_slack_ns")
+
+
 def read_timing(report, corner):
-    """Setup and hold slack in ns from the timing step's figure file of one corner"""
+    """Slacks in ns and the count of unconstrained endpoints from the timing step's figure file"""
     if not report.is_file():
         sys.exit(f"flow: {report} is missing, so the timing of the {corner} corner did not finish")
     values = {}
     for line in report.read_text().splitlines():
-        match = re.fullmatch(r"(corner|setup_slack_ns|hold_slack_ns) (\S+)", line.strip())
+        match = re.fullmatch(r"(corner|unconstrained_endpoints|" + "|".join(SLACKS) + r") (\S+)", line.strip())
         if not match:
             sys.exit(f"flow: {report} has a line that is not understood: {line!r}")
         values[match[1]] = match[2]
     if values.get("corner") != corner:
         sys.exit(f"flow: {report} names corner {values.get('corner')}, not {corner}")
+    if values.get("unconstrained_endpoints") != "0":
+        sys.exit(f"flow: check_setup finds {values.get('unconstrained_endpoints')} unconstrained endpoints at "
+                 f"{corner}, see check_setup_{corner}.txt beside {report.name}")
     slacks = {}
-    for name in ("setup_slack_ns", "hold_slack_ns"):
+    for name in SLACKS:
         try:
             slacks[name] = float(values[name])
         except (KeyError, ValueError):
@@ -66,9 +72,15 @@ def main():
     violations = read_violations(work / "reports" / STAGE / "5_route_drc.rpt", work / "logs" / STAGE / "5_2_route.log")
 
     for corner in CORNERS:
-        print(f"setup_slack_{corner}_ns = {slacks[corner]['setup_slack_ns']:.3f}")
-        print(f"hold_slack_{corner}_ns = {slacks[corner]['hold_slack_ns']:.3f}")
-    print(f"setup_slack_ns = {min(slacks[corner]['setup_slack_ns'] for corner in CORNERS):.3f}")
+        for name in SLACKS:
+            print(f"{name.removesuffix('_ns')}_{corner}_ns = {slacks[corner][name]:.3f}")
+    print("unconstrained_endpoints = 0")
+
+    # The clocked setup figure is register to register and the output budget. The bound on the
+    # asynchronous inputs (en and rst_n to the reset pins, ovr to its two flops) stands apart.
+    clocked = min(min(slacks[corner]["register_slack_ns"], slacks[corner]["output_slack_ns"]) for corner in CORNERS)
+    print(f"setup_slack_ns = {clocked:.3f}")
+    print(f"async_slack_ns = {min(slacks[corner]['async_slack_ns'] for corner in CORNERS):.3f}")
     print(f"hold_slack_ns = {min(slacks[corner]['hold_slack_ns'] for corner in CORNERS):.3f}")
     print(f"route_violations = {violations}")
 

@@ -35,7 +35,12 @@ set_false_path -fall_from [get_clocks clk] -through [get_ports rst] -rise_to [ge
 
 # Asynchronous inputs
 # en and rst_n clear the flops directly and are released through two flops, and ovr has
-# its own two-flop synchroniser. They have no clock, so each gets a bound from its pin
-# instead of an input delay, and no hold check.
+# its own two-flop synchroniser. None has a clock, so each gets a bound from its pin and no
+# hold check.
 set_max_delay 10.0 -ignore_clock_latency -from $asynchronous
 set_false_path -hold -from $asynchronous
+
+# ovr_meta/D sees only ovr, and check_setup counts an endpoint reached from an unclocked pin
+# as unconstrained, bound or not. An input delay on the clock makes it a timed endpoint; the
+# bound above still sets its setup check, and the hold check stays off.
+set_input_delay {*}$outside -max 0.0 [get_ports ovr]
