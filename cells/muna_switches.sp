@@ -11,16 +11,23 @@ XCM mid vss cap_cmim w=2.53u l=2.53u $ 10 fF
 XS1DA dumin phi1d_h midd vss sg13_hv_nmos w=4u l=0.45u $ matches XS1A
 XS1DB midd phi1d_h dum vss sg13_hv_nmos w=4u l=0.45u $ matches XS1B
 XCMD midd vss cap_cmim w=2.53u l=2.53u $ matches XCM
-XCDUM1 dumin vss cap_cmim w=25.77u l=25.77u $ ten units, 10 pF, the electrode model's Cp
-XCDUM2 dumin vss cap_cmim w=25.77u l=25.77u $ unit
-XCDUM3 dumin vss cap_cmim w=25.77u l=25.77u $ unit
-XCDUM4 dumin vss cap_cmim w=25.77u l=25.77u $ unit
-XCDUM5 dumin vss cap_cmim w=25.77u l=25.77u $ unit
-XCDUM6 dumin vss cap_cmim w=25.77u l=25.77u $ unit
-XCDUM7 dumin vss cap_cmim w=25.77u l=25.77u $ unit
-XCDUM8 dumin vss cap_cmim w=25.77u l=25.77u $ unit
-XCDUM9 dumin vss cap_cmim w=25.77u l=25.77u $ unit
-XCDUM10 dumin vss cap_cmim w=25.77u l=25.77u $ unit
+* Cdum's bottom plates go to vcm because the electrode returns there, so the dummy island follows
+* the same node as Cp when vcm moves against vss
+XCDUM1 dumin vcm cap_cmim w=25.77u l=25.77u $ ten units, 10 pF, the electrode model's Cp
+XCDUM2 dumin vcm cap_cmim w=25.77u l=25.77u $ unit
+XCDUM3 dumin vcm cap_cmim w=25.77u l=25.77u $ unit
+XCDUM4 dumin vcm cap_cmim w=25.77u l=25.77u $ unit
+XCDUM5 dumin vcm cap_cmim w=25.77u l=25.77u $ unit
+XCDUM6 dumin vcm cap_cmim w=25.77u l=25.77u $ unit
+XCDUM7 dumin vcm cap_cmim w=25.77u l=25.77u $ unit
+XCDUM8 dumin vcm cap_cmim w=25.77u l=25.77u $ unit
+XCDUM9 dumin vcm cap_cmim w=25.77u l=25.77u $ unit
+XCDUM10 dumin vcm cap_cmim w=25.77u l=25.77u $ unit
+
+* off stack on dumin, a copy of the park switch that the pin block puts from in to vpark, so dumin
+* carries the same junction leakage as in
+XPARKDA dumin vss parkmid vss sg13_hv_nmos w=1u l=0.45u $ the park switch's size, gate held off
+XPARKDB parkmid vss vcm vss sg13_hv_nmos w=1u l=0.45u $ same as XPARKDA
 
 * Cf and its replica, top plates on sum and dum
 * Every large capacitor is made of one 1 pF MIM unit, repeated, so the drawn array matches unit for
@@ -33,7 +40,9 @@ XS2 int rst_h sum vss sg13_hv_nmos w=4u l=0.45u $ low enough in series with Cp t
 XS2D vcm rst_h dum vss sg13_hv_nmos w=4u l=0.45u $ matches XS2 for its injection
 
 * local return of Cf', S2d and S4: vcm arrives through the reference's impedance (10 kOhm in the
-* electrode model), and without it vcm moved at the S1d edge where int, held by C_L, did not
+* electrode model), and without it vcm moved at the S1d edge where int, held by C_L, did not.
+* Cdum on vcm can't stand in for it, because Cdum's top plate either floats or sits on vcm through
+* S1d and S2d. Without these two units the zero figure at tt went from -1.80 to -2.03 pA.
 XCVCM1 vcm vss cap_cmim w=25.77u l=25.77u $ two units, 2 pF, about as stiff as C_L at the edge; 4 pF moved the zero figure by only 0.25 pA more
 XCVCM2 vcm vss cap_cmim w=25.77u l=25.77u $ unit
 

@@ -39,7 +39,7 @@ ARRAY = [
     "UUUUUU",
 ]
 TOP_NET = {"D": "vss", "F": "sum", "G": "dum", "A": "azo", "L": "vss", "U": "dumin", "V": "vcm"}
-BOTTOM_NET = {"D": "vss", "F": "int", "G": "vcm", "A": "int", "L": "int", "U": "vss", "V": "vss"}
+BOTTOM_NET = {"D": "vss", "F": "int", "G": "vcm", "A": "int", "L": "int", "U": "vcm", "V": "vss"}
 
 # switch rows under the array overhang, in the block's own x (left block)
 DEVICE_X = {"s1a": 2.0, "s1b": 5.0, "s2": 8.0, "s4": 17.0}
@@ -49,7 +49,6 @@ VSS_RAIL_Y = -9.0
 WIRE = 0.3
 DEVICE_DROP = 9.0
 STRAP_DROP = DEVICE_DROP - 4.6
-BALANCE_LENGTH = 45.0
 
 
 class Drawing:
@@ -188,13 +187,16 @@ def draw_switches(draw, ota_size, sum_x):
         if TOP_NET[k1] == TOP_NET[k2]:
             if r1 == r2:
                 draw.box(cell, "TopMetal1", x1 + UNIT - 1, y1 + UNIT / 2 - 4, x2 + 1, y1 + UNIT / 2 + 4)
+                # dummy plates tied in the gap, because the dummies between C_AZ and Cdum touch no
+                # other vss bottom plate
+                if k1 == k2 == "D":
+                    draw.stack(cell, x1 + UNIT + (PITCH - UNIT) / 2, y1 + UNIT / 2, "Metal5", "TopMetal1")
             else:
                 draw.box(cell, "TopMetal1", x1 + UNIT / 2 - 4, y1 + UNIT - 1, x1 + UNIT / 2 + 4, y2 + 1)
 
     y1, y2 = row_y(array_y, 1), row_y(array_y, 2)
-    # vss plates of rows 1 and 2 joined at the outer columns, clear of the contacts in the gap
+    # vss plates of rows 1 and 2 joined at the left column, clear of the contacts in the gap
     draw.box(cell, "Metal5", column_x(0) - 0.6, y1 + UNIT, column_x(0) + 8, y2)
-    draw.box(cell, "Metal5", column_x(5) + 2, y1 + UNIT, column_x(5) + 10, y2)
 
     def stub_down(x, y_plate, bottom):
         """Contact from a plate's lower edge to a pad in the gap below it."""
@@ -232,6 +234,8 @@ def draw_switches(draw, ota_size, sum_x):
     draw.vwire(cell, "Metal2", mirror(column_x(0) + 13), vcm_y, y2 - 2.5)
     draw.hwire(cell, "Metal2", BLOCK_X, mirror(column_x(0) + 13), vcm_y)
     draw.vwire(cell, "Metal2", mirror(f_contact), array_y + 13, vcm_y)
+    # Cdum's bottom plates join at the right column, from the vcm unit's contact
+    draw.box(cell, "Metal5", mirror(column_x(0) + 13) - 0.5, y2 - 2.75, mirror(column_x(0) + 13) + 0.5, y2)
 
     # azo: C_AZ tops to S4 on the right, under the row 1 dummies
     x_azo_pad = cx + 8
@@ -270,13 +274,40 @@ def draw_switches(draw, ota_size, sum_x):
     draw.box(cell, "Metal1", mirror(BLOCK_X + DEVICE_X["s2"] + 0.9), top - 0.3, x_s4 - 0.07, top + 0.3)
     draw.stack(cell, x_azo, top - 1.2, "Metal1", "Metal4")
 
+    # off stack under S1dA, from dumin to vcm, its gates contacted away from the middle node and
+    # taken to the vss spine at the edge
+    park = draw.pcell("nmosHV", w="1u", l="0.45u", ng="1")
+    x_park = mirror(BLOCK_X + DEVICE_X["s1a"])
+    x_spine = mirror(BLOCK_X + 0.5)
+    y_upper, y_lower = y_dev - 4.0, y_dev - 7.0
+    for y_device, y_gate, poly in ((y_upper, y_upper + 1.9, (y_upper + 1.0, y_upper + 2.2)),
+                                   (y_lower, y_lower - 0.9, (y_lower - 1.2, y_lower - 0.18))):
+        draw.place(cell, park, x_park, y_device)
+        draw.box(cell, "GatPoly", x_park + 0.34, poly[0], x_park + 0.79, poly[1])
+        draw.stack(cell, x_park + 0.565, y_gate, "GatPoly", "Metal1")
+        draw.hwire(cell, "Metal1", x_park + 0.565, x_spine, y_gate, 0.2)
+        draw.stack(cell, x_spine, y_gate, "Metal1", "Metal5")
+
+    # dumin down from S1dA's strip, parkmid between the two, vcm from S2d's strip
+    draw.vwire(cell, "Metal4", x_dumin, y_upper + 0.5, top)
+    draw.hwire(cell, "Metal4", x_dumin, x_park + 0.15, y_upper + 0.5)
+    draw.stack(cell, x_park + 0.15, y_upper + 0.5, "Metal1", "Metal4")
+    draw.box(cell, "Metal1", x_park + 0.9, y_lower + 1.5, x_park + 1.06, y_upper + 0.2)
+    draw.box(cell, "Metal1", x_park + 0.07, y_lower + 1.5, x_park + 1.06, y_lower + 1.7)
+    draw.box(cell, "Metal1", x_park + 0.07, y_lower + 0.8, x_park + 0.23, y_lower + 1.7)
+    draw.vwire(cell, "Metal4", mirror(x_int), y_lower + 0.5, top)
+    draw.hwire(cell, "Metal4", mirror(x_int), x_park + 0.98, y_lower + 0.5)
+    draw.stack(cell, x_park + 0.98, y_lower + 0.5, "Metal1", "Metal4")
+
     # clock lines under the OTA
     draw.hwire(cell, "Metal2", 0.0, BLOCK_X + DEVICE_X["s1b"] + 1.0, CLOCK_Y["phi"])
     draw.hwire(cell, "Metal2", mirror(BLOCK_X + DEVICE_X["s1b"] + 1.0), 2 * cx, CLOCK_Y["phi"])
     draw.hwire(cell, "Metal2", 0.0, 2 * cx, CLOCK_Y["rst"])
     draw.hwire(cell, "Metal2", x_s4 - 1.0, 2 * cx, CLOCK_Y["phi2"])
 
-    # sum and dum: Cf and Cf' tops down to a run between vss shields, under a vss Metal5 sheet
+    # sum and dum: Cf and Cf' tops down to mirrored runs between vss shields, under a vss Metal5
+    # sheet. Cf's top plate fringes onto its own int plate, which simply counts as part of Cf, so
+    # nothing on dum's side balances it.
     stack_y = ota_top + 5.2
     run_y = ota_top + 2.15
     x_sum_block = BLOCK_X + DEVICE_X["s1b"] + 0.9 + 1.25
@@ -301,11 +332,6 @@ def draw_switches(draw, ota_size, sum_x):
         # vss spine at the edge
         draw.box(cell, "Metal5", sx(BLOCK_X), VSS_RAIL_Y - 0.3, sx(BLOCK_X + 1.0), ota_top + 0.6)
         draw.stack(cell, sx(BLOCK_X + 0.5), VSS_RAIL_Y, "Metal3", "Metal5")
-
-    # Cf's top plate fringes onto its own int bottom plate and Cf' onto vcm; an int line over
-    # dum's run gives dum the same coupling to int, so the two cancel in the gain
-    draw.stack(cell, cx, run_y, "Metal3", "Metal4")
-    draw.hwire(cell, "Metal4", cx, min(mirror(sum_x) + BALANCE_LENGTH, x_azo - 2.0), run_y, 1.0)
 
     geometry = {"array_y": array_y, "run_y": run_y, "right_edge": right_edge}
     return cell, geometry
