@@ -1,0 +1,46 @@
+* muna_pin: electrode pad, its diodes to the guard, the primary protection and the park switch
+
+.subckt muna_pin vdd vss in vpark pd
+
+* bond pad
+* The kit's bondpad model is an empty placeholder, so a MIM of the same value stands in for the
+* pad's capacitance (80 um octagon, Metal3 to TopMetal2, from the kit's extraction figures).
+XPAD in bondpad $ the kit's 80 um pad, outside the macro
+XCPAD in vss cap_cmim w=6.88u l=6.88u $ 72 fF: 64 fF of Metal3 plate and 8 fF of fringe
+
+* diodes from in to the guard
+* Every zap on in passes through them, so each is sized like the kit pad's primary diodes. The
+* kit's reverse current at high bias grows with the number of devices, not with the area, so the
+* two stripes are given as m=2.
+XDINP in grd dpantenna w=27.78u l=1.26u m=2 $ 70 um2 as the kit's DCPDiode, p+ on in in an n-well on grd
+XDINN grd in dantenna w=27.78u l=1.26u m=2 $ 70 um2 as the kit's DCNDiode, n+ on in in the isolated p-well
+* The isolation is tied to grd as well, so the p-well's junction to it has no bias. With the
+* isolation on vdd, that junction's model (9.7 V breakdown, nbv 0.1) ran away in the Newton steps
+* and the operating point at tt came out false, with grd at -1.3 V.
+XISO grd grd vss isolbox w=10u l=34u $ holds both stripes and their grd taps, an estimate until drawn
+
+* primary protection on grd: the kit's analog pad cell with its clamp banks merged
+* Each bank is one device with the kit cell's fingers and summed width, and with the junctions of
+* its separate devices, which the kit would compute smaller for one device.
+XCLAMPN grd offn vss vss sg13_hv_nmos w=88u l=0.6u ng=20 as=29.92p ad=29.92p ps=189.6u pd=189.6u $ 20 x 4.4 um
+XOFFN offn vss vss rppd w=0.5u l=3.54u $ gate tie as in the kit cell
+XCLAMPP grd offp vdd vdd sg13_hv_pmos w=266.4u l=0.6u ng=40 as=90.58p ad=90.58p ps=560u pd=560u $ 40 x 6.66 um
+XOFFP offp vdd vdd rppd w=0.5u l=12.9u $ gate tie as in the kit cell
+XDIODEVSS vss grd dantenna w=27.78u l=1.26u m=2 $ the kit's two stripes
+XDIODEVDD grd vdd dpantenna w=27.78u l=1.26u m=2 $ the kit's two stripes
+
+* secondary protection of the kit's pad cell
+* Its output grdres is not used, but the kit cell brings it, and its small n+ diode leaks as much
+* as a primary stripe in the kit's model.
+XSECR grd grdres vss rppd w=1u l=2u $ as in the kit cell
+XSECN vss grdres dantenna w=0.64u l=3.1u $ as in the kit cell
+XSECP grdres vdd dpantenna w=4.98u l=0.64u $ as in the kit cell
+
+* guard feed
+XRFEED vpark grd vss rppd w=0.5u l=39u $ 20 kOhm, so 5 nA moves grd by 0.1 mV
+
+* park switch, closed in power-down
+XPARKA in pd parkmid vss sg13_hv_nmos w=1u l=0.45u $ as the dummy input's off stack, 10 nA drops under 0.1 mV
+XPARKB parkmid pd vpark vss sg13_hv_nmos w=1u l=0.45u $ same as XPARKA
+
+.ends muna_pin
