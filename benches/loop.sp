@@ -24,7 +24,7 @@ XEL in vcm vpark sol isrc muna_electrode
 XREF ibias vdd muna_reference
 XDRV vdd 0 vdd_logic run phi1 phi1d rst phi2 pd pd_b phi1_h phi1d_h rst_h phi2_h muna_drivers
 XBIAS vdd 0 ibias pd pd_b vbp vcp vcn vbn vbuf vcmp vthr muna_bias
-XCORE vdd 0 in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h vbp vcp vcn vbn into muna_core_open
+XCORE vdd 0 in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h vbp vcp vcn vbn tail into muna_core_open
 XBUF vdd 0 azo out out vbuf muna_buffer
 XCMP vdd 0 vdd_logic out vthr vcmp pd pd_b ovr muna_comparator
 XCOUT out 0 cap_cmim w=36.47u l=36.47u
@@ -39,6 +39,7 @@ CWRST rst_h 0 5f
 CWPHI2 phi2_h 0 33f
 CWVCM vcm 0 50f
 CWVPARK vpark 0 17f
+CWTAIL tail 0 70f
 
 * operating point only
 RDSUM sum int 100meg

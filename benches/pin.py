@@ -6,7 +6,7 @@ import sys
 from command import pdk_root, run_ngspice, signoff_paths, write_spiceinit
 
 PORTS = {"vdd": "vdd", "vss": "0", "in": "in", "vpark": "vpark", "pd": "pd"}
-PRIMARY = ("xclampn", "xoffn", "xclampp", "xoffp", "xdiodevss", "xdiodevdd", "xsecr", "xsecn", "xsecp")
+PRIMARY = ("xclampn", "xoffn", "xclampp", "xoffp", "xdiodevss", "xdiodevdd")
 # terminal that carries the sense source, and the far side of the junction that it reports
 # (the isolated well reports its isolation's junction to the substrate)
 SENSED = {"dantenna": (0, 1), "dpantenna": (0, 1), "isolbox": (2, 1), "rppd": (0, 1)}

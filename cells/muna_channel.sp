@@ -31,7 +31,7 @@ XBOVF ovf covf vdd_logic vss sg13g2_buf_2
 XPIN vdd vss in vpark pd muna_pin
 XDRV vdd vss vdd_logic run phi1 phi1d rst phi2 pd pd_b phi1_h phi1d_h rst_h phi2_h muna_drivers
 XBIAS vdd vss ibias pd pd_b vbp vcp vcn vbn vbuf vcmp vthr muna_bias
-XCORE vdd vss in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h vbp vcp vcn vbn muna_core
+XCORE vdd vss in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h vbp vcp vcn vbn tail muna_core
 XBUF vdd vss azo out out vbuf muna_buffer
 XCMP vdd vss vdd_logic out vthr vcmp pd pd_b ovr muna_comparator
 
@@ -58,5 +58,9 @@ CWOUT out vss 17f $ buffer to the comparator and the output pin, 100 um
 CWOVR ovr vss 60f $ comparator back to the controller, 350 um
 CWVCM vcm vss 50f $ pin to the core, 300 um
 CWVPARK vpark vss 17f $ pin to the guard feed, 100 um
+* The extraction has no well capacitance, so the input pair's n-well (17 x 36 um on tail) is
+* loaded here with the kit's deep n-well junction figures (70 aF/um2, 0.47 fF/um at 0 V), about
+* 95 fF at 0 V and 70 fF at the tail's 2 V of reverse bias.
+CWTAIL tail vss 70f
 
 .ends muna_channel

@@ -3,7 +3,9 @@
 .include muna_ota.sp
 .include muna_switches.sp
 
-.subckt muna_core vdd vss in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h vbp vcp vcn vbn
+* tail is a port only so that the channel can load the input pair's n-well, which the extraction
+* leaves out
+.subckt muna_core vdd vss in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h vbp vcp vcn vbn tail
 XSW vss in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h muna_switches
-XOTA vdd vss sum dum int vbp vcp vcn vbn muna_ota
+XOTA vdd vss sum dum int vbp vcp vcn vbn tail muna_ota
 .ends muna_core

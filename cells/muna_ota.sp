@@ -1,6 +1,6 @@
 * muna_ota: PMOS-input folded cascode integrator amplifier
 
-.subckt muna_ota vdd vss sum dum int vbp vcp vcn vbn
+.subckt muna_ota vdd vss sum dum int vbp vcp vcn vbn tail
 
 * tail
 XMT tail vbp vdd vdd sg13_hv_pmos w=56u l=4u $ 14 uA, at the bias unit density of w=4u per uA

@@ -26,15 +26,11 @@ XCLAMPN grd offn vss vss sg13_hv_nmos w=88u l=0.6u ng=20 as=29.92p ad=29.92p ps=
 XOFFN offn vss vss rppd w=0.5u l=3.54u $ gate tie as in the kit cell
 XCLAMPP grd offp vdd vdd sg13_hv_pmos w=266.4u l=0.6u ng=40 as=90.58p ad=90.58p ps=560u pd=560u $ 40 x 6.66 um
 XOFFP offp vdd vdd rppd w=0.5u l=12.9u $ gate tie as in the kit cell
-XDIODEVSS vss grd dantenna w=27.78u l=1.26u m=2 $ the kit's two stripes
-XDIODEVDD grd vdd dpantenna w=27.78u l=1.26u m=2 $ the kit's two stripes
-
-* secondary protection of the kit's pad cell
-* Its output grdres is not used, but the kit cell brings it, and its small n+ diode leaks as much
-* as a primary stripe in the kit's model.
-XSECR grd grdres vss rppd w=1u l=2u $ as in the kit cell
-XSECN vss grdres dantenna w=0.64u l=3.1u $ as in the kit cell
-XSECP grdres vdd dpantenna w=4.98u l=0.64u $ as in the kit cell
+* The kit cell's secondary protection (a 2 um rppd and two small diodes behind it) is merged as a
+* third stripe each way. Its small n+ diode leaks as much as a stripe in the kit's model, and its
+* own node behind the resistor made the channel transients several times slower.
+XDIODEVSS vss grd dantenna w=27.78u l=1.26u m=3 $ the kit's two stripes and the secondary's n+ diode
+XDIODEVDD grd vdd dpantenna w=27.78u l=1.26u m=3 $ the kit's two stripes and the secondary's p+ diode
 
 * guard feed
 XRFEED vpark grd vss rppd w=0.5u l=39u $ 20 kOhm, so 5 nA moves grd by 0.1 mV

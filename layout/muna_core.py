@@ -390,6 +390,7 @@ def build_core(layout):
         ("Metal3", "sum", sum_pin, ota_top + 1.0), ("Metal3", "dum", 2 * cx - sum_pin, ota_top + 1.0),
         ("Metal3", "int", cx, ota_top + 1.0), ("Metal4", "azo", 2 * cx - (BLOCK_X + DEVICE_X["s4"] + 0.98), top + 2.0),
         ("Metal3", "vss", BLOCK_X + 3.0, VSS_RAIL_Y),
+        ("Metal2", "tail", cx, 66.0),
     ]
     for name in ("vdd", "vbp", "vcp", "vcn", "vbn"):
         box = pins[name][1].to_dtype(layout.dbu).moved(pya.DVector(ota_x, 0))

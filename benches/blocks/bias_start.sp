@@ -21,7 +21,7 @@ Xbias vdd 0 ibias pd pd_b vbp vcp vcn vbn vbuf vcmp vthr muna_bias
 
 * loads: the blocks that take the bias lines, at their working input levels
 Vcm vcm 0 {vsup/2}
-Xota vdd 0 vcm vcm int vbp vcp vcn vbn muna_ota
+Xota vdd 0 vcm vcm int vbp vcp vcn vbn tail muna_ota
 XCL int 0 cap_cmim w=51.58u l=51.58u
 Xbuf vdd 0 vcm out out vbuf muna_buffer
 XCO out 0 cap_cmim w=36.47u l=36.47u

@@ -18,7 +18,7 @@ Xbias vdd 0 ibias pd pd_b vbp vcp vcn vbn vbuf vcmp vthr muna_bias
 Vcm dum 0 {vsup/2}
 
 * amplifier and load
-Xota vdda 0 sum dum int vbp vcp vcn vbn muna_ota
+Xota vdda 0 sum dum int vbp vcp vcn vbn tail muna_ota
 XCL int 0 cap_cmim w=51.58u l=51.58u
 
 * Slow servo: at DC it holds int at vtarget through the input, and its 1e9 s time

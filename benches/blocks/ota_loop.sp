@@ -19,7 +19,7 @@ Vcm vcm 0 {vsup/2}
 
 * amplifier, loop broken at int by double injection
 * dum is tied straight to vcm, which costs a little phase margin against its 1 pF replica.
-Xota vdd 0 sum vcm out vbp vcp vcn vbn muna_ota
+Xota vdd 0 sum vcm out vbp vcp vcn vbn tail muna_ota
 Vinj out int dc 0 ac 1
 Iinj 0 int dc 0 ac 0
 
