@@ -68,3 +68,32 @@ The model integrated the input current with the switch states after each edge, a
 
 ## Driver edge misread at one crossing
 The crossing run of the drivers' block bench gave a 4000 ns gate edge at slow and hot, where every other figure of the same run showed a 0.6 ns rise. The bench counted the second crossing of 10 % and of 90 % of `vdd`, and while the supplies ramped the gate had crossed 10 % once without reaching 90 %, so the two counts fell on edges 4 us apart. The "Crossing runs" document of the previous session carried that miss while the README called every block row met. The bench now takes every edge after 4 us, and the edge reads 0.44 ns there.
+
+## Merged pad protection disagreed with the kit's cell
+The first merged form of the pin's primary protection drew 0.12 nA from the guard's feed at the fast corner against 0.67 nA for the kit's full `sg13g2_IOPadAnalog`, and in the opposite direction. Three causes were found in the `pin` bench. The kit's diode model takes its reverse current at high bias from a breakdown term (`ibv`, `nbv`) that does not scale with area, so one 70 um2 diode leaked as much as one 35 um2 stripe. The clamp banks, merged into single wide devices, leaked differently from the kit's narrow fingers (47 pA against 69 pA for the NMOS bank). The kit's cell also brings a secondary stage whose small n+ diode leaks 0.4 nA. The diodes are now kit stripes with `m`, the banks keep the kit's finger count and their junctions, and the secondary stage is counted as a third stripe each way. The two forms agree within 0.01 %.
+
+## False operating point with the isolated well on vdd
+With the isolation of the n+ diode's p-well tied to `vdd`, ngspice accepted an operating point at tt with `grd` at -1.27 V and 22 mA from `vdd`. The isolation junction's model (9.7 V breakdown, `nbv` of 0.1) ran away in the Newton steps. The isolation is now tied to `grd`, so that junction has no bias, and the `pin` bench stops when any operating point draws more than 1 uA from `vdd`.
+
+## Secondary protection slowed every channel transient
+With the kit cell's secondary stage in the merged pin (a 2 um rppd with two small diodes behind it), a 60 us slice of `zero` took more than 90 s of CPU against 26 to 31 s without it, and the full deck did not finish in 4 minutes. Removing the clamps or the primary diodes instead did not help, and tying the two small diodes straight to `grd` did not either, so the cost is in the small diodes themselves. Their leakage is now carried by a third stripe in each primary diode, and `zero` takes about 74 s a run at tt, as before the pin.
+
+## Model's zero-current sample 2.4 pA from the channel's
+The model's leakage came from a static integration in its block run, read from 1 us after S2 opened, and gave -2.9 pA at tt where the channel's first sample with no current read -1.0 pA. A run that read `out` at several times showed `out` settling by 156 uV over the first 4 us after the S2 edge, which the static window counted as current. Starting the window later gave +0.4 pA, still 1.4 pA from the channel. The same block run, stepped through one conversion's cycles 5 to 1 by sources, gave -0.76 pA. The gap is therefore in the conversion's own edges (S1d's reset of the dummy island in cycles 6 to 8, S2, S4 and the two windows of S1 and S1d), which a static integration cannot see. The block run now steps one conversion with no current and the model takes that sample as its leakage, and its gain run reads the zero level 7.5 us after S2 opens, as the channel does. The two then agree within 0.2 pA at tt.
+
+## A second transient run lost the controller
+The first slow-clock wake-up reran the `wake` deck's transient after `alterparam` and `reset`. ngspice then reported that the `d_cosim` instance had 0 inputs and 0 outputs on the Icarus side, and every figure of the run was lost. The wake deck now runs a third wake-up in the same transient, on a clock that switches from 1 MHz to 0.95 MHz at 270 us (two pulse sources in series, the first limited to 270 pulses).
+
+## Layout slips met while moving Cdum to vcm
+With Cdum's bottom plates on `vcm`, the Metal5 join between the first and second rows at the array's right column shorted `vcm` to `vss`, and the dummy row between C_AZ and Cdum was left with floating bottom plates. LVS of the core showed both. The join was removed, the Cdum bottom plates reach `vcm` through the `vcm` unit's contact in the gap under that column, and each pair of neighbouring dummies ties its bottom plate to its top plate through a via in the gap.
+
+## The kit's bond pad has no capacitance
+The kit's `bondpad` subcircuit, which the header includes, is an empty placeholder, and signoff accepted it without a word. The pin block keeps the instance for the netlist's sake and adds the pad's capacitance as a 72 fF cap_cmim, from the kit's Magic figures for Metal3 to substrate on the 80 um octagon (64 fF of plate and 8 fF of fringe).
+
+## Input error at 27 C after Cdum moved to vcm
+With Cdum's bottom plates on `vcm` (R22), `zero` at tt moved from -0.48 pA to -1.80 pA on the extracted core, and with the pin, the estimated wire loads and the well on `tail` it read -1.52 pA at `reltol = 1e-3` and -2.13 pA at `reltol = 1e-4`. The stretch row holds it within 1 pA. Copies of the tt deck at `reltol = 1e-4`, each changing one thing, found the cause in the `vcm` line: with the bench's 10 kOhm between the solution and `vcm` cut to 1 kOhm the figure read -0.41 pA, and with 1 Ohm -0.31 pA. The mean current in that line is only 23 pA (0.23 uV), so the cause is not a DC drop. S1d's edges kick `vcm` through Cdum and Cf', and S1, which moves on the same edge, freezes the electrode's node before `vcm` has settled. Before the change the island followed `vss`, which did not move. Three attempts were run at tt, the first two on copies of the deck:
+1. The local `vcm` capacitor at 0, 1 and 2 pF read -2.03, -1.79 and -1.80 pA (`reltol = 1e-3`), and 2 pF with 10 pF more read -2.71 pA against -2.13 pA (`reltol = 1e-4`). A stiffer `vcm` settles more slowly through its line and makes it worse, so the 2 pF stays.
+2. The driver edges, at `reltol = 1e-4`: the pull-ups of S1d's shifter latch doubled read -1.66 pA and quadrupled -2.45 pA, S1's at 0.6 of their width -1.67 pA, both changes together -1.81 pA, and 33 fF on `phi1_h` to match `phi1d_h` -1.85 pA. No driver change gives a steady trend, and none was kept.
+3. S1 delayed against S1d by an RC on its logic input, 69 ns and 207 ns on every edge, read -0.93 and -0.27 pA at `reltol = 1e-4`, which confirms the cause. The controller now opens S1d half a cycle ahead of S1 at the window's two edges and closes it half a cycle ahead of S1 into integrate, which reads -1.25 pA at `reltol = 1e-4` but -2.08 pA at `reltol = 1e-3`, where the bench's numerical error is of the same size.
+
+The row stays open in `signoff/pending` with its figure. The binding rows at 70 C and over mismatch keep their margins (figures in the README).
