@@ -1,4 +1,4 @@
-* MUNA zero input: three conversions after a wake-up with no electrode current
+* MUNA zero input: two conversions after a wake-up with no electrode current
 
 .include cells/muna_channel.sp
 .include benches/fixture.sp
@@ -22,27 +22,23 @@ XCOUT out 0 cap_cmim w=36.47u l=36.47u
 .control
 set num_threads=1
 save out vcm zero valid
-tran 200n 177u uic
+tran 200n 121u uic
 
 * every sample is out against vcm, the reference that the ADC takes
 let outref = v(out) - v(vcm)
 
-* the last two samples, referred to the input through the nominal 1 pF and 50 us
-let total = 0
+* the second sample, the first after a whole conversion, referred to the input through the
+* nominal 1 pF and 50 us
 let k = 2
-repeat 2
-  let vzero = -99
-  let vsignal = -99
-  meas tran vzero find outref when v(zero)=0.5 rise=$&k
-  meas tran vsignal find outref when v(valid)=0.5 rise=$&k
-  if vzero < -90 or vsignal < -90
-    echo "zero: conversion $&k strobe missing"
-    quit 1
-  end
-  let total = total + vzero - vsignal
-  let k = k + 1
+let vzero = -99
+let vsignal = -99
+meas tran vzero find outref when v(zero)=0.5 rise=$&k
+meas tran vsignal find outref when v(valid)=0.5 rise=$&k
+if vzero < -90 or vsignal < -90
+  echo "zero: conversion $&k strobe missing"
+  quit 1
 end
-let input_pa = 1e12*(total/2)*1e-12/50e-6
+let input_pa = 1e12*(vzero - vsignal)*1e-12/50e-6
 print input_pa
 .endc
 .end

@@ -20,8 +20,8 @@ LOOSE = "reltol=1e-3"
 TIGHT = "reltol=1e-4"
 PARALLEL = 3
 
-# zero runs three conversions where four were planned; the tightened run is repeated with four
-FOUR_CONVERSIONS = [("tran 200n 177u uic", "tran 200n 232u uic"), ("let k = 2\n", "let k = 3\n")]
+# zero reads its second conversion; the tightened run is repeated reading the third
+THIRD_CONVERSION = [("tran 200n 121u uic", "tran 200n 176u uic"), ("let k = 2\n", "let k = 3\n")]
 CONVERSIONS_MOVE_PA = 0.2
 
 
@@ -79,13 +79,13 @@ def run(bench, binding, conversions):
     if not runs:
         sys.exit(f"tolerance: signoff sim left no run of {bench}")
 
-    # tightened copies, and for zero a tightened copy with four conversions too
+    # tightened copies, and for zero a tightened copy that reads the third conversion too
     jobs = []
     for loose in runs:
         copy = ROOT / "build" / "tolerance" / bench / loose.name
         jobs.append((loose, copy, ()))
         if bench == "zero":
-            jobs.append((loose, copy.with_name(copy.name + "_four"), FOUR_CONVERSIONS))
+            jobs.append((loose, copy.with_name(copy.name + "_third"), THIRD_CONVERSION))
     for loose, copy, _ in jobs:
         shutil.rmtree(copy, ignore_errors=True)
         shutil.copytree(loose, copy, symlinks=True)
@@ -104,10 +104,10 @@ def run(bench, binding, conversions):
             lines.append(f"| {bench}.{name} | {loose.name} | {before:.4g} | {after:.4g} | {after - before:+.3g} "
                          f"| {tenth:.3g} | {within} | {taken[copy]:.0f} s |")
         if bench == "zero":
-            three = figure(copy / "run.log", "input_pa")
-            four = figure(copy.with_name(copy.name + "_four") / "run.log", "input_pa")
-            within = "yes" if abs(three - four) < CONVERSIONS_MOVE_PA else "no"
-            conversions.append(f"| zero.input_pa | {loose.name} | {three:.4g} | {four:.4g} | {three - four:+.3g} "
+            second = figure(copy / "run.log", "input_pa")
+            third = figure(copy.with_name(copy.name + "_third") / "run.log", "input_pa")
+            within = "yes" if abs(second - third) < CONVERSIONS_MOVE_PA else "no"
+            conversions.append(f"| zero.input_pa | {loose.name} | {second:.4g} | {third:.4g} | {second - third:+.3g} "
                                f"| {CONVERSIONS_MOVE_PA} | {within} |")
     return lines
 
@@ -131,11 +131,11 @@ def main():
         "|---|---|---|---|---|---|---|---|",
         *lines,
         "",
-        "The `zero` deck runs three conversions and averages the last two. Its tightened run was repeated",
-        "with four conversions, averaging the third and fourth, as planned. Three conversions serve where",
-        f"the figure moves by less than {CONVERSIONS_MOVE_PA} pA.",
+        "The `zero` deck reads the second conversion after a wake-up. Its tightened run was repeated",
+        "reading the third. The second serves where the figure moves by less than",
+        f"{CONVERSIONS_MOVE_PA} pA.",
         "",
-        "| figure | run | three conversions | four conversions | difference | allowed | within |",
+        "| figure | run | second conversion | third conversion | difference | allowed | within |",
         "|---|---|---|---|---|---|---|",
         *conversions,
         "",

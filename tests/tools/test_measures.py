@@ -212,17 +212,17 @@ class InlTest(DeckTest):
 class ZeroTest(DeckTest):
     deck = "zero.sp"
 
-    def test_mean_of_the_last_two_samples(self):
+    def test_second_sample(self):
         # the first sample follows the wake-up and is left out
-        circuit = channel(stop_time(self.deck), [0.05, 0.5e-3, 1.5e-3])
+        circuit = channel(stop_time(self.deck), [0.05, 1e-3])
         self.assertAlmostEqual(self.figures(circuit, "input_pa")[0], 20, delta=1e-6)
 
     def test_negative_input(self):
-        circuit = channel(stop_time(self.deck), [0, -1e-3, -1e-3])
+        circuit = channel(stop_time(self.deck), [0, -1e-3])
         self.assertAlmostEqual(self.figures(circuit, "input_pa")[0], -20, delta=1e-6)
 
     def test_missing_strobe_fails(self):
-        circuit = channel(stop_time(self.deck), [0, 1e-3, 1e-3], missing={("valid", 3)})
+        circuit = channel(stop_time(self.deck), [0, 1e-3], missing={("valid", 2)})
         self.assertFails(circuit, "strobe missing", "input_pa")
 
 

@@ -37,12 +37,13 @@ I x 50 us / Cf, 0.5 V at 10 nA.
 | muna_bias | cells/muna_bias.sp | reference input opened in power-down, unit mirrors, cascode lines, `vthr` divider at 0.28 of `vdd` | about 6 uA |
 | muna_core | cells/muna_core.sp, layout/muna_core.py | the drawn core: `muna_ota` and `muna_switches` and the wires between them | |
 | muna_ota | cells/muna_ota.sp | PMOS-input folded cascode, wide-swing PMOS mirror, single-ended output; inside `muna_core` | 21 uA |
-| muna_switches | cells/muna_switches.sp | stacked S1 and S1d with 10 fF middle nodes, Cf, Cf', Cdum, S2, S2d, C_L, C_AZ, S4, 2 pF local return on `vcm`, every large capacitor made of 1 pF MIM units; inside `muna_core` | 0 |
+| muna_switches | cells/muna_switches.sp | stacked S1 and S1d with 10 fF middle nodes, Cf, Cf', Cdum (returned to `vcm`), S2, S2d, C_L, C_AZ, S4, 2 pF local return on `vcm`, an off stack on the dummy input that matches the park switch, every large capacitor made of 1 pF MIM units; inside `muna_core` | 0 |
 | muna_drivers | cells/muna_drivers.sp | cross-coupled 1.2 V to 3.3 V shifters, each gated by `run`; `run` shifter pulled up to power-down | under 1 uA |
 | muna_buffer | cells/muna_buffer.sp | two-stage Miller follower, PMOS input, `fb` sense pin | 9 uA |
 | muna_comparator | cells/muna_comparator.sp | continuous-time comparator, `ovr` high while `out` is below `vthr` | 2 uA |
+| muna_pin | cells/muna_pin.sp | the electrode pad over a guard plate, 70 um2 diodes from `in` to the guard `grd` each way, the kit pad cell's primary protection merged on `grd`, `grd` fed from `vpark` through 20 kOhm, and the stacked park switch from `in` to `vpark` | 0 |
 | muna_ctrl | rtl/muna_ctrl.sv | conversion sequencer, run in ngspice under d_cosim with Icarus | 1.2 V |
-| muna_channel | cells/muna_channel.sp | the blocks, the controller and estimated wiring on `in` and `azo` outside the core | |
+| muna_channel | cells/muna_channel.sp | the blocks, the controller, and the wiring between blocks estimated from the floorplan | |
 
 Pins of `muna_channel`:
 
@@ -50,7 +51,8 @@ Pins of `muna_channel`:
 |---|---|---|
 | vdd, vdd_logic, vss | supply | 3.3 V analog, 1.2 V logic, ground |
 | in | analog in | electrode |
-| vcm | analog in | working-electrode potential, mid-rail |
+| vcm | analog in | working-electrode potential, mid-rail, the reference of the dummy input and of `out` |
+| vpark | analog in | the same potential on a line of its own, for the park switch and the guard |
 | ibias | analog in | 1 uA reference current |
 | out | analog out | sample to the ADC |
 | clk, rst_n, en | logic in | 1 MHz clock, reset, enable |
@@ -66,13 +68,13 @@ The controller counts a 1 MHz clock, and a conversion takes 55 cycles.
 | 1 | open | open | open, closed from mid-cycle | open | hold, `valid` |
 | 2 | closed | closed | closed | open | settle with reset |
 | 3 | closed | closed | closed to mid-cycle | open | settle with reset |
-| 4 | closed | closed | open | open | settle |
+| 4 | closed | closed, open from mid-cycle | open | open | settle |
 | 5 | open | open | open | open | hold, window opens |
 | 6 to 7 | open | closed | closed | closed | reset |
 | 8 | open | closed | open | closed | auto-zero |
 | 9 | open | open | open | closed | auto-zero |
-| 10 to 11 | open | open | open | open | gap, `zero` in 11 |
-| 12 to 54 | closed | closed | open | open | integrate |
+| 10 to 11 | open | open, closed from mid-cycle 11 | open | open | gap, `zero` in 11 |
+| 12 to 54 | closed | closed, open from mid-cycle 54 | open | open | integrate |
 
 The settle phase restarts Cp from the present current, because while integrating I the OTA also
 drives 4I into C_L and `in` sits 5I/gm above virtual ground. Without it a sample after a falling
@@ -81,10 +83,19 @@ after `valid` and while S1 is still open, to the falling edge in cycle 3. The OT
 charge on C_L without Cp, and has two cycles to bring `int` back from a clipped sample before S2
 opens, 1.5 cycles ahead of S1. This departs from the plan's phase table, where S2 closed with S1
 in cycle 2 and opened at cycle 3; the reason is in "Design failures" (slow recovery after a
-clipping negative current). An `en` low clears the controller at once. Its release passes a two-flop
-synchroniser, then a 10-cycle wake reset (eight cycles with every switch closed, two with S1 and
-S1d alone) leads into cycle 5, so the first window opens 12 us after `en` and integration starts
-at about 19 us. If `ovr` is seen during integrate up to cycle 52, S2 and S2d close with S1 kept
+clipping negative current).
+
+S1d leads S1 by half a cycle where they move together: it opens at the falling clock edge in
+cycles 54 and 4 and closes at the falling edge in cycle 11, and S1 follows on the next rising
+edge. S1d's edges kick `vcm` through Cdum and Cf', and `vcm` settles through its line well inside
+half a cycle, before S1 freezes the electrode's node against the solution ("Design failures",
+input error at 27 C).
+
+An `en` low clears the controller at once. Its release passes a two-flop synchroniser, then an
+8-cycle wake reset (six cycles with every switch closed, two with S1 and S1d alone) leads into
+cycle 5, so the first window opens 10 us after `en` and integration starts at about 17 us. In
+power-down the park switch holds `in` at `vpark`, so a flowing electrode stays at its working
+potential and the wake reset finds it there. If `ovr` is seen during integrate up to cycle 52, S2 and S2d close with S1 kept
 closed until cycle 53 and the sample is flagged with `ovf`; a later trip only sets `ovf`. The
 controller sees `ovr` through two synchroniser flops, so a comparator trip acts three cycles
 later, and one in the last two integrate cycles is caught by `ovf` taking `ovr` itself as the

@@ -40,13 +40,13 @@ S2 resets the 1 pF feedback capacitor Cf, and S4 ties the auto-zero capacitor's 
 | 1 | open | open | open, closed from mid-cycle | open | hold, `valid` |
 | 2 | closed | closed | closed | open | settle with reset |
 | 3 | closed | closed | closed to mid-cycle | open | settle with reset |
-| 4 | closed | closed | open | open | settle |
+| 4 | closed | closed, open from mid-cycle | open | open | settle |
 | 5 | open | open | open | open | hold, window opens |
 | 6 to 7 | open | closed | closed | closed | reset |
 | 8 | open | closed | open | closed | auto-zero |
 | 9 | open | open | open | closed | auto-zero |
-| 10 to 11 | open | open | open | open | gap, `zero` in 11 |
-| 12 to 54 | closed | closed | open | open | integrate |
+| 10 to 11 | open | open, closed from mid-cycle 11 | open | open | gap, `zero` in 11 |
+| 12 to 54 | closed | closed, open from mid-cycle 54 | open | open | integrate |
 
 The window runs from S1's opening in cycle 5 to its opening in cycle 0, exactly 50 us. While S1
 is open the electrode current charges the electrode's own capacitance, and that charge moves onto
