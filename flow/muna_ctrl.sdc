@@ -26,12 +26,14 @@ set settle 20.0
 set_output_delay {*}$outside -max [expr {$period - $settle}] [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
-# rst also moves at falling edges, from the flop that stretches the settle reset, with the same
-# 20 ns after that edge. Each launch edge is held only to the output delay of its own edge.
-set_output_delay {*}$outside -clock_fall -max [expr {$period - $settle}] -add_delay [get_ports rst]
-set_output_delay {*}$outside -clock_fall -min 0.0 -add_delay [get_ports rst]
-set_false_path -rise_from [get_clocks clk] -through [get_ports rst] -fall_to [get_clocks clk]
-set_false_path -fall_from [get_clocks clk] -through [get_ports rst] -rise_to [get_clocks clk]
+# rst and phi1d also move at falling edges, from the flops that stretch the settle reset and
+# let S1d lead S1, with the same 20 ns after that edge. Each launch edge is held only to the
+# output delay of its own edge.
+set half_cycle [get_ports {rst phi1d}]
+set_output_delay {*}$outside -clock_fall -max [expr {$period - $settle}] -add_delay $half_cycle
+set_output_delay {*}$outside -clock_fall -min 0.0 -add_delay $half_cycle
+set_false_path -rise_from [get_clocks clk] -through $half_cycle -fall_to [get_clocks clk]
+set_false_path -fall_from [get_clocks clk] -through $half_cycle -rise_to [get_clocks clk]
 
 # Asynchronous inputs
 # en and rst_n clear the flops directly and are released through two flops, and ovr has

@@ -48,9 +48,10 @@ RDAZO azo vcm 100meg noisy=0
 ECHARGE1 charge1 0 in 0 {cin/cf}
 ECHARGE charge charge1 dum 0 1
 
-* level that the dummy island keeps once S2d opens, its charge over its capacitance
+* level that the dummy island keeps once S2d opens, its charge over its capacitance; Cf' and
+* Cdum both return to vcm
 EISLAND1 island1 0 dum vcm {cfd/(cfd+cdum)}
-EISLAND island island1 $DUMIN 0 {cdum/(cfd+cdum)}
+EISLAND island island1 $DUMIN vcm {cdum/(cfd+cdum)}
 
 .options method=gear reltol=1e-4 rshunt=1e12 sparse
 .nodeset v(int)={vdd/2} v(sum)={vdd/2} v(dum)={vdd/2} v(azo)={vdd/2}

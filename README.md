@@ -158,30 +158,34 @@ document "Design failures" tells how the first extraction put `int` and `azo` ne
 ## Benches
 
 Each bench in `benches/` is a plain ngspice deck around `muna_channel`, driven from the electrode
-model in `benches/fixture.sp` (1 GOhm and 10 pF to a mid-rail source that also feeds `vcm`
-through 10 kOhm, a kit PMOS 1 uA reference left on in power-down, 5 ns edges through kit buffers,
-2 pF cap_cmim on `out`). Every channel bench simulates the extracted core. The transient decks
+model in `benches/fixture.sp`: 1 GOhm and 10 pF to the solution, a mid-rail source of each
+bench's own that feeds `vcm` and `vpark` through 10 kOhm each, a kit PMOS 1 uA reference left on
+in power-down, 5 ns edges through kit buffers and a 2 pF cap_cmim on `out`. Every channel bench
+simulates the extracted core and the pin block. The transient decks
 start from rest (`tran ... uic`): every node at 0 V and `vdd` ramping up over the first 1 us, as
 at power-up, because an operating point of the powered-down channel only converged through
 ngspice's transient fallback and left a state that moved the figures (see "Design failures").
-The ADC's two samples are read at the rising edges of `zero` and `valid`.
+The ADC's two samples are read as `out` against `vcm` at the rising edges of `zero` and `valid`.
 
 | bench | stimulus | figures |
 |---|---|---|
-| supply | one conversion of 1 nA, then power-down with the reference left on | `active_ua`, `powerdown_na` |
+| supply | one conversion of 1 nA, then power-down with the reference left on and 10 nA flowing | `active_ua`, `powerdown_na`, `hold_mv` (the largest distance of `in` from `vpark` in power-down) |
 | supply_dead_logic | the same with `vdd_logic` at 0 | `powerdown_na` |
-| wake | 1 nA flowing through a power-down, then `en` in mid-cycle; after three samples `en` falls and rises again 10 ns after a rising clock edge | `start_us`, `done_us` (the worse of the two wake-ups), `first_error_pct` |
-| zero | no electrode current, three conversions after a wake-up | `input_pa`, the signed mean of the last two |
+| wake | 1 nA flowing through a power-down, then `en` in mid-cycle; after three samples `en` falls and rises again 10 ns after a rising clock edge; a third wake-up on a clock 5 % slow (0.95 MHz) from 270 us | `start_us`, `done_us` (the worse of the first two wake-ups), `first_error_pct`, `start_slow_us` |
+| zero | no electrode current, two conversions after a wake-up | `input_pa`, the second sample |
+| reference | no electrode current; the solution, and with it `vcm` and `vpark`, steps by 1 mV in the middle of the third integrate phase | `error_pa`, the third sample less the second |
 | inl | 0.1, 0.5, 1, 2, 5, 8 and 10 nA, two conversions each | `inl_pct`, endpoint fit |
 | pattern | 10 pA to 30 nA, with 10 to 1, 30 to 1 and 20 to 5 nA steps and a power-down inside | `gain_error_pct`, `low_error_pa` |
 | loop | integrator loop broken at the OTA's output inside the core, in seven switch configurations (AC) | `phase_margin_deg`, `ota_gain_db` |
 | buffer | buffer loop broken at `fb`, 2 pF load (AC) | `phase_margin_deg` |
 | noise | the integrator in five switch configurations (`.noise`), an rppd and two closed switches | `white_pa` and its terms, `en_1hz_uv`, `flicker_k`, `flicker_floor_fa` |
 | core | the core alone with its bias, drivers and buffer, 200 fC into `in` (core configuration) | `gain_error_pct` |
-| model | block runs for the model's parameters, then the model and the channel each deliver the first 1 nA sample after `en` | `error_pct` |
-| allan | the model's 18 million conversions at tt with its noise from `.noise`, then `tools/allan.py` | `min_fa`, `min_tau_s`, `turned_up` |
+| model | block runs for the model's parameters, then the model and the channel each deliver the first sample after `en` at 1 nA and with no current | `error_pct`, `zero_error_pa` |
+| allan | the model's 18 million conversions at tt with its noise from `.noise`, then `tools/allan.py` | `min_fa` with its 95 % bounds `min_low_fa` and `min_high_fa`, `min_tau_s`, `floor_tau_s`, `turned_up` |
 | controller | Icarus bench of `rtl/muna_ctrl.sv` around the model, no corner | `failures`, `unknown_outputs` |
-| flow | the kit's stock OpenROAD flow on the controller, timed at the slow and fast corners | `setup_slack_ns`, `hold_slack_ns`, `route_violations` |
+| flow | the kit's stock OpenROAD flow on the controller, timed at the slow and fast corners | `setup_slack_ns` (clocked paths), `async_slack_ns`, `hold_slack_ns`, `route_violations` |
+| pin | `muna_pin` alone by operating points, with `in` 10 mV above and below the guard, once with the merged primary protection and once with the kit's full `sg13g2_IOPadAnalog` on the guard, and in power-down with 10 nA into `in` | `leak_pa`, `primary_na`, `primary_full_na`, `agreement_pct`, `hold_mv` |
+| ripple | 20 mV peak on `vdd` at one frequency with 1 nA flowing, outside CI (`make ripple`) | `sample2_pa`, `sample3_pa` |
 
 In `pattern`, `gain_error_pct` is the worst error of the samples of 1 nA and above against
 I x 50 us / 1 pF, where a flagged in-range sample counts as 100 % and an unflagged overrange
@@ -198,8 +202,16 @@ injection there. The parasitics of `int` stay on the switch side.
 `noise` is a command bench too. `model/noise.py` takes every level that a switch freezes from a
 `.noise` run of the configuration before it opens and combines them as the two samples do, so its
 figures are an estimate from `.noise`, because ngspice has no periodic noise analysis. The allan
-bench calls its `estimate()` again at its own corner to size the model's noise. The figures and the method are in the document
-"Error budget", section Noise per sample.
+bench calls its `estimate()` again at its own corner to size the model's noise. It names the
+`vcm` line's 10 kOhm as a term of its own (`vcm_pa`). The figures and the method are in the
+document "Error budget", section Noise per sample.
+
+`pin` is a command bench as well, because a plain deck with the kit's I/O cell is refused by
+signoff (it takes the cell for a project cell). `benches/pin.py` writes its decks around the
+header and netlist that signoff hands it, with the kit's I/O netlist and its substrate node tied
+for the full form. `make ripple` runs the `ripple` deck through `signoff sim` without ripple and at
+1, 10 and 100 kHz, and prints the worst change of the second and third samples, referred to the
+input. No row reads it, so `signoff run` leaves it out.
 
 ## Model, noise and Allan deviation
 
@@ -208,22 +220,30 @@ controller's pins (`run`, `phi1`, `phi1d`, `rst`, `phi2` in, `ovr` out) and the 
 as a `real`. The current charges Cp while S1 is open and moves onto Cf while it is closed, so a
 sample is (I + I_leak + I_off) x 50 us / Cf x (1 - g), plus one noise draw a conversion. Its
 parameters arrive as plusargs. The `model` bench (`benches/model.py`) takes them at each corner
-from one block run, `benches/model_blocks.sp`: the core, bias, drivers and buffer with the
-switches stepped by sources, which gives Cf from one MIM unit, the gain loss g from a 50 fC
-integration, the leakage and the offset across the electrode's 1 GOhm from 48 us with no current,
-the zero level and the trip level `vthr`. The model then runs under the controller's RTL in
-Icarus with its noise off, the channel runs with the controller under d_cosim, and each delivers
-the first 1 nA sample after `en`. The channel run is never read for a parameter.
+from one block run, `benches/model_blocks.sp`: the core, bias, drivers, buffer and pin with the
+switches stepped by sources. It gives Cf from one MIM unit, the gain loss g from a 50 fC
+integration, the offset across the electrode's 1 GOhm, the zero level and the trip level `vthr`.
+I_leak is the sample of one conversion's cycles 5 to 1 with no current, less the offset, because
+the conversion's own switch edges (the dummy island's reset, S2, S4 and the two windows of S1 and
+S1d) leave a charge that a static integration does not see. The model then runs under the
+controller's RTL in Icarus with its noise off, the channel runs with the controller under
+d_cosim, and each delivers the first sample after `en`, once at 1 nA and once with no current.
+The channel run is never read for a parameter.
 
 The model's white noise and its 1/f current come from the `noise` figures at the same corner.
 The 1/f current is a sum of fifteen relaxation processes, two a decade from 1 uHz to 10 Hz, and
 every draw is seeded. The `allan` bench runs `model/noise.py` at tt, steps the model once a
 conversion through `model/tb_allan.sv` for 18 million conversions (990 s of input, about 130 s of
 CPU), checks that the record's white rms is the `.noise` figure within 2 %, and passes the record
-to `tools/allan.py`. That tool computes the overlapping Allan deviation with allantools at
-averaging times in octaves up to a quarter of the record, with 95 % bounds, and counts the curve
-as turned up only where a later point's bounds lie wholly above the minimum's. Its tests, and
-those of the model's noise path, run in `make test`.
+to `tools/allan.py`. A record ends with a line that counts its samples, and a record cut inside
+its last line, without its end line, with a value beyond 1 uA or constant fails with a clear
+message. The tool computes the overlapping Allan deviation with allantools at averaging times in
+octaves, with 95 % bounds, and searches the minimum only where the estimate has at least 10
+degrees of freedom or tau is at most an eighth of the record. The noise type behind the bounds
+is identified only from at least 1000 averages. It counts the curve as turned up only where a
+later point's bounds lie wholly above the minimum's, and fits where the curve flattens into its
+floor. Its tests (with a seeded check of the bounds' coverage), and those of the model's noise
+path, run in `make test`.
 
 ## Controller bench and flow
 
@@ -232,18 +252,23 @@ The `controller` bench (`benches/controller.py`) compiles `rtl/muna_ctrl.sv`, th
 every output in both halves of every wake and conversion cycle against the phase table, that
 each edge falls on its clock edge, both strobes and the sample that the model delivers between
 them (within 0.1 %), an overrange trip in every integrate cycle from 12 to 54 each followed by a
-clean conversion, `en` falling with the clock stopped high and low, wake-ups from integrate, the
-reset phase, an overrange reset and the wake reset, and `rst_n` in mid-conversion. It counts
-every output that is X or Z at any check from reset on.
+clean conversion, `en` falling in both halves of every cycle of a conversion that trips, with
+the clock stopped high and low, wake-ups from integrate, the reset phase, an overrange reset and
+the wake reset, and `rst_n` in mid-conversion. It counts every output that is X or Z at any
+check from reset on. `make synth-ctrl` synthesises the RTL through `read_slang` and stops on an
+inferred latch or on any problem that `check -assert` finds, such as the combinational loop that
+an incomplete decode becomes.
 
 `flow/run.sh` runs the kit's stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2) on the
 controller with `flow/config.mk`: synthesis through `read_slang`, the slow and fast corners with a
 hold margin of 0.1 ns, the clock tree with clusters of 8 and timing repaired after it, a 160 um
 die with a 120 um core, the cells' own track pitches and fill without decaps. The constraints
 (`flow/muna_ctrl.sdc`) hold a 1 MHz clock with a 5 % derate, every output within 20 ns of the
-clock edge that launches it, and `en`, `rst_n` and `ovr` as asynchronous inputs within 10 ns.
-The routed design is then timed at each corner with one corner loaded (`flow/timing.tcl`), and
-the `flow` bench reads both corners and the detailed router's report. `make flow` runs the same
+clock edge that launches it, and `en`, `rst_n` and `ovr` as asynchronous inputs within 10 ns,
+with `ovr`'s first flop timed. The routed design is then timed at each corner with one corner
+loaded (`flow/timing.tcl`), which writes the register-to-register, output, asynchronous and hold
+slacks and the count of unconstrained endpoints, and the `flow` bench reads both corners and the
+detailed router's report and stops on any unconstrained endpoint. `make flow` runs the same
 script into `build/flow`.
 
 The blocks' own benches, each loaded by its next stage, are in `benches/blocks/`. They run under

@@ -22,24 +22,24 @@ rows of our own in sweeps/crossings.toml.
 
 | bench | crossing | row | limit | worst | status | run time |
 |---|---|---|---|---|---|---|
-| bias_start | slow_cold_high | bias lines within 1 % of their settled value after vdd and power-down release, inside the 8-cycle wake reset with every switch closed | at most 8 us | 1.4927 us | met on the schematic | 3 s |
-| bias_start | slow_cold_high | bias line after a power-down and wake-up against its first settled value | at most 1 % | 2.3452e-05 % | met on the schematic | 3 s |
+| bias_start | slow_cold_high | bias lines within 1 % of their settled value after vdd and power-down release, inside the 8-cycle wake reset with every switch closed | at most 8 us | 1.4927 us | met on the schematic | 2 s |
+| bias_start | slow_cold_high | bias line after a power-down and wake-up against its first settled value | at most 1 % | 2.3452e-05 % | met on the schematic | 2 s |
 | bias_start | fast_hot_low | bias lines within 1 % of their settled value after vdd and power-down release, inside the 8-cycle wake reset with every switch closed | at most 8 us | 1.5122 us | met on the schematic | 2 s |
 | bias_start | fast_hot_low | bias line after a power-down and wake-up against its first settled value | at most 1 % | 4.2256e-05 % | met on the schematic | 2 s |
 | bias_start | slow_hot | bias lines within 1 % of their settled value after vdd and power-down release, inside the 8-cycle wake reset with every switch closed | at most 8 us | 1.5195 us | met on the schematic | 2 s |
 | bias_start | slow_hot | bias line after a power-down and wake-up against its first settled value | at most 1 % | 3.7025e-05 % | met on the schematic | 2 s |
-| bias_start | fast_cold | bias lines within 1 % of their settled value after vdd and power-down release, inside the 8-cycle wake reset with every switch closed | at most 8 us | 1.4851 us | met on the schematic | 2 s |
-| bias_start | fast_cold | bias line after a power-down and wake-up against its first settled value | at most 1 % | 1.3297e-05 % | met on the schematic | 2 s |
-| bias_start | slow_low_passives | bias lines within 1 % of their settled value after vdd and power-down release, inside the 8-cycle wake reset with every switch closed | at most 8 us | 1.489 us | met on the schematic | 2 s |
-| bias_start | slow_low_passives | bias line after a power-down and wake-up against its first settled value | at most 1 % | 1.1727e-05 % | met on the schematic | 2 s |
-| bias_start | fast_high_passives | bias lines within 1 % of their settled value after vdd and power-down release, inside the 8-cycle wake reset with every switch closed | at most 8 us | 1.5167 us | met on the schematic | 2 s |
-| bias_start | fast_high_passives | bias line after a power-down and wake-up against its first settled value | at most 1 % | 4.2249e-05 % | met on the schematic | 2 s |
-| ota_dc | slow_cold_high | OTA open-loop gain over the output swing, the first-sample row's need (design review R5) | at least 70 dB | 92.11 dB | met on the schematic | 5 s |
+| bias_start | fast_cold | bias lines within 1 % of their settled value after vdd and power-down release, inside the 8-cycle wake reset with every switch closed | at most 8 us | 1.4851 us | met on the schematic | 3 s |
+| bias_start | fast_cold | bias line after a power-down and wake-up against its first settled value | at most 1 % | 1.3297e-05 % | met on the schematic | 3 s |
+| bias_start | slow_low_passives | bias lines within 1 % of their settled value after vdd and power-down release, inside the 8-cycle wake reset with every switch closed | at most 8 us | 1.489 us | met on the schematic | 3 s |
+| bias_start | slow_low_passives | bias line after a power-down and wake-up against its first settled value | at most 1 % | 1.1727e-05 % | met on the schematic | 3 s |
+| bias_start | fast_high_passives | bias lines within 1 % of their settled value after vdd and power-down release, inside the 8-cycle wake reset with every switch closed | at most 8 us | 1.5167 us | met on the schematic | 3 s |
+| bias_start | fast_high_passives | bias line after a power-down and wake-up against its first settled value | at most 1 % | 4.2249e-05 % | met on the schematic | 3 s |
+| ota_dc | slow_cold_high | OTA open-loop gain over the output swing, the first-sample row's need (design review R5) | at least 70 dB | 92.11 dB | met on the schematic | 6 s |
 | ota_dc | fast_hot_low | OTA open-loop gain over the output swing, the first-sample row's need (design review R5) | at least 70 dB | 85.15 dB | met on the schematic | 5 s |
-| ota_dc | slow_hot | OTA open-loop gain over the output swing, the first-sample row's need (design review R5) | at least 70 dB | 83.86 dB | met on the schematic | 5 s |
-| ota_dc | fast_cold | OTA open-loop gain over the output swing, the first-sample row's need (design review R5) | at least 70 dB | 92.09 dB | met on the schematic | 5 s |
-| ota_dc | slow_low_passives | OTA open-loop gain over the output swing, the first-sample row's need (design review R5) | at least 70 dB | 86.98 dB | met on the schematic | 5 s |
-| ota_dc | fast_high_passives | OTA open-loop gain over the output swing, the first-sample row's need (design review R5) | at least 70 dB | 92.23 dB | met on the schematic | 5 s |
+| ota_dc | slow_hot | OTA open-loop gain over the output swing, the first-sample row's need (design review R5) | at least 70 dB | 83.86 dB | met on the schematic | 6 s |
+| ota_dc | fast_cold | OTA open-loop gain over the output swing, the first-sample row's need (design review R5) | at least 70 dB | 92.09 dB | met on the schematic | 6 s |
+| ota_dc | slow_low_passives | OTA open-loop gain over the output swing, the first-sample row's need (design review R5) | at least 70 dB | 86.98 dB | met on the schematic | 6 s |
+| ota_dc | fast_high_passives | OTA open-loop gain over the output swing, the first-sample row's need (design review R5) | at least 70 dB | 92.23 dB | met on the schematic | 6 s |
 | buffer_loop | slow_cold_high | buffer phase margin with the 2 pF sampling load | at least 60 deg | 99.062 deg | met on the schematic | 1 s |
 | buffer_loop | fast_hot_low | buffer phase margin with the 2 pF sampling load | at least 60 deg | 74.541 deg | met on the schematic | 1 s |
 | buffer_loop | slow_hot | buffer phase margin with the 2 pF sampling load | at least 60 deg | 88.632 deg | met on the schematic | 1 s |
@@ -47,33 +47,33 @@ rows of our own in sweeps/crossings.toml.
 | buffer_loop | slow_low_passives | buffer phase margin with the 2 pF sampling load | at least 60 deg | 80.599 deg | met on the schematic | 1 s |
 | buffer_loop | fast_high_passives | buffer phase margin with the 2 pF sampling load | at least 60 deg | 89.859 deg | met on the schematic | 1 s |
 | comparator | slow_cold_high | overrange threshold below the zero level, against 0.56 V of full scale at the low MIM corner with 40 mV for offsets (design review R3) | at least 0.6 V | 0.7923 V | met on the schematic | 4 s |
-| comparator | fast_hot_low | overrange threshold below the zero level, against 0.56 V of full scale at the low MIM corner with 40 mV for offsets (design review R3) | at least 0.6 V | 0.66035 V | met on the schematic | 4 s |
-| comparator | slow_hot | overrange threshold below the zero level, against 0.56 V of full scale at the low MIM corner with 40 mV for offsets (design review R3) | at least 0.6 V | 0.66037 V | met on the schematic | 4 s |
+| comparator | fast_hot_low | overrange threshold below the zero level, against 0.56 V of full scale at the low MIM corner with 40 mV for offsets (design review R3) | at least 0.6 V | 0.66035 V | met on the schematic | 5 s |
+| comparator | slow_hot | overrange threshold below the zero level, against 0.56 V of full scale at the low MIM corner with 40 mV for offsets (design review R3) | at least 0.6 V | 0.66037 V | met on the schematic | 5 s |
 | comparator | fast_cold | overrange threshold below the zero level, against 0.56 V of full scale at the low MIM corner with 40 mV for offsets (design review R3) | at least 0.6 V | 0.79223 V | met on the schematic | 4 s |
-| comparator | slow_low_passives | overrange threshold below the zero level, against 0.56 V of full scale at the low MIM corner with 40 mV for offsets (design review R3) | at least 0.6 V | 0.66045 V | met on the schematic | 4 s |
+| comparator | slow_low_passives | overrange threshold below the zero level, against 0.56 V of full scale at the low MIM corner with 40 mV for offsets (design review R3) | at least 0.6 V | 0.66045 V | met on the schematic | 5 s |
 | comparator | fast_high_passives | overrange threshold below the zero level, against 0.56 V of full scale at the low MIM corner with 40 mV for offsets (design review R3) | at least 0.6 V | 0.79221 V | met on the schematic | 4 s |
-| drivers | slow_cold_high | 10 to 90 % edge of a switch gate, far inside the one-cycle gaps between phases | at most 20 ns | 0.40202 ns | met on the schematic | 5 s |
-| drivers | fast_hot_low | 10 to 90 % edge of a switch gate, far inside the one-cycle gaps between phases | at most 20 ns | 0.25729 ns | met on the schematic | 5 s |
-| drivers | slow_hot | 10 to 90 % edge of a switch gate, far inside the one-cycle gaps between phases | at most 20 ns | 0.43525 ns | met on the schematic | 5 s |
-| drivers | fast_cold | 10 to 90 % edge of a switch gate, far inside the one-cycle gaps between phases | at most 20 ns | 0.20306 ns | met on the schematic | 5 s |
-| drivers | slow_low_passives | 10 to 90 % edge of a switch gate, far inside the one-cycle gaps between phases | at most 20 ns | 0.37325 ns | met on the schematic | 6 s |
-| drivers | fast_high_passives | 10 to 90 % edge of a switch gate, far inside the one-cycle gaps between phases | at most 20 ns | 0.23983 ns | met on the schematic | 6 s |
-| core | slow_cold_high | charge gain of the core against 1/Cf at the corner | at least -0.5, at most 0.5 % | -0.042902 % | met on the schematic | 4 s |
-| core | fast_hot_low | charge gain of the core against 1/Cf at the corner | at least -0.5, at most 0.5 % | 0.024321 % | met on the schematic | 4 s |
-| core | slow_hot | charge gain of the core against 1/Cf at the corner | at least -0.5, at most 0.5 % | -0.061482 % | met on the schematic | 4 s |
-| core | fast_cold | charge gain of the core against 1/Cf at the corner | at least -0.5, at most 0.5 % | 0.035392 % | met on the schematic | 4 s |
-| core | slow_low_passives | charge gain of the core against 1/Cf at the corner | at least -0.5, at most 0.5 % | 0.03224 % | met on the schematic | 4 s |
-| core | fast_high_passives | charge gain of the core against 1/Cf at the corner | at least -0.5, at most 0.5 % | -0.066982 % | met on the schematic | 4 s |
-| full_scale | low_supply_low_mim, 5 mismatch samples | a 10 nA sample is not flagged as overrange | at most 0  | 0  | met on the schematic | 48 s |
-| full_scale | low_supply_low_mim, 5 mismatch samples | least distance of out above vthr while 10 nA integrates | at least 0 mV | 110.83 mV | met on the schematic | 48 s |
-| supply_dead_logic | typical_hot_high | power-down current with vdd_logic at 0 | at most 100 nA | 0.18749 nA | met on the schematic | 6 s |
-| supply_dead_logic | slow_hot_high | power-down current with vdd_logic at 0 | at most 100 nA | 0.060824 nA | met on the schematic | 7 s |
-| negative | tt | a -2 nA sample against the 1 nA sample of the same run, times -2 | at most 2 % | 0.077028 % | met on the schematic | 139 s |
-| negative | tt | a -10 nA sample against the 1 nA sample of the same run, times -10 | at most 2 % | 0.051487 % | met on the schematic | 139 s |
-| negative | tt | first 1 nA sample after -30 nA against the next one | at most 1 % | 0.0081091 % | met on the schematic | 139 s |
-| negative | slow | a -2 nA sample against the 1 nA sample of the same run, times -2 | at most 2 % | 0.15562 % | met on the schematic | 144 s |
-| negative | slow | a -10 nA sample against the 1 nA sample of the same run, times -10 | at most 2 % | 0.11538 % | met on the schematic | 144 s |
-| negative | slow | first 1 nA sample after -30 nA against the next one | at most 1 % | 0.097943 % | met on the schematic | 144 s |
+| drivers | slow_cold_high | 10 to 90 % edge of a switch gate, far inside the half cycle that separates the nearest edges of two switches | at most 20 ns | 0.40202 ns | met on the schematic | 6 s |
+| drivers | fast_hot_low | 10 to 90 % edge of a switch gate, far inside the half cycle that separates the nearest edges of two switches | at most 20 ns | 0.25729 ns | met on the schematic | 6 s |
+| drivers | slow_hot | 10 to 90 % edge of a switch gate, far inside the half cycle that separates the nearest edges of two switches | at most 20 ns | 0.4352 ns | met on the schematic | 6 s |
+| drivers | fast_cold | 10 to 90 % edge of a switch gate, far inside the half cycle that separates the nearest edges of two switches | at most 20 ns | 0.20308 ns | met on the schematic | 7 s |
+| drivers | slow_low_passives | 10 to 90 % edge of a switch gate, far inside the half cycle that separates the nearest edges of two switches | at most 20 ns | 0.37325 ns | met on the schematic | 7 s |
+| drivers | fast_high_passives | 10 to 90 % edge of a switch gate, far inside the half cycle that separates the nearest edges of two switches | at most 20 ns | 0.23983 ns | met on the schematic | 7 s |
+| core | slow_cold_high | charge gain of the core against 1/Cf at the corner | at least -0.5, at most 0.5 % | -0.25681 % | met on the schematic | 4 s |
+| core | fast_hot_low | charge gain of the core against 1/Cf at the corner | at least -0.5, at most 0.5 % | -0.28285 % | met on the schematic | 5 s |
+| core | slow_hot | charge gain of the core against 1/Cf at the corner | at least -0.5, at most 0.5 % | -0.28699 % | met on the schematic | 6 s |
+| core | fast_cold | charge gain of the core against 1/Cf at the corner | at least -0.5, at most 0.5 % | -0.25819 % | met on the schematic | 6 s |
+| core | slow_low_passives | charge gain of the core against 1/Cf at the corner | at least -0.5, at most 0.5 % | -0.25414 % | met on the schematic | 5 s |
+| core | fast_high_passives | charge gain of the core against 1/Cf at the corner | at least -0.5, at most 0.5 % | -0.30899 % | met on the schematic | 5 s |
+| full_scale | low_supply_low_mim, 5 mismatch samples | a 10 nA sample is not flagged as overrange | at most 0  | 0  | met on the schematic | 61 s |
+| full_scale | low_supply_low_mim, 5 mismatch samples | least distance of out above vthr while 10 nA integrates | at least 0 mV | 110.37 mV | met on the schematic | 61 s |
+| supply_dead_logic | typical_hot_high | power-down current with vdd_logic at 0 | at most 100 nA | 0.38673 nA | met on the schematic | 6 s |
+| supply_dead_logic | slow_hot_high | power-down current with vdd_logic at 0 | at most 100 nA | 0.1409 nA | met on the schematic | 8 s |
+| negative | tt | a -2 nA sample against the 1 nA sample of the same run, times -2 | at most 2 % | 0.1218 % | met on the schematic | 183 s |
+| negative | tt | a -10 nA sample against the 1 nA sample of the same run, times -10 | at most 2 % | 0.15926 % | met on the schematic | 183 s |
+| negative | tt | first 1 nA sample after -30 nA against the next one | at most 1 % | 0.015449 % | met on the schematic | 183 s |
+| negative | slow | a -2 nA sample against the 1 nA sample of the same run, times -2 | at most 2 % | 0.12188 % | met on the schematic | 178 s |
+| negative | slow | a -10 nA sample against the 1 nA sample of the same run, times -10 | at most 2 % | 0.073802 % | met on the schematic | 178 s |
+| negative | slow | first 1 nA sample after -30 nA against the next one | at most 1 % | 0.062916 % | met on the schematic | 178 s |
 
 ## Figures
 
@@ -104,18 +104,18 @@ rows of our own in sweeps/crossings.toml.
 | comparator | slow_low_passives | vlog_v = 1.08, vsup_v = 3, vthr_v = 0.83955, trip_down = 0.83548, trip_up = 0.84457, below_zero_v = 0.66045, offset_down_mv = -4.0711, offset_up_mv = 5.0183 |
 | comparator | fast_high_passives | vlog_v = 1.32, vsup_v = 3.6, vthr_v = 1.0078, trip_down = 1.0034, trip_up = 1.0133, below_zero_v = 0.79221, offset_down_mv = -4.346, offset_up_mv = 5.54 |
 | drivers | slow_cold_high | vsup_v = 3.6, vlog_v = 1.08, rise_ns = 6.2903e-10..0.62903, fall_ns = 1.6308e-09..1.6308, t1 = 5.0039e-06, t1d = 5.0039e-06, edge_10_90_ns = 4.0202e-10..0.40202, high_v = 3.6, pd_v = 3.6, phi1_h_pd = 1.1895e-07, rst_h_pd = 1.6016e-08, skew_ps = 1 |
-| drivers | fast_hot_low | vsup_v = 3, vlog_v = 1.32, rise_ns = 2.4891e-10..0.24891, fall_ns = 1.6885e-09..1.6885, t1 = 5.003e-06, t1d = 5.003e-06, edge_10_90_ns = 2.5729e-10..0.25729, high_v = 3, pd_v = 3, phi1_h_pd = 1.8595e-07, rst_h_pd = 3.9535e-08, skew_ps = 1 |
-| drivers | slow_hot | vsup_v = 3, vlog_v = 1.08, rise_ns = 6.1693e-10..0.61693, fall_ns = 2.2317e-09..2.2317, t1 = 5.0037e-06, t1d = 5.0037e-06, edge_10_90_ns = 4.3525e-10..0.43525, high_v = 3, pd_v = 3, phi1_h_pd = 2.1056e-07, rst_h_pd = 3.5569e-08, skew_ps = 2 |
-| drivers | fast_cold | vsup_v = 3.6, vlog_v = 1.32, rise_ns = 2.1999e-10..0.21999, fall_ns = 1.1556e-09..1.1556, t1 = 5.003e-06, t1d = 5.003e-06, edge_10_90_ns = 2.0306e-10..0.20306, high_v = 3.6, pd_v = 3.6, phi1_h_pd = 9.923e-08, rst_h_pd = 2.464e-08, skew_ps = 1 |
-| drivers | slow_low_passives | vsup_v = 3, vlog_v = 1.08, rise_ns = 5.5425e-10..0.55425, fall_ns = 1.847e-09..1.847, t1 = 5.0038e-06, t1d = 5.0038e-06, edge_10_90_ns = 3.7325e-10..0.37325, high_v = 3, pd_v = 3, phi1_h_pd = 1.3229e-07, rst_h_pd = 1.5215e-08, skew_ps = 1 |
+| drivers | fast_hot_low | vsup_v = 3, vlog_v = 1.32, rise_ns = 2.4891e-10..0.24891, fall_ns = 1.6885e-09..1.6885, t1 = 5.003e-06, t1d = 5.003e-06, edge_10_90_ns = 2.5729e-10..0.25729, high_v = 3, pd_v = 3, phi1_h_pd = 1.8594e-07, rst_h_pd = 3.954e-08, skew_ps = 1 |
+| drivers | slow_hot | vsup_v = 3, vlog_v = 1.08, rise_ns = 6.1716e-10..0.61716, fall_ns = 2.2317e-09..2.2317, t1 = 5.0037e-06, t1d = 5.0037e-06, edge_10_90_ns = 4.352e-10..0.4352, high_v = 3, pd_v = 3, phi1_h_pd = 2.1056e-07, rst_h_pd = 3.589e-08, skew_ps = 2 |
+| drivers | fast_cold | vsup_v = 3.6, vlog_v = 1.32, rise_ns = 2.2005e-10..0.22005, fall_ns = 1.1556e-09..1.1556, t1 = 5.003e-06, t1d = 5.003e-06, edge_10_90_ns = 2.0308e-10..0.20308, high_v = 3.6, pd_v = 3.6, phi1_h_pd = 9.923e-08, rst_h_pd = 2.464e-08, skew_ps = 1 |
+| drivers | slow_low_passives | vsup_v = 3, vlog_v = 1.08, rise_ns = 5.5425e-10..0.55425, fall_ns = 1.8462e-09..1.8462, t1 = 5.0038e-06, t1d = 5.0038e-06, edge_10_90_ns = 3.7325e-10..0.37325, high_v = 3, pd_v = 3, phi1_h_pd = 1.3229e-07, rst_h_pd = 1.5215e-08, skew_ps = 1 |
 | drivers | fast_high_passives | vsup_v = 3.6, vlog_v = 1.32, rise_ns = 2.5438e-10..0.25438, fall_ns = 1.4055e-09..1.4055, t1 = 5.003e-06, t1d = 5.003e-06, edge_10_90_ns = 2.3983e-10..0.23983, high_v = 3.6, pd_v = 3.6, phi1_h_pd = 1.6664e-07, rst_h_pd = 4.5292e-08, skew_ps = 2 |
-| core | slow_cold_high | vref0 = 0, vref1 = 0.90928, vint0 = 1.8004, vint1 = 1.6186, cf_ff = 1099.8, gain_error_pct = -0.042902 |
-| core | fast_hot_low | vref0 = 0, vref1 = 1.1101, vint0 = 1.4994, vint1 = 1.2774, cf_ff = 900.79, gain_error_pct = 0.024321 |
-| core | slow_hot | vref0 = 0, vref1 = 0.90905, vint0 = 1.5003, vint1 = 1.3186, cf_ff = 1100.1, gain_error_pct = -0.061482 |
-| core | fast_cold | vref0 = 0, vref1 = 1.1104, vint0 = 1.7993, vint1 = 1.5771, cf_ff = 900.56, gain_error_pct = 0.035392 |
-| core | slow_low_passives | vref0 = 0, vref1 = 1.1104, vint0 = 1.4995, vint1 = 1.2774, cf_ff = 900.56, gain_error_pct = 0.03224 |
-| core | fast_high_passives | vref0 = 0, vref1 = 0.90905, vint0 = 1.8004, vint1 = 1.6187, cf_ff = 1100.1, gain_error_pct = -0.066982 |
-| supply_dead_logic | typical_hot_high | ipd = -1.8749e-10, powerdown_na = 0.18749 |
-| supply_dead_logic | slow_hot_high | ipd = -6.0824e-11, powerdown_na = 0.060824 |
-| negative | tt | vzero = 1.6489, vsignal = 1.5996..2.9129, flag = 5.9293e-08..5.9293e-08, minus2_error_pct = 0.077028, minus10_error_pct = 0.051487, minus20_error_pct = 0.00030406, minus30_error_pct = 14.595, recovery_error_pct = 0.0081091 |
-| negative | slow | vzero = 1.4991, vsignal = 1.4541..2.5212, flag = 2.1267e-09..2.1267e-09, minus2_error_pct = 0.15562, minus10_error_pct = 0.11538, minus20_error_pct = 0.40406, minus30_error_pct = 24.254, recovery_error_pct = 0.097943 |
+| core | slow_cold_high | vref0 = 0, vref1 = 0.90928, vint0 = 1.8003, vint1 = 1.6189, cf_ff = 1099.8, gain_error_pct = -0.25681 |
+| core | fast_hot_low | vref0 = 0, vref1 = 1.1101, vint0 = 1.4993, vint1 = 1.2779, cf_ff = 900.79, gain_error_pct = -0.28285 |
+| core | slow_hot | vref0 = 0, vref1 = 0.90905, vint0 = 1.5002, vint1 = 1.3189, cf_ff = 1100.1, gain_error_pct = -0.28699 |
+| core | fast_cold | vref0 = 0, vref1 = 1.1104, vint0 = 1.7992, vint1 = 1.5777, cf_ff = 900.56, gain_error_pct = -0.25819 |
+| core | slow_low_passives | vref0 = 0, vref1 = 1.1104, vint0 = 1.4995, vint1 = 1.2779, cf_ff = 900.56, gain_error_pct = -0.25414 |
+| core | fast_high_passives | vref0 = 0, vref1 = 0.90905, vint0 = 1.8003, vint1 = 1.619, cf_ff = 1100.1, gain_error_pct = -0.30899 |
+| supply_dead_logic | typical_hot_high | ipd = -3.8673e-10, powerdown_na = 0.38673 |
+| supply_dead_logic | slow_hot_high | ipd = -1.409e-10, powerdown_na = 0.1409 |
+| negative | tt | vzero = -0.0011102..-0.0011101, vsignal = -0.050444..1.2687, flag = 5.9293e-08..5.9293e-08, minus2_error_pct = 0.1218, minus10_error_pct = 0.15926, minus20_error_pct = 0.19521, minus30_error_pct = 14.203, recovery_error_pct = 0.015449 |
+| negative | slow | vzero = -0.00089278..-0.0008927, vsignal = -0.045783..1.0238, flag = 2.1267e-09..2.1267e-09, minus2_error_pct = 0.12188, minus10_error_pct = 0.073802, minus20_error_pct = 0.10476, minus30_error_pct = 23.911, recovery_error_pct = 0.062916 |

@@ -17,8 +17,9 @@ integration, whose difference is I x 50 us / 1 pF (0.5 V at 10 nA).
 | vdd | supply | 3.0 to 3.6 V | analog supply |
 | vdd_logic | supply | 1.08 to 1.32 V | controller supply |
 | vss | supply | 0 V | ground |
-| in | analog in | near `vcm` | electrode (working electrode current in) |
-| vcm | analog in | `vdd`/2 | working-electrode potential from the chip's reference; draws no DC current |
+| in | analog in | near `vcm` | electrode (working electrode current in), with its own protection |
+| vcm | analog in | `vdd`/2 | working-electrode potential from the chip's reference; the dummy input and `out` follow it, and it carries no signal current |
+| vpark | analog in | `vdd`/2 | the same potential on a line of its own; takes the parked electrode's current and the guard's leakage |
 | ibias | analog in | 1 uA | reference current into the channel |
 | out | analog out | about 0.8 V below to 1.3 V above its zero level | sample to the ADC, drives 2 pF |
 | clk | logic in | 1 MHz | conversion clock |
@@ -68,13 +69,17 @@ current, so a step in the current shows in the next sample and no later one.
 | `zero` | high for cycle 11 |
 | `valid` | high for cycle 1 |
 | `ovf` | set with the edge into cycle 0, valid at the rising edge of `valid`, held for one conversion |
-| `en` to start of integration | 10-cycle wake reset, then cycles 5 to 11 |
-| `en` to first `valid` | about 63 us |
+| `en` to start of integration | 8-cycle wake reset, then cycles 5 to 11 |
+| `en` to first `valid` | about 61 us |
+| S1d against S1 | S1d opens half a cycle ahead of S1 in cycles 54 and 4 and closes half a cycle ahead of it in cycle 11 |
 
 `en` low clears the controller at once, whether the clock runs or not. Its release passes two
-flops, and a 10-cycle wake reset (eight cycles with every switch closed, two with S1 and S1d
-alone) pulls `in` back to the virtual ground and leads into cycle 5, so the first window opens
-12 us after `en`. `rst_n` does the same as `en` low.
+flops, and an 8-cycle wake reset (six cycles with every switch closed, two with S1 and S1d alone)
+leads into cycle 5, so the first window opens 10 us after `en`. `rst_n` does the same as `en`
+low. In power-down a park switch holds `in` at `vpark`, so the electrode stays at its working
+potential however much current flows, and the wake reset finds it there. S1d leads S1 by half a
+cycle where they move together, because S1d's edges kick `vcm` through the dummy capacitors and
+`vcm` must settle through its line before S1 freezes the electrode's node.
 
 ## Electrical characteristics
 
