@@ -1,4 +1,4 @@
-* MUNA transfer nonlinearity: 0.1 to 10 nA, two conversions a level
+* MUNA transfer nonlinearity: 0.1 to 10 nA, one conversion a level
 
 .include cells/muna_channel.sp
 .include benches/fixture.sp
@@ -8,9 +8,10 @@
 * power-up. An operating point is not taken, because in power-down most nodes hang on junctions.
 VDD vdd 0 PWL(0 0 1u {vdd})
 VDDL vdd_logic 0 {vdd_logic}
-* current in nA, stepped in cycle 1 of every second conversion
-VI isrc 0 PWL(0 0.1 120.5u 0.1 120.501u 0.5 230.5u 0.5 230.501u 1 340.5u 1 340.501u 2
-+ 450.5u 2 450.501u 5 560.5u 5 560.501u 8 670.5u 8 670.501u 10)
+* current in nA, stepped in cycle 1 of every conversion, just after valid, so that the settle
+* phase restarts Cp from the new level and each sample is the first of its level
+VI isrc 0 PWL(0 0.1 63.5u 0.1 63.501u 0.5 118.5u 0.5 118.501u 1 173.5u 1 173.501u 2
++ 228.5u 2 228.501u 5 283.5u 5 283.501u 8 338.5u 8 338.501u 10)
 VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic})
 
 VSOL sol 0 {vdd/2}
@@ -24,15 +25,15 @@ XCOUT out 0 cap_cmim w=36.47u l=36.47u
 .control
 set num_threads=1
 save out vcm zero valid
-tran 200n 782u uic
+tran 200n 396u uic
 
 * every sample is out against vcm, the reference that the ADC takes
 let outref = v(out) - v(vcm)
 
-compose current values 0.1e-9 0.1e-9 0.5e-9 0.5e-9 1e-9 1e-9 2e-9 2e-9 5e-9 5e-9 8e-9 8e-9 10e-9 10e-9
-let sample = vector(14)
+compose current values 0.1e-9 0.5e-9 1e-9 2e-9 5e-9 8e-9 10e-9
+let sample = vector(7)
 let k = 1
-repeat 14
+repeat 7
   let vzero = -99
   let vsignal = -99
   meas tran vzero find outref when v(zero)=0.5 rise=$&k
@@ -45,13 +46,13 @@ repeat 14
   let k = k + 1
 end
 
-* endpoint line through the mean of each end level; every sample is held to it
-let low = (sample[0] + sample[1])/2
-let high = (sample[12] + sample[13])/2
-let slope = (high - low)/(current[13] - current[0])
+* endpoint line through the two end samples; every sample is held to it
+let low = sample[0]
+let high = sample[6]
+let slope = (high - low)/(current[6] - current[0])
 let inl_pct = 0
 let k = 0
-repeat 14
+repeat 7
   let level = current[k]
   let value = sample[k]
   let deviation = 100*abs(value - low - slope*(level - current[0]))/0.5

@@ -10,9 +10,9 @@ VDD vdd 0 PWL(0 0 1u {vdd})
 VDDL vdd_logic 0 {vdd_logic}
 
 * current in nA; each step falls in cycle 1 of a conversion, after valid and before the settle phase
-VI isrc 0 PWL(0 0.01 65.5u 0.01 65.501u 0.1 120.5u 0.1 120.501u 1 230.5u 1 230.501u 10
-+ 340.5u 10 340.501u 1 450.5u 1 450.501u 30 560.5u 30 560.501u 1
-+ 692.5u 1 692.501u 20 810.5u 20 810.501u 5)
+VI isrc 0 PWL(0 0.01 63.5u 0.01 63.501u 0.1 118.5u 0.1 118.501u 1 228.5u 1 228.501u 10
++ 338.5u 10 338.501u 1 448.5u 1 448.501u 30 558.5u 30 558.501u 1
++ 692.5u 1 692.501u 20 808.5u 20 808.501u 5)
 * en falls after the twelfth valid and rises again 20 us later
 VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic} 672.3u {vdd_logic} 672.305u 0 692.5u 0 692.505u {vdd_logic})
 

@@ -8,7 +8,7 @@
 VDD vdd 0 PWL(0 0 1u {vdd})
 VDDL vdd_logic 0 {vdd_logic}
 * current in nA; steps fall in cycle 1 of a conversion, after valid
-VI isrc 0 PWL(0 2 120.5u 2 120.501u 8 175.5u 8 175.501u 0.5 230.5u 0.5 230.501u 5)
+VI isrc 0 PWL(0 2 118.5u 2 118.501u 8 173.5u 8 173.501u 0.5 228.5u 0.5 228.501u 5)
 VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic})
 
 VSOL sol 0 {vdd/2}

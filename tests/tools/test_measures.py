@@ -192,21 +192,22 @@ class InlTest(DeckTest):
 
     def test_worst_deviation_first(self):
         self.samples[2] += 2e-3
-        self.samples[10] -= 1e-3
+        self.samples[4] -= 1e-3
         self.assertAlmostEqual(self.measure(), 100 * 2e-3 / 0.5, delta=1e-6)
 
     def test_worst_deviation_last(self):
         self.samples[2] += 1e-3
-        self.samples[10] -= 2e-3
+        self.samples[4] -= 2e-3
         self.assertAlmostEqual(self.measure(), 100 * 2e-3 / 0.5, delta=1e-6)
 
-    def test_line_through_the_mean_of_each_end(self):
-        # the last sample 2 mV high lifts the line's end by 1 mV, leaving 1 mV either way at 10 nA
+    def test_line_through_the_end_samples(self):
+        # the last sample 2 mV high tilts the line, and the 8 nA sample then lies below it
         self.samples[-1] += 2e-3
-        self.assertAlmostEqual(self.measure(), 100 * 1e-3 / 0.5, delta=1e-6)
+        tilt = 2e-3 * (self.levels[5] - self.levels[0]) / (self.levels[-1] - self.levels[0])
+        self.assertAlmostEqual(self.measure(), 100 * tilt / 0.5, delta=1e-6)
 
     def test_missing_strobe_fails(self):
-        self.assertFails(channel(self.stop, self.samples, missing={("valid", 14)}), "strobe missing", "inl_pct")
+        self.assertFails(channel(self.stop, self.samples, missing={("valid", 7)}), "strobe missing", "inl_pct")
 
 
 class ZeroTest(DeckTest):

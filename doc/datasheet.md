@@ -195,6 +195,57 @@ kept closed until cycle 53, and a trip in cycles 50 to 54 leaves the sample runn
 in the last integrate cycle, and the next conversion is clean. A flagged sample must be
 discarded. The controller bench checks a trip in every integrate cycle.
 
+## References and supply rejection
+
+The electrode returns to the solution, which the chip's potentiostat holds at the working
+potential, and MUNA takes that potential twice. `vcm` is the reference of the dummy input (Cf',
+Cdum, S2d), of the auto-zero switch S4 and of `out`, and it carries no current that depends on
+the signal. `vpark` takes the park switch's current and the leakage of the pin's guard. The ADC
+must sample `out` against `vcm`. Every figure in this datasheet assumes a source impedance of
+10 kOhm from the solution to each of `vcm` and `vpark`, as in the benches. A lower impedance on
+`vcm` helps twice: the `vcm` line's noise term (2.96 pA per sample at tt, section Noise) falls
+with the square root of it, and the input error at 27 C falls from -2.1 pA to -0.4 pA at 1 kOhm
+(a run at `reltol = 1e-4`, document "Design failures").
+
+A step of the solution, `vcm` and `vpark` together by 1 mV against `vss` in the middle of a window
+moves that sample by RESULT_REFERENCE_RANGE referred to the input (`reference`, our row, within
+1 pA). The pad sits over a plate on the guard, and the wire from the pad to the core runs between
+`vpark` shields, so their capacitance follows the solution.
+
+Supply rejection was measured at tt with 20 mV peak on `vdd` and 1 nA flowing, the ripple starting
+at zero phase as the first window's integration begins. The figure is the larger change of the
+second and third samples against a run without ripple, referred to the input (`make ripple` on
+the tree of 7decd62, extracted core).
+
+| ripple on `vdd` | change of a sample | per mV of ripple |
+|---|---|---|
+| 1 kHz | 21.9 pA | 1.10 pA |
+| 10 kHz | 40.6 pA | 2.03 pA |
+| 100 kHz | 32.0 pA | 1.60 pA |
+
+## Electrode pin and ESD
+
+`in` is the electrode's pad. Two diodes of 70 um2 join it to a guard node `grd`, a p+ on `in` in
+an n-well on `grd` and an n+ on `in` in an isolated p-well on `grd`, so the only junctions on `in`
+besides the switches' drains go to `grd`. `grd` is fed from `vpark` through 20 kOhm and stays
+within 13 uV of it at fast and 70 C, so in operation the diodes see only the virtual ground's
+offset from `vpark` and the few mV that `in` moves while S1 is open. The pin's leakage with `in`
+10 mV from `grd` is RESULT_PIN_LEAK at fast and 70 C (`pin`, our row, within 1 pA).
+
+A zap on the pin passes through one of the two diodes, the p+ diode for a positive zap and the n+
+diode for a negative one. On `grd` it reaches the primary protection of the kit's analog pad cell
+(`sg13g2_IOPadAnalog`), whose diodes and clamp banks carry it to `vdd` and `vss`, and the chip's
+supply clamp closes the path. The pin's rating therefore rests on the kit pad cell's primary
+protection, on the two 70 um2 diodes, which are sized like the kit cell's own, and on the chip's
+supply clamp. Compact models do not model snapback, so no zap was simulated. The switches' small
+n+ drains on `in` sit in the substrate without a series resistor. In the channel's benches the
+primary protection's clamp banks and diodes are merged into single kit devices, which leak
+within RESULT_PIN_AGREE of the kit's full cell (`pin`, our row, within 10 %).
+
+In power-down a stacked park switch, driven from the `vdd` side, joins `in` to `vpark`. With
+10 nA flowing `in` stays within RESULT_HOLD of `vpark` (`supply`, our row, within 20 mV), so the
+electrode sits at its working potential rather than a diode drop away.
+
 ## Power-down
 
 `en` low clears the controller at once, which opens every switch, clamps the bias lines and opens the `ibias`

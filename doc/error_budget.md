@@ -25,6 +25,22 @@ corner that gave the worst value, unless another run is named.
 | gain error, corners | 15 % | 12 % | the MIM capacitance's corner (10 %) on Cf, plus the terms above | 10.15 %, slow |
 | nonlinearity | 0.5 % of 0.5 V | 0.2 % | OTA gain over the 0.5 V swing at `int`, the buffer over the same swing, the C_AZ divider | 0.0101 %, slow |
 
+## Gain loss at azo
+
+The share of the gain error set aside for the divider of C_AZ (4 pF) against everything else on
+`azo` is 1 %, about 40 fF. Every load on `azo` counts against it:
+
+| load on `azo` | capacitance | source |
+|---|---|---|
+| the core's wiring, without the 13.4 fF across C_AZ | 32.7 fF | Magic's extraction at tt (README, Layout) |
+| the wire from the core to the buffer, about 60 um of Metal2 | 10 fF | estimate in `muna_channel` |
+| the buffer's input: the PMOS pair's gate overlap and the part of its gate-source capacitance that the follower does not bootstrap | about 15 to 25 fF | first order from the 40/1 um pair; not simulated on its own |
+| all | about 58 to 68 fF, 1.4 to 1.7 % of C_AZ | |
+
+The share is therefore exceeded by up to 0.7 %. The model's block run measures the whole gain loss g
+(the divider, the buffer's gain and the charge that finite gain leaves on Cp) as RESULT_GAIN_LOSS, and
+the gain error row at tt holds with it (above). A larger C_AZ would buy the share back in area.
+
 ## Input error
 
 | row | limit | budget | terms | simulated |
@@ -64,29 +80,35 @@ the MIM plate resistance, which no switch freezes. Carrying the integral on to 1
 
 | term (estimate from `.noise`) | first order, tt | tt | slow | fast |
 |---|---|---|---|---|
-| OTA and bias: on Cp at both S1 openings, on the dummy island through `vcm` in the resets, at `int` in both samples | 4.28 pA | 5.22 pA | 4.86 pA | 5.74 pA |
-| kT/C on Cp: S1's noise as S1 opens after settle and after integrate | 4.08 pA | 1.94 pA | 1.99 pA | 1.95 pA |
-| dummy node: both island resets moved by Cp, and S1d's own openings | 5.52 pA | 5.95 pA | 5.47 pA | 6.66 pA |
+| OTA and bias: mostly on Cp at both S1 openings (4.68 pA at tt), then at `int` in both samples and on the dummy island in the resets | 4.28 pA | 4.95 pA | 4.65 pA | 5.41 pA |
+| kT/C on Cp: S1's noise as S1 opens after settle and after integrate | 4.08 pA | 1.90 pA | 1.96 pA | 1.92 pA |
+| dummy node: both island resets moved by Cp, and S1d's own openings | 5.52 pA | 5.78 pA | 5.31 pA | 6.47 pA |
+| `vcm` line: the bench's 10 kOhm, through Cdum and Cf' onto the island and the virtual ground | 3.0 pA (R32) | 2.96 pA | 2.84 pA | 3.09 pA |
 | buffer at both samples | 2.73 pA | 3.46 pA | 3.49 pA | 3.60 pA |
-| S2, S4, drivers, comparator, MIM plates | | 0.79 pA | 0.73 pA | 0.87 pA |
-| white noise per sample, root sum of squares | 8.54 pA | 8.89 pA | 8.38 pA | 9.73 pA |
+| S2, S4, drivers, comparator, the pin, the `vpark` line, MIM plates | | 0.87 pA | 0.83 pA | 0.94 pA |
+| white noise per sample, root sum of squares | 8.54 pA | 9.11 pA | 8.64 pA | 9.91 pA |
 
 The first-order figures follow the MUNA architecture, section Budgets. The OTA's is 2kT(Cp + Cf) / (Cf C_L) at `int`, doubled by
-the two samples. Our OTA term is 22 % above it at tt, because the folding sinks and the mirror
-add about as much as the input pair, and the bias lines add 1.3 pA. The Cp term's first order is
-one kT/Cp. S1's noise falls across Cp only within the loop's bandwidth, and above it mostly across
-the small capacitance of `sum`, so even two openings leave less than half of that. The dummy term's
-first order is two fresh kT/C samples on 11 pF moved by Cp (R19). The island's kT/C is shared
-between S2d, S1d and the electrode model's 10 kOhm to `vcm`, and after the settle reset it holds
-19.3 uV at tt against 19.4 uV for kT/11 pF. In the reset phase the OTA adds to it through C_AZ and
-S4 onto `vcm`. The buffer's block bench gives 96.5 uV at `out` up to 10 MHz, 2.73 pA for two
-samples, and this bench gives 95.6 uV there. Between 10 MHz and 1 GHz the buffer still passes
-78 uV, most of it from the nulling resistor and the output stage, which brings the term to
-3.46 pA. An ADC that samples with less bandwidth sees less of it.
+the two samples. Most of our OTA term is its noise frozen on Cp as S1 opens, where the virtual
+ground carries the OTA's input noise onto the electrode's node, and it is 16 % above the first
+order at tt, because the folding sinks and the mirror add about as much as the input pair. The Cp
+term's first order is one kT/Cp. S1's noise falls across Cp only within the loop's bandwidth, and
+above it mostly across the small capacitance of `sum`, so even two openings leave less than half
+of that. The dummy term's first order is two fresh kT/C samples on 11 pF moved by Cp (R19). With
+Cdum and Cf' both returned to `vcm`, the island's kT/C is taken against `vcm`, and the `vcm` line's
+own noise, which the island now follows, is a term of its own: the bench's 10 kOhm gives 2.96 pA
+at tt, and to first order it falls with the square root of the source's resistance (about 0.9 pA
+at 1 kOhm). In
+the reset phase the OTA adds to the island through C_AZ and S4 onto `vcm`. The buffer's block
+bench gives 96.5 uV at `out` up to 10 MHz, 2.73 pA for two samples, and this bench gives 95.6 uV
+there. Between 10 MHz and 1 GHz the buffer still passes 78 uV, most of it from the nulling
+resistor and the output stage, which brings the term to 3.46 pA. An ADC that samples with less
+bandwidth sees less of it.
 
-At tt the total meets the 9 pA budget, although the OTA (5.2 against 5 pA) and the buffer (3.5
-against 3 pA) are over their shares and the Cp term is well under its share. The electrode's own
-1 GOhm is left out, and it adds 0.41 pA over a 50 us window at 27 C.
+At tt the total is 9.11 pA against the 9 pA budget, which the `vcm` line's term now exceeds; with
+a 1 kOhm source for `vcm` it would be about 8.7 pA to first order. The OTA (4.9 against 5 pA) holds its share and
+the buffer (3.5 against 3 pA) is over its share. The electrode's own 1 GOhm is left out, and it
+adds 0.41 pA over a 50 us window at 27 C.
 
 The flicker that auto-zero leaves is the input node's wander across the electrode's 1 GOhm. Its
 input current has S_i(f) = K / f with K = (e_n(1 Hz) / 1 GOhm)^2, where e_n is the density at
@@ -100,8 +122,8 @@ input current has S_i(f) = K / f with K = (e_n(1 Hz) / 1 GOhm)^2, where e_n is t
 | flicker floor of the Allan deviation | 4.70 fA | 4.59 fA | 4.94 fA |
 
 The design review of the plan (R19) quotes an earlier OTA run of 4.1 uV/sqrt(Hz) and a floor near 5 fA, close
-to these. With 8.89 pA per sample every 55 us, the white noise gives 66 fA at 1 s and reaches the
-flicker floor near 200 s.
+to these. With 9.11 pA per sample every 55 us, the white noise gives 68 fA at 1 s and reaches the
+flicker floor near 206 s.
 
 Each run also checks the kit. One rppd with no current through it makes 1.000 of its 4kTR at every
 corner, and closed hv switches of the sizes of S1 and S4 make 1.012 to 1.013 of theirs. Every
@@ -112,9 +134,8 @@ solver, because KLU breaks `.noise`. The integrate configuration's spectrum (`fr
 datasheet. Below about 2 kHz the bench's 100 MOhm across Cf, which only sets the operating point,
 shapes the density at `int`.
 
-The figures come from `signoff sim signoff/muna.toml noise --corner tt`, then `--corner slow` and
-`--corner fast`, on the tree of commit fb173af, after the settle reset was stretched to the falling
-edges in cycles 1 and 3 (the dummy island's two resets are now 4.5 us apart, against 5 us). Each
-corner took about 13 s of CPU time on one thread. The sign-off itself runs the estimate at tt
-inside the `allan` bench, which gave the same 8.89 pA in the CI run of fb173af; the `noise` bench
-has no row, so `signoff run` does not run it.
+The figures come from `signoff sim signoff/muna.toml noise --corner slow`, then `--corner fast`
+and `--corner tt`, on the tree of commit 17e8bbd with the extracted core, the pin block and the
+separate references. Each corner took about 13 s of CPU time on one thread. The sign-off itself
+runs the estimate at tt inside the `allan` bench (README, Results); the `noise` bench has no row,
+so `signoff run` does not run it.
