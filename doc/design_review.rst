@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work, a second review of the plan followed, and a fourth
-review read the plan for the drawn core, the model and the controller flow. Each finding
-below is one that held for the plan. The last column names the bench, test or run that covers it,
+review read the plan for the drawn core, the model and the controller flow. A later review read
+the built channel (R22 to R29), and another the plan for what follows the specification (R30 to
+R35). Each finding below is one that held. The last column names the bench, test or run that covers it,
 or says why there is none yet.
 
 .. list-table::
@@ -120,3 +121,73 @@ or says why there is none yet.
      - minor
      - A budget of 6,000 s of user CPU time for ``.ci/run`` with the drawn core and 7,000 s with the model and flow: transient decks at ``reltol = 1e-3``, ``zero`` at three conversions, start from rest, the model stepped once a conversion.
      - ``.ci/run`` on a clean clone of ed77cf5 took 5,002 s of user CPU time with the drawn core, and on a clean clone of fb173af, with the model, the Allan record and the flow, 6,333 s and 1,256 s of wall time on eight cores (README, Run times); the tolerance document named under R6.
+   * - R22
+     - Cdum returned to ``vss`` while the electrode returned to ``vcm``: a 1 mV step between them during integration moved ``int`` by 9 mV on the extracted core, about 180 pA, and no bench could see it while both were node 0.
+     - serious
+     - Cdum's bottom plates on ``vcm`` in the schematic and the array; the electrode returns to a solution source of its own, which feeds ``vcm`` and ``vpark`` through 10 kOhm each, and every bench reads the sample as ``out`` against ``vcm``. The pad sits over a plate on the guard and the ``in`` wire runs between ``vpark`` shields, so their capacitance follows the solution too. S1d leads S1 by half a cycle, because S1d's edges kick ``vcm``.
+     - ``reference`` (1 mV step during integration, our row ``reference_step``, within 1 pA at every corner; 198 pA before the change, -1.8 pA with the pad on ``vss``): RESULT_REFERENCE; ``zero`` and the residual offset (README, Results); the stretch row at 27 C is open ("Design failures", input error at 27 C).
+   * - R23
+     - The Metal4 line from ``int`` along ``dum`` balanced Cf's fringe only when Cp equals Cdum: +0.83 % of gain at 40 pF of electrode capacitance.
+     - serious
+     - The line is removed, ``dum`` has the same ``vss`` shields and Metal5 sheet as ``sum``, and Cf's fringe onto its own ``int`` plate counts as part of Cf.
+     - ``core`` (our row ``core_charge_gain``): RESULT_CORE. Recorded once at tt on copies of the core bench with the 200 fC pulse moved to 60 us, where ``int`` has settled: -0.19 % at 10 pF and +0.05 % at 40 pF, against +0.01 % and +0.83 % with the line.
+   * - R24
+     - The wires between blocks carried no load, and 50 fF on ``phi1d_h`` alone moved ``zero`` by 1.3 pA; the input pair's well had no capacitance in the extraction.
+     - serious
+     - Every net between blocks carries a load estimated from the floorplan in ``muna_channel`` (``phi1d_h`` and ``phi2_h`` 33 fF across the core, ``phi1_h`` and ``rst_h`` 5 fF), and the input pair's n-well loads the core's new ``tail`` port with 70 fF. The wake reset is two cycles shorter.
+     - ``zero`` and the residual offset at fast with the loads (README, Results); ``wake`` prints the start with the clock 5 % slow (our row ``wake_start_slow_clock``): RESULT_WAKE_SLOW.
+   * - R25
+     - The Allan tool reported the record's last point as its minimum, accepted a record cut inside its last line, identified the noise type from 30 averages, and ended a constant record in a traceback.
+     - serious
+     - The minimum is searched only where the estimate has at least 10 degrees of freedom or tau is at most an eighth of the record, with its 95 % bounds; a record ends with a count line, and a cut last line, a missing end line, a count mismatch or a value beyond 1 uA fails; the noise type is taken from at least 1000 averages; a constant record gives a clear error; the tool prints where the curve flattens.
+     - Cases in ``tests/cases/`` and their tests, and a seeded coverage test (195 of 200 white records inside the bounds at the longest admitted tau, 165 with the old rule) in ``make test-tools``; ``allan``: RESULT_ALLAN.
+   * - R26
+     - The latch check could not fail: ``read_slang`` turns an incomplete decode into a combinational loop, not a latch.
+     - serious
+     - ``check -assert`` after ``synth`` in ``make synth-ctrl``.
+     - ``make synth-ctrl`` in ``make test``; recorded once: a copy of the RTL without the decode's default assignment stops with 8 problems (logic loops on the switch decode) and passes without ``check -assert``.
+   * - R27
+     - The controller bench never cleared the controller while the settle-reset flop was set.
+     - minor
+     - The bench drops ``en`` in both halves of every cycle of one conversion (110 drops), with the clock stopped high in the first half and low in the second, in a conversion that trips, and checks that every output clears.
+     - ``controller``; recorded once: with the settle-reset flop cleared by ``rst_n`` alone the bench gives 14 failures, where the old bench gave none.
+   * - R28
+     - The flow's setup figure was the asynchronous bound, and ``ovr``'s first flop was unconstrained.
+     - minor
+     - The flow prints the clocked setup slack (register to register and the output budget) and the asynchronous bound's slack apart, ``ovr`` has an input delay, and the bench stops on any unconstrained endpoint.
+     - ``flow`` (rows ``flow_setup`` and ``flow_async``): RESULT_FLOW.
+   * - R29
+     - Smaller points: ``cosim_smoke.sp`` asserted nothing; the model's agreement row could not see its 2 to 3 pA of leakage against the channel's zero error; the ``azo`` budget left out the wire and the buffer's input; ``core_sum_dum_ground`` counted the gate terms; ``doc/crossings.md`` spoke of one-cycle gaps; the error budget put the OTA's noise at ``int``.
+     - minor
+     - ``cosim_smoke.sp`` is removed, because every channel bench runs the controller under ``d_cosim``. The model's leakage comes from one conversion's phases with no current, stepped by sources in its block run, and the model bench compares the zero-current samples (our row ``model_agreement_zero``). The other points are mended in the error budget, the README and the crossings generator.
+     - ``model``: RESULT_MODEL_ZERO; the README's Layout section (wiring figures of ``sum`` and ``dum``); "Error budget"; "Crossing runs" made again by ``make crossings``.
+   * - R30
+     - The kit's pad cells would push CI past its budget: 60 transistors a pin made a short channel transient 2.6 times slower.
+     - serious
+     - In ``muna_pin`` the kit cell's clamp banks are merged into single devices with the kit's fingers and junctions, its diodes into kit stripes with ``m``, and its secondary stage into a third stripe each way, whose own node had made the channel transients several times slower.
+     - ``pin`` (our row ``pin_merged_agreement``, within 10 % of the kit's full cell at fast and 70 C): RESULT_PIN_AGREE; ``zero`` timed before the pin (62 to 78 s a run at tt) and after it (74 s with three conversions, 54 s with the two it now runs).
+   * - R31
+     - The macro could not meet 0.06 mm2 with the controller on its flow die.
+     - serious
+     - The drawn macro is the next piece of work; nothing of it is built here.
+     - Not covered yet; the budgets stand in the plan.
+   * - R32
+     - With Cdum on ``vcm``, the ``vcm`` line's noise reaches the island.
+     - serious for the noise goal
+     - The noise estimate names the ``vcm`` line's term, and the datasheet states the source impedance that its figures assume (10 kOhm for ``vcm`` and ``vpark``).
+     - ``noise`` prints ``vcm_pa``: RESULT_NOISE_VCM.
+   * - R33
+     - Parked electrodes would return their current into the node the island follows.
+     - serious
+     - ``vpark`` is a pin of its own and takes the park switch and the guard's feed; ``vcm`` carries only Cf', S2d, S4, Cdum, the dummy's off stack and the local capacitor.
+     - The crosstalk bench comes with the four inputs; here ``reference`` steps ``vcm`` and ``vpark`` together.
+   * - R34
+     - Every zap passes through the diodes between ``in`` and the guard, and a diode whose well sat on ``in`` would put a junction to the substrate on ``in``.
+     - serious
+     - Two 70 um2 diodes, a p+ on ``in`` in an n-well on ``grd`` and an n+ on ``in`` in an isolated p-well on ``grd``, so ``in`` has junctions to ``grd`` alone besides the switches' drains; the kit's primary protection sits on ``grd``.
+     - ``pin`` (our row ``pin_leakage``, within 1 pA at fast and 70 C with ``in`` 10 mV from ``grd``): RESULT_PIN_LEAK; the planted fault ``pin_diode_well`` (the n+ diode in the plain substrate) fails it with about 800 pA.
+   * - R35
+     - In power-down a flowing electrode sat a diode drop from its working point.
+     - minor
+     - A stacked park switch from ``in`` to ``vpark``, closed in power-down from the ``vdd`` side by ``pd``, with a matched off stack on the dummy input in the core.
+     - ``supply`` (our row ``powerdown_hold``, within 20 mV through a power-down with 10 nA): RESULT_HOLD; the wake rows with the park switch (README, Results).

@@ -387,13 +387,15 @@ CPU time (67 s system). `make demo` then ran in that clone with the same empty H
 
 `make test` builds the controller and runs its synthesis check, draws the core, runs the short
 tests of the project's scripts (the Allan tool, the model's noise path, the noise script, the
-benches' measurement code, the loop cut and the tolerance and crossing generators) and then `signoff run` on
+benches' measurement code, the loop cut and the tolerance and crossing generators) and then
+`signoff run` on
 `signoff/muna_core.toml` and `signoff/muna.toml`, and prints `signoff/pending`. `make demo` runs
 the channel's schematic on a short pattern at typical and plots its output to `build/demo.png`.
 Both install the Python packages that the project imports (`requirements.txt`) into a virtual
 environment under `build/venv`. `make layout` draws the core and its picture, and `make
 crossings` writes the document "Crossing runs" (about 10 minutes on three threads). `make flow`
-runs the controller's OpenROAD flow into `build/flow`, and `make plots RUN='the run'` draws the
+runs the controller's OpenROAD flow into `build/flow`, `make ripple` prints the supply rejection
+at typical (about 6 minutes on one thread), and `make plots RUN='the run'` draws the
 datasheet's plots (`doc/transfer.png`, `doc/pattern.png`, `doc/allan.png`, `doc/noise.png`) from
 the last sign-off run's folders, naming that run in their titles. The datasheet is
 `doc/datasheet.md`.

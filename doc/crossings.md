@@ -22,58 +22,58 @@ rows of our own in sweeps/crossings.toml.
 
 | bench | crossing | row | limit | worst | status | run time |
 |---|---|---|---|---|---|---|
-| bias_start | slow_cold_high | bias lines within 1 % of their settled value after vdd and power-down release, inside the 8-cycle wake reset with every switch closed | at most 8 us | 1.4927 us | met on the schematic | 2 s |
-| bias_start | slow_cold_high | bias line after a power-down and wake-up against its first settled value | at most 1 % | 2.3452e-05 % | met on the schematic | 2 s |
-| bias_start | fast_hot_low | bias lines within 1 % of their settled value after vdd and power-down release, inside the 8-cycle wake reset with every switch closed | at most 8 us | 1.5122 us | met on the schematic | 2 s |
-| bias_start | fast_hot_low | bias line after a power-down and wake-up against its first settled value | at most 1 % | 4.2256e-05 % | met on the schematic | 2 s |
-| bias_start | slow_hot | bias lines within 1 % of their settled value after vdd and power-down release, inside the 8-cycle wake reset with every switch closed | at most 8 us | 1.5195 us | met on the schematic | 2 s |
-| bias_start | slow_hot | bias line after a power-down and wake-up against its first settled value | at most 1 % | 3.7025e-05 % | met on the schematic | 2 s |
-| bias_start | fast_cold | bias lines within 1 % of their settled value after vdd and power-down release, inside the 8-cycle wake reset with every switch closed | at most 8 us | 1.4851 us | met on the schematic | 3 s |
-| bias_start | fast_cold | bias line after a power-down and wake-up against its first settled value | at most 1 % | 1.3297e-05 % | met on the schematic | 3 s |
-| bias_start | slow_low_passives | bias lines within 1 % of their settled value after vdd and power-down release, inside the 8-cycle wake reset with every switch closed | at most 8 us | 1.489 us | met on the schematic | 3 s |
-| bias_start | slow_low_passives | bias line after a power-down and wake-up against its first settled value | at most 1 % | 1.1727e-05 % | met on the schematic | 3 s |
+| bias_start | slow_cold_high | bias lines within 1 % of their settled value after vdd and power-down release, inside the 8-cycle wake reset with every switch closed | at most 8 us | 1.4927 us | met on the schematic | 4 s |
+| bias_start | slow_cold_high | bias line after a power-down and wake-up against its first settled value | at most 1 % | 2.3452e-05 % | met on the schematic | 4 s |
+| bias_start | fast_hot_low | bias lines within 1 % of their settled value after vdd and power-down release, inside the 8-cycle wake reset with every switch closed | at most 8 us | 1.5122 us | met on the schematic | 4 s |
+| bias_start | fast_hot_low | bias line after a power-down and wake-up against its first settled value | at most 1 % | 4.2256e-05 % | met on the schematic | 4 s |
+| bias_start | slow_hot | bias lines within 1 % of their settled value after vdd and power-down release, inside the 8-cycle wake reset with every switch closed | at most 8 us | 1.5195 us | met on the schematic | 3 s |
+| bias_start | slow_hot | bias line after a power-down and wake-up against its first settled value | at most 1 % | 3.7025e-05 % | met on the schematic | 3 s |
+| bias_start | fast_cold | bias lines within 1 % of their settled value after vdd and power-down release, inside the 8-cycle wake reset with every switch closed | at most 8 us | 1.4851 us | met on the schematic | 4 s |
+| bias_start | fast_cold | bias line after a power-down and wake-up against its first settled value | at most 1 % | 1.3297e-05 % | met on the schematic | 4 s |
+| bias_start | slow_low_passives | bias lines within 1 % of their settled value after vdd and power-down release, inside the 8-cycle wake reset with every switch closed | at most 8 us | 1.489 us | met on the schematic | 4 s |
+| bias_start | slow_low_passives | bias line after a power-down and wake-up against its first settled value | at most 1 % | 1.1727e-05 % | met on the schematic | 4 s |
 | bias_start | fast_high_passives | bias lines within 1 % of their settled value after vdd and power-down release, inside the 8-cycle wake reset with every switch closed | at most 8 us | 1.5167 us | met on the schematic | 3 s |
 | bias_start | fast_high_passives | bias line after a power-down and wake-up against its first settled value | at most 1 % | 4.2249e-05 % | met on the schematic | 3 s |
-| ota_dc | slow_cold_high | OTA open-loop gain over the output swing, the first-sample row's need (design review R5) | at least 70 dB | 92.11 dB | met on the schematic | 6 s |
-| ota_dc | fast_hot_low | OTA open-loop gain over the output swing, the first-sample row's need (design review R5) | at least 70 dB | 85.15 dB | met on the schematic | 5 s |
+| ota_dc | slow_cold_high | OTA open-loop gain over the output swing, the first-sample row's need (design review R5) | at least 70 dB | 92.11 dB | met on the schematic | 7 s |
+| ota_dc | fast_hot_low | OTA open-loop gain over the output swing, the first-sample row's need (design review R5) | at least 70 dB | 85.15 dB | met on the schematic | 6 s |
 | ota_dc | slow_hot | OTA open-loop gain over the output swing, the first-sample row's need (design review R5) | at least 70 dB | 83.86 dB | met on the schematic | 6 s |
-| ota_dc | fast_cold | OTA open-loop gain over the output swing, the first-sample row's need (design review R5) | at least 70 dB | 92.09 dB | met on the schematic | 6 s |
-| ota_dc | slow_low_passives | OTA open-loop gain over the output swing, the first-sample row's need (design review R5) | at least 70 dB | 86.98 dB | met on the schematic | 6 s |
-| ota_dc | fast_high_passives | OTA open-loop gain over the output swing, the first-sample row's need (design review R5) | at least 70 dB | 92.23 dB | met on the schematic | 6 s |
-| buffer_loop | slow_cold_high | buffer phase margin with the 2 pF sampling load | at least 60 deg | 99.062 deg | met on the schematic | 1 s |
+| ota_dc | fast_cold | OTA open-loop gain over the output swing, the first-sample row's need (design review R5) | at least 70 dB | 92.09 dB | met on the schematic | 7 s |
+| ota_dc | slow_low_passives | OTA open-loop gain over the output swing, the first-sample row's need (design review R5) | at least 70 dB | 86.98 dB | met on the schematic | 8 s |
+| ota_dc | fast_high_passives | OTA open-loop gain over the output swing, the first-sample row's need (design review R5) | at least 70 dB | 92.23 dB | met on the schematic | 7 s |
+| buffer_loop | slow_cold_high | buffer phase margin with the 2 pF sampling load | at least 60 deg | 99.062 deg | met on the schematic | 2 s |
 | buffer_loop | fast_hot_low | buffer phase margin with the 2 pF sampling load | at least 60 deg | 74.541 deg | met on the schematic | 1 s |
-| buffer_loop | slow_hot | buffer phase margin with the 2 pF sampling load | at least 60 deg | 88.632 deg | met on the schematic | 1 s |
+| buffer_loop | slow_hot | buffer phase margin with the 2 pF sampling load | at least 60 deg | 88.632 deg | met on the schematic | 2 s |
 | buffer_loop | fast_cold | buffer phase margin with the 2 pF sampling load | at least 60 deg | 81.708 deg | met on the schematic | 1 s |
-| buffer_loop | slow_low_passives | buffer phase margin with the 2 pF sampling load | at least 60 deg | 80.599 deg | met on the schematic | 1 s |
+| buffer_loop | slow_low_passives | buffer phase margin with the 2 pF sampling load | at least 60 deg | 80.599 deg | met on the schematic | 2 s |
 | buffer_loop | fast_high_passives | buffer phase margin with the 2 pF sampling load | at least 60 deg | 89.859 deg | met on the schematic | 1 s |
-| comparator | slow_cold_high | overrange threshold below the zero level, against 0.56 V of full scale at the low MIM corner with 40 mV for offsets (design review R3) | at least 0.6 V | 0.7923 V | met on the schematic | 4 s |
+| comparator | slow_cold_high | overrange threshold below the zero level, against 0.56 V of full scale at the low MIM corner with 40 mV for offsets (design review R3) | at least 0.6 V | 0.7923 V | met on the schematic | 6 s |
 | comparator | fast_hot_low | overrange threshold below the zero level, against 0.56 V of full scale at the low MIM corner with 40 mV for offsets (design review R3) | at least 0.6 V | 0.66035 V | met on the schematic | 5 s |
 | comparator | slow_hot | overrange threshold below the zero level, against 0.56 V of full scale at the low MIM corner with 40 mV for offsets (design review R3) | at least 0.6 V | 0.66037 V | met on the schematic | 5 s |
-| comparator | fast_cold | overrange threshold below the zero level, against 0.56 V of full scale at the low MIM corner with 40 mV for offsets (design review R3) | at least 0.6 V | 0.79223 V | met on the schematic | 4 s |
+| comparator | fast_cold | overrange threshold below the zero level, against 0.56 V of full scale at the low MIM corner with 40 mV for offsets (design review R3) | at least 0.6 V | 0.79223 V | met on the schematic | 6 s |
 | comparator | slow_low_passives | overrange threshold below the zero level, against 0.56 V of full scale at the low MIM corner with 40 mV for offsets (design review R3) | at least 0.6 V | 0.66045 V | met on the schematic | 5 s |
-| comparator | fast_high_passives | overrange threshold below the zero level, against 0.56 V of full scale at the low MIM corner with 40 mV for offsets (design review R3) | at least 0.6 V | 0.79221 V | met on the schematic | 4 s |
-| drivers | slow_cold_high | 10 to 90 % edge of a switch gate, far inside the half cycle that separates the nearest edges of two switches | at most 20 ns | 0.40202 ns | met on the schematic | 6 s |
-| drivers | fast_hot_low | 10 to 90 % edge of a switch gate, far inside the half cycle that separates the nearest edges of two switches | at most 20 ns | 0.25729 ns | met on the schematic | 6 s |
-| drivers | slow_hot | 10 to 90 % edge of a switch gate, far inside the half cycle that separates the nearest edges of two switches | at most 20 ns | 0.4352 ns | met on the schematic | 6 s |
-| drivers | fast_cold | 10 to 90 % edge of a switch gate, far inside the half cycle that separates the nearest edges of two switches | at most 20 ns | 0.20308 ns | met on the schematic | 7 s |
-| drivers | slow_low_passives | 10 to 90 % edge of a switch gate, far inside the half cycle that separates the nearest edges of two switches | at most 20 ns | 0.37325 ns | met on the schematic | 7 s |
-| drivers | fast_high_passives | 10 to 90 % edge of a switch gate, far inside the half cycle that separates the nearest edges of two switches | at most 20 ns | 0.23983 ns | met on the schematic | 7 s |
-| core | slow_cold_high | charge gain of the core against 1/Cf at the corner | at least -0.5, at most 0.5 % | -0.25681 % | met on the schematic | 4 s |
-| core | fast_hot_low | charge gain of the core against 1/Cf at the corner | at least -0.5, at most 0.5 % | -0.28285 % | met on the schematic | 5 s |
+| comparator | fast_high_passives | overrange threshold below the zero level, against 0.56 V of full scale at the low MIM corner with 40 mV for offsets (design review R3) | at least 0.6 V | 0.79221 V | met on the schematic | 6 s |
+| drivers | slow_cold_high | 10 to 90 % edge of a switch gate, far inside the half cycle that separates the nearest edges of two switches | at most 20 ns | 0.40202 ns | met on the schematic | 8 s |
+| drivers | fast_hot_low | 10 to 90 % edge of a switch gate, far inside the half cycle that separates the nearest edges of two switches | at most 20 ns | 0.25729 ns | met on the schematic | 10 s |
+| drivers | slow_hot | 10 to 90 % edge of a switch gate, far inside the half cycle that separates the nearest edges of two switches | at most 20 ns | 0.4352 ns | met on the schematic | 9 s |
+| drivers | fast_cold | 10 to 90 % edge of a switch gate, far inside the half cycle that separates the nearest edges of two switches | at most 20 ns | 0.20308 ns | met on the schematic | 12 s |
+| drivers | slow_low_passives | 10 to 90 % edge of a switch gate, far inside the half cycle that separates the nearest edges of two switches | at most 20 ns | 0.37325 ns | met on the schematic | 8 s |
+| drivers | fast_high_passives | 10 to 90 % edge of a switch gate, far inside the half cycle that separates the nearest edges of two switches | at most 20 ns | 0.23983 ns | met on the schematic | 10 s |
+| core | slow_cold_high | charge gain of the core against 1/Cf at the corner | at least -0.5, at most 0.5 % | -0.25681 % | met on the schematic | 5 s |
+| core | fast_hot_low | charge gain of the core against 1/Cf at the corner | at least -0.5, at most 0.5 % | -0.28285 % | met on the schematic | 8 s |
 | core | slow_hot | charge gain of the core against 1/Cf at the corner | at least -0.5, at most 0.5 % | -0.28699 % | met on the schematic | 6 s |
-| core | fast_cold | charge gain of the core against 1/Cf at the corner | at least -0.5, at most 0.5 % | -0.25819 % | met on the schematic | 6 s |
+| core | fast_cold | charge gain of the core against 1/Cf at the corner | at least -0.5, at most 0.5 % | -0.25819 % | met on the schematic | 8 s |
 | core | slow_low_passives | charge gain of the core against 1/Cf at the corner | at least -0.5, at most 0.5 % | -0.25414 % | met on the schematic | 5 s |
 | core | fast_high_passives | charge gain of the core against 1/Cf at the corner | at least -0.5, at most 0.5 % | -0.30899 % | met on the schematic | 5 s |
-| full_scale | low_supply_low_mim, 5 mismatch samples | a 10 nA sample is not flagged as overrange | at most 0  | 0  | met on the schematic | 61 s |
-| full_scale | low_supply_low_mim, 5 mismatch samples | least distance of out above vthr while 10 nA integrates | at least 0 mV | 110.37 mV | met on the schematic | 61 s |
-| supply_dead_logic | typical_hot_high | power-down current with vdd_logic at 0 | at most 100 nA | 0.38673 nA | met on the schematic | 6 s |
-| supply_dead_logic | slow_hot_high | power-down current with vdd_logic at 0 | at most 100 nA | 0.1409 nA | met on the schematic | 8 s |
-| negative | tt | a -2 nA sample against the 1 nA sample of the same run, times -2 | at most 2 % | 0.1218 % | met on the schematic | 183 s |
-| negative | tt | a -10 nA sample against the 1 nA sample of the same run, times -10 | at most 2 % | 0.15926 % | met on the schematic | 183 s |
-| negative | tt | first 1 nA sample after -30 nA against the next one | at most 1 % | 0.015449 % | met on the schematic | 183 s |
-| negative | slow | a -2 nA sample against the 1 nA sample of the same run, times -2 | at most 2 % | 0.12188 % | met on the schematic | 178 s |
-| negative | slow | a -10 nA sample against the 1 nA sample of the same run, times -10 | at most 2 % | 0.073802 % | met on the schematic | 178 s |
-| negative | slow | first 1 nA sample after -30 nA against the next one | at most 1 % | 0.062916 % | met on the schematic | 178 s |
+| full_scale | low_supply_low_mim, 5 mismatch samples | a 10 nA sample is not flagged as overrange | at most 0  | 0  | met on the schematic | 77 s |
+| full_scale | low_supply_low_mim, 5 mismatch samples | least distance of out above vthr while 10 nA integrates | at least 0 mV | 110.37 mV | met on the schematic | 77 s |
+| supply_dead_logic | typical_hot_high | power-down current with vdd_logic at 0 | at most 100 nA | 0.38673 nA | met on the schematic | 10 s |
+| supply_dead_logic | slow_hot_high | power-down current with vdd_logic at 0 | at most 100 nA | 0.1409 nA | met on the schematic | 10 s |
+| negative | tt | a -2 nA sample against the 1 nA sample of the same run, times -2 | at most 2 % | 0.12466 % | met on the schematic | 197 s |
+| negative | tt | a -10 nA sample against the 1 nA sample of the same run, times -10 | at most 2 % | 0.15565 % | met on the schematic | 197 s |
+| negative | tt | first 1 nA sample after -30 nA against the next one | at most 1 % | 0.038371 % | met on the schematic | 197 s |
+| negative | slow | a -2 nA sample against the 1 nA sample of the same run, times -2 | at most 2 % | 0.049854 % | met on the schematic | 163 s |
+| negative | slow | a -10 nA sample against the 1 nA sample of the same run, times -10 | at most 2 % | 0.070572 % | met on the schematic | 163 s |
+| negative | slow | first 1 nA sample after -30 nA against the next one | at most 1 % | 0.036272 % | met on the schematic | 163 s |
 
 ## Figures
 
@@ -117,5 +117,5 @@ rows of our own in sweeps/crossings.toml.
 | core | fast_high_passives | vref0 = 0, vref1 = 0.90905, vint0 = 1.8003, vint1 = 1.619, cf_ff = 1100.1, gain_error_pct = -0.30899 |
 | supply_dead_logic | typical_hot_high | ipd = -3.8673e-10, powerdown_na = 0.38673 |
 | supply_dead_logic | slow_hot_high | ipd = -1.409e-10, powerdown_na = 0.1409 |
-| negative | tt | vzero = -0.0011102..-0.0011101, vsignal = -0.050444..1.2687, flag = 5.9293e-08..5.9293e-08, minus2_error_pct = 0.1218, minus10_error_pct = 0.15926, minus20_error_pct = 0.19521, minus30_error_pct = 14.203, recovery_error_pct = 0.015449 |
-| negative | slow | vzero = -0.00089278..-0.0008927, vsignal = -0.045783..1.0238, flag = 2.1267e-09..2.1267e-09, minus2_error_pct = 0.12188, minus10_error_pct = 0.073802, minus20_error_pct = 0.10476, minus30_error_pct = 23.911, recovery_error_pct = 0.062916 |
+| negative | tt | vzero = -0.0011102..-0.0011101, vsignal = -0.050444..1.2687, flag = 5.9293e-08..5.9293e-08, minus2_error_pct = 0.12466, minus10_error_pct = 0.15565, minus20_error_pct = 0.1938, minus30_error_pct = 14.203, recovery_error_pct = 0.038371 |
+| negative | slow | vzero = -0.00089278..-0.0008927, vsignal = -0.045783..1.0238, flag = 2.1267e-09..2.1267e-09, minus2_error_pct = 0.049854, minus10_error_pct = 0.070572, minus20_error_pct = 0.10259, minus30_error_pct = 23.911, recovery_error_pct = 0.036272 |
