@@ -25,7 +25,7 @@ or says why there is none yet.
      - In hold and gap the loop had about 28 deg of margin, because C_AZ does not load ``int`` while S4 is open.
      - serious
      - A fixed 4 pF C_L at ``int``.
-     - ``loop`` over reset, both auto-zero cycles, hold and gap, integrate, overrange and wake; ``noise``, the per-sample estimate from ``.noise`` with C_L in every configuration (8.89 pA at tt, document "Error budget").
+     - ``loop`` over reset, both auto-zero cycles, hold and gap, integrate, overrange and wake; ``noise``, the per-sample estimate from ``.noise`` with C_L in every configuration (9.11 pA at tt, document "Error budget").
    * - R3
      - A threshold 0.6 V below ``vcm`` at 3.3 V flags every full-scale sample at 3.0 V with the low MIM corner.
      - serious
@@ -44,8 +44,8 @@ or says why there is none yet.
    * - R6
      - The run times and the numerical error at ``reltol = 1e-4`` were underestimated.
      - minor
-     - The transient decks run at ``reltol = 1e-3`` and ``zero`` at three conversions, each shown once to move its figures by less than a tenth of their limits.
-     - Run times in the README. The comparison of every transient bench at every corner against ``reltol = 1e-4``, and of ``zero`` against four conversions, is the document "Numerical tolerance of the transient benches" (made by ``tools/tolerance.py``).
+     - The transient decks run at ``reltol = 1e-3``, each shown once to move its figures by less than a tenth of their limits, and ``zero`` reads the second conversion after a wake-up.
+     - Run times in the README. The comparison of every transient bench at every corner against ``reltol = 1e-4``, and of ``zero`` against a later conversion, is the document "Numerical tolerance of the transient benches" (made by ``tools/tolerance.py`` at e5e28ab, when ``zero`` averaged its second and third conversions; not made again since).
    * - R7
      - Leaving the wake reset opened S1, S2 and S4 on one edge, unlike every later conversion.
      - minor
@@ -105,12 +105,12 @@ or says why there is none yet.
      - A seeded noise draw of about 9 pA, 0.9 % of a 1 nA sample, in the model's agreement run would make the 2 % row depend on the seed.
      - serious
      - The ``model`` bench runs the model with its noise off. The noise path is tested on its own against the figures it is given.
-     - ``model`` at every corner (the model and the channel's first 1 nA sample after ``en``: 0.061, 0.196 and 0.006 % at tt, slow and fast in the CI run of fb173af); the model's noise tests in ``make test-tools`` (a white draw against its rms, a flicker draw against its Allan floor); ``allan`` checks its record's white rms against the ``.noise`` figure.
+     - ``model`` at every corner (the model and the channel's first 1 nA sample after ``en``: 0.51, 0.33 and 0.59 % at tt, slow and fast in the CI run of 7ad21fa); the model's noise tests in ``make test-tools`` (a white draw against its rms, a flicker draw against its Allan floor); ``allan`` checks its record's white rms against the ``.noise`` figure.
    * - R19
      - The dummy node's reset noise is white, not a first difference, and a 100 s record cannot reach the Allan minimum near 190 s.
      - serious
      - The model draws the dummy reset noise inside its white term and steps once a conversion, for a record of 18 million conversions (990 s).
-     - ``noise`` gives the dummy term (5.95 pA at tt) and the white total; ``allan`` prints the minimum (6.31 fA at 231 s in the CI run of fb173af), the flicker floor (4.70 fA), the knee (197 s) and whether the curve turned up (it did not).
+     - ``noise`` gives the dummy term (5.78 pA at tt) and the white total; ``allan`` prints the least deviation where the estimate is firm (6.80 fA at 115 s in the CI run of 7ad21fa, see R25), the flicker floor (4.70 fA), the knee (206 s) and whether the curve turned up (it did not).
    * - R21
      - After a clipping negative current (-30 nA) the settle reset shared C_L's charge with Cp, and the first 1 nA sample read 25 to 28 % low.
      - serious
@@ -120,27 +120,27 @@ or says why there is none yet.
      - CI had used about 10,800 CPU seconds before extraction, 90 minutes on a 2-core machine.
      - minor
      - A budget of 6,000 s of user CPU time for ``.ci/run`` with the drawn core and 7,000 s with the model and flow: transient decks at ``reltol = 1e-3``, ``zero`` at three conversions, start from rest, the model stepped once a conversion.
-     - ``.ci/run`` on a clean clone of ed77cf5 took 5,002 s of user CPU time with the drawn core, and on a clean clone of fb173af, with the model, the Allan record and the flow, 6,333 s and 1,256 s of wall time on eight cores (README, Run times); the tolerance document named under R6.
+     - ``.ci/run`` on a clean clone of ed77cf5 took 5,002 s of user CPU time with the drawn core, on a clean clone of fb173af, with the model, the Allan record and the flow, 6,333 s, and on a clean clone of 7ad21fa, with the pin, the references and their benches, 5,996 s and 984 s of wall time on eight cores, after ``zero`` and ``inl`` were shortened (README, Run times); the tolerance document named under R6.
    * - R22
      - Cdum returned to ``vss`` while the electrode returned to ``vcm``: a 1 mV step between them during integration moved ``int`` by 9 mV on the extracted core, about 180 pA, and no bench could see it while both were node 0.
      - serious
      - Cdum's bottom plates on ``vcm`` in the schematic and the array; the electrode returns to a solution source of its own, which feeds ``vcm`` and ``vpark`` through 10 kOhm each, and every bench reads the sample as ``out`` against ``vcm``. The pad sits over a plate on the guard and the ``in`` wire runs between ``vpark`` shields, so their capacitance follows the solution too. S1d leads S1 by half a cycle, because S1d's edges kick ``vcm``.
-     - ``reference`` (1 mV step during integration, our row ``reference_step``, within 1 pA at every corner; 198 pA before the change, -1.8 pA with the pad on ``vss``): RESULT_REFERENCE; ``zero`` and the residual offset (README, Results); the stretch row at 27 C is open ("Design failures", input error at 27 C).
+     - ``reference`` (1 mV step during integration, our row ``reference_step``, within 1 pA at every corner; 198 pA before the change, -1.8 pA with the pad on ``vss``): -0.11, 0.69 and 0.14 pA at slow, tt and fast in the CI run of 7ad21fa; ``zero`` and the residual offset (README, Results); the stretch row at 27 C is open ("Design failures", input error at 27 C).
    * - R23
      - The Metal4 line from ``int`` along ``dum`` balanced Cf's fringe only when Cp equals Cdum: +0.83 % of gain at 40 pF of electrode capacitance.
      - serious
      - The line is removed, ``dum`` has the same ``vss`` shields and Metal5 sheet as ``sum``, and Cf's fringe onto its own ``int`` plate counts as part of Cf.
-     - ``core`` (our row ``core_charge_gain``): RESULT_CORE. Recorded once at tt on copies of the core bench with the 200 fC pulse moved to 60 us, where ``int`` has settled: -0.19 % at 10 pF and +0.05 % at 40 pF, against +0.01 % and +0.83 % with the line.
+     - ``core`` (our row ``core_charge_gain``): -0.269, -0.249 and -0.294 % at tt, slow and fast in the CI run of 7ad21fa, Cf's fringe now counted as Cf. Recorded once at tt on copies of the core bench with the 200 fC pulse moved to 60 us, where ``int`` has settled: -0.19 % at 10 pF and +0.05 % at 40 pF, against +0.01 % and +0.83 % with the line.
    * - R24
      - The wires between blocks carried no load, and 50 fF on ``phi1d_h`` alone moved ``zero`` by 1.3 pA; the input pair's well had no capacitance in the extraction.
      - serious
      - Every net between blocks carries a load estimated from the floorplan in ``muna_channel`` (``phi1d_h`` and ``phi2_h`` 33 fF across the core, ``phi1_h`` and ``rst_h`` 5 fF), and the input pair's n-well loads the core's new ``tail`` port with 70 fF. The wake reset is two cycles shorter.
-     - ``zero`` and the residual offset at fast with the loads (README, Results); ``wake`` prints the start with the clock 5 % slow (our row ``wake_start_slow_clock``): RESULT_WAKE_SLOW.
+     - ``zero`` and the residual offset at fast with the loads (README, Results); ``wake`` prints the start with the clock 5 % slow (our row ``wake_start_slow_clock``): 17.89 us at every corner in the CI run of 7ad21fa, and 16.99 us at 1 MHz.
    * - R25
      - The Allan tool reported the record's last point as its minimum, accepted a record cut inside its last line, identified the noise type from 30 averages, and ended a constant record in a traceback.
      - serious
      - The minimum is searched only where the estimate has at least 10 degrees of freedom or tau is at most an eighth of the record, with its 95 % bounds; a record ends with a count line, and a cut last line, a missing end line, a count mismatch or a value beyond 1 uA fails; the noise type is taken from at least 1000 averages; a constant record gives a clear error; the tool prints where the curve flattens.
-     - Cases in ``tests/cases/`` and their tests, and a seeded coverage test (195 of 200 white records inside the bounds at the longest admitted tau, 165 with the old rule) in ``make test-tools``; ``allan``: RESULT_ALLAN.
+     - Cases in ``tests/cases/`` and their tests, and a seeded coverage test (195 of 200 white records inside the bounds at the longest admitted tau, 165 with the old rule) in ``make test-tools``; ``allan``: 6.80 fA at 115 s, bounds 4.80 to 11.67 fA, the curve flattening near 140 s, in the CI run of 7ad21fa.
    * - R26
      - The latch check could not fail: ``read_slang`` turns an incomplete decode into a combinational loop, not a latch.
      - serious
@@ -155,17 +155,17 @@ or says why there is none yet.
      - The flow's setup figure was the asynchronous bound, and ``ovr``'s first flop was unconstrained.
      - minor
      - The flow prints the clocked setup slack (register to register and the output budget) and the asynchronous bound's slack apart, ``ovr`` has an input delay, and the bench stops on any unconstrained endpoint.
-     - ``flow`` (rows ``flow_setup`` and ``flow_async``): RESULT_FLOW.
+     - ``flow`` (rows ``flow_setup`` and ``flow_async``): clocked setup 18.8 ns, asynchronous bound 8.66 ns, hold 0.105 ns, no unconstrained endpoint, in the CI run of 7ad21fa.
    * - R29
      - Smaller points: ``cosim_smoke.sp`` asserted nothing; the model's agreement row could not see its 2 to 3 pA of leakage against the channel's zero error; the ``azo`` budget left out the wire and the buffer's input; ``core_sum_dum_ground`` counted the gate terms; ``doc/crossings.md`` spoke of one-cycle gaps; the error budget put the OTA's noise at ``int``.
      - minor
      - ``cosim_smoke.sp`` is removed, because every channel bench runs the controller under ``d_cosim``. The model's leakage comes from one conversion's phases with no current, stepped by sources in its block run, and the model bench compares the zero-current samples (our row ``model_agreement_zero``). The other points are mended in the error budget, the README and the crossings generator.
-     - ``model``: RESULT_MODEL_ZERO; the README's Layout section (wiring figures of ``sum`` and ``dum``); "Error budget"; "Crossing runs" made again by ``make crossings``.
+     - ``model``: 0.48, 0.24 and -0.11 pA at tt, slow and fast in the CI run of 7ad21fa; the README's Layout section (wiring figures of ``sum`` and ``dum``); "Error budget"; "Crossing runs" made again by ``make crossings``.
    * - R30
      - The kit's pad cells would push CI past its budget: 60 transistors a pin made a short channel transient 2.6 times slower.
      - serious
      - In ``muna_pin`` the kit cell's clamp banks are merged into single devices with the kit's fingers and junctions, its diodes into kit stripes with ``m``, and its secondary stage into a third stripe each way, whose own node had made the channel transients several times slower.
-     - ``pin`` (our row ``pin_merged_agreement``, within 10 % of the kit's full cell at fast and 70 C): RESULT_PIN_AGREE; ``zero`` timed before the pin (62 to 78 s a run at tt) and after it (74 s with three conversions, 54 s with the two it now runs).
+     - ``pin`` (our row ``pin_merged_agreement``, within 10 % of the kit's full cell at fast and 70 C): 0.007 % in the CI run of 7ad21fa; ``zero`` timed before the pin (62 to 78 s a run at tt) and after it (74 s with three conversions, 54 s with the two it now runs).
    * - R31
      - The macro could not meet 0.06 mm2 with the controller on its flow die.
      - serious
@@ -175,7 +175,7 @@ or says why there is none yet.
      - With Cdum on ``vcm``, the ``vcm`` line's noise reaches the island.
      - serious for the noise goal
      - The noise estimate names the ``vcm`` line's term, and the datasheet states the source impedance that its figures assume (10 kOhm for ``vcm`` and ``vpark``).
-     - ``noise`` prints ``vcm_pa``: RESULT_NOISE_VCM.
+     - ``noise`` prints ``vcm_pa``: 2.96 pA at tt, 2.84 pA at slow and 3.09 pA at fast (``signoff sim`` on the tree of 17e8bbd).
    * - R33
      - Parked electrodes would return their current into the node the island follows.
      - serious
@@ -185,9 +185,9 @@ or says why there is none yet.
      - Every zap passes through the diodes between ``in`` and the guard, and a diode whose well sat on ``in`` would put a junction to the substrate on ``in``.
      - serious
      - Two 70 um2 diodes, a p+ on ``in`` in an n-well on ``grd`` and an n+ on ``in`` in an isolated p-well on ``grd``, so ``in`` has junctions to ``grd`` alone besides the switches' drains; the kit's primary protection sits on ``grd``.
-     - ``pin`` (our row ``pin_leakage``, within 1 pA at fast and 70 C with ``in`` 10 mV from ``grd``): RESULT_PIN_LEAK; the planted fault ``pin_diode_well`` (the n+ diode in the plain substrate) fails it with about 800 pA.
+     - ``pin`` (our row ``pin_leakage``, within 1 pA at fast and 70 C with ``in`` 10 mV from ``grd``): 0.079 pA in the CI run of 7ad21fa; the planted fault ``pin_diode_well`` (the n+ diode in the plain substrate) fails it with about 800 pA.
    * - R35
      - In power-down a flowing electrode sat a diode drop from its working point.
      - minor
      - A stacked park switch from ``in`` to ``vpark``, closed in power-down from the ``vdd`` side by ``pd``, with a matched off stack on the dummy input in the core.
-     - ``supply`` (our row ``powerdown_hold``, within 20 mV through a power-down with 10 nA): RESULT_HOLD; the wake rows with the park switch (README, Results).
+     - ``supply`` (our row ``powerdown_hold``, within 20 mV through a power-down with 10 nA): 0.07 to 0.09 mV in the CI run of 7ad21fa; the wake rows with the park switch (README, Results).

@@ -18,6 +18,8 @@ HEADER = f""".lib {MODELS}/cornerMOSlv.lib mos_tt
 .lib {MODELS}/cornerMOShv.lib mos_tt
 .lib {MODELS}/cornerRES.lib res_typ
 .lib {MODELS}/cornerCAP.lib cap_typ
+.lib {MODELS}/cornerDIO.lib dio_tt
+.include {MODELS}/sg13g2_bondpad.lib
 .temp 27
 .param vdd=3.3
 .param vdd_logic=1.2

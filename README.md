@@ -39,62 +39,82 @@ I x 50 us / Cf, 0.5 V at 10 nA.
 
 ## Results
 
-All figures below come from one run: `.ci/run` in a clean clone of commit fb173af with an empty
+All figures below come from one run: `.ci/run` in a clean clone of commit 7ad21fa with an empty
 HOME on 2026-12-23, whose `make test` ran `signoff run signoff/muna_core.toml` and
-`signoff run signoff/muna.toml`, both ending SIGNOFF PASS. The core (OTA, switch network and the
-wires between them) is the extracted layout in every channel figure; the bias, drivers, buffer
-and comparator are schematics with estimated wires on `in` and `azo`. The corners are those of
-the locked limits: tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, high R and C) and fast (ff, 3.6 V,
-70 C, low R and C). The datasheet (`doc/datasheet.md`) gives every row at each corner.
+`signoff run signoff/muna.toml`, both ending SIGNOFF PASS. In every channel figure the core (OTA,
+switch network and the wires between them) is the extracted layout, and the bias, drivers,
+buffer, comparator and pin are schematics with wire loads estimated from the floorplan. The
+corners are those of the locked limits: tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, high R and C) and
+fast (ff, 3.6 V, 70 C, low R and C). The datasheet (`doc/datasheet.md`) gives every row at each
+corner.
 
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|
 | active current (supply) | at most 100 uA | 38.2 uA | tt | extracted core | met |
-| power-down current (supply) | at most 100 nA | 0.52 nA | fast | extracted core | met |
-| power-down current with `vdd_logic` at 0 (supply_dead_logic, our row) | at most 100 nA | 0.89 nA | fast | extracted core | met |
-| integration start after `en`, worse of two `en` phases (wake) | at most 20 us | 18.99 us | slow | extracted core | met |
-| first 1 nA sample valid after `en`, worse of two `en` phases (wake) | at most 80 us | 62.99 us | slow | extracted core | met |
-| first sample error (wake) | at most 1 % | 0.033 % | fast | extracted core | met |
-| input error at 70 C, input at mid-rail (zero) | within 10 pA | -0.83 pA | slow | extracted core | met |
-| residual offset, 3 sigma about the mean of 20 samples (zero) | within 10 pA | -3.63 pA | fast | extracted core | met |
-| input error at 27 C, typical (zero, stretch) | within 1 pA | -0.48 pA | tt | extracted core | met |
-| nonlinearity, 100 pA to 10 nA (inl) | at most 0.5 % of 0.5 V | 0.0101 % | slow | extracted core | met |
-| worst sample error over the pattern (pattern, typical) | at most 2 % | 1.35 % | tt | extracted core | met |
-| the same at every corner, MIM moving by 10 % (pattern) | at most 15 % | 10.15 % | slow | extracted core | met |
-| 10 pA and 100 pA samples, absolute error (pattern, our row) | within 10 pA | 1.86 pA | tt | extracted core | met |
-| integrator loop phase margin, seven configurations (loop) | at least 60 deg | 73.8 deg | fast | extracted core | met |
+| power-down current (supply) | at most 100 nA | 1.09 nA | fast | extracted core | met |
+| power-down current with `vdd_logic` at 0 (supply_dead_logic, our row) | at most 100 nA | 1.47 nA | fast | extracted core | met |
+| integration start after `en`, worse of two `en` phases (wake) | at most 20 us | 16.99 us | slow | extracted core | met |
+| the same with the clock 5 % slow (wake, our row) | at most 20 us | 17.89 us | slow | extracted core | met |
+| first 1 nA sample valid after `en`, worse of two `en` phases (wake) | at most 80 us | 60.99 us | slow | extracted core | met |
+| first sample error (wake) | at most 1 % | 0.099 % | fast | extracted core | met |
+| input error at 70 C, input at mid-rail (zero) | within 10 pA | -2.66 pA | tt at 70 C | extracted core | met |
+| residual offset, 3 sigma about the mean of 20 samples (zero) | within 10 pA | -6.14 pA | fast | extracted core | met |
+| input error at 27 C, typical (zero, stretch) | within 1 pA | -2.49 pA | tt | extracted core | missed, open in `signoff/pending` |
+| change of a sample for a 1 mV step of the solution, `vcm` and `vpark` (reference, our row) | within 1 pA | 0.69 pA | tt | extracted core | met |
+| `in` against `vpark` through a power-down with 10 nA (supply, our row) | at most 20 mV | 0.090 mV | slow | extracted core | met |
+| pin leakage, `in` 10 mV from the guard, 70 C (pin, our row) | within 1 pA | 0.079 pA | fast | schematic pin | met |
+| merged pad protection against the kit's full cell (pin, our row) | at most 10 % | 0.007 % | fast | schematic pin | met |
+| nonlinearity, 100 pA to 10 nA (inl) | at most 0.5 % of 0.5 V | 0.0114 % | tt | extracted core | met |
+| worst sample error over the pattern (pattern, typical) | at most 2 % | 1.50 % | tt | extracted core | met |
+| the same at every corner, MIM moving by 10 % (pattern) | at most 15 % | 10.32 % | slow | extracted core | met |
+| 10 pA and 100 pA samples, absolute error (pattern, our row) | within 10 pA | 3.43 pA | tt | extracted core | met |
+| `out` above `vthr` while 10 nA integrates (full_scale, our row) | at least 0 mV | 230 mV | tt | extracted core | met |
+| integrator loop phase margin, seven configurations (loop) | at least 60 deg | 70.2 deg | fast | extracted core | met |
 | OTA open-loop gain at 1 Hz (loop, our row) | at least 70 dB | 94.9 dB | slow | extracted core | met |
 | buffer phase margin with 2 pF (buffer) | at least 60 deg | 74.4 deg | fast | schematic (no core in this bench) | met |
-| model against the transistors, first 1 nA sample (model) | at most 2 % | 0.196 % | slow | model and extracted core | met |
-| minimum Allan deviation of the model's record (allan, stretch) | at most 100 fA | 6.31 fA at 231 s | tt | model | met |
+| model against the transistors, first 1 nA sample (model) | at most 2 % | 0.59 % | fast | model and extracted core | met |
+| model against the transistors, first sample with no current (model, our row) | within 1 pA | 0.48 pA | tt | model and extracted core | met |
+| minimum Allan deviation of the model's record (allan, stretch) | at most 100 fA | 6.80 fA at 115 s | tt | model | met |
 | controller bench failures (controller) | 0 | 0 | no corner | RTL and model | met |
 | unknown controller outputs from reset on (controller) | 0 | 0 | no corner | RTL and model | met |
-| setup slack of the routed controller, 5 % derate (flow) | at least 0 | 8.40 ns | slow | routed | met |
-| hold slack of the routed controller, 5 % derate (flow) | at least 0 | 0.104 ns | fast | routed | met |
+| clocked setup slack of the routed controller, 5 % derate (flow) | at least 0 | 18.8 ns | slow | routed | met |
+| slack of the 10 ns asynchronous bound (flow, our row) | at least 0 | 8.66 ns | slow | routed | met |
+| hold slack of the routed controller, 5 % derate (flow) | at least 0 | 0.105 ns | fast | routed | met |
 | detailed routing violations (flow) | 0 | 0 | | routed | met |
-| core charge gain against 1/Cf (core, our row) | within 0.5 % | -0.042 % | slow | extracted core | met |
+| core charge gain against 1/Cf (core, our row) | within 0.5 % | -0.294 % | fast | extracted core | met |
 
 Every planted fault was caught: the buffer's Miller capacitor at a tenth of its width
-(`buffer_stability`), the overrange divider's lower leg at 804 um for 504 um (`function_typical`,
-a 10 nA sample flagged), the overrange reset held one cycle longer (`controller_bench`) and a
-Cdum unit typed as a dummy in the array (LVS of the core). The model's parameters from its block
-run are Cf of 1000, 1100 and 901 fF at tt, slow and fast, a gain loss of 1.08, 0.96 and 1.28 %,
-leakage of -3.3, -3.3 and -2.6 pA and an offset current of 0.46, 0.34 and 0.60 pA. The `allan`
-record's white noise read 8.887 pA against 8.888 pA from `.noise`, and its curve did not turn up.
-The residual offset's 20 samples at fast lay between -3.6 and +2.3 pA about their mean. The
-stretch row's figure at `reltol = 1e-3` carries about 0.5 pA of numerical error (see below), so
-it is not a margin to rely on.
+(`buffer_stability`, 4.5 deg), the overrange divider's lower leg at 804 um for 504 um
+(`full_scale_headroom`, -27 mV at tt), the overrange reset held one cycle longer
+(`controller_bench`, 307 failures), the n+ diode of the pin in the plain substrate
+(`pin_leakage`, 801 pA) and a Cdum unit typed as a dummy in the array (LVS of the core). The
+model's parameters from its block run are Cf of 1000, 1100 and 901 fF at tt, slow and fast, a gain
+loss of 1.75, 1.56 and 1.99 %, a leakage of -1.05, -0.63 and -2.24 pA (the conversion's edges
+included) and an offset current of 0.46, 0.34 and 0.60 pA. The `allan` record's white noise read
+9.109 pA against 9.109 pA from `.noise`. Its minimum, searched where the estimate has enough
+degrees of freedom, is 6.80 fA at 115 s (95 % bounds 4.80 to 11.67 fA), the curve flattens into
+its floor near 140 s, and it did not turn up. The 20 mismatch samples of the residual offset lay
+between -3.9 and +0.1 pA at tt (mean -1.85 pA, sigma 1.15 pA) and between -5.6 and -1.4 pA at
+fast (mean -2.75 pA, sigma 1.13 pA).
+
+The stretch row at 27 C reads -2.49 pA and is open. Cdum now returns to `vcm`, and S1d's edges
+kick `vcm` through the bench's 10 kOhm line just as S1 freezes the electrode's node. With a
+1 kOhm line the same deck reads -0.41 pA at `reltol = 1e-4`, and three attempts at it are
+recorded in "Design failures". Its figure at `reltol = 1e-3` also carries about 0.5 pA of
+numerical error (below).
 
 The document "Error budget" sets these figures beside the budget of each row and its terms.
 
-The transient decks run at `reltol = 1e-3` and `zero` at three conversions. The document
-"Numerical tolerance of the transient benches" (made by `tools/tolerance.py` on the schematic
-core, at commit e5e28ab) compares every transient bench at every corner against `reltol = 1e-4`
-and `zero` against four conversions. Every figure moved by less than a tenth of its tightest
-binding limit, and `zero` by at most 0.01 pA between three and four conversions. The largest
-moves were 0.55 pA of `zero` at 70 C and the slow corner (limit 10 pA) and 0.64 pA of
-`low_error_pa` at tt (limit 10 pA). At `reltol = 1e-3` the stretch row's `zero` figure at tt
-carries about 0.5 pA of numerical error, half its 1 pA limit.
+The transient decks run at `reltol = 1e-3`, and `zero` reads the second conversion after a
+wake-up. The document "Numerical tolerance of the transient benches" (made by
+`tools/tolerance.py` on the schematic core, at commit e5e28ab, when `zero` still averaged its
+second and third conversions) compares every transient bench at every corner against
+`reltol = 1e-4`. Every figure moved by less than a tenth of its tightest binding limit. The
+largest moves were 0.55 pA of `zero` at 70 C and the slow corner (limit 10 pA) and 0.64 pA of
+`low_error_pa` at tt (limit 10 pA). That document was not made again for this tree. At tt on the
+extracted core, still averaging the second and third conversions, `zero` read -1.52 pA at
+`reltol = 1e-3` and -2.13 pA at `reltol = 1e-4` before S1d led S1, and -2.08 and -1.25 pA after
+it, so its numerical error at `reltol = 1e-3` is up to 0.8 pA.
 
 ## Blocks
 
@@ -200,7 +220,7 @@ Results, where the fault was caught:
 |---|---|
 | DRC (kit deck) | no error |
 | LVS | match, sizes within 1 % |
-| charge gain against 1/Cf (our row) | RESULT_CORE_RANGE, met |
+| charge gain against 1/Cf (our row) | -0.294 % (fast) to -0.249 % (slow), met |
 
 Cf's top plate fringes onto its own `int` plate (about 2.1 fF), and that fringe counts as part of
 Cf, which is why the charge gain sits about 0.27 % below 1/Cf of a lone unit. Cf' fringes onto
@@ -353,35 +373,29 @@ ranges that the sign-off corners do not reach: slow and cold at 3.6 V, fast and 
 slow and hot, fast and cold, the resistor and MIM corners against the opposite transistor corner,
 10 nA at 3.0 V with the low MIM corner (five mismatch samples), and 3.6 V at 70 C with
 `vdd_logic` at 0. The generated document "Crossing runs", last made on the tree of commit
-2eb7cc2 with the extracted core, holds every result. Every block row was
-met there: the OTA's gain stayed at 83.9 dB or more, the buffer's margin at 74.5 deg or more, the
-overrange threshold 0.66 V or more below the zero level, and the core's charge gain within
-0.07 % of 1/Cf. A 10 nA sample at 3.0 V and the low MIM corner was never flagged and stayed
-111 mV above the threshold, and the power-down current with `vdd_logic` at 0 was 0.19 nA at most.
+121ec60 with the extracted core and the pin, holds every result, and every one of its 52 rows
+was met. A 10 nA sample at 3.0 V and the low MIM corner was never flagged and stayed 110 mV above
+the threshold, and the power-down current with `vdd_logic` at 0 was 0.39 nA at most.
 
 The same document holds the negative-current run (`benches/negative.sp`, tt and slow). A negative
-current moves `out` up from the zero level. Down to -20 nA every sample lay within 0.4 % of the
-1 nA sample scaled to its current. At -30 nA the sample clipped, at 2.91 V at tt and 2.52 V at
-the slow corner, and no flag is raised. The first 1 nA sample after that clipping sample read
-within 0.008 % of the next at tt and 0.098 % at slow. It read 25 to 28 % low before the settle
-reset was stretched to the falling edges in cycles 1 and 3 ("Design failures").
+current moves `out` up from the zero level. Down to -20 nA every sample lay within 0.2 % of the
+1 nA sample scaled to its current. At -30 nA the sample clipped and no flag is raised. The first
+1 nA sample after that clipping sample recovered within 0.1 % of the next (figures in "Crossing
+runs").
 
 ## Run times
 
-In the run named under Results, `.ci/run` took 1,256 s of wall time on the eight cores of this
-machine and 6,333 s of user CPU time (69 s of system time), against a budget of 7,000 s, which is
-about 53 minutes on a 2-core machine. The longest deck is `pattern`, 922 us of transient with the
-controller under d_cosim, about 330 to 360 s per corner, and it runs once more for the divider
-fault. `inl` took about 300 to 320 s, the 44 `zero` runs about 70 s each, `wake` 96 to 121 s,
-`supply` 65 s, `allan` 163 s (130 s of it the model's 18 million conversions in Icarus), `model`
-31 to 37 s a corner, the flow 62 s of CPU, and the AC benches, the controller bench, the core's
-configuration, DRC, LVS and extraction a few seconds each. These times are wall times of runs
-that shared the cores. Every ngspice run uses one thread, and signoff runs them side by side.
-
-After a tidy of the command benches' Python (commit bdeb1d3, no change to any circuit, deck or
-RTL), `.ci/run` ran once more on a clean clone with an empty HOME: SIGNOFF PASS for both
-configurations, every figure identical to the run above, 1,182 s of wall time and 5,976 s of user
-CPU time (67 s system). `make demo` then ran in that clone with the same empty HOME in 79 s.
+In the run named under Results, `.ci/run` took 984 s of wall time on the eight cores of this
+machine and 5,996 s of user CPU time (72 s of system time), against a budget of 7,000 s, which is
+about 50 minutes on a 2-core machine. The first CI run of this work, on 17e8bbd, took 7,197 s and
+led to the shorter `inl` and the divider fault on `full_scale` ("Design failures", CI over its
+CPU budget). The longest deck is `pattern`, 922 us of transient with the controller under
+d_cosim, about 400 s a corner. `inl` (396 us) and the 44 `zero` runs (121 us, about 55 s each)
+follow, then `wake`, `reference`, `supply`, `model` (a block run and two channel runs a corner),
+`allan` (130 s of it the model's 18 million conversions in Icarus) and the flow. The AC benches,
+the `pin` bench, the controller bench, the core's configuration, DRC, LVS and extraction take a
+few seconds each. Every ngspice run uses one thread, and signoff runs them side by side.
+`make demo` ran in the same clone with the same empty HOME afterwards.
 
 ## Use
 

@@ -83,113 +83,123 @@ cycle where they move together, because S1d's edges kick `vcm` through the dummy
 
 ## Electrical characteristics
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit fb173af with an empty
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 7ad21fa with an empty
 HOME (the "CI run" in the source column), unless the source names another run. "Extracted" means
 that the drawn core (OTA and switch network) is its extracted layout, with the bias, drivers,
-buffer and comparator as schematics and estimated wires on `in` and `azo`. "Model" means
-`model/muna_model.sv`. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, high R and C) and
-fast (ff, 3.6 V, 70 C, low R and C). A dash marks a corner where the row is not run.
+buffer, comparator and pin as schematics and wire loads estimated from the floorplan. "Model"
+means `model/muna_model.sv`. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, high R and
+C) and fast (ff, 3.6 V, 70 C, low R and C). A dash marks a corner where the row is not run. The
+figures assume 10 kOhm from the solution to each of `vcm` and `vpark` (section References).
 
 | parameter | condition | tt | slow | fast | limit | source |
 |---|---|---|---|---|---|---|
 | supply current, active | 1 nA, one conversion, 1 uA reference included | 38.2 uA | - | - | at most 100 uA | CI run, `supply`, extracted |
-| supply current, power-down | `en` low, reference left on | - | - | 0.52 nA | at most 100 nA | CI run, `supply`, extracted |
-| supply current, power-down, `vdd_logic` at 0 | our row | - | - | 0.89 nA | at most 100 nA | CI run, `supply_dead_logic`, extracted |
-| integration start after `en` | worse of two `en` phases | 18.99 us | 18.99 us | 18.99 us | at most 20 us | CI run, `wake`, extracted |
-| first sample valid after `en` | 1 nA | 62.99 us | 62.99 us | 62.99 us | at most 80 us | CI run, `wake`, extracted |
-| first sample error | 1 nA, against the third sample | 0.012 % | 0.020 % | 0.033 % | at most 1 % | CI run, `wake`, extracted |
-| first sample error | 10 nA, `in` at `vdd` at `en` | 0.010 % | 0.013 % | 0.013 % | none | `signoff sim sweeps/crossings.toml wake_full_scale` at each corner, tree of 349f639, extracted |
-| input error, 70 C | no current, input at mid-rail | -0.77 pA | -0.83 pA | -0.70 pA | within 10 pA | CI run, `zero`, extracted |
-| input error, 27 C | no current, stretch row | -0.48 pA | - | - | within 1 pA | CI run, `zero`, extracted |
-| residual offset, 3 sigma of 20 mismatch samples | about the mean | -2.73 to 2.21 pA | - | -3.63 to 2.31 pA | within 10 pA | CI run, `zero`, extracted |
-| endpoint nonlinearity | 100 pA to 10 nA | 0.0025 % | 0.0101 % | 0.0028 % | at most 0.5 % of 0.5 V | CI run, `inl`, extracted |
-| worst sample error over the pattern | 1 nA and above, against I x 50 us / 1 pF | 1.35 % | 10.15 % | 9.48 % | 2 % at tt, 15 % | CI run, `pattern`, extracted |
-| low-current error | 10 pA and 100 pA samples, our row | 1.86 pA | - | - | within 10 pA | CI run, `pattern`, extracted |
-| integrator loop phase margin | worst of seven switch configurations | 73.8 deg | 74.5 deg | 73.8 deg | at least 60 deg | CI run, `loop`, extracted |
+| supply current, power-down | `en` low, reference left on | - | - | 1.09 nA | at most 100 nA | CI run, `supply`, extracted |
+| supply current, power-down, `vdd_logic` at 0 | our row | - | - | 1.47 nA | at most 100 nA | CI run, `supply_dead_logic`, extracted |
+| `in` against `vpark` in power-down | 10 nA flowing, our row | 0.073 mV | 0.090 mV | 0.068 mV | at most 20 mV | CI run, `supply`, extracted |
+| integration start after `en` | worse of two `en` phases | 16.99 us | 16.99 us | 16.99 us | at most 20 us | CI run, `wake`, extracted |
+| integration start after `en`, clock 0.95 MHz | `en` 10 ns after a rising edge, our row | 17.89 us | 17.89 us | 17.89 us | at most 20 us | CI run, `wake`, extracted |
+| first sample valid after `en` | 1 nA | 60.99 us | 60.99 us | 60.99 us | at most 80 us | CI run, `wake`, extracted |
+| first sample error | 1 nA, against the third sample | 0.077 % | 0.084 % | 0.099 % | at most 1 % | CI run, `wake`, extracted |
+| input error, 70 C | no current, input at mid-rail | -2.66 pA | -1.11 pA | -2.48 pA | within 10 pA | CI run, `zero`, extracted |
+| input error, 27 C | no current, stretch row | -2.49 pA | - | - | within 1 pA (missed, open) | CI run, `zero`, extracted |
+| residual offset, 3 sigma of 20 mismatch samples | mean less and plus 3 sigma | -5.30 to 1.59 pA | - | -6.14 to 0.64 pA | within 10 pA | CI run, `zero`, extracted |
+| reference step | 1 mV of the solution, `vcm` and `vpark` inside a window, our row | 0.69 pA | -0.11 pA | 0.14 pA | within 1 pA | CI run, `reference`, extracted |
+| pin leakage | `in` 10 mV from the guard, our row | - | - | 0.079 pA | within 1 pA | CI run, `pin`, schematic pin |
+| endpoint nonlinearity | 100 pA to 10 nA, one conversion a level | 0.0114 % | 0.0106 % | 0.0110 % | at most 0.5 % of 0.5 V | CI run, `inl`, extracted |
+| worst sample error over the pattern | 1 nA and above, against I x 50 us / 1 pF | 1.50 % | 10.32 % | 9.20 % | 2 % at tt, 15 % | CI run, `pattern`, extracted |
+| low-current error | 10 pA and 100 pA samples, our row | 3.43 pA | - | - | within 10 pA | CI run, `pattern`, extracted |
+| full scale above the trip level | 10 nA, least distance of `out` above `vthr`, our row | 230 mV | - | - | at least 0 | CI run, `full_scale`, extracted |
+| integrator loop phase margin | worst of seven switch configurations | 70.9 deg | 72.1 deg | 70.2 deg | at least 60 deg | CI run, `loop`, extracted |
 | OTA gain at 1 Hz | our row | 95.6 dB | 94.9 dB | 96.1 dB | at least 70 dB | CI run, `loop`, extracted |
 | buffer phase margin | 2 pF load | 86.7 deg | 97.7 deg | 74.4 deg | at least 60 deg | CI run, `buffer`, schematic buffer |
-| core charge gain against 1/Cf | our row, core alone | -0.017 % | -0.042 % | +0.025 % | within 0.5 % | CI run, `core` in the core's configuration, extracted |
+| core charge gain against 1/Cf | our row, core alone | -0.269 % | -0.249 % | -0.294 % | within 0.5 % | CI run, `core` in the core's configuration, extracted |
 | Cf, one MIM unit | | 1000 fF | 1100 fF | 901 fF | none | CI run, `model` block run |
-| model against transistors | first 1 nA sample after `en` | 0.061 % | 0.196 % | 0.006 % | at most 2 % | CI run, `model`: model (noise off) and extracted channel |
-| white noise per sample | referred to the input through 1 pF and 50 us | 8.89 pA rms | 8.38 pA rms | 9.73 pA rms | none (9 pA budget at tt) | estimate from `.noise`: `signoff sim signoff/muna.toml noise` at each corner, tree of fb173af, extracted; tt also in the CI run, `allan` |
+| model against transistors | first 1 nA sample after `en` | 0.51 % | 0.33 % | 0.59 % | at most 2 % | CI run, `model`: model (noise off) and extracted channel |
+| model against transistors | first sample after `en`, no current, our row | 0.48 pA | 0.24 pA | -0.11 pA | within 1 pA | as above |
+| white noise per sample | referred to the input through 1 pF and 50 us | 9.11 pA rms | 8.64 pA rms | 9.91 pA rms | none (9 pA budget at tt) | estimate from `.noise`: `signoff sim signoff/muna.toml noise` at each corner, tree of 17e8bbd, extracted; tt also in the CI run, `allan` |
 | flicker floor of the Allan deviation | sqrt(2 ln 2 K) | 4.70 fA | 4.59 fA | 4.94 fA | none | estimate from `.noise`, as above |
-| minimum Allan deviation | 18 million conversions | 6.31 fA at 231 s | - | - | at most 100 fA, stretch | CI run, `allan`, model |
-| overrange trip below the zero level | `vthr` against the zero level | 0.725 V | 0.660 V | 0.791 V | none | CI run, `model` block run |
+| minimum Allan deviation | 18 million conversions, where the estimate has 10 degrees of freedom or more | 6.80 fA at 115 s | - | - | at most 100 fA, stretch | CI run, `allan`, model |
+| overrange trip below the zero level | `vthr` against the zero level | 0.725 V | 0.659 V | 0.791 V | none | CI run, `model` block run |
 | controller bench | failed checks, unknown outputs | 0, 0 | - | - | 0 | CI run, `controller`, RTL and model in Icarus |
-| controller flow | setup and hold slack, 5 % derate; route violations | 8.40 ns, 0.104 ns; 0 | - | - | at least 0; 0 | CI run, `flow`, routed netlist timed at the kit's slow and fast corners |
+| controller flow | clocked setup, asynchronous bound and hold slack, 5 % derate; route violations | 18.8 ns, 8.66 ns, 0.105 ns; 0 | - | - | at least 0; 0 | CI run, `flow`, routed netlist timed at the kit's slow and fast corners |
 
 The pattern's error at the slow and fast corners is mostly the MIM corner, which moves Cf by 10 %
 (1100 fF and 901 fF above). A system that calibrates the gain once, with a known current, removes
-it. The worst figure of the controller flow's two kit corners is listed: setup 8.40 ns (slow) and
-9.32 ns (fast), hold 0.390 ns (slow) and 0.104 ns (fast).
+it. The worst figure of the controller flow's two kit corners is listed: clocked setup 18.8 ns
+(slow) and 19.4 ns (fast), the asynchronous bound 8.66 ns (slow) and 9.44 ns (fast), hold
+0.397 ns (slow) and 0.105 ns (fast).
 
 ## Noise and Allan deviation
 
 The noise per sample is an estimate from `.noise`, because ngspice has no periodic noise
 analysis. Each level that a switch freezes is taken from a `.noise` run of the switch
 configuration that holds just before that switch opens, and the levels are combined as the
-zero-minus-signal difference combines them. The terms at tt are the OTA and bias (5.22 pA), the
-dummy node's two resets moved by the electrode capacitance (5.95 pA), the buffer at both samples
-(3.46 pA), kT/C on the electrode capacitance as S1 opens (1.94 pA) and the other switches,
-drivers and MIM plates (0.79 pA), 8.89 pA rms in all. The document "Error budget" holds the
-method, the band and every term at each corner.
+zero-minus-signal difference combines them. The terms at tt are the dummy node's two resets moved
+by the electrode capacitance (5.78 pA), the OTA and bias (4.95 pA, mostly frozen on the electrode
+capacitance as S1 opens), the buffer at both samples (3.46 pA), the `vcm` line's 10 kOhm
+(2.96 pA), kT/C on the electrode capacitance as S1 opens (1.90 pA) and the other switches, the
+pin, the drivers and the MIM plates (0.87 pA), 9.11 pA rms in all. The document "Error budget"
+holds the method, the band and every term at each corner.
 
 ![Noise density in the integrate configuration](noise.png)
 
 The amplifier's flicker noise does not cancel entirely. `in` follows the virtual ground, so the
 OTA's input-referred density, 3.99 uV/sqrt(Hz) at 1 Hz at tt, drives a real current through the
 electrode's 1 GOhm, with a spectrum of K / f (K = 1.6e-29 A^2). Its Allan deviation is flat at
-4.70 fA. The white noise alone averages as 8.89 pA x sqrt(55 us / tau), 66 fA at 1 s, and meets
-the flicker floor near 197 s.
+4.70 fA. The white noise alone averages as 9.11 pA x sqrt(55 us / tau), 68 fA at 1 s, and meets
+the flicker floor near 206 s.
 
 The Allan curve below is the model's: 18 million conversions (990 s of input) with the white
 noise and the 1/f current of the tt estimate, stepped once a conversion and measured by
-`tools/allan.py` (overlapping Allan deviation, 95 % bounds). Its minimum is 6.31 fA at 231 s. The
-curve flattens toward the flicker floor and does not turn up within the record, because the
-model holds no drift term. Drift of the electrode, the reference or the temperature will set
-where a real system's curve turns up.
+`tools/allan.py` (overlapping Allan deviation, 95 % bounds). Where the estimate has 10 degrees
+of freedom or more, up to 115 s, its least value is 6.80 fA at 115 s (bounds 4.80 to 11.67 fA).
+That is not a minimum but the approach to a floor: the curve flattens into the flicker floor of
+4.70 fA near 140 s, and it does not turn up within the record, because the model holds no drift
+term. The last point plotted, at 231 s, has too few degrees of freedom to be read. Drift of the
+electrode, the reference or the temperature will set where a real system's curve turns up.
 
 ![Allan deviation of the model's record](allan.png)
 
 ## Transfer and pattern
 
-The transfer is linear within 0.01 % of 0.5 V from 100 pA to 10 nA at every corner. The gain
-follows Cf, whose MIM corner moves it by 10 %.
+The transfer is linear within 0.012 % of 0.5 V from 100 pA to 10 nA at every corner, each level
+read from the first sample after its step. The gain follows Cf, whose MIM corner moves it by 10 %.
 
 ![Transfer and nonlinearity](transfer.png)
 
 The pattern steps the current across the range and beyond it, with a power-down and wake-up
-inside. Every in-range sample of 1 nA and above is within 1.35 % of I x 50 us / 1 pF at tt, and
-the 10 pA and 100 pA samples within 1.86 pA. The 30 nA and 20 nA samples are flagged by `ovf`
+inside. Every in-range sample of 1 nA and above is within 1.50 % of I x 50 us / 1 pF at tt, and
+the 10 pA and 100 pA samples within 3.43 pA. The 30 nA and 20 nA samples are flagged by `ovf`
 (marked x).
 
 ![Pattern samples](pattern.png)
 
 ## Wake-up
 
-In power-down `in` is high impedance, so the electrode current keeps charging the electrode's
-capacitance. At 10 nA `in` climbs at 1 V/ms toward a level that only the pad's clamp stops. The
-wake reset pulls `in` back to the virtual ground, and the first sample after `en` then reads
-within 0.013 % of the settled sample at every corner, even with `in` starting at `vdd` (the
-`wake_full_scale` runs named in the table above, extracted core). At 1 nA the first sample is
-within 0.033 % (CI run of fb173af, `wake`, extracted core). The first sample is valid 63 us after `en`.
+In power-down the park switch holds `in` at `vpark`, so the electrode current flows into `vpark`
+and the electrode stays at its working potential: with 10 nA, `in` stays within 0.09 mV of
+`vpark` at every corner. The wake reset then starts from a held electrode, and the first 1 nA
+sample after `en` reads within 0.099 % of the settled sample at every corner (CI run of 7ad21fa,
+`wake`, extracted core). The first sample is valid 61 us after `en`, and integration starts
+17.0 us after `en`, or 17.9 us with the clock 5 % slow.
 
 ## Negative currents
 
 A current out of `in` moves `out` up from the zero level. The sample stays linear down to
--20 nA (within 0.4 % of the 1 nA sample scaled to its current, tt and slow). Near -25 nA `int`
-reaches the top of the OTA's swing and the sample clips, at 2.91 V on `out` at tt and 2.52 V at
-the slow corner. Negative currents are never flagged. The first sample after a clipping -30 nA
-reads within 0.1 % (0.008 % at tt, 0.098 % at slow), because the settle reset dumps the charge on
-the load capacitor before the electrode capacitance joins. These figures come from
-`make crossings` on the tree of 2eb7cc2 with the extracted core (document "Crossing runs").
+-20 nA (within 0.2 % of the 1 nA sample scaled to its current, tt and slow). Near -25 nA `int`
+reaches the top of the OTA's swing and the sample clips. Negative currents are never flagged. The
+first sample after a clipping -30 nA reads within 0.04 % of the next at tt and slow, because the
+settle reset dumps the charge on the load capacitor before the electrode capacitance joins.
+These figures come from `make crossings` on the tree of 121ec60 with the extracted core
+(document "Crossing runs").
 
 ## Overrange
 
 The comparator watches `out` against `vthr`, 0.28 of `vdd` from a resistor divider, and trips
 0.66 V below the zero level at 3.0 V and 0.79 V at 3.6 V. Full scale at the low MIM corner is
-0.56 V, and a 10 nA sample at 3.0 V and the low MIM corner stayed 111 mV above the trip level
-(document "Crossing runs", extracted core). The controller sees `ovr` through two synchroniser flops, so a trip
+0.56 V, and a 10 nA sample at 3.0 V and the low MIM corner stayed 110 mV above the trip level
+(document "Crossing runs", extracted core), against 230 mV at tt in the CI run. The controller sees `ovr` through two synchroniser flops, so a trip
 acts three cycles later. A trip up to cycle 49 closes S2 and S2d from three cycles later with S1
 kept closed until cycle 53, and a trip in cycles 50 to 54 leaves the sample running. Either way the sample is flagged with `ovf` at the next `valid`, including a trip
 in the last integrate cycle, and the next conversion is clean. A flagged sample must be
@@ -208,7 +218,7 @@ with the square root of it, and the input error at 27 C falls from -2.1 pA to -0
 (a run at `reltol = 1e-4`, document "Design failures").
 
 A step of the solution, `vcm` and `vpark` together by 1 mV against `vss` in the middle of a window
-moves that sample by RESULT_REFERENCE_RANGE referred to the input (`reference`, our row, within
+moves that sample by between -0.11 and 0.69 pA over the three corners referred to the input (`reference`, our row, within
 1 pA). The pad sits over a plate on the guard, and the wire from the pad to the core runs between
 `vpark` shields, so their capacitance follows the solution.
 
@@ -230,7 +240,7 @@ an n-well on `grd` and an n+ on `in` in an isolated p-well on `grd`, so the only
 besides the switches' drains go to `grd`. `grd` is fed from `vpark` through 20 kOhm and stays
 within 13 uV of it at fast and 70 C, so in operation the diodes see only the virtual ground's
 offset from `vpark` and the few mV that `in` moves while S1 is open. The pin's leakage with `in`
-10 mV from `grd` is RESULT_PIN_LEAK at fast and 70 C (`pin`, our row, within 1 pA).
+10 mV from `grd` is 0.079 pA at fast and 70 C (`pin`, our row, within 1 pA).
 
 A zap on the pin passes through one of the two diodes, the p+ diode for a positive zap and the n+
 diode for a negative one. On `grd` it reaches the primary protection of the kit's analog pad cell
@@ -240,34 +250,35 @@ protection, on the two 70 um2 diodes, which are sized like the kit cell's own, a
 supply clamp. Compact models do not model snapback, so no zap was simulated. The switches' small
 n+ drains on `in` sit in the substrate without a series resistor. In the channel's benches the
 primary protection's clamp banks and diodes are merged into single kit devices, which leak
-within RESULT_PIN_AGREE of the kit's full cell (`pin`, our row, within 10 %).
+within 0.007 % of the kit's full cell (`pin`, our row, within 10 %).
 
 In power-down a stacked park switch, driven from the `vdd` side, joins `in` to `vpark`. With
-10 nA flowing `in` stays within RESULT_HOLD of `vpark` (`supply`, our row, within 20 mV), so the
+10 nA flowing `in` stays within 0.09 mV of `vpark` (`supply`, our row, within 20 mV), so the
 electrode sits at its working potential rather than a diode drop away.
 
 ## Power-down
 
 `en` low clears the controller at once, which opens every switch, clamps the bias lines and opens the `ibias`
-path. The supply current falls to 0.52 nA at 3.6 V, 70 C and the fast corner, and to 0.89 nA if
-`vdd_logic` is also removed, because the `run` level shifter is pulled up to power-down. The
-1 uA reference at `ibias` may stay on.
+path, and the park switch joins `in` to `vpark`. The supply current falls to 1.09 nA at 3.6 V,
+70 C and the fast corner, most of it the pad protection's leakage, and to 1.47 nA if `vdd_logic`
+is also removed, because the `run` level shifter is pulled up to power-down. The 1 uA reference
+at `ibias` may stay on.
 
 ## Layout
 
 The core (OTA and switch network) is drawn by `layout/muna_core.py` and measures 165.6 um by
 270.1 um (0.045 mm2), most of it 36 MIM units of 1 pF. Cf and Cf' sit side by side in one
-interleaved array with C_AZ, C_L, Cdum and the `vcm` capacitor, and the OTA's input pair is a
-common-centroid array of 16 fingers. The core passes the kit's DRC and LVS in the CI run of fb173af. Its extracted
-parasitics at tt, measured in the CI run of ed77cf5 on the same layout (Magic), are 2.83 fF from `sum` to `int` and 2.80 fF from `dum` to `int`, 32.8 fF on
-`azo`, and 19.2 and 20.8 fF of wiring from `sum` and `dum` to ground (39.6 and 41.3 fF once the
-kit's extraction of the input pair's gate area is counted, over the plan's 30 fF; this stands in
-the pending list).
+interleaved array with C_AZ, C_L, Cdum (its bottom plates on `vcm`) and the `vcm` capacitor, and
+the OTA's input pair is a common-centroid array of 16 fingers. The core passes the kit's DRC and
+LVS in the CI run of 7ad21fa. Its extracted parasitics at tt, from `signoff extract` on the tree
+of b994bca (Magic, the same layout less the `tail` label), are 2.83 fF from `sum` to `int` and
+0.71 fF from `dum` to `int`, 32.7 fF on `azo`, and 19.2 and 21.4 fF of wiring from `sum` and `dum`
+to ground, within the plan's 30 fF. The pin block and the other blocks are not drawn yet.
 
 ![Core layout](layout.png)
 
 ## Plots
 
 The plots are made by `make plots RUN='the run'` (`tools/plots.py`) from a sign-off run's
-folders. Those above name the CI run of fb173af in their titles, and the layout picture is made
+folders. Those above name the CI run of 7ad21fa in their titles, and the layout picture is made
 by `make layout`.

@@ -97,3 +97,6 @@ With Cdum's bottom plates on `vcm` (R22), `zero` at tt moved from -0.48 pA to -1
 3. S1 delayed against S1d by an RC on its logic input, 69 ns and 207 ns on every edge, read -0.93 and -0.27 pA at `reltol = 1e-4`, which confirms the cause. The controller now opens S1d half a cycle ahead of S1 at the window's two edges and closes it half a cycle ahead of S1 into integrate, which reads -1.25 pA at `reltol = 1e-4` but -2.08 pA at `reltol = 1e-3`, where the bench's numerical error is of the same size.
 
 The row stays open in `signoff/pending` with its figure. The binding rows at 70 C and over mismatch keep their margins (figures in the README).
+
+## CI over its CPU budget
+The first `.ci/run` of this work, on a clean clone of 17e8bbd, ended SIGNOFF PASS for both configurations but took 7,197 s of user CPU time against 7,000 s. The new `reference` bench, the model bench's second channel run and the third wake-up added about 600 s, and `zero` already read only its second conversion (it had averaged the second and third, and the two differ by about 0.3 pA of numerical error at tt). Two changes followed. `inl` now runs one conversion a level, each the first after its step, with the endpoint line through the two end samples, which halves its 782 us. The divider fault, which reran the 922 us `pattern` deck, is now caught by a new row of our own on the 122 us `full_scale` deck (the least distance of `out` above `vthr` while 10 nA integrates, at tt), where it reads -27 mV against 230 mV without it. The same work found that the shorter wake reset had moved the current steps of `pattern`, `inl`, `negative` and the demo into cycle 3, inside the settle reset, and they were moved back to cycle 1.
