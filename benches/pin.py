@@ -132,6 +132,24 @@ def print_probes(title, senses, values, label):
         print(f"| {name} | {model} | {nets[0]} | {nets[1]} | {volts:.4f} | {amps:.4g} |")
 
 
+def figures(merged, full, hold):
+    """The bench's figures from the operating points of the merged and full forms and the hold"""
+    if full["feed"] == 0:
+        sys.exit("pin: the full form's feed carries no current")
+    values = {
+        "leak_pa": max(merged["in_above"], merged["in_below"], key=abs) * 1e12,
+        "primary_na": merged["feed"] * 1e9,
+        "primary_full_na": full["feed"] * 1e9,
+        "agreement_pct": 100 * abs(merged["feed"] - full["feed"]) / abs(full["feed"]),
+        "hold_mv": abs(hold["hold"]) * 1e3,
+        "guard_uv": merged["offset"] * 1e6,
+    }
+    for name, value in values.items():
+        if not math.isfinite(value):
+            sys.exit(f"pin: {name} is {value}")
+    return values
+
+
 def main():
     folder, header, netlist = signoff_paths()
     write_spiceinit(folder)
@@ -163,19 +181,7 @@ def main():
 
     merged = results["merged"][1]
     full = results["full"][1]
-    if full["feed"] == 0:
-        sys.exit("pin: the full form's feed carries no current")
-    figures = {
-        "leak_pa": max(merged["in_above"], merged["in_below"], key=abs) * 1e12,
-        "primary_na": merged["feed"] * 1e9,
-        "primary_full_na": full["feed"] * 1e9,
-        "agreement_pct": 100 * abs(merged["feed"] - full["feed"]) / abs(full["feed"]),
-        "hold_mv": abs(hold["hold"]) * 1e3,
-        "guard_uv": merged["offset"] * 1e6,
-    }
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            sys.exit(f"pin: {name} is {value}")
+    for name, value in figures(merged, full, hold).items():
         print(f"{name} = {value:.6g}")
 
     # operating points

@@ -26,6 +26,13 @@ def samples(setting):
         sys.exit(f"ripple: sample figures missing or garbled with {setting}: {values}")
 
 
+def worst_change(moved, quiet):
+    """The larger change of the samples against the run without ripple, in pA"""
+    if len(moved) != len(quiet) or not moved:
+        sys.exit("ripple: the runs read different numbers of samples")
+    return max(abs(value - base) for value, base in zip(moved, quiet))
+
+
 def main():
     quiet = samples("ripple_mv=0")
     print(f"Supply rejection at tt, {AMPLITUDE_MV} mV peak on vdd, 1 nA flowing, from {CONFIG} bench ripple")
@@ -34,7 +41,7 @@ def main():
     print("|---|---|---|")
     for frequency in FREQUENCIES_HZ:
         moved = samples(f"ripple_hz={frequency:g}")
-        worst = max(abs(value - base) for value, base in zip(moved, quiet))
+        worst = worst_change(moved, quiet)
         print(f"| {frequency / 1e3:g} kHz | {worst:.3f} pA | {worst / AMPLITUDE_MV:.4f} pA per mV |")
 
 

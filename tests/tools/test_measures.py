@@ -227,6 +227,58 @@ class ZeroTest(DeckTest):
         self.assertFails(circuit, "strobe missing", "input_pa")
 
 
+class ReferenceTest(DeckTest):
+    """Three conversions; the solution steps in the third window, between its zero and valid strobes"""
+
+    deck = "reference.sp"
+
+    def circuit(self, samples, step_at):
+        stop = stop_time(self.deck)
+        sol = pwl([(0, VCM), (step_at, VCM), (step_at + EDGE, VCM + 1e-3)])
+        return channel(stop, samples) + f"\nVSOL sol 0 {sol}"
+
+    def window(self, k):
+        period = stop_time(self.deck) / 3
+        return (k - 1) * period + period / 4, (k - 1) * period + 3 * period / 4
+
+    def test_third_sample_less_the_second(self):
+        zero, valid = self.window(3)
+        circuit = self.circuit([0.05, 1e-3, 1.5e-3], (zero + valid) / 2)
+        self.assertAlmostEqual(self.figures(circuit, "error_pa")[0], 10, delta=1e-6)
+
+    def test_negative_change(self):
+        zero, valid = self.window(3)
+        circuit = self.circuit([0.05, 1.5e-3, 1e-3], (zero + valid) / 2)
+        self.assertAlmostEqual(self.figures(circuit, "error_pa")[0], -10, delta=1e-6)
+
+    def test_step_outside_the_window_fails(self):
+        zero, _ = self.window(2)
+        self.assertFails(self.circuit([0.05, 1e-3, 1e-3], zero), "not inside the third window", "error_pa")
+
+    def test_missing_strobe_fails(self):
+        zero, valid = self.window(3)
+        circuit = channel(stop_time(self.deck), [0.05, 1e-3, 1e-3], missing={("zero", 3)})
+        circuit += f"\nVSOL sol 0 {pwl([(0, VCM), ((zero + valid) / 2, VCM), ((zero + valid) / 2 + EDGE, VCM + 1e-3)])}"
+        self.assertFails(circuit, "strobe missing", "error_pa")
+
+
+class SupplyHoldTest(DeckTest):
+    """The power-down hold: the largest distance of in from vpark after en falls at 120 us"""
+
+    deck = "supply.sp"
+
+    def circuit(self, excursion, at):
+        inside = pwl([(0, VCM), (at, VCM), (at + EDGE, VCM + excursion), (at + 1e-6, VCM + excursion),
+                      (at + 1e-6 + EDGE, VCM)])
+        return "\n".join(["VDD vdd 0 3.3", "RLOAD vdd 0 100k", f"VPARK vpark 0 {VCM}", f"VIN in 0 {inside}"])
+
+    def test_largest_distance_after_en_falls(self):
+        self.assertAlmostEqual(self.figures(self.circuit(-5e-3, 150e-6), "hold_mv")[0], 5, delta=1e-3)
+
+    def test_distance_before_power_down_is_left_out(self):
+        self.assertAlmostEqual(self.figures(self.circuit(5e-3, 100e-6), "hold_mv")[0], 0, delta=1e-3)
+
+
 class WakeTest(DeckTest):
     """Two wake-ups, en rising at 5 us and 200 us, with three conversions after the first, and a
     third wake-up at 275 us on the slow clock"""

@@ -264,7 +264,8 @@ The ADC's two samples are read as `out` against `vcm` at the rising edges of `ze
 | wake | 1 nA flowing through a power-down, then `en` in mid-cycle; after three samples `en` falls and rises again 10 ns after a rising clock edge; a third wake-up on a clock 5 % slow (0.95 MHz) from 270 us | `start_us`, `done_us` (the worse of the first two wake-ups), `first_error_pct`, `start_slow_us` |
 | zero | no electrode current, two conversions after a wake-up | `input_pa`, the second sample |
 | reference | no electrode current; the solution, and with it `vcm` and `vpark`, steps by 1 mV in the middle of the third integrate phase | `error_pa`, the third sample less the second |
-| inl | 0.1, 0.5, 1, 2, 5, 8 and 10 nA, two conversions each | `inl_pct`, endpoint fit |
+| inl | 0.1, 0.5, 1, 2, 5, 8 and 10 nA, one conversion each, stepped in cycle 1 | `inl_pct`, endpoint line through the two end samples |
+| full_scale | 10 nA for two conversions after a wake-up | `flagged`, `margin_mv` (the least distance of `out` above `vthr` in the second window) |
 | pattern | 10 pA to 30 nA, with 10 to 1, 30 to 1 and 20 to 5 nA steps and a power-down inside | `gain_error_pct`, `low_error_pa` |
 | loop | integrator loop broken at the OTA's output inside the core, in seven switch configurations (AC) | `phase_margin_deg`, `ota_gain_db` |
 | buffer | buffer loop broken at `fb`, 2 pF load (AC) | `phase_margin_deg` |
@@ -395,7 +396,9 @@ follow, then `wake`, `reference`, `supply`, `model` (a block run and two channel
 `allan` (130 s of it the model's 18 million conversions in Icarus) and the flow. The AC benches,
 the `pin` bench, the controller bench, the core's configuration, DRC, LVS and extraction take a
 few seconds each. Every ngspice run uses one thread, and signoff runs them side by side.
-`make demo` ran in the same clone with the same empty HOME afterwards.
+`make demo` first failed in that clone, because the demo's own header left out the kit's diode and
+bond pad models that the pin needs. With that fix (commit e8b2fa4) it ran there with the same empty
+HOME in 94 s.
 
 ## Use
 

@@ -100,3 +100,6 @@ The row stays open in `signoff/pending` with its figure. The binding rows at 70 
 
 ## CI over its CPU budget
 The first `.ci/run` of this work, on a clean clone of 17e8bbd, ended SIGNOFF PASS for both configurations but took 7,197 s of user CPU time against 7,000 s. The new `reference` bench, the model bench's second channel run and the third wake-up added about 600 s, and `zero` already read only its second conversion (it had averaged the second and third, and the two differ by about 0.3 pA of numerical error at tt). Two changes followed. `inl` now runs one conversion a level, each the first after its step, with the endpoint line through the two end samples, which halves its 782 us. The divider fault, which reran the 922 us `pattern` deck, is now caught by a new row of our own on the 122 us `full_scale` deck (the least distance of `out` above `vthr` while 10 nA integrates, at tt), where it reads -27 mV against 230 mV without it. The same work found that the shorter wake reset had moved the current steps of `pattern`, `inl`, `negative` and the demo into cycle 3, inside the settle reset, and they were moved back to cycle 1.
+
+## The demo lost the pin's models
+After the pin joined the channel, `make demo` stopped at once in a clean clone: the demo writes its own header for the schematic at tt, and that header left out the kit's diode corner library and the bond pad model, so ngspice met an unknown subcircuit `bondpad`. The sign-off runs were not affected, because signoff's header brings both. The demo's header now includes them, and `make demo` ran in the clean clone of the CI run in 94 s.
