@@ -225,7 +225,8 @@ Results, where the fault was caught:
 Cf's top plate fringes onto its own `int` plate (about 2.1 fF), and that fringe counts as part of
 Cf, which is why the charge gain sits about 0.27 % below 1/Cf of a lone unit. Cf' fringes onto
 `vcm` instead. The gain at 10 and 40 pF of electrode capacitance, recorded once at tt on copies of
-the core bench with the charge moved to 60 us where `int` has settled, was -0.19 % and +0.05 %.
+the core bench with the charge moved to 60 us where `int` has settled (tree of b994bca, extracted
+core), was -0.19 % and +0.05 %.
 
 The extracted capacitances of the inner nets, from Magic's extraction by `signoff extract` at tt
 on the tree of b994bca (the same layout as the run under Results, without the `tail` label),
@@ -399,6 +400,13 @@ few seconds each. Every ngspice run uses one thread, and signoff runs them side 
 `make demo` first failed in that clone, because the demo's own header left out the kit's diode and
 bond pad models that the pin needs. With that fix (commit e8b2fa4) it ran there with the same empty
 HOME in 94 s.
+
+After that fix, new tests of the reference, hold, pin and ripple measurements, the pin bench's
+figures moved into a function and documents (no change to any circuit or deck), `.ci/run` ran once
+more on a clean clone of 5d6cb3b with an empty HOME: SIGNOFF PASS for both configurations, 130
+tests of the project's scripts passed, every figure identical to the run above, 949 s of wall time
+and 5,781 s of user CPU time (65 s system). `make demo` then ran in that clone with the same empty
+HOME in 90 s.
 
 ## Use
 

@@ -91,7 +91,7 @@ With Cdum's bottom plates on `vcm`, the Metal5 join between the first and second
 The kit's `bondpad` subcircuit, which the header includes, is an empty placeholder, and signoff accepted it without a word. The pin block keeps the instance for the netlist's sake and adds the pad's capacitance as a 72 fF cap_cmim, from the kit's Magic figures for Metal3 to substrate on the 80 um octagon (64 fF of plate and 8 fF of fringe).
 
 ## Input error at 27 C after Cdum moved to vcm
-With Cdum's bottom plates on `vcm` (R22), `zero` at tt moved from -0.48 pA to -1.80 pA on the extracted core, and with the pin, the estimated wire loads and the well on `tail` it read -1.52 pA at `reltol = 1e-3` and -2.13 pA at `reltol = 1e-4`. The stretch row holds it within 1 pA. Copies of the tt deck at `reltol = 1e-4`, each changing one thing, found the cause in the `vcm` line: with the bench's 10 kOhm between the solution and `vcm` cut to 1 kOhm the figure read -0.41 pA, and with 1 Ohm -0.31 pA. The mean current in that line is only 23 pA (0.23 uV), so the cause is not a DC drop. S1d's edges kick `vcm` through Cdum and Cf', and S1, which moves on the same edge, freezes the electrode's node before `vcm` has settled. Before the change the island followed `vss`, which did not move. Three attempts were run at tt, the first two on copies of the deck:
+With Cdum's bottom plates on `vcm` (R22), `zero` at tt moved from -0.48 pA to -1.80 pA on the extracted core, and with the pin, the estimated wire loads and the well on `tail` it read -1.52 pA at `reltol = 1e-3` and -2.13 pA at `reltol = 1e-4`. The stretch row holds it within 1 pA. Copies of the tt deck that `signoff sim` generated on the tree of 14bde31, at `reltol = 1e-4` and each changing one thing, found the cause in the `vcm` line: with the bench's 10 kOhm between the solution and `vcm` cut to 1 kOhm the figure read -0.41 pA, and with 1 Ohm -0.31 pA. The mean current in that line is only 23 pA (0.23 uV), so the cause is not a DC drop. S1d's edges kick `vcm` through Cdum and Cf', and S1, which moves on the same edge, freezes the electrode's node before `vcm` has settled. Before the change the island followed `vss`, which did not move. Three attempts were run at tt, the first two on copies of the deck:
 1. The local `vcm` capacitor at 0, 1 and 2 pF read -2.03, -1.79 and -1.80 pA (`reltol = 1e-3`), and 2 pF with 10 pF more read -2.71 pA against -2.13 pA (`reltol = 1e-4`). A stiffer `vcm` settles more slowly through its line and makes it worse, so the 2 pF stays.
 2. The driver edges, at `reltol = 1e-4`: the pull-ups of S1d's shifter latch doubled read -1.66 pA and quadrupled -2.45 pA, S1's at 0.6 of their width -1.67 pA, both changes together -1.81 pA, and 33 fF on `phi1_h` to match `phi1d_h` -1.85 pA. No driver change gives a steady trend, and none was kept.
 3. S1 delayed against S1d by an RC on its logic input, 69 ns and 207 ns on every edge, read -0.93 and -0.27 pA at `reltol = 1e-4`, which confirms the cause. The controller now opens S1d half a cycle ahead of S1 at the window's two edges and closes it half a cycle ahead of S1 into integrate, which reads -1.25 pA at `reltol = 1e-4` but -2.08 pA at `reltol = 1e-3`, where the bench's numerical error is of the same size.
