@@ -3,7 +3,8 @@
 // Power-up gives an 8-cycle wake reset that drops into cycle 5 of the 55-cycle conversion loop,
 // so the first sample is collected without a preceding valid strobe. Overrange is synchronised
 // and marks the conversion, and a trip early in integrate also holds rst until cycle 53. S1d
-// leads S1 by half a cycle wherever the two change together.
+// opens half a cycle ahead of S1 wherever both open, and closes half a cycle ahead of it into
+// integrate.
 
 `timescale 1ns/1ns
 
@@ -144,9 +145,10 @@ module muna_ctrl (
     end
 
     // S1d leads S1 by half a cycle
-    // Where S1 and S1d change together at the next edge, S1d changes at the falling edge before
-    // it. Its injection kicks vcm through Cdum and Cf', and vcm settles through its line well
-    // inside half a cycle, before S1 moves the electrode's node against the solution.
+    // Where S1 and S1d open together at the next edge, and where they close into integrate, S1d
+    // moves at the falling edge before it. Its injection kicks vcm through Cdum and Cf', and vcm
+    // settles through its line well inside half a cycle, before S1 moves the electrode's node
+    // against the solution.
     logic phi1d_edge;
     logic phi1d_open_early;
     logic phi1d_close_early;

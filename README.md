@@ -171,7 +171,7 @@ opens, 1.5 cycles ahead of S1. This departs from the plan's phase table, where S
 in cycle 2 and opened at cycle 3; the reason is in "Design failures" (slow recovery after a
 clipping negative current).
 
-S1d leads S1 by half a cycle where they move together: it opens at the falling clock edge in
+S1d leads S1 by half a cycle at the window's edges and into integrate: it opens at the falling clock edge in
 cycles 54 and 4 and closes at the falling edge in cycle 11, and S1 follows on the next rising
 edge. S1d's edges kick `vcm` through Cdum and Cf', and `vcm` settles through its line well inside
 half a cycle, before S1 freezes the electrode's node against the solution ("Design failures",
