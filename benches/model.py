@@ -11,9 +11,7 @@ BLOCK_FIGURES = ("cf_ff", "gain_loss_pct", "drift_pa", "offset_pa", "leak_pa", "
 SAMPLE_FIGURES = ("zero_v", "signal_v", "sample_v", "flagged")
 
 
-def run_model(folder, blocks, current):
-    image = compile_icarus(folder / "model_conversion",
-                           ["rtl/muna_ctrl.sv", "model/muna_model.sv", "model/tb_conversion.sv"], "model")
+def run_model(folder, image, blocks, current):
     plusargs = [f"+cf={blocks['cf_ff'] * 1e-15:.6e}", f"+gain_loss={blocks['gain_loss_pct'] / 100:.6e}",
                 f"+i_leak={blocks['leak_pa'] * 1e-12:.6e}", f"+i_off={blocks['offset_pa'] * 1e-12:.6e}",
                 f"+v_zero={blocks['zero_v']:.6f}", f"+v_thr={blocks['thr_v']:.6f}",
@@ -35,8 +33,10 @@ def main():
     for name in BLOCK_FIGURES:
         print(f"block_{name} = {blocks[name]:.6g}")
 
-    model = run_model(folder, blocks, CURRENT)
-    model_zero = run_model(folder, blocks, 0.0)
+    image = compile_icarus(folder / "model_conversion",
+                           ["rtl/muna_ctrl.sv", "model/muna_model.sv", "model/tb_conversion.sv"], "model")
+    model = run_model(folder, image, blocks, CURRENT)
+    model_zero = run_model(folder, image, blocks, 0.0)
     print("model figures: model/muna_model.sv under rtl/muna_ctrl.sv in Icarus, noise off, first sample after en")
     print(f"sample_v = {model['sample_v']:.6f}")
     print(f"zero_sample_v = {model_zero['sample_v']:.8f}")
