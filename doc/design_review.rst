@@ -120,7 +120,7 @@ or says why there is none yet.
      - CI had used about 10,800 CPU seconds before extraction, 90 minutes on a 2-core machine.
      - minor
      - A budget of 6,000 s of user CPU time for ``.ci/run`` with the drawn core and 7,000 s with the model and flow: transient decks at ``reltol = 1e-3``, ``zero`` at three conversions, start from rest, the model stepped once a conversion.
-     - ``.ci/run`` on a clean clone of ed77cf5 took 5,002 s of user CPU time with the drawn core, on a clean clone of fb173af, with the model, the Allan record and the flow, 6,333 s, and on a clean clone of 7ad21fa, with the pin, the references and their benches, 5,996 s and 984 s of wall time on eight cores, after ``zero`` and ``inl`` were shortened, and 5,781 s on 5d6cb3b (README, Run times); the tolerance document named under R6.
+     - ``.ci/run`` on a clean clone of ed77cf5 took 5,002 s of user CPU time with the drawn core, on a clean clone of fb173af, with the model, the Allan record and the flow, 6,333 s, and on a clean clone of 7ad21fa, with the pin, the references and their benches, 5,996 s and 984 s of wall time on eight cores, after ``zero`` and ``inl`` were shortened, 5,781 s on 5d6cb3b and 5,204 s on 721a9bf (README, Run times); the tolerance document named under R6.
    * - R22
      - Cdum returned to ``vss`` while the electrode returned to ``vcm``: a 1 mV step between them during integration moved ``int`` by 9 mV on the extracted core, about 180 pA, and no bench could see it while both were node 0.
      - serious

@@ -406,7 +406,10 @@ figures moved into a function and documents (no change to any circuit or deck), 
 more on a clean clone of 5d6cb3b with an empty HOME: SIGNOFF PASS for both configurations, 130
 tests of the project's scripts passed, every figure identical to the run above, 949 s of wall time
 and 5,781 s of user CPU time (65 s system). `make demo` then ran in that clone with the same empty
-HOME in 90 s.
+HOME in 90 s. The last `.ci/run`, on a clean clone of 721a9bf (after the model bench came to compile
+the model once for both of its runs, and documents), again ended SIGNOFF PASS for both
+configurations with every figure identical: 858 s of wall time and 5,204 s of user CPU time (60 s
+system), and `make demo` ran there in 89 s.
 
 ## Use
 
