@@ -2,9 +2,8 @@
 // flop at once, and the release passes a two-flop synchroniser whose second stage is run.
 // Power-up gives an 8-cycle wake reset that drops into cycle 5 of the 55-cycle conversion loop,
 // so the first sample is collected without a preceding valid strobe. Overrange is synchronised
-// and marks the conversion, and a trip early in integrate also holds rst until cycle 53. S1d
-// opens half a cycle ahead of S1 wherever both open, and closes half a cycle ahead of it into
-// integrate.
+// and marks the conversion, and a trip early in integrate also holds rst until cycle 53. S1 and
+// S1d change on the same edges wherever both switch.
 
 `timescale 1ns/1ns
 
@@ -15,7 +14,7 @@ module muna_ctrl (
     input  logic ovr,
     output logic run,
     output logic phi1,
-    output wire  phi1d,
+    output logic phi1d,
     output wire  rst,
     output logic phi2,
     output logic zero,
@@ -144,34 +143,14 @@ module muna_ctrl (
             rst_half <= run && !wake && (cycle == 6'd1 || cycle == 6'd2);
     end
 
-    // S1d leads S1 by half a cycle
-    // Where S1 and S1d open together at the next edge, and where they close into integrate, S1d
-    // moves at the falling edge before it. Its injection kicks vcm through Cdum and Cf', and vcm
-    // settles through its line well inside half a cycle, before S1 moves the electrode's node
-    // against the solution.
-    logic phi1d_edge;
-    logic phi1d_open_early;
-    logic phi1d_close_early;
-    assign phi1d = (phi1d_edge & ~phi1d_open_early) | phi1d_close_early;
-
-    always_ff @(negedge clk or negedge clear_n) begin
-        if (!clear_n) begin
-            phi1d_open_early  <= 1'b0;
-            phi1d_close_early <= 1'b0;
-        end else begin
-            phi1d_open_early  <= phi1 && phi1d_edge && !switches[3] && !switches[2];
-            phi1d_close_early <= run && !wake && cycle == 6'd11 && switches[3] && switches[2];
-        end
-    end
-
     // Registered outputs
     always_ff @(posedge clk or negedge clear_n) begin
         if (!clear_n) begin
-            {phi1, phi1d_edge, rst_edge, phi2} <= 4'b0000;
+            {phi1, phi1d, rst_edge, phi2} <= 4'b0000;
             zero                     <= 1'b0;
             valid                    <= 1'b0;
         end else begin
-            {phi1, phi1d_edge, rst_edge, phi2} <= switches;
+            {phi1, phi1d, rst_edge, phi2} <= switches;
             zero                     <= run_next && !wake_next && cycle_next == 6'd11;
             valid                    <= run_next && !wake_next && cycle_next == 6'd1;
         end

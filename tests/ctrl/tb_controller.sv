@@ -172,18 +172,13 @@ module tb_controller;
             crossing_cycle = cycle;
 
     // Phase table as {run, phi1, phi1d, rst, phi2, zero, valid}; the settle reset runs from the
-    // falling edge in cycle 1 to the falling edge in cycle 3, and S1d changes at the falling
-    // edge before each edge where S1 and S1d change together
+    // falling edge in cycle 1 to the falling edge in cycle 3
     function automatic logic [6:0] expected_row(input bit second_half);
         logic [6:0] row;
         if (cycle < 0)
             return 7'b0000000;
-        if (waking) begin
-            row = (cycle <= 5) ? 7'b1111100 : 7'b1110000;
-            if (second_half && cycle == WakeCycles - 1)
-                row[4] = 1'b0;
-            return row;
-        end
+        if (waking)
+            return (cycle <= 5) ? 7'b1111100 : 7'b1110000;
         case (cycle)
             0, 5, 10: row = 7'b1000000;
             1:        row = 7'b1000001;
@@ -199,10 +194,6 @@ module tb_controller;
             row[3] = 1'b1;
         if (trip_from > 0 && cycle >= trip_from && cycle <= TripLast)
             row[3] = 1'b1;
-        if (second_half && (cycle == 4 || cycle == CycleLast))
-            row[4] = 1'b0;
-        if (second_half && cycle == IntegrateFirst - 1)
-            row[4] = 1'b1;
         return row;
     endfunction
 
@@ -247,15 +238,15 @@ module tb_controller;
             fail($sformatf("%s: outputs %b, all should be low", label, outputs));
     endtask
 
-    // Edges fall on a rising clock edge or on the clear, once, rst and phi1d also on a falling
-    // edge, and ovf moves only into cycle 0
+    // Edges fall on a rising clock edge or on the clear, once, rst also on a falling edge, and
+    // ovf moves only into cycle 0
     logic [7:0] outputs_before = 8'bx;
     real        changed_at [8] = '{-1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0};
 
     always @(outputs) begin
         for (int k = 0; k < 8; k++)
             if (outputs[k] !== outputs_before[k]) begin
-                if ($realtime != last_rise && $realtime != last_clear && !((k == 4 || k == 5) && $realtime == last_fall))
+                if ($realtime != last_rise && $realtime != last_clear && !(k == 4 && $realtime == last_fall))
                     fail($sformatf("%s changed to %b away from a clock edge or clear", output_names[k], outputs[k]));
                 else if (changed_at[k] == $realtime)
                     fail($sformatf("%s changed twice at one instant", output_names[k]));
