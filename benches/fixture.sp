@@ -1,19 +1,24 @@
 * MUNA bench fixture: electrode, reference and logic inputs
 
 * electrode: current source with 1 GOhm and 10 pF to the solution, which the bench holds at the
-* working potential; vcm and vpark take it through lines of 10 kOhm each
+* working potential
+* vcm takes the solution through 1 kOhm, the largest source impedance that the chip's reference may
+* have, because S1d, S2d and S4 dump charge into vcm at their edges. vpark carries only the parked
+* and guard currents and keeps 10 kOhm.
 .subckt muna_electrode in vcm vpark sol isrc
 REL in sol 1G
 CEL in sol 10p
-RVCM sol vcm 10k
+RVCM sol vcm 1k
 RPARK sol vpark 10k
 * the stimulus current arrives as a voltage, 1 V per nA, so each deck keeps its own PWL
 GEL sol in isrc 0 1n
 .ends muna_electrode
 
 * 1 uA reference: a kit PMOS source from vdd, left on in power-down
+* The mirror's diode hangs from a copy of vdd, so its gate follows vdd's ripple as the output
+* device's source does and ibias holds, while its own current stays off the vdd meter.
 .subckt muna_reference ibias vdd
-VREFS vrefs 0 {vdd}
+EREFS vrefs 0 vdd 0 1
 IREF vgref 0 1u
 XMRD vgref vgref vrefs vrefs sg13_hv_pmos w=4u l=4u
 XMREF ibias vgref vdd vdd sg13_hv_pmos w=4u l=4u
