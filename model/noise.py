@@ -20,6 +20,11 @@ C_DUMMY = 10e-12
 C_INPUT = 10.05e-12  # the electrode's 10 pF and the 50 fF wire to the pin
 C_LOAD = 4e-12
 R_ELECTRODE = 1e9
+R_VCM = 1e3  # the fixture's line from the solution to vcm
+
+# The reference that drives vcm is taken as white against the solution over this band.
+REFERENCE_BAND = (1e4, 1e6)
+LINE_TOLERANCE = 0.03
 
 # The figures integrate up to 1 GHz, ten times S1d's mode between Cf' and Cdum (near 100 MHz),
 # the fastest that a switch freezes. Higher up the densities come from modes inside one node (MIM
@@ -37,6 +42,26 @@ CONFIGURATIONS = {
     "hold": (0, 0, 0, 0),
 }
 CLOSED = ({"s1"}, {"s1d"}, {"s2", "s2d"}, {"s4"})
+SWITCHES = ("S1", "S1d", "S2 and S2d", "S4")
+
+# The controller's switch states (phi1, phi1d, rst, phi2) in the first and second half of each
+# conversion cycle, in the steady loop after the wake-up. tests/tools/test_ctrl_phases.py holds
+# it to rtl/muna_ctrl.sv.
+PHASES = (
+    "0000 0000",  # 0
+    "0000 0010",  # 1
+    "1110 1110",  # 2
+    "1110 1100",  # 3
+    "1100 1100",  # 4
+    "0000 0000",  # 5
+    "0111 0111",  # 6
+    "0111 0111",  # 7
+    "0101 0101",  # 8
+    "0001 0001",  # 9
+    "0000 0000",  # 10
+    "0000 0000",  # 11
+    *["1100 1100"] * 43,  # 12 to 54
+)
 
 RUNS = {
     "integrate_in": ("integrate", "v(in)"),
@@ -46,6 +71,7 @@ RUNS = {
     "settle_island": ("settle", "v(island)"),
     "reset_island": ("reset", "v(island)"),
     "hold_out": ("hold", "v(out)"),
+    "hold_vcm": ("hold", "v(vcm)"),
 }
 
 # ngspice has no periodic noise analysis, so every level that a switch freezes is taken from a
@@ -55,6 +81,7 @@ RUNS = {
 # its scale to volts at int. S1 and S1d open on the same edge, so the charge run carries the
 # dummy node's level at that edge with the input node's. The levels that the zero and signal
 # samples share (Cf's reset, C_AZ at the S4 opening, the island between its resets) cancel.
+# phase_order() finds these edges in the controller's table and stops on any other order.
 PAIRS = (
     ("input node as S1 opens into cycles 0 and 5", ("integrate_charge", 1.0),
      ("integrate_in", C_INPUT / CF), 50 * CYCLE),
@@ -81,6 +108,86 @@ MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 
 class NoiseError(Exception):
     pass
+
+
+def half_cycles(phases):
+    """Switch states of every half cycle of the loop as tuples of 0 and 1"""
+    states = []
+    for cycle, row in enumerate(phases):
+        halves = row.split()
+        if len(halves) != 2 or not all(len(half) == 4 and set(half) <= {"0", "1"} for half in halves):
+            raise NoiseError(f"phase table, cycle {cycle}: {row!r} is not two halves of four switch states")
+        states += [tuple(int(state) for state in half) for half in halves]
+    if len(states) != 2 * 55:
+        raise NoiseError(f"phase table: {len(states) // 2} cycles for 55")
+    return states
+
+
+def edge_name(index):
+    cycle, half = divmod(index, 2)
+    return f"mid-cycle {cycle}" if half else f"the edge into cycle {cycle}"
+
+
+def phase_order(phases):
+    """Half cycles at which the pairs' levels freeze, read from the controller's phase table.
+
+    Raises NoiseError on any edge that PAIRS and RUNS do not model.
+    """
+    states = half_cycles(phases)
+    integrate, settle, reset, auto_zero, hold = (CONFIGURATIONS[name] for name in
+                                                 ("integrate", "settle", "reset", "auto_zero", "hold"))
+    openings = []
+    for index, state in enumerate(states):
+        before = states[index - 1]
+        opened = [name for name, was, now in zip(SWITCHES, before, state) if was > now]
+        closed = [name for name, was, now in zip(SWITCHES, before, state) if now > was]
+        where = edge_name(index)
+        if opened and closed:
+            raise NoiseError(f"{' and '.join(opened)} open at {where} as {' and '.join(closed)} close")
+        if opened == ["S1", "S1d"] and before == integrate and state == hold:
+            openings.append(("input", index))
+        elif opened == ["S2 and S2d"] and before == settle:
+            openings.append(("island after settle", index))
+        elif opened == ["S2 and S2d"] and before == reset:
+            openings.append(("island after reset", index))
+        elif opened == ["S1d"] and before == auto_zero:
+            openings.append(("dummy node", index))
+        elif opened == ["S4"] and state == hold:
+            openings.append(("auto-zero", index))
+        elif "S1d" in opened and state[0]:
+            raise NoiseError(f"S1d opens at {where} while S1 stays closed")
+        elif "S1" in opened and state[1]:
+            raise NoiseError(f"S1 opens at {where} while S1d stays closed")
+        elif "S1" in opened and not before[1]:
+            raise NoiseError(f"S1 opens at {where} after S1d, and the pairs model both opening on the same edge")
+        elif opened:
+            raise NoiseError(f"{' and '.join(opened)} open at {where} from {before}, an edge that "
+                             "the pairs do not model")
+        if closed and state[0] and not state[1]:
+            raise NoiseError(f"S1 closes at {where} with S1d open")
+        if closed and state[1] and not state[0] and state != reset:
+            raise NoiseError(f"S1d closes at {where} with S1 open outside the island's reset")
+
+    # one conversion, starting where the settle phase lets the island go
+    kinds = [kind for kind, _ in openings]
+    expected = ["island after settle", "input", "island after reset", "dummy node", "auto-zero", "input"]
+    start = kinds.index("island after settle") if "island after settle" in kinds else 0
+    turned = openings[start:] + openings[:start]
+    if [kind for kind, _ in turned] != expected:
+        raise NoiseError(f"the switch openings come as {', '.join(kinds)}, and the pairs model "
+                         f"{', '.join(expected)}")
+    times = [index for _, index in turned]
+    order = {
+        "settle_island": times[0], "settle_input": times[1], "reset_island": times[2],
+        "dummy_node": times[3], "auto_zero": times[4], "integrate_input": times[5],
+        "input_lag": (times[5] - times[1]) % len(states) * CYCLE / 2,
+        "island_lag": (times[2] - times[0]) % len(states) * CYCLE / 2,
+    }
+    for pair, key in ((0, "input_lag"), (1, "island_lag")):
+        if abs(order[key] / PAIRS[pair][3] - 1) > 1e-9:
+            raise NoiseError(f"{PAIRS[pair][0]}: the phase table puts {order[key] / CYCLE:g} cycles "
+                             f"between the two levels, the pair {PAIRS[pair][3] / CYCLE:g}")
+    return order
 
 
 def subcircuits(text):
@@ -234,6 +341,45 @@ def flicker(frequency, power):
     return math.sqrt(power[unit[0]]), slope
 
 
+def referred(volts_squared):
+    """pA rms at the input for a variance at int, through the nominal Cf and window"""
+    return math.sqrt(max(volts_squared, 0.0)) * CF / WINDOW * 1e12
+
+
+def line_density(frequency, power, kt, resistance=R_VCM, band=REFERENCE_BAND):
+    """Density of the vcm line at vcm over the band, in V/sqrt(Hz), and its power against 4kTR.
+
+    Raises NoiseError unless every point of the band lies within LINE_TOLERANCE of 4kTR.
+    """
+    points = [value for value, at in zip(power, frequency) if band[0] * (1 - 1e-9) <= at <= band[1] * (1 + 1e-9)]
+    if len(points) < 3:
+        raise NoiseError(f"fewer than three points from {band[0]:g} to {band[1]:g} Hz")
+    thermal = 4 * kt * resistance
+    ratios = [value / thermal for value in points]
+    worst = max(ratios, key=lambda ratio: abs(ratio - 1))
+    if abs(worst - 1) > LINE_TOLERANCE:
+        raise NoiseError(f"the vcm line makes {worst:.3f} of 4kTR at {resistance:g} Ohm in the reference's band")
+    mean = sum(points) / len(points)
+    return math.sqrt(mean), mean / thermal
+
+
+def reference_figures(own_variance, vcm_variance, band_variance, density):
+    """MUNA's own noise, the reference's term, their total and the reference's term per nV/sqrt(Hz)
+
+    The variances are at int in V^2, band_variance being the part of the reference's term within
+    REFERENCE_BAND, and density is the vcm line's own in V/sqrt(Hz). The line's noise moves vcm
+    against the solution as a reference of that density would, so the term scales with it.
+    """
+    if not density > 0:
+        raise NoiseError("the vcm line has no noise")
+    if not 0 <= band_variance <= vcm_variance * (1 + 1e-9):
+        raise NoiseError("the reference's term within its band exceeds the whole term")
+    vcm = referred(vcm_variance)
+    return {"own_pa": referred(own_variance), "vcm_pa": vcm,
+            "white_pa": referred(own_variance + vcm_variance), "vcm_pa_per_nv": vcm / (density * 1e9),
+            "vcm_band_pa_per_nv": referred(band_variance) / (density * 1e9)}
+
+
 def allan_floor(k):
     """Flat Allan deviation of a current whose power density is k / f"""
     return math.sqrt(2 * math.log(2) * k)
@@ -299,6 +445,7 @@ def estimate(folder, header, netlist):
     write_spiceinit(work)
     netlist_text = netlist.read_text()
     core = core_groups(netlist_text)
+    order = phase_order(PHASES)
     ratios = check_kit(work, header, netlist)
 
     # one ngspice run, every configuration in turn
@@ -349,6 +496,7 @@ def estimate(folder, header, netlist):
     variance = {}
     beyond = 0.0
     below_khz = 0.0
+    vcm_bands = [0.0, 0.0, 0.0]
     for pair, (_, late, early, lag) in enumerate(PAIRS):
         early_powers = spectra[early[0]][0] if early else {}
         for device, power in spectra[late[0]][0].items():
@@ -361,20 +509,35 @@ def estimate(folder, header, netlist):
             variance[key] = variance.get(key, 0.0) + pair_variance(frequency, late_power, early_power, lag, *BAND)
             beyond += pair_variance(frequency, late_power, early_power, lag, BAND[1], math.inf)
             below_khz += pair_variance(frequency, late_power, early_power, lag, BAND[0], 1e3)
+            if group == "vcm_line":
+                edges = (BAND[0], *REFERENCE_BAND, BAND[1])
+                for band in range(3):
+                    vcm_bands[band] += pair_variance(frequency, late_power, early_power, lag,
+                                                     edges[band], edges[band + 1])
     white = sum(variance.values())
     if not white > 0 or beyond / white > 0.2:
         raise NoiseError(f"the decades above {BAND[1]:g} Hz would add {beyond / white:.0%} to the noise power")
 
-    def current(volts_squared):
-        return math.sqrt(max(volts_squared, 0.0)) * CF / WINDOW * 1e12
+    current = referred
 
     def term_variance(term, pair=None):
         return sum(value for (index, group), value in variance.items()
                    if group in TERMS[term] and pair in (None, index))
 
-    figures = {"white_pa": current(white)}
+    # the reference's term apart from MUNA's own
+    line_powers, _ = spectra["hold_vcm"]
+    lines_found = [device for device in line_powers if group_of(device, core) == "vcm_line"]
+    if len(lines_found) != 1:
+        raise NoiseError(f"hold_vcm: {len(lines_found)} vcm lines for one")
+    density, line_ratio = line_density(frequency, line_powers[lines_found[0]], kt)
+    reference = reference_figures(white - term_variance("vcm"), term_variance("vcm"), vcm_bands[1], density)
+
+    figures = {"white_pa": reference["white_pa"]}
     for term in TERMS:
         figures[f"{term}_pa"] = current(term_variance(term))
+    figures.update(own_pa=reference["own_pa"], vcm_pa_per_nv=reference["vcm_pa_per_nv"],
+                   vcm_band_pa_per_nv=reference["vcm_band_pa_per_nv"], vcm_line_nv=density * 1e9,
+                   vcm_line_ratio=line_ratio)
 
     # flicker left by auto-zero: the input node's wander across the electrode's resistance
     powers, _ = spectra["integrate_in"]
@@ -412,6 +575,18 @@ def estimate(folder, header, netlist):
     lines.append("  " + " ".join(f"{figures[term + '_pa']:7.3f}" for term in TERMS) + f" {current(white):6.3f}  all")
     for term, value in expected.items():
         lines.append(f"  {term}: first-order expectation {value:.3f} pA")
+    lines.append(f"  own terms (all but vcm): {figures['own_pa']:.3f} pA, vcm line: {figures['vcm_pa']:.3f} pA "
+                 f"at {figures['vcm_line_nv']:.3f} nV/sqrt(Hz) ({figures['vcm_line_ratio']:.3f} of 4kTR at {R_VCM:g} Ohm)")
+    lines.append(f"  reference against the solution: {figures['vcm_pa_per_nv']:.4f} pA per nV/sqrt(Hz) white to "
+                 f"{BAND[1]:g} Hz, {figures['vcm_band_pa_per_nv']:.4f} pA from {REFERENCE_BAND[0]:g} to "
+                 f"{REFERENCE_BAND[1]:g} Hz alone")
+    vcm_total = sum(vcm_bands) or 1.0
+    lines.append(f"  vcm term's power below {REFERENCE_BAND[0]:g} Hz, to {REFERENCE_BAND[1]:g} Hz, above: "
+                 + ", ".join(f"{part / vcm_total:.1%}" for part in vcm_bands))
+    lines.append("  switch openings from the controller's phase table: "
+                 + ", ".join(f"{name.replace('_', ' ')} at {edge_name(order[name])}" for name in
+                             ("settle_island", "settle_input", "reset_island", "dummy_node", "auto_zero",
+                              "integrate_input")))
     lines.append(f"  below 1 kHz: {below_khz / white:.2%} of the noise power")
     lines.append(f"  above {BAND[1]:g} Hz, up to {frequency[-1]:g} Hz: {beyond / white:.2%} more noise power")
     (work / "terms.txt").write_text("\n".join(lines) + "\n")

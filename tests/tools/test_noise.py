@@ -114,6 +114,58 @@ class FlickerTest(unittest.TestCase):
         self.assertAlmostEqual(noise.allan_floor((4.1e-6 / 1e9) ** 2) * 1e15, 4.827, 3)
 
 
+class ReferenceTest(unittest.TestCase):
+    KT = noise.BOLTZMANN * 300.15
+
+    def test_line_at_four_kt_r(self):
+        thermal = 4 * self.KT * 1e3
+        density, ratio = noise.line_density(GRID, [thermal] * len(GRID), self.KT)
+        self.assertAlmostEqual(density * 1e9, 4.0714, 3)
+        self.assertAlmostEqual(ratio, 1, 12)
+
+    def test_line_off_by_two_fails(self):
+        thermal = 4 * self.KT * 1e3
+        for power in ([2 * thermal] * len(GRID), [thermal / 2] * len(GRID)):
+            with self.assertRaises(noise.NoiseError):
+                noise.line_density(GRID, power, self.KT)
+        # the 10 kOhm line of the older fixture
+        with self.assertRaises(noise.NoiseError):
+            noise.line_density(GRID, [10 * thermal] * len(GRID), self.KT)
+
+    def test_line_only_read_in_its_band(self):
+        thermal = 4 * self.KT * 1e3
+        shaped = [thermal if 1e4 <= value <= 1e6 * 1.000001 else thermal / 100 for value in GRID]
+        _, ratio = noise.line_density(GRID, shaped, self.KT)
+        self.assertAlmostEqual(ratio, 1, 12)
+        shaped[GRID.index(min(GRID, key=lambda value: abs(value - 1e5)))] *= 1.05
+        with self.assertRaises(noise.NoiseError):
+            noise.line_density(GRID, shaped, self.KT)
+
+    def test_known_answer(self):
+        # 8 pA and 1.5 pA are 400 uV and 75 uV at int through 1 pF and 50 us
+        figures = noise.reference_figures(4e-4 ** 2, 7.5e-5 ** 2, 5e-5 ** 2, 4e-9)
+        self.assertAlmostEqual(figures["own_pa"], 8.0, 9)
+        self.assertAlmostEqual(figures["vcm_pa"], 1.5, 9)
+        self.assertAlmostEqual(figures["white_pa"], math.hypot(8.0, 1.5), 9)
+        self.assertAlmostEqual(figures["vcm_pa_per_nv"], 0.375, 9)
+        self.assertAlmostEqual(figures["vcm_band_pa_per_nv"], 0.25, 9)
+
+    def test_factor_of_two(self):
+        base = noise.reference_figures(4e-4 ** 2, 7.5e-5 ** 2, 5e-5 ** 2, 4e-9)
+        # twice the density halves the term per nV, and four times the power doubles it
+        self.assertAlmostEqual(noise.reference_figures(4e-4 ** 2, 7.5e-5 ** 2, 5e-5 ** 2, 8e-9)["vcm_pa_per_nv"]
+                               / base["vcm_pa_per_nv"], 0.5, 9)
+        self.assertAlmostEqual(noise.reference_figures(4e-4 ** 2, 4 * 7.5e-5 ** 2, 5e-5 ** 2, 4e-9)["vcm_pa"]
+                               / base["vcm_pa"], 2, 9)
+        self.assertNotAlmostEqual(base["white_pa"], 8.0 + 1.5, 3)
+
+    def test_band_beyond_the_term_fails(self):
+        with self.assertRaises(noise.NoiseError):
+            noise.reference_figures(4e-4 ** 2, 5e-5 ** 2, 7.5e-5 ** 2, 4e-9)
+        with self.assertRaises(noise.NoiseError):
+            noise.reference_figures(4e-4 ** 2, 7.5e-5 ** 2, 5e-5 ** 2, 0.0)
+
+
 class RawTest(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
