@@ -154,13 +154,13 @@ The controller counts a 1 MHz clock, and a conversion takes 55 cycles.
 | 1 | open | open | open, closed from mid-cycle | open | hold, `valid` |
 | 2 | closed | closed | closed | open | settle with reset |
 | 3 | closed | closed | closed to mid-cycle | open | settle with reset |
-| 4 | closed | closed, open from mid-cycle | open | open | settle |
+| 4 | closed | closed | open | open | settle |
 | 5 | open | open | open | open | hold, window opens |
 | 6 to 7 | open | closed | closed | closed | reset |
 | 8 | open | closed | open | closed | auto-zero |
 | 9 | open | open | open | closed | auto-zero |
-| 10 to 11 | open | open, closed from mid-cycle 11 | open | open | gap, `zero` in 11 |
-| 12 to 54 | closed | closed, open from mid-cycle 54 | open | open | integrate |
+| 10 to 11 | open | open | open | open | gap, `zero` in 11 |
+| 12 to 54 | closed | closed | open | open | integrate |
 
 The settle phase restarts Cp from the present current, because while integrating I the OTA also
 drives 4I into C_L and `in` sits 5I/gm above virtual ground. Without it a sample after a falling
@@ -171,11 +171,9 @@ opens, 1.5 cycles ahead of S1. This departs from the plan's phase table, where S
 in cycle 2 and opened at cycle 3; the reason is in "Design failures" (slow recovery after a
 clipping negative current).
 
-S1d leads S1 by half a cycle at the window's edges and into integrate: it opens at the falling clock edge in
-cycles 54 and 4 and closes at the falling edge in cycle 11, and S1 follows on the next rising
-edge. S1d's edges kick `vcm` through Cdum and Cf', and `vcm` settles through its line well inside
-half a cycle, before S1 freezes the electrode's node against the solution ("Design failures",
-input error at 27 C).
+S1 and S1d switch on the same rising clock edges wherever both switch. The noise estimate relies
+on that order, and an earlier controller in which S1d led S1 by half a cycle left the island's
+kT/C on Cp out of its figures.
 
 An `en` low clears the controller at once. Its release passes a two-flop synchroniser, then an
 8-cycle wake reset (six cycles with every switch closed, two with S1 and S1d alone) leads into
@@ -250,7 +248,7 @@ and costs no gain. The document "Design failures" tells how the first extraction
 
 Each bench in `benches/` is a plain ngspice deck around `muna_channel`, driven from the electrode
 model in `benches/fixture.sp`: 1 GOhm and 10 pF to the solution, a mid-rail source of each
-bench's own that feeds `vcm` and `vpark` through 10 kOhm each, a kit PMOS 1 uA reference left on
+bench's own that feeds `vcm` through 1 kOhm and `vpark` through 10 kOhm, a kit PMOS 1 uA reference left on
 in power-down, 5 ns edges through kit buffers and a 2 pF cap_cmim on `out`. Every channel bench
 simulates the extracted core and the pin block. The transient decks
 start from rest (`tran ... uic`): every node at 0 V and `vdd` ramping up over the first 1 us, as
@@ -270,7 +268,7 @@ The ADC's two samples are read as `out` against `vcm` at the rising edges of `ze
 | pattern | 10 pA to 30 nA, with 10 to 1, 30 to 1 and 20 to 5 nA steps and a power-down inside | `gain_error_pct`, `low_error_pa` |
 | loop | integrator loop broken at the OTA's output inside the core, in seven switch configurations (AC) | `phase_margin_deg`, `ota_gain_db` |
 | buffer | buffer loop broken at `fb`, 2 pF load (AC) | `phase_margin_deg` |
-| noise | the integrator in five switch configurations (`.noise`), an rppd and two closed switches | `white_pa` and its terms, `en_1hz_uv`, `flicker_k`, `flicker_floor_fa` |
+| noise | the integrator in five switch configurations (`.noise`), an rppd and two closed switches | `own_pa`, `vcm_pa`, `white_pa` and the terms, `vcm_pa_per_nv`, `en_1hz_uv`, `flicker_k`, `flicker_floor_fa` |
 | core | the core alone with its bias, drivers and buffer, 200 fC into `in` (core configuration) | `gain_error_pct` |
 | model | block runs for the model's parameters, then the model and the channel each deliver the first sample after `en` at 1 nA and with no current | `error_pct`, `zero_error_pa` |
 | allan | the model's 18 million conversions at tt with its noise from `.noise`, then `tools/allan.py` | `min_fa` with its 95 % bounds `min_low_fa` and `min_high_fa`, `min_tau_s`, `floor_tau_s`, `turned_up` |
@@ -293,10 +291,29 @@ injection there. The parasitics of `int` stay on the switch side.
 
 `noise` is a command bench too. `model/noise.py` takes every level that a switch freezes from a
 `.noise` run of the configuration before it opens and combines them as the two samples do, so its
-figures are an estimate from `.noise`, because ngspice has no periodic noise analysis. The allan
-bench calls its `estimate()` again at its own corner to size the model's noise. It names the
-`vcm` line's 10 kOhm as a term of its own (`vcm_pa`). The figures and the method are in the
-document "Error budget", section Noise per sample.
+figures are an estimate from `.noise`, because ngspice has no periodic noise analysis. The order
+of the switch edges that it relies on comes from a table of the controller's switch states by
+half cycle, which a test (`tests/tools/test_ctrl_phases.py`) holds to `rtl/muna_ctrl.sv` in
+Icarus. The estimate stops on an order that it does not model, such as S1d opening ahead of S1.
+The allan bench calls its `estimate()` again at its own corner to size the model's noise.
+
+The bench keeps MUNA's own noise (`own_pa`, every term but the `vcm` line) apart from the
+reference's, because a change of `vcm` against the solution moves the electrode's potential and
+reaches the sample through Cp and through the dummy island. `vcm_pa` is the fixture's 1 kOhm line
+at its own 4.07 nV/sqrt(Hz) (checked against 4kTR within 3 %), and `white_pa` is the total.
+`vcm_pa_per_nv` scales the line's term to 1 nV/sqrt(Hz) of reference noise against the solution,
+white up to 1 GHz, and `vcm_band_pa_per_nv` counts only the part from 10 kHz to 1 MHz. At tt,
+in `signoff sim signoff/muna.toml noise --corner tt` on commit b5d492d, they read:
+
+| figure | tt |
+|---|---|
+| `own_pa`, MUNA's own terms | 8.58 pA |
+| `vcm_pa`, the 1 kOhm line | 1.35 pA |
+| `white_pa`, the total | 8.69 pA |
+| `vcm_pa_per_nv`, reference white to 1 GHz | 0.332 pA per nV/sqrt(Hz) |
+| `vcm_band_pa_per_nv`, reference from 10 kHz to 1 MHz | 0.195 pA per nV/sqrt(Hz) |
+
+The terms and the method are in the document "Error budget", section Noise per sample.
 
 `pin` is a command bench as well, because a plain deck with the kit's I/O cell is refused by
 signoff (it takes the cell for a project cell). `benches/pin.py` writes its decks around the

@@ -53,7 +53,7 @@ the gain error row at tt holds with it (above). A larger C_AZ would buy the shar
 
 | row | limit | budget | terms | simulated |
 |---|---|---|---|---|
-| noise per sample, tt | none | 9 pA rms | the OTA's noise frozen on Cp as S1 opens; kT/C on Cp when S1 opens; the dummy node's reset noise moved by Cp; the `vcm` line; the buffer at both samples | 9.11 pA rms, tt, an estimate from `.noise` (below) |
+| noise per sample, tt | none | 9 pA rms | the OTA's noise frozen on Cp as S1 opens; kT/C on Cp when S1 opens; the dummy node's reset noise moved by Cp; the buffer at both samples; the reference's own noise against the solution, kept apart | 8.58 pA rms of MUNA's own and 8.69 pA with the fixture's 1 kOhm line, tt, an estimate from `.noise` (below) |
 | integrator loop phase margin | 60 deg | 65 deg | the fixed 4 pF C_L at `int` in every configuration, feedback factor up to 0.8 in reset and auto-zero | 70.2 deg, fast |
 | OTA gain | 70 dB (our row) | 80 dB | folded cascode with cascoded PMOS mirror | 94.9 dB, slow |
 | buffer phase margin | 60 deg | 65 deg | Miller capacitor 1.35 pF with a left-half-plane zero, 2 pF load | 74.4 deg, fast (schematic buffer) |
@@ -78,15 +78,22 @@ upper edge is ten times that. Above 1 GHz the densities come from modes inside o
 the MIM plate resistance, which no switch freezes. Carrying the integral on to 100 GHz would add
 3.7 to 4.6 % to the noise power.
 
-| term (estimate from `.noise`) | first order, tt | tt | slow | fast |
-|---|---|---|---|---|
-| OTA and bias: mostly on Cp at both S1 openings (4.68 pA at tt), then at `int` in both samples and on the dummy island in the resets | 4.28 pA | 4.95 pA | 4.65 pA | 5.41 pA |
-| kT/C on Cp: S1's noise as S1 opens after settle and after integrate | 4.08 pA | 1.90 pA | 1.96 pA | 1.92 pA |
-| dummy node: both island resets moved by Cp, and S1d's own openings | 5.52 pA | 5.78 pA | 5.31 pA | 6.47 pA |
-| `vcm` line: the bench's 10 kOhm, through Cdum and Cf' onto the island and the virtual ground | 3.0 pA (R32) | 2.96 pA | 2.84 pA | 3.09 pA |
-| buffer at both samples | 2.73 pA | 3.46 pA | 3.49 pA | 3.60 pA |
-| S2, S4, drivers, comparator, the pin, the `vpark` line, MIM plates | | 0.87 pA | 0.83 pA | 0.94 pA |
-| white noise per sample, root sum of squares | 8.54 pA | 9.11 pA | 8.64 pA | 9.91 pA |
+| term (estimate from `.noise`) | first order, tt | tt, 1 kOhm line | tt, 10 kOhm line | slow, 10 kOhm line | fast, 10 kOhm line |
+|---|---|---|---|---|---|
+| OTA and bias: mostly on Cp at both S1 openings (4.65 pA at tt), then at `int` in both samples and on the dummy island in the resets | 4.28 pA | 4.89 pA | 4.95 pA | 4.65 pA | 5.41 pA |
+| kT/C on Cp: S1's noise as S1 opens after settle and after integrate | 4.08 pA | 1.91 pA | 1.90 pA | 1.96 pA | 1.92 pA |
+| dummy node: both island resets moved by Cp, and S1d's own openings | 5.52 pA | 5.78 pA | 5.78 pA | 5.31 pA | 6.47 pA |
+| buffer at both samples | 2.73 pA | 3.46 pA | 3.46 pA | 3.49 pA | 3.60 pA |
+| S2, S4, drivers, comparator, the pin, the `vpark` line, MIM plates | | 0.81 pA | 0.87 pA | 0.83 pA | 0.94 pA |
+| MUNA's own noise, every term above (`own_pa`) | 8.54 pA | 8.58 pA | 8.62 pA | 8.16 pA | 9.42 pA |
+| `vcm` line at its own 4kTR, through Cp and the dummy island (`vcm_pa`) | 0.95 pA (R32, scaled to 1 kOhm) | 1.35 pA | 2.96 pA | 2.84 pA | 3.09 pA |
+| white noise per sample, root sum of squares (`white_pa`) | 8.59 pA | 8.69 pA | 9.11 pA | 8.64 pA | 9.91 pA |
+
+The column "tt, 1 kOhm line" comes from `signoff sim signoff/muna.toml noise --corner tt` on
+commit b5d492d, with the fixture's 1 kOhm line to `vcm`, the controller whose S1 and S1d switch on
+the same edges, and the extracted core. The other three columns are the earlier runs on 17e8bbd
+with a 10 kOhm line, not repeated, and their own-noise rows are the root sum of squares of their
+terms.
 
 The first-order figures follow the MUNA architecture, section Budgets. The OTA's is 2kT(Cp + Cf) / (Cf C_L) at `int`, doubled by
 the two samples. Most of our OTA term is its noise frozen on Cp as S1 opens, where the virtual
@@ -95,20 +102,41 @@ order at tt, because the folding sinks and the mirror add about as much as the i
 term's first order is one kT/Cp. S1's noise falls across Cp only within the loop's bandwidth, and
 above it mostly across the small capacitance of `sum`, so even two openings leave less than half
 of that. The dummy term's first order is two fresh kT/C samples on 11 pF moved by Cp (R19). With
-Cdum and Cf' both returned to `vcm`, the island's kT/C is taken against `vcm`, and the `vcm` line's
-own noise, which the island now follows, is a term of its own: the bench's 10 kOhm gives 2.96 pA
-at tt, and to first order it falls with the square root of the source's resistance (about 0.9 pA
-at 1 kOhm). In
+Cdum and Cf' both returned to `vcm`, the island's kT/C is taken against `vcm`. In
 the reset phase the OTA adds to the island through C_AZ and S4 onto `vcm`. The buffer's block
 bench gives 96.5 uV at `out` up to 10 MHz, 2.73 pA for two samples, and this bench gives 95.6 uV
 there. Between 10 MHz and 1 GHz the buffer still passes 78 uV, most of it from the nulling
 resistor and the output stage, which brings the term to 3.46 pA. An ADC that samples with less
 bandwidth sees less of it.
 
-At tt the total is 9.11 pA against the 9 pA budget, which the `vcm` line's term now exceeds; with
-a 1 kOhm source for `vcm` it would be about 8.7 pA to first order. The OTA (4.9 against 5 pA) holds its share and
-the buffer (3.5 against 3 pA) is over its share. The electrode's own 1 GOhm is left out, and it
-adds 0.41 pA over a 50 us window at 27 C.
+At tt MUNA's own noise is 8.58 pA against the 9 pA budget, and with the fixture's 1 kOhm line
+the total is 8.69 pA. The OTA (4.9 against 5 pA) holds its share and the buffer (3.5 against
+3 pA) is over its share. The electrode's own 1 GOhm is left out, and it adds 0.41 pA over a 50 us
+window at 27 C.
+
+### The reference's term
+
+The electrode returns to the solution and the dummy island to `vcm`, so any noise of `vcm` against
+the solution is a real change of the electrode's potential. It reaches the sample through Cp as
+S1 opens (1.16 pA of the 1.35 pA at tt) and through the dummy island and the dummy node (0.14 and
+0.65 pA), and C_AZ stores a little of it at `out` (0.20 pA). The bench therefore keeps this term
+apart from MUNA's own. The fixture's line stands in for the reference: its density at `vcm` from
+10 kHz to 1 MHz must be 4kTR within 3 %, and it read 4.07 nV/sqrt(Hz), 1.000 of 4kTR at 1 kOhm and
+27 C. Because the line's noise moves `vcm` exactly as a reference of the same density would, the
+term scales with the reference's density:
+
+| figure, tt | value |
+|---|---|
+| sample noise per nV/sqrt(Hz) of reference noise, white to 1 GHz (`vcm_pa_per_nv`) | 0.332 pA |
+| the same for a reference that is white from 10 kHz to 1 MHz only (`vcm_band_pa_per_nv`) | 0.195 pA |
+| the term's power below 10 kHz, from 10 kHz to 1 MHz, above 1 MHz | 0.8 %, 34.4 %, 64.8 % |
+
+For example, a reference with 10 nV/sqrt(Hz) against the solution over the band adds 1.95 pA in
+quadrature to MUNA's own 8.58 pA, or 3.32 pA if its noise stays white up to 1 GHz. Most of the
+term lies above 1 MHz, where the switches freeze modes faster than the integrator's loop. The
+10 kOhm line rolled off against the capacitance on `vcm` (the 2 pF local capacitor and Cdum
+behind the island) near 1 MHz, so the 1 kOhm line gives 1.35 pA rather than the 0.95 pA that a
+square-root scaling of the 10 kOhm line's 2.96 pA suggests.
 
 The flicker that auto-zero leaves is the input node's wander across the electrode's 1 GOhm. Its
 input current has S_i(f) = K / f with K = (e_n(1 Hz) / 1 GOhm)^2, where e_n is the density at
@@ -122,8 +150,8 @@ input current has S_i(f) = K / f with K = (e_n(1 Hz) / 1 GOhm)^2, where e_n is t
 | flicker floor of the Allan deviation | 4.70 fA | 4.59 fA | 4.94 fA |
 
 The design review of the plan (R19) quotes an earlier OTA run of 4.1 uV/sqrt(Hz) and a floor near 5 fA, close
-to these. With 9.11 pA per sample every 55 us, the white noise gives 68 fA at 1 s and reaches the
-flicker floor near 206 s.
+to these. With 8.69 pA per sample every 55 us, the white noise gives 64 fA at 1 s and reaches the
+flicker floor near 188 s.
 
 Each run also checks the kit. One rppd with no current through it makes 1.000 of its 4kTR at every
 corner, and closed hv switches of the sizes of S1 and S4 make 1.012 to 1.013 of theirs. Every
@@ -134,8 +162,12 @@ solver, because KLU breaks `.noise`. The integrate configuration's spectrum (`fr
 datasheet. Below about 2 kHz the bench's 100 MOhm across Cf, which only sets the operating point,
 shapes the density at `int`.
 
-The figures come from `signoff sim signoff/muna.toml noise --corner slow`, then `--corner fast`
-and `--corner tt`, on the tree of commit 17e8bbd with the extracted core, the pin block and the
-separate references. Each corner took about 13 s of CPU time on one thread. The sign-off itself
+The figures at tt come from `signoff sim signoff/muna.toml noise --corner tt` on commit b5d492d,
+with the extracted core and the pin block. The slow and fast figures, and the tt figures with the
+10 kOhm line, come from `signoff sim signoff/muna.toml noise --corner slow`, then `--corner fast`
+and `--corner tt`, on the tree of commit 17e8bbd. Each corner took about 13 s of CPU time on one
+thread. The estimate also reads the controller's switch edges from its phase table, which
+`tests/tools/test_ctrl_phases.py` holds to the RTL, and stops on an order that its pairs do not
+model. The sign-off itself
 runs the estimate at tt inside the `allan` bench (README, Results); the `noise` bench has no row,
 so `signoff run` does not run it.
