@@ -74,6 +74,35 @@ def run_ngspice(folder, name, deck, figures):
     return read_figures(done.stdout, figures, f"{name}.sp")
 
 
+def set_params(deck, **values):
+    """The deck with each named .param value replaced; every name must stand in the deck's .param lines once"""
+    for name, value in values.items():
+        pattern = rf"^(\.param\b.*?\s){name}=\S+"
+        found = re.findall(pattern, deck, flags=re.M | re.I)
+        if len(found) != 1:
+            sys.exit(f"the deck sets .param {name} {len(found)} times, not once")
+        deck = re.sub(pattern, lambda match: f"{match.group(1)}{name}={value}", deck, flags=re.M | re.I)
+    return deck
+
+
+def run_ngspice_together(folder, decks, figures):
+    """Run several decks side by side, one thread each, and return each one's figures by name"""
+    running = {}
+    for name, deck in decks.items():
+        (folder / f"{name}.sp").write_text(deck)
+        log = open(folder / f"{name}.log", "w")
+        running[name] = (subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                          stderr=subprocess.STDOUT, text=True), log)
+    results = {}
+    for name, (process, log) in running.items():
+        process.wait()
+        log.close()
+        if process.returncode != 0:
+            sys.exit(f"ngspice failed on {name}.sp, see {folder / (name + '.log')}")
+        results[name] = read_figures((folder / f"{name}.log").read_text(), figures, f"{name}.sp")
+    return results
+
+
 def read_figures(text, figures, source):
     values = {}
     for figure in figures:

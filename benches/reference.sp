@@ -10,9 +10,10 @@ VDDL vdd_logic 0 {vdd_logic}
 VI isrc 0 0
 VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic})
 
-* the step falls in the middle of the third integrate phase, which runs from about 130 to 172 us
-.param step_at=151u
-VSOL sol 0 PWL(0 {vdd/2} {step_at} {vdd/2} {step_at+5n} {vdd/2+1m})
+* the step falls in the middle of the third integrate phase, which runs from about 130 to 172 us;
+* benches/reference.py runs this deck once more with step_mv=0
+.param step_at=151u step_mv=1
+VSOL sol 0 PWL(0 {vdd/2} {step_at} {vdd/2} {step_at+5n} {vdd/2+step_mv*1m})
 XEL in vcm vpark sol isrc muna_electrode
 XREF ibias vdd muna_reference
 XLOG clk en rst_n en_src vdd_logic muna_logic_in
@@ -25,39 +26,34 @@ set num_threads=1
 save out vcm sol zero valid
 tran 200n 177u uic
 
-* every sample is out against vcm, the reference that the ADC takes
+* the third sample, out against vcm at the two strobes, referred to the input through the nominal
+* 1 pF and 50 us
 let outref = v(out) - v(vcm)
-
-* the second sample has no step and the third has it inside its window
-let sample = vector(2)
-let k = 2
-repeat 2
-  let vzero = -99
-  let vsignal = -99
-  meas tran vzero find outref when v(zero)=0.5 rise=$&k
-  meas tran vsignal find outref when v(valid)=0.5 rise=$&k
-  if vzero < -90 or vsignal < -90
-    echo "reference: conversion $&k strobe missing"
-    quit 1
-  end
-  let sample[k-2] = vzero - vsignal
-  let k = k + 1
-end
-
-let lift = v(sol) - v(sol)[0]
-let tstep = -1
-let tzero = -1
-let tvalid = -1
-meas tran tstep when lift=0.5m rise=1
-meas tran tzero when v(zero)=0.5 rise=3
-meas tran tvalid when v(valid)=0.5 rise=3
-if tstep <= 0 or tzero <= 0 or tvalid <= 0 or tzero > tstep or tvalid < tstep
-  echo "reference: the step is not inside the third window"
+let vzero = -99
+let vsignal = -99
+meas tran vzero find outref when v(zero)=0.5 rise=3
+meas tran vsignal find outref when v(valid)=0.5 rise=3
+if vzero < -90 or vsignal < -90
+  echo "reference: third strobe missing"
   quit 1
 end
+let sample_pa = (vzero - vsignal)*1e-12/50e-6*1e12
 
-* change of the sample, referred to the input through the nominal 1 pF and 50 us
-let error_pa = (sample[1] - sample[0])*1e-12/50e-6*1e12
-print error_pa
+* a step must fall inside the third window
+let lift = v(sol) - v(sol)[0]
+let lift_mv = vecmax(abs(lift))*1e3
+if lift_mv > 0.5
+  let tstep = -1
+  let tzero = -1
+  let tvalid = -1
+  meas tran tstep when lift=0.5m rise=1
+  meas tran tzero when v(zero)=0.5 rise=3
+  meas tran tvalid when v(valid)=0.5 rise=3
+  if tstep <= 0 or tzero <= 0 or tvalid <= 0 or tzero > tstep or tvalid < tstep
+    echo "reference: the step is not inside the third window"
+    quit 1
+  end
+end
+print sample_pa lift_mv
 .endc
 .end

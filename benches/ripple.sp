@@ -1,12 +1,13 @@
-* MUNA supply rejection: a sine on vdd with 1 nA flowing
+* MUNA supply rejection: a sine on vdd with 1 nA flowing, five samples
 
 .include cells/muna_channel.sp
 .include benches/fixture.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* The ripple starts at zero phase as the first integrate phase opens (about 19.5 us), so every
-* frequency meets the two samples read here at a known phase.
-.param ripple_mv=20 ripple_hz=10k
+* The ripple starts as the first integrate phase opens (about 19.5 us). At 7.3 kHz against the
+* 18.18 kHz conversion rate each sample meets it 0.4 of a period further on, so the five samples
+* spread over two periods. benches/ripple.py runs this deck once more with ripple_mv=0.
+.param ripple_mv=20 ripple_hz=7.3k
 VDD vdd ripple PWL(0 0 1u {vdd})
 VRIPPLE ripple 0 SIN(0 {ripple_mv*1m} {ripple_hz} 19.5u)
 VDDL vdd_logic 0 {vdd_logic}
@@ -24,15 +25,14 @@ XCOUT out 0 cap_cmim w=36.47u l=36.47u
 .control
 set num_threads=1
 save out vcm zero valid
-tran 200n 177u uic
+tran 200n 284u uic
 
-* every sample is out against vcm, the reference that the ADC takes
+* every sample is out against vcm at the two strobes, referred to the input through the nominal
+* 1 pF and 50 us
 let outref = v(out) - v(vcm)
-
-* the second and third samples, referred to the input through the nominal 1 pF and 50 us
-let samples = vector(2)
-let k = 2
-repeat 2
+let samples = vector(5)
+let k = 1
+repeat 5
   let vzero = -99
   let vsignal = -99
   meas tran vzero find outref when v(zero)=0.5 rise=$&k
@@ -41,11 +41,14 @@ repeat 2
     echo "ripple: conversion $&k strobe missing"
     quit 1
   end
-  let samples[k-2] = (vzero - vsignal)*1e-12/50e-6*1e12
+  let samples[k-1] = (vzero - vsignal)*1e-12/50e-6*1e12
   let k = k + 1
 end
-let sample2_pa = samples[0]
-let sample3_pa = samples[1]
-print sample2_pa sample3_pa
+let sample1_pa = samples[0]
+let sample2_pa = samples[1]
+let sample3_pa = samples[2]
+let sample4_pa = samples[3]
+let sample5_pa = samples[4]
+print sample1_pa sample2_pa sample3_pa sample4_pa sample5_pa
 .endc
 .end

@@ -232,34 +232,55 @@ class ReferenceTest(DeckTest):
 
     deck = "reference.sp"
 
-    def circuit(self, samples, step_at):
+    def circuit(self, samples, step_at, step=1e-3):
         stop = stop_time(self.deck)
-        sol = pwl([(0, VCM), (step_at, VCM), (step_at + EDGE, VCM + 1e-3)])
+        sol = pwl([(0, VCM), (step_at, VCM), (step_at + EDGE, VCM + step)])
         return channel(stop, samples) + f"\nVSOL sol 0 {sol}"
 
     def window(self, k):
         period = stop_time(self.deck) / 3
         return (k - 1) * period + period / 4, (k - 1) * period + 3 * period / 4
 
-    def test_third_sample_less_the_second(self):
+    def test_third_sample_and_its_step(self):
         zero, valid = self.window(3)
         circuit = self.circuit([0.05, 1e-3, 1.5e-3], (zero + valid) / 2)
-        self.assertAlmostEqual(self.figures(circuit, "error_pa")[0], 10, delta=1e-6)
+        sample, lift = self.figures(circuit, "sample_pa", "lift_mv")
+        self.assertAlmostEqual(sample, 30, delta=1e-6)
+        self.assertAlmostEqual(lift, 1, delta=1e-6)
 
-    def test_negative_change(self):
+    def test_negative_sample_without_step(self):
         zero, valid = self.window(3)
-        circuit = self.circuit([0.05, 1.5e-3, 1e-3], (zero + valid) / 2)
-        self.assertAlmostEqual(self.figures(circuit, "error_pa")[0], -10, delta=1e-6)
+        circuit = self.circuit([0.05, 1.5e-3, -1e-3], (zero + valid) / 2, step=0)
+        sample, lift = self.figures(circuit, "sample_pa", "lift_mv")
+        self.assertAlmostEqual(sample, -20, delta=1e-6)
+        self.assertAlmostEqual(lift, 0, delta=1e-9)
 
     def test_step_outside_the_window_fails(self):
         zero, _ = self.window(2)
-        self.assertFails(self.circuit([0.05, 1e-3, 1e-3], zero), "not inside the third window", "error_pa")
+        self.assertFails(self.circuit([0.05, 1e-3, 1e-3], zero), "not inside the third window", "sample_pa")
 
     def test_missing_strobe_fails(self):
         zero, valid = self.window(3)
         circuit = channel(stop_time(self.deck), [0.05, 1e-3, 1e-3], missing={("zero", 3)})
         circuit += f"\nVSOL sol 0 {pwl([(0, VCM), ((zero + valid) / 2, VCM), ((zero + valid) / 2 + EDGE, VCM + 1e-3)])}"
-        self.assertFails(circuit, "strobe missing", "error_pa")
+        self.assertFails(circuit, "strobe missing", "sample_pa")
+
+
+class RippleTest(DeckTest):
+    """Five conversions, each sample read against vcm"""
+
+    deck = "ripple.sp"
+
+    def test_every_sample_in_order(self):
+        samples = [0.05, 0.049, 0.051, 0.0505, 0.0495]
+        names = [f"sample{k}_pa" for k in range(1, 6)]
+        circuit = channel(stop_time(self.deck), samples)
+        for value, sample in zip(self.figures(circuit, *names), samples):
+            self.assertAlmostEqual(value, sample / SCALE * 1e12, delta=1e-6)
+
+    def test_missing_strobe_fails(self):
+        circuit = channel(stop_time(self.deck), [0.05] * 5, missing={("valid", 4)})
+        self.assertFails(circuit, "strobe missing", "sample4_pa")
 
 
 class SupplyHoldTest(DeckTest):
