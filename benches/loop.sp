@@ -31,7 +31,7 @@ XCOUT out 0 cap_cmim w=36.47u l=36.47u
 
 * the pin and the estimated wiring, as in muna_channel
 XPIN vdd 0 in vpark pd muna_pin
-CWIN in vpark 50f
+CWIN in vss 50f
 CWAZO azo 0 10f
 CWPHI1 phi1_h 0 5f
 CWPHI1D phi1d_h 0 33f

@@ -39,7 +39,10 @@ XCMP vdd vss vdd_logic out vthr vcmp pd pd_b ovr muna_comparator
 * The floorplan puts the pin and the controller with the drivers at the core's left edge, the
 * bias below the OTA, and the buffer and comparator at the right edge beside azo. phi1d_h and
 * phi2_h cross the core's width to reach S1d and S4.
-CWIN in vpark 50f $ pad to S1, 300 um between vpark shields, so it follows the working potential
+* The in wire runs between vss shields. The dummy island's wiring over the Cdum array has 39 fF
+* to vss, and the in wire's 50 fF to vss balances it, so a step of the solution against vss moves
+* in and the island alike. Between vpark shields a 1 mV step moved a sample by 1.05 pA.
+CWIN in vss 50f $ pad to S1, 300 um
 CWAZO azo vss 10f $ core to the buffer, 60 um
 CWPHI1 phi1_h vss 5f $ 30 um
 CWPHI1D phi1d_h vss 33f $ 200 um
