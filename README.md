@@ -262,7 +262,7 @@ The ADC's two samples are read as `out` against `vcm` at the rising edges of `ze
 | supply_dead_logic | the same with `vdd_logic` at 0 | `powerdown_na` |
 | wake | 1 nA flowing through a power-down, then `en` in mid-cycle; after three samples `en` falls and rises again 10 ns after a rising clock edge; a third wake-up on a clock 5 % slow (0.95 MHz) from 270 us | `start_us`, `done_us` (the worse of the first two wake-ups), `first_error_pct`, `start_slow_us` |
 | zero | no electrode current, two conversions after a wake-up | `input_pa`, the second sample |
-| reference | no electrode current; the solution, and with it `vcm` and `vpark`, steps by 1 mV in the middle of the third integrate phase | `error_pa`, the third sample less the second |
+| reference | no electrode current; the solution, and with it `vcm` and `vpark`, steps by 1 mV in the middle of the third integrate phase, and the same deck runs again without the step | `error_pa`, the third sample with the step less the third without it; `quiet_pa`, the third sample without it |
 | inl | 0.1, 0.5, 1, 2, 5, 8 and 10 nA, one conversion each, stepped in cycle 1 | `inl_pct`, endpoint line through the two end samples |
 | full_scale | 10 nA for two conversions after a wake-up | `flagged`, `margin_mv` (the least distance of `out` above `vthr` in the second window) |
 | pattern | 10 pA to 30 nA, with 10 to 1, 30 to 1 and 20 to 5 nA steps and a power-down inside | `gain_error_pct`, `low_error_pa` |
@@ -275,7 +275,7 @@ The ADC's two samples are read as `out` against `vcm` at the rising edges of `ze
 | controller | Icarus bench of `rtl/muna_ctrl.sv` around the model, no corner | `failures`, `unknown_outputs` |
 | flow | the kit's stock OpenROAD flow on the controller, timed at the slow and fast corners | `setup_slack_ns` (clocked paths), `async_slack_ns`, `hold_slack_ns`, `route_violations` |
 | pin | `muna_pin` alone by operating points, with `in` 10 mV above and below the guard, once with the merged primary protection and once with the kit's full `sg13g2_IOPadAnalog` on the guard, and in power-down with 10 nA into `in` | `leak_pa`, `primary_na`, `primary_full_na`, `agreement_pct`, `hold_mv` |
-| ripple | 20 mV peak on `vdd` at one frequency with 1 nA flowing, outside CI (`make ripple`) | `sample2_pa`, `sample3_pa` |
+| ripple | 20 mV peak on `vdd` at 7.3 kHz with 1 nA flowing for five conversions after a wake-up, and the same deck again without ripple | `worst_pa`, the largest change of a sample; `per_mv_pa`; `quiet_pa`, the first sample without ripple |
 
 In `pattern`, `gain_error_pct` is the worst error of the samples of 1 nA and above against
 I x 50 us / 1 pF, where a flagged in-range sample counts as 100 % and an unflagged overrange
@@ -318,9 +318,16 @@ The terms and the method are in the document "Error budget", section Noise per s
 `pin` is a command bench as well, because a plain deck with the kit's I/O cell is refused by
 signoff (it takes the cell for a project cell). `benches/pin.py` writes its decks around the
 header and netlist that signoff hands it, with the kit's I/O netlist and its substrate node tied
-for the full form. `make ripple` runs the `ripple` deck through `signoff sim` without ripple and at
-1, 10 and 100 kHz, and prints the worst change of the second and third samples, referred to the
-input. No row reads it, so `signoff run` leaves it out.
+for the full form.
+
+`reference` and `ripple` are command benches for one more reason. Each compares a run with its
+stimulus against the same deck without it, and the controller under d_cosim cannot run a second
+transient in one ngspice session (Icarus refuses a simulation that has already run), so
+`benches/reference.py` and `benches/ripple.py` run the two decks side by side, one thread each.
+At 7.3 kHz, against the conversion rate of 18.18 kHz, the five samples meet the ripple at phases
+0.4 of a period apart, over two periods. Our row `supply_rejection` holds the worst change within
+10 pA (0.5 pA per mV) at tt. `make ripple` runs the same bench at 1, 10 and 100 kHz for the
+datasheet, with the frequency in `MUNA_RIPPLE_HZ`.
 
 ## Model, noise and Allan deviation
 
