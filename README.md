@@ -83,6 +83,12 @@ corner.
 | detailed routing violations (flow) | 0 | 0 | | routed | met |
 | core charge gain against 1/Cf (core, our row) | within 0.5 % | -0.294 % | fast | extracted core | met |
 
+To try the channel, run `make demo`. It installs the Python packages that the project imports
+(`requirements.txt`) into `build/venv`, builds the controller and simulates the channel's
+schematic on a short pattern at typical, with its output plotted to `build/demo.png` (about 90 s).
+`make test` runs the project's own tests and the whole sign-off, as CI does, and prints what is
+still open in `signoff/pending`. The tools that both need are listed under Use below.
+
 Every planted fault was caught: the buffer's Miller capacitor at a tenth of its width
 (`buffer_stability`, 4.5 deg), the overrange divider's lower leg at 804 um for 504 um
 (`full_scale_headroom`, -27 mV at tt), the overrange reset held one cycle longer
@@ -430,20 +436,16 @@ system), and `make demo` ran there in 89 s.
 
 ## Use
 
-`make test` builds the controller and runs its synthesis check, draws the core, runs the short
-tests of the project's scripts (the Allan tool, the model's noise path, the noise script, the
-benches' measurement code, the loop cut, the pin bench's figures, the ripple tool and the
-tolerance and crossing generators) and then `signoff run` on
-`signoff/muna_core.toml` and `signoff/muna.toml`, and prints `signoff/pending`. `make demo` runs
-the channel's schematic on a short pattern at typical and plots its output to `build/demo.png`.
-Both install the Python packages that the project imports (`requirements.txt`) into a virtual
-environment under `build/venv`. `make layout` draws the core and its picture, and `make
-crossings` writes the document "Crossing runs" (about 10 minutes on three threads). `make flow`
-runs the controller's OpenROAD flow into `build/flow`, `make ripple` prints the supply rejection
-at typical (about 6 minutes on one thread), and `make plots RUN='the run'` draws the
-datasheet's plots (`doc/transfer.png`, `doc/pattern.png`, `doc/allan.png`, `doc/noise.png`) from
-the last sign-off run's folders, naming that run in their titles. The datasheet is
-`doc/datasheet.md`.
+Before its two `signoff run`s (on `signoff/muna_core.toml` and `signoff/muna.toml`), `make test`
+builds the controller and checks its synthesis, draws the core and runs the short tests of the
+project's scripts: the Allan tool, the model's noise path, the noise script, the benches'
+measurement code, the loop cut, the pin bench's figures, the ripple tool and the tolerance and
+crossing generators. `make layout` draws the core and its picture, and `make crossings` writes
+the document "Crossing runs" (about 10 minutes on three threads). `make flow` runs the
+controller's OpenROAD flow into `build/flow`, `make ripple` prints the supply rejection at
+typical (about 6 minutes on one thread), and `make plots RUN='the run'` draws the datasheet's
+plots (`doc/transfer.png`, `doc/pattern.png`, `doc/allan.png`, `doc/noise.png`) from the last
+sign-off run's folders, naming that run in their titles. The datasheet is `doc/datasheet.md`.
 
 The project needs `signoff`, the sign-off command of this machine's image, together with
 ngspice 45 with XSPICE and Icarus (`ivlng`), Icarus Verilog, Yosys, KLayout, Magic, Netgen,

@@ -264,6 +264,124 @@ path, and the park switch joins `in` to `vpark`. The supply current falls to 1.0
 is also removed, because the `run` level shifter is pulled up to power-down. The 1 uA reference
 at `ibias` may stay on.
 
+## Connecting MUNA
+
+The chip around MUNA provides the electrode, two references, the bias current, the clock and
+the supplies, and takes its samples from `out`. Each figure below names its run. "On 59ba9c8"
+means `signoff sim signoff/muna.toml BENCH --corner CORNER` on the tree of commit 59ba9c8, with
+the extracted core and the fixture that feeds `vcm` through 1 kOhm and `vpark` through 10 kOhm. The CI run of 7ad21fa (section Electrical characteristics) still had
+10 kOhm on `vcm`.
+
+### Electrode and pad
+
+Every figure assumes an electrode of 1 GOhm and 10 pF in parallel from `in` to the solution,
+which the benches hold at the working potential. The pad is the kit's 80 um bond pad over a
+Metal1 plate on the guard, 132 fF from `in` to `grd`, and the wire from the pad to S1 adds 50 fF
+to `vpark` (estimated from the floorplan). No other electrode was run.
+
+### References
+
+| requirement | value | run |
+|---|---|---|
+| source impedance of `vcm` | at most 1 kOhm, up to tens of MHz | every channel bench on 59ba9c8 (1 kOhm) |
+| source impedance of `vpark` | 10 kOhm was run | every channel bench on 59ba9c8 |
+| `vcm` and `vpark` against each other | within 10 mV | `pin` in the CI run, `in` 10 mV from the guard: 0.079 pA at fast |
+| level of `vcm` and `vpark` | `vdd`/2 exactly (1.5 V at 3.0 V, 1.65 V at 3.3 V, 1.8 V at 3.6 V) | every bench, and every run of "Crossing runs" |
+| noise of `vcm` against the solution, about 10 kHz to 1 MHz | 4.07 nV/sqrt(Hz) assumed by every noise figure | `noise` on 59ba9c8, tt |
+| sample noise per nV/sqrt(Hz) of `vcm`, white from 10 kHz to 1 MHz only | 0.1945 pA rms | `noise` on 59ba9c8, tt, `vcm_band_pa_per_nv` |
+| sample noise per nV/sqrt(Hz) of `vcm`, white up to 1 GHz | 0.3319 pA rms | `noise` on 59ba9c8, tt, `vcm_pa_per_nv` |
+
+S1d, S2d and S4 dump charge into `vcm` at their edges, so the reference must present at most
+1 kOhm up to tens of MHz, where that charge arrives. The fixture's resistor is ideal at every
+frequency. With 10 kOhm on `vcm` the input error at 27 C read -2.49 pA (CI run), and with 1 kOhm
+it reads 0.21 pA (`zero` on 59ba9c8, tt), within the 1 pA stretch row.
+
+Every noise figure takes the noise of `vcm` against the solution to be that of the fixture's
+1 kOhm, 4.07 nV/sqrt(Hz). A reference with another density adds its own term in quadrature to
+MUNA's own 8.58 pA rms at tt. For example, 20 nV/sqrt(Hz) that is white from 10 kHz to 1 MHz and
+falls off outside that band adds 20 x 0.1945 = 3.9 pA rms. Note that a change of `vcm` against the
+solution is a real step of the electrode's potential, so it reads as Cp x dV in the window where
+it happens, about 200 pA per mV with 10 pF. That figure follows from the electrode's capacitance
+and was not run as a bench. A step of the solution together with `vcm` and `vpark` by 1 mV moved
+a sample by 1.00 pA at tt, -0.18 pA at slow and 1.29 pA at fast (`reference` on 59ba9c8), so the
+row's 1 pA was missed at tt and fast with the 1 kOhm fixture.
+
+`vpark` carries the parked electrode's current and the guard's leakage, and the pin's leakage row
+holds only with `in` within 10 mV of the guard, so `vpark` must stay within 10 mV of `vcm`. Both
+were run at `vdd`/2 and nowhere else, apart from the 1 mV step of the `reference` bench.
+
+### ADC interface
+
+The ADC samples `out` against `vcm` on the rising edges of `zero` and `valid`, and the sample is
+V(zero) - V(valid) = I x 50 us / Cf. A positive current moves `out` down. The 2 pF load of the
+benches is a cap_cmim on `out`. An ADC whose sampling capacitor is switched was not run.
+
+| item | tt | slow | fast | run |
+|---|---|---|---|---|
+| zero level, `out` against `vcm` | -1.11 mV | -0.89 mV | -1.43 mV | `wake` (tt, slow) and `reference` (fast) on 59ba9c8 |
+| a 10 nA sample | 0.493 V | 0.449 V | - | `pattern` on 59ba9c8 |
+| overrange trip below the zero level | 0.725 V | 0.659 V | 0.791 V | CI run, `model` block run |
+| top of `out`, where a negative current clips | 1.27 V above the zero level | 1.02 V above it | - | `negative`, "Crossing runs" (tree of 121ec60) |
+| `out` at the rising edge of `zero`, against its level 0.95 us later | within 0.1 uV | within 0.1 uV | - | `pattern` and `wake` on 59ba9c8 |
+| `out` holds after the rising edge of `zero` | 1.00 us | 1.00 us | - | as above |
+| `out` at the rising edge of `valid`, against its level 0.45 us later | within 0.4 uV | within 1.2 uV | - | as above |
+| `out` holds after the rising edge of `valid` | 0.50 us | 0.50 us | - | as above |
+
+Full scale is 0.5 V below the zero level at 10 nA with the nominal 1 pF, and up to 0.56 V at the
+low MIM corner (section Overrange). Negative currents move `out` up, stay linear down to
+-20 nA and are never flagged.
+
+The settling figures are read from the waveforms of the 16 conversions of `pattern` (10 pA to
+30 nA) and the conversions of `wake` at tt and slow, each rerun from its run folder's deck with `out`,
+`vcm` and the strobes written out. "Holds" is the time from the strobe's rising edge until
+`out` moves by more than 50 uV (1 pA referred to the input). After `zero`, `out` holds until S1
+closes at the clock edge into cycle 12, a whole cycle. After `valid` it holds only until S2 and
+S2d close at the falling clock edge in cycle 1, half a cycle, so the ADC must take its sample
+within 0.5 us of `valid` rising. The worst residual at `valid` (1.2 uV at slow) is a flagged
+30 nA sample, and every unflagged one was within 0.4 uV.
+
+In power-down `out` is not driven, because the buffer's bias lines are clamped. With `en`
+falling at 120 us in `supply` on 59ba9c8, `out` fell 0.13 V below `vcm` within 0.5 us at tt and
+then drifted to 0.26 V below `vcm` at 170 us, still falling (0.24 V below at slow). The ADC must
+ignore `out` while `en` is low.
+
+### Clock
+
+Every conversion ran on a 1 MHz clock with 5 ns edges and a 50 % duty cycle. The `wake` bench's
+third wake-up runs on a clock 5 % slow (0.95 MHz) from 270 us, up to the start of integration
+(17.89 us after `en`), and no conversion was run on it. The controller's flow is timed at 1 MHz
+with a 5 % derate. The two holds above are a cycle and half a cycle of the clock.
+
+### Bias reference
+
+`ibias` takes 1 uA into a diode-connected NMOS behind a series switch that opens in power-down,
+so a reference left on draws nothing then. The source must deliver 1 uA into the pin at the
+voltage below. `bias_input` (`signoff sim sweeps/crossings.toml bias_input --corner CORNER` on
+5b430e9) reads the pin at an ideal 1 uA, and sweeps the supply of the benches' own source (a kit
+PMOS mirror, w = 4 um, l = 4 um) to the lowest value at which its current is within 1 % of that
+at `vdd`.
+
+| item | tt | slow | fast |
+|---|---|---|---|
+| voltage at `ibias`, 1 uA | 0.788 V | 0.853 V | 0.710 V |
+| lowest supply of the benches' source | 1.058 V | 1.105 V | 1.007 V |
+| the same above the voltage at `ibias` | 0.27 V | 0.25 V | 0.30 V |
+
+Only 1 uA was run in the channel benches.
+
+### Power-up
+
+In every transient channel bench, `vdd_logic` is present from the start, `vdd` ramps from 0 to
+its corner value in 1 us with `en` low and the clock running, the 1 uA source comes up with
+`vdd`, and `en` rises at 2.5 us, 1.5 us after `vdd` has arrived. `rst_n` stays high throughout.
+With `vdd` up, `vdd_logic` at 0 and `en` driven high from an unpowered cell, the channel stays in
+power-down at 1.47 nA (`supply_dead_logic`, CI run, fast). A `vdd_logic` that rises after `vdd` was not run otherwise, so `en` must be held low
+until both supplies are up.
+
+A low `en` clears every flop of the controller at once, because the asynchronous clear is
+`rst_n` and `en` together. `rst_n` is therefore not needed at power-up, as long as `en` is low
+while `vdd_logic` comes up, and it may be tied high, as in the benches.
+
 ## Layout
 
 The core (OTA and switch network) is drawn by `layout/muna_core.py` and measures 165.6 um by
