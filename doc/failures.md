@@ -103,3 +103,9 @@ The first `.ci/run` of this work, on a clean clone of 17e8bbd, ended SIGNOFF PAS
 
 ## The demo lost the pin's models
 After the pin joined the channel, `make demo` stopped at once in a clean clone: the demo writes its own header for the schematic at tt, and that header left out the kit's diode corner library and the bond pad model, so ngspice met an unknown subcircuit `bondpad`. The sign-off runs were not affected, because signoff's header brings both. The demo's header now includes them, and `make demo` ran in the clean clone of the CI run in 94 s.
+
+## S1d's lead over S1 broke supply rejection
+The half-cycle lead of S1d over S1, kept in the previous work for the input error at 27 C, leaves `dum` on Cf' alone while S1 is closed and S1d open. With 20 mV at 7.3 kHz on `vdd` and 1 nA flowing, seven samples then spread from 862 to 1122 pA on the extracted core, where the controller without the lead gave 978 to 988 pA, and by calculation the island's kT/C put about 18 pA rms a sample onto Cp, which the noise estimate left out because it assumed one edge. The 27 C error that the lead was meant to cure came from the bench's 10 kOhm `vcm` line, which no chip's reference is. S1 and S1d now switch on the same edges again, the fixture feeds `vcm` through 1 kOhm, and the `zero` bench at tt read 0.21 pA at 27 C and -0.38 pA at 70 C (`signoff sim` on the tree of 1799eb9). The new `ripple` bench (five samples at 7.3 kHz against the same deck without ripple) read a worst change of 1.08 pA at tt, and 34.6 pA with the lead put back (the planted fault `s1d_lead`).
+
+## The reference row read the drift between conversions
+The `reference` row took the third sample, with the 1 mV step of the solution inside it, less the second. The same deck without the step read almost the same difference, so the row measured the drift from one conversion to the next and numerical error, not the step. Measured against the same deck without the step, the step's effect read 1.08 pA at tt (`reltol = 1e-3`) and 1.05 pA (`reltol = 1e-4`), against the row's 1 pA. Saved waveforms of the two runs showed `dum`, and with it `in`, rising 9.3 uV less than the solution: the dummy island holds about 100 fF to `vss` (the wiring over the Cdum array alone 39 fF), so it follows `vcm` by 0.99, and the virtual ground follows the island. The input side, with the pad on `grd` and its wire between `vpark` shields, held about 40 fF less to `vss`, so the two sides no longer cancelled. A trial 60 fF from `dum` to `vss` raised the figure to 2.25 pA, which confirms the sign. The wire from the pad to S1 now runs between `vss` shields (50 fF, an estimate from the floorplan), which balances the island's array wiring, and the same pair of runs read 0.10 pA at tt.
