@@ -321,16 +321,21 @@ module tb_controller;
         target_cycle = -1;
     endtask
 
-    // en falls in one half of conversion cycle c with the clock stopped there, high in the first
-    // half and low in the second. The conversion before it trips in cycle 20 and so does this
-    // one, so ovf is high throughout and rst is held from cycle 23.
-    int drops_checked = 0;
+    // en or rst_n falls in one half of conversion cycle c with the clock stopped there, high in
+    // the first half and low in the second. The conversion before it trips in cycle 20 and so does
+    // this one, so ovf is high throughout and rst is held from cycle 23.
+    int en_drops = 0;
+    int reset_drops = 0;
 
-    task automatic drop_en(input int c, input bit second_half);
-        string label;
-        label = $sformatf("en low in cycle %0d with the clock stopped high", c);
+    task automatic drop_clear(input bit use_reset, input int c, input bit second_half);
+        string pin, level, label;
+        pin = "en";
+        if (use_reset)
+            pin = "rst_n";
+        level = "high";
         if (second_half)
-            label = $sformatf("en low in cycle %0d with the clock stopped low", c);
+            level = "low";
+        label = $sformatf("%s low in cycle %0d with the clock stopped %s", pin, c, level);
         at_cycle(2, 300);
         i_in = trip_current(20);
         target_cycle = 20;
@@ -340,25 +345,36 @@ module tb_controller;
         #(second_half ? 800 : 300);
         clock_on = 1'b0;
         if (ovf !== 1'b1)
-            fail({label, ": ovf was not high before en fell"});
-        #100 en = 1'b0;
-        drops_checked++;
+            fail({label, ": ovf was not high before ", pin, " fell"});
+        #100;
+        if (use_reset) begin
+            rst_n = 1'b0;
+            reset_drops++;
+        end else begin
+            en = 1'b0;
+            en_drops++;
+        end
         #1 check_cleared(label);
         #2000 check_cleared({label, ", 2 us on"});
         i_in = Base;
         target_cycle = -1;
-        en = 1'b1;
-        #1000 check_cleared({label, ", en high again"});
+        if (use_reset)
+            rst_n = 1'b1;
+        else
+            en = 1'b1;
+        #1000 check_cleared({label, ", ", pin, " high again"});
         clock_on = 1'b1;
     endtask
 
     task automatic finish();
-        $display("checked %0d cycles, %0d strobes with ovf, %0d samples within %.2f %%, %0d en drops",
-                 cycles_checked, flags_checked, samples_checked, 100.0 * Tolerance, drops_checked);
+        $display("checked %0d cycles, %0d strobes with ovf, %0d samples within %.2f %%, %0d en drops, %0d rst_n drops",
+                 cycles_checked, flags_checked, samples_checked, 100.0 * Tolerance, en_drops, reset_drops);
         if (samples_checked == 0)
             fail("no sample was checked");
-        if (drops_checked != 2 * (CycleLast + 1))
-            fail($sformatf("%0d en drops, one a half cycle gives %0d", drops_checked, 2 * (CycleLast + 1)));
+        if (en_drops != 2 * (CycleLast + 1))
+            fail($sformatf("%0d en drops, one a half cycle gives %0d", en_drops, 2 * (CycleLast + 1)));
+        if (reset_drops != 2 * (CycleLast + 1))
+            fail($sformatf("%0d rst_n drops, one a half cycle gives %0d", reset_drops, 2 * (CycleLast + 1)));
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
@@ -473,10 +489,14 @@ module tb_controller;
         cycles(3, 700);
         rst_n = 1'b1;
 
-        // en low in every half cycle of a conversion
+        // en, then rst_n, low in every half cycle of a conversion
         for (int c = 0; c <= CycleLast; c++) begin
-            drop_en(c, 1'b0);
-            drop_en(c, 1'b1);
+            drop_clear(1'b0, c, 1'b0);
+            drop_clear(1'b0, c, 1'b1);
+        end
+        for (int c = 0; c <= CycleLast; c++) begin
+            drop_clear(1'b1, c, 1'b0);
+            drop_clear(1'b1, c, 1'b1);
         end
 
         // Two clean conversions after the last wake

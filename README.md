@@ -344,10 +344,14 @@ The `controller` bench (`benches/controller.py`) compiles `rtl/muna_ctrl.sv`, th
 every output in both halves of every wake and conversion cycle against the phase table, that
 each edge falls on its clock edge, both strobes and the sample that the model delivers between
 them (within 0.1 %), an overrange trip in every integrate cycle from 12 to 54 each followed by a
-clean conversion, `en` falling in both halves of every cycle of a conversion that trips, with
-the clock stopped high and low, wake-ups from integrate, the reset phase, an overrange reset and
-the wake reset, and `rst_n` in mid-conversion. It counts every output that is X or Z at any
-check from reset on. `make synth-ctrl` synthesises the RTL through `read_slang` and stops on an
+clean conversion, wake-ups from integrate, the reset phase, an overrange reset and the wake
+reset, and then `en` and `rst_n` in turn falling in both halves of every cycle of a conversion
+that trips, with the clock stopped high and low. After each of those 220 drops every output must
+be low at once, and the wake that follows must run the phase table from its first cycle. It
+counts every output that is X or Z at any check from reset on. A copy of the RTL whose flops are
+cleared by `en` alone (`clear_n = en`) gave 16,286 failures, and one whose half-cycle reset flop
+alone ignored `rst_n` gave 14, where the bench with a single `rst_n` drop in cycle 20 gave 134 and
+0 (mutants of the RTL of 1799eb9). `make synth-ctrl` synthesises the RTL through `read_slang` and stops on an
 inferred latch or on any problem that `check -assert` finds, such as the combinational loop that
 an incomplete decode becomes.
 
