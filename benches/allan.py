@@ -60,8 +60,10 @@ def main():
     print(f"min_high_fa = {result.min_high_fa:.4f}")
     print(f"min_tau_s = {result.min_tau_s:.4g}")
     print(f"longest_tau_s = {result.longest_tau_s:.4g}")
+    print(f"min_at_edge = {int(result.min_at_edge)}")
     print(f"floor_tau_s = {result.floor_tau_s:.4g}")
     print(f"turned_up = {int(result.turned_up)}")
+    print(allan.minimum_note(result))
 
     floor = noise.allan_floor(flicker_k)
     print("the flicker floor and where the white noise meets it, from the .noise figures")

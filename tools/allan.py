@@ -45,7 +45,8 @@ MIN_COUNT = LONGEST_FRACTION * 2 ** (MIN_TAUS - 1)
 CONFIDENCE = 0.95
 
 # The minimum is searched only where the estimate is firm: at least 10 degrees of freedom, or
-# an averaging time of at most an eighth of the record.
+# an averaging time of at most an eighth of the record. On a record without drift the least
+# value then sits at the last admitted point, which bounds the floor from above.
 ADMIT_EDF = 10
 ADMIT_FRACTION = 8
 
@@ -96,6 +97,20 @@ class Result:
     @property
     def longest_tau_s(self):
         return self.taus[np.flatnonzero(self.admitted)[-1]]
+
+    @property
+    def min_at_edge(self):
+        return self.min_index == np.flatnonzero(self.admitted)[-1]
+
+
+def minimum_note(result):
+    """What the least admitted deviation is, in a sentence"""
+    if result.min_at_edge:
+        return (f"the least deviation is the last admitted point, {result.min_fa:.4g} fA at "
+                f"{result.min_tau_s:.4g} s, so it is an upper bound on the floor and not a point "
+                "where the curve turns up")
+    return (f"the least deviation, {result.min_fa:.4g} fA at {result.min_tau_s:.4g} s, lies inside "
+            f"the admitted range, which ends at {result.longest_tau_s:.4g} s")
 
 
 def header_value(line, key, number, path):
@@ -307,7 +322,9 @@ def main(argv=None):
     print(f"min_tau_s = {result.min_tau_s:.6g}")
     print(f"floor_tau_s = {result.floor_tau_s:.6g}")
     print(f"longest_tau_s = {result.longest_tau_s:.6g}")
+    print(f"min_at_edge = {int(result.min_at_edge)}")
     print(f"turned_up = {int(result.turned_up)}")
+    print(minimum_note(result))
     return 0
 
 

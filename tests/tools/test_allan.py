@@ -233,6 +233,24 @@ class DeviationTest(unittest.TestCase):
         self.assertLessEqual(result.min_low_fa, result.min_fa)
         self.assertLessEqual(result.min_fa, result.min_high_fa)
 
+    def test_white_minimum_at_the_edge(self):
+        for seed in (40, 41, 42):
+            with self.subTest(seed=seed):
+                result = allan.analyse(white(seed), PERIOD)
+                self.assertTrue(result.min_at_edge)
+                self.assertEqual(result.min_tau_s, result.longest_tau_s)
+                self.assertIn("last admitted point", allan.minimum_note(result))
+                self.assertIn("upper bound on the floor", allan.minimum_note(result))
+
+    def test_drift_minimum_inside(self):
+        # the random walk turns the curve up near 128 periods, far inside the admitted 16384
+        walk = np.cumsum(np.random.default_rng(6).normal(0, 0.01 * SIGMA, COUNT))
+        result = allan.analyse(white(7) + walk, PERIOD)
+        self.assertFalse(result.min_at_edge)
+        self.assertTrue(result.turned_up)
+        self.assertLess(result.min_tau_s, result.longest_tau_s / 8)
+        self.assertIn("inside the admitted range", allan.minimum_note(result))
+
     def test_noise_type_held_where_averages_are_few(self):
         result = allan.analyse(white(13), PERIOD)
         averages = COUNT // np.rint(result.taus / PERIOD)
@@ -276,9 +294,12 @@ class DeviationTest(unittest.TestCase):
                                   capture_output=True, text=True)
             rows = np.loadtxt(table, delimiter=",", skiprows=1)
         self.assertEqual(done.returncode, 0, done.stderr)
-        figures = dict(line.split(" = ") for line in done.stdout.splitlines())
-        self.assertEqual(sorted(figures), ["floor_tau_s", "longest_tau_s", "min_fa", "min_high_fa", "min_low_fa",
-                                           "min_tau_s", "turned_up"])
+        lines = done.stdout.splitlines()
+        figures = dict(line.split(" = ") for line in lines[:-1])
+        self.assertEqual(sorted(figures), ["floor_tau_s", "longest_tau_s", "min_at_edge", "min_fa", "min_high_fa",
+                                           "min_low_fa", "min_tau_s", "turned_up"])
+        self.assertEqual(figures["min_at_edge"], "0")
+        self.assertIn("inside the admitted range", lines[-1])
         best = np.argmin(np.where(rows[:, 6] == 1, rows[:, 1], np.inf))
         self.assertAlmostEqual(float(figures["min_low_fa"]) / rows[best, 2], 1, delta=1e-5)
         self.assertAlmostEqual(float(figures["min_high_fa"]) / rows[best, 3], 1, delta=1e-5)

@@ -74,7 +74,7 @@ corner.
 | buffer phase margin with 2 pF (buffer) | at least 60 deg | 74.4 deg | fast | schematic (no core in this bench) | met |
 | model against the transistors, first 1 nA sample (model) | at most 2 % | 0.59 % | fast | model and extracted core | met |
 | model against the transistors, first sample with no current (model, our row) | within 1 pA | 0.48 pA | tt | model and extracted core | met |
-| minimum Allan deviation of the model's record (allan, stretch) | at most 100 fA | 6.80 fA at 115 s | tt | model | met |
+| minimum Allan deviation of the model's record (allan, stretch) | at most 100 fA | 6.80 fA at 115 s, the last admitted point | tt | model | met |
 | controller bench failures (controller) | 0 | 0 | no corner | RTL and model | met |
 | unknown controller outputs from reset on (controller) | 0 | 0 | no corner | RTL and model | met |
 | clocked setup slack of the routed controller, 5 % derate (flow) | at least 0 | 18.8 ns | slow | routed | met |
@@ -91,9 +91,9 @@ Every planted fault was caught: the buffer's Miller capacitor at a tenth of its 
 model's parameters from its block run are Cf of 1000, 1100 and 901 fF at tt, slow and fast, a gain
 loss of 1.75, 1.56 and 1.99 %, a leakage of -1.05, -0.63 and -2.24 pA (the conversion's edges
 included) and an offset current of 0.46, 0.34 and 0.60 pA. The `allan` record's white noise read
-9.109 pA against 9.109 pA from `.noise`. Its minimum, searched where the estimate has enough
-degrees of freedom, is 6.80 fA at 115 s (95 % bounds 4.80 to 11.67 fA), the curve flattens into
-its floor near 140 s, and it did not turn up. The 20 mismatch samples of the residual offset lay
+9.109 pA against 9.109 pA from `.noise`. Its least admitted value is 6.80 fA at 115 s (95 % bounds
+4.80 to 11.67 fA), which is the last admitted point, so it is an upper bound on the floor and not
+a turn-up. The curve flattens into its floor near 140 s and did not turn up. The 20 mismatch samples of the residual offset lay
 between -3.9 and +0.1 pA at tt (mean -1.85 pA, sigma 1.15 pA) and between -5.6 and -1.4 pA at
 fast (mean -2.75 pA, sigma 1.13 pA).
 
@@ -273,7 +273,7 @@ The ADC's two samples are read as `out` against `vcm` at the rising edges of `ze
 | noise | the integrator in five switch configurations (`.noise`), an rppd and two closed switches | `white_pa` and its terms, `en_1hz_uv`, `flicker_k`, `flicker_floor_fa` |
 | core | the core alone with its bias, drivers and buffer, 200 fC into `in` (core configuration) | `gain_error_pct` |
 | model | block runs for the model's parameters, then the model and the channel each deliver the first sample after `en` at 1 nA and with no current | `error_pct`, `zero_error_pa` |
-| allan | the model's 18 million conversions at tt with its noise from `.noise`, then `tools/allan.py` | `min_fa` with its 95 % bounds `min_low_fa` and `min_high_fa`, `min_tau_s`, `floor_tau_s`, `turned_up` |
+| allan | the model's 18 million conversions at tt with its noise from `.noise`, then `tools/allan.py` | `min_fa` with its 95 % bounds `min_low_fa` and `min_high_fa`, `min_tau_s`, `min_at_edge`, `floor_tau_s`, `turned_up` |
 | controller | Icarus bench of `rtl/muna_ctrl.sv` around the model, no corner | `failures`, `unknown_outputs` |
 | flow | the kit's stock OpenROAD flow on the controller, timed at the slow and fast corners | `setup_slack_ns` (clocked paths), `async_slack_ns`, `hold_slack_ns`, `route_violations` |
 | pin | `muna_pin` alone by operating points, with `in` 10 mV above and below the guard, once with the merged primary protection and once with the kit's full `sg13g2_IOPadAnalog` on the guard, and in power-down with 10 nA into `in` | `leak_pa`, `primary_na`, `primary_full_na`, `agreement_pct`, `hold_mv` |
@@ -330,11 +330,19 @@ CPU), checks that the record's white rms is the `.noise` figure within 2 %, and 
 to `tools/allan.py`. A record ends with a line that counts its samples, and a record cut inside
 its last line, without its end line, with a value beyond 1 uA or constant fails with a clear
 message. The tool computes the overlapping Allan deviation with allantools at averaging times in
-octaves, with 95 % bounds, and searches the minimum only where the estimate has at least 10
-degrees of freedom or tau is at most an eighth of the record. The noise type behind the bounds
-is identified only from at least 1000 averages. It counts the curve as turned up only where a
-later point's bounds lie wholly above the minimum's, and fits where the curve flattens into its
-floor. Its tests (with a seeded check of the bounds' coverage), and those of the model's noise
+octaves from one conversion to a quarter of the record, with 95 % bounds from the degrees of
+freedom of Greenhall's algorithm (the table of NIST SP 1065 where the algorithm has no case). The
+noise type behind the bounds is identified only from at least 1000 averages. A point is admitted
+to the minimum search when its estimate has at least 10 degrees of freedom or when 8 m is at
+most N, for an average of m samples in a record of N. In the bench's record of 18 million
+samples that admits every point up to 2^21 conversions (115 s, about 11 degrees of freedom) and
+leaves out the last one, 2^22 conversions (231 s, about 4). The least admitted value is reported
+as `min_fa`. On a record of white noise it lies at the last admitted point, and so it does on the
+bench's record, whose curve is still falling into its floor there. The tool then prints
+`min_at_edge = 1` and a line saying that the value is an upper bound on the floor and not a point
+where the curve turns up. The curve counts as turned up only where a later point's bounds lie
+wholly above those of the least value, and the tool fits where the curve flattens into its floor.
+Its tests (with a seeded check of the bounds' coverage), and those of the model's noise
 path, run in `make test`.
 
 ## Controller bench and flow

@@ -119,7 +119,7 @@ figures assume 10 kOhm from the solution to each of `vcm` and `vpark` (section R
 | model against transistors | first sample after `en`, no current, our row | 0.48 pA | 0.24 pA | -0.11 pA | within 1 pA | as above |
 | white noise per sample | referred to the input through 1 pF and 50 us | 9.11 pA rms | 8.64 pA rms | 9.91 pA rms | none (9 pA budget at tt) | estimate from `.noise`: `signoff sim signoff/muna.toml noise` at each corner, tree of 17e8bbd, extracted; tt also in the CI run, `allan` |
 | flicker floor of the Allan deviation | sqrt(2 ln 2 K) | 4.70 fA | 4.59 fA | 4.94 fA | none | estimate from `.noise`, as above |
-| minimum Allan deviation | 18 million conversions, where the estimate has 10 degrees of freedom or more | 6.80 fA at 115 s | - | - | at most 100 fA, stretch | CI run, `allan`, model |
+| minimum Allan deviation | 18 million conversions, least value over the admitted points (below) | 6.80 fA at 115 s, the last admitted point | - | - | at most 100 fA, stretch | CI run, `allan`, model |
 | overrange trip below the zero level | `vthr` against the zero level | 0.725 V | 0.659 V | 0.791 V | none | CI run, `model` block run |
 | controller bench | failed checks, unknown outputs | 0, 0 | - | - | 0 | CI run, `controller`, RTL and model in Icarus |
 | controller flow | clocked setup, asynchronous bound and hold slack, 5 % derate; route violations | 18.8 ns, 8.66 ns, 0.105 ns; 0 | - | - | at least 0; 0 | CI run, `flow`, routed netlist timed at the kit's slow and fast corners |
@@ -152,11 +152,14 @@ the flicker floor near 206 s.
 
 The Allan curve below is the model's: 18 million conversions (990 s of input) with the white
 noise and the 1/f current of the tt estimate, stepped once a conversion and measured by
-`tools/allan.py` (overlapping Allan deviation, 95 % bounds). Where the estimate has 10 degrees
-of freedom or more, up to 115 s, its least value is 6.80 fA at 115 s (bounds 4.80 to 11.67 fA).
-That is not a minimum but the approach to a floor: the curve flattens into the flicker floor of
-4.70 fA near 140 s, and it does not turn up within the record, because the model holds no drift
-term. The last point plotted, at 231 s, has too few degrees of freedom to be read. Drift of the
+`tools/allan.py` (overlapping Allan deviation, 95 % bounds). A point is admitted to the search for
+the least value when its estimate has at least 10 degrees of freedom or when its average of m
+samples satisfies 8 m <= N in the record of N samples. That admits every point up to 115 s
+(2^21 conversions) and leaves out the last one plotted, at 231 s, which has about 4 degrees of
+freedom. The least admitted value is 6.80 fA at 115 s (bounds 4.80 to 11.67 fA). It is the last
+admitted point, which the tool reports as `min_at_edge = 1`, so it is an upper bound on the floor
+and not a minimum where the curve turns up. The curve flattens into the flicker floor of 4.70 fA
+near 140 s, and it does not turn up within the record, because the model holds no drift term. Drift of the
 electrode, the reference or the temperature will set where a real system's curve turns up.
 
 ![Allan deviation of the model's record](allan.png)
