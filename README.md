@@ -73,7 +73,7 @@ corner.
 | OTA open-loop gain at 1 Hz (loop, our row) | at least 70 dB | 94.9 dB | slow | extracted core | met |
 | buffer phase margin with 2 pF (buffer) | at least 60 deg | 74.4 deg | fast | schematic (no core in this bench) | met |
 | model against the transistors, first 1 nA sample (model) | at most 2 % | 0.59 % | fast | model and extracted core | met |
-| model against the transistors, first sample with no current (model, our row) | within 1 pA | 0.48 pA | tt | model and extracted core | met |
+| model against the transistors, second sample with no current (model, our row) | within 1 pA | -0.19 pA | tt only, on this row's second sample (the CI run's 0.48 pA was the first) | model and extracted core | met |
 | minimum Allan deviation of the model's record (allan, stretch) | at most 100 fA | 6.80 fA at 115 s, the last admitted point | tt | model | met |
 | controller bench failures (controller) | 0 | 0 | no corner | RTL and model | met |
 | unknown controller outputs from reset on (controller) | 0 | 0 | no corner | RTL and model | met |
@@ -272,7 +272,7 @@ The ADC's two samples are read as `out` against `vcm` at the rising edges of `ze
 | buffer | buffer loop broken at `fb`, 2 pF load (AC) | `phase_margin_deg` |
 | noise | the integrator in five switch configurations (`.noise`), an rppd and two closed switches | `white_pa` and its terms, `en_1hz_uv`, `flicker_k`, `flicker_floor_fa` |
 | core | the core alone with its bias, drivers and buffer, 200 fC into `in` (core configuration) | `gain_error_pct` |
-| model | block runs for the model's parameters, then the model and the channel each deliver the first sample after `en` at 1 nA and with no current | `error_pct`, `zero_error_pa` |
+| model | block runs for the model's parameters, then the model and the channel each deliver the first sample after `en` at 1 nA and the second with no current | `error_pct`, `zero_error_pa` |
 | allan | the model's 18 million conversions at tt with its noise from `.noise`, then `tools/allan.py` | `min_fa` with its 95 % bounds `min_low_fa` and `min_high_fa`, `min_tau_s`, `min_at_edge`, `floor_tau_s`, `turned_up` |
 | controller | Icarus bench of `rtl/muna_ctrl.sv` around the model, no corner | `failures`, `unknown_outputs` |
 | flow | the kit's stock OpenROAD flow on the controller, timed at the slow and fast corners | `setup_slack_ns` (clocked paths), `async_slack_ns`, `hold_slack_ns`, `route_violations` |
@@ -319,8 +319,13 @@ I_leak is the sample of one conversion's cycles 5 to 1 with no current, less the
 the conversion's own switch edges (the dummy island's reset, S2, S4 and the two windows of S1 and
 S1d) leave a charge that a static integration does not see. The model then runs under the
 controller's RTL in Icarus with its noise off, the channel runs with the controller under
-d_cosim, and each delivers the first sample after `en`, once at 1 nA and once with no current.
-The channel run is never read for a parameter.
+d_cosim, and each delivers the first sample after `en` at 1 nA and, in a second run with no
+current, the second sample after `en`. The channel run is never read for a parameter. The zero
+row reads the second sample because the model's first sample with no current is the block run's
+conversion over again (that is where I_leak came from), so it could not show a model error. The
+second follows a whole conversion of the channel's own, which no parameter came from. It costs
+55 us more of one channel run, about 20 s a corner. At tt on the tree of 1799eb9 the row read
+-0.02 pA on the first sample and -0.19 pA on the second.
 
 The model's white noise and its 1/f current come from the `noise` figures at the same corner.
 The 1/f current is a sum of fifteen relaxation processes, two a decade from 1 uHz to 10 Hz, and

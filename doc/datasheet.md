@@ -116,7 +116,7 @@ figures assume 10 kOhm from the solution to each of `vcm` and `vpark` (section R
 | core charge gain against 1/Cf | our row, core alone | -0.269 % | -0.249 % | -0.294 % | within 0.5 % | CI run, `core` in the core's configuration, extracted |
 | Cf, one MIM unit | | 1000 fF | 1100 fF | 901 fF | none | CI run, `model` block run |
 | model against transistors | first 1 nA sample after `en` | 0.51 % | 0.33 % | 0.59 % | at most 2 % | CI run, `model`: model (noise off) and extracted channel |
-| model against transistors | first sample after `en`, no current, our row | 0.48 pA | 0.24 pA | -0.11 pA | within 1 pA | as above |
+| model against transistors | second sample after `en`, no current, our row | -0.19 pA | - | - | within 1 pA | `signoff sim signoff/muna.toml model --corner tt`, extracted, tree of 1799eb9 with this row's second sample (the CI run read the first: 0.48, 0.24 and -0.11 pA) |
 | white noise per sample | referred to the input through 1 pF and 50 us | 9.11 pA rms | 8.64 pA rms | 9.91 pA rms | none (9 pA budget at tt) | estimate from `.noise`: `signoff sim signoff/muna.toml noise` at each corner, tree of 17e8bbd, extracted; tt also in the CI run, `allan` |
 | flicker floor of the Allan deviation | sqrt(2 ln 2 K) | 4.70 fA | 4.59 fA | 4.94 fA | none | estimate from `.noise`, as above |
 | minimum Allan deviation | 18 million conversions, least value over the admitted points (below) | 6.80 fA at 115 s, the last admitted point | - | - | at most 100 fA, stretch | CI run, `allan`, model |
