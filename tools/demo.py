@@ -12,6 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 RUN = ROOT / "build" / "demo"
+CONTROLLER = ROOT / "build" / "muna_ctrl"
 MODELS = PDK / "libs.tech" / "ngspice" / "models"
 
 HEADER = f""".lib {MODELS}/cornerMOSlv.lib mos_tt
@@ -28,8 +29,18 @@ HEADER = f""".lib {MODELS}/cornerMOSlv.lib mos_tt
 
 def main():
     RUN.mkdir(parents=True, exist_ok=True)
+
+    # ngspice lowercases the path in d_cosim's sim_args, so the image is named through a link in
+    # the run folder by a relative lowercase name rather than by its absolute path.
+    if not CONTROLLER.exists():
+        sys.exit(f"demo: {CONTROLLER} is missing, run make ctrl first")
+    link = RUN / "muna_ctrl"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(CONTROLLER)
     for cell in (ROOT / "cells").glob("*.sp"):
-        (RUN / cell.name).write_text(cell.read_text().replace("$ROOT", str(ROOT)))
+        text = cell.read_text().replace('"$ROOT/build/muna_ctrl"', '"muna_ctrl"')
+        (RUN / cell.name).write_text(text.replace("$ROOT", str(ROOT)))
     osdi = sorted((PDK / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
     (RUN / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi))
     deck = (ROOT / "tools" / "demo.sp").read_text().replace("$PDK_ROOT", str(PDK.parent))
@@ -49,6 +60,9 @@ def main():
             vzero = out[k]
         if valid[k - 1] < 0.6 <= valid[k] and vzero is not None:
             samples.append((t[k], vzero - out[k]))
+    if not samples:
+        sys.exit(f"demo: no sample was read, because zero and valid never rose, so the controller did not "
+                 f"run under d_cosim; see {RUN / 'demo.log'}")
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
     top.plot([x * 1e6 for x in t], out, lw=0.8)
     top.set_ylabel("out (V)")
