@@ -1,5 +1,5 @@
 # MUNA core layout: the MIM array, the switch network and the OTA (drawn by ota.py) in one cell, muna_core
-# KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/muna_core.py [-rd png=doc/layout.png]
+# KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/muna_core.py [-rd png=doc/layout.png [-rd label=RUN]]
 # doc/layout.png is drawn by this script, through KLayout's LayoutView with the kit's sg13g2.lyp.
 
 import os
@@ -407,15 +407,29 @@ def write(layout, top, path):
     layout.write(path, options)
 
 
-def picture(gds, png):
+def picture(gds, png, title):
     view = pya.LayoutView()
     view.load_layout(gds)
     view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"].split(":")[0], "tech", "sg13g2.lyp"))
     view.max_hier()
-    view.zoom_fit()
     box = view.active_cellview().cell.dbbox()
+
+    # title as a ruler without ticks above the cell, with room kept for it in the view
+    margin = 0.08 * box.height()
+    note = pya.Annotation()
+    note.p1 = pya.DPoint(box.left + 0.03 * box.width(), box.top + 0.5 * margin)
+    note.p2 = note.p1
+    note.fmt = title
+    note.style = pya.Annotation.StyleLine
+    note.outline = pya.Annotation.OutlineDiag
+    note.main_position = pya.Annotation.PositionP1
+    note.main_xalign = pya.Annotation.AlignLeft
+    view.insert_annotation(note)
+    view.set_config("ruler-color", "#ffffff")
+    framed = pya.DBox(box.left, box.bottom, box.right, box.top + margin)
+    view.zoom_box(framed)
     width = 800
-    view.save_image(png, width, int(width * box.height() / box.width()))
+    view.save_image(png, width, int(width * framed.height() / framed.width()))
 
 
 gds_dir = os.path.join(ROOT, "build", "gds")
@@ -426,4 +440,6 @@ print("muna_core: %.1f x %.1f um" % (core.dbbox().width(), core.dbbox().height()
 
 png = globals().get("png")
 if png:
-    picture(os.path.join(gds_dir, "muna_core.gds"), os.path.join(ROOT, png) if not os.path.isabs(png) else png)
+    title = "MUNA core, %.1f x %.1f um (%s)" % (core.dbbox().width(), core.dbbox().height(),
+                                               globals().get("label") or "layout/muna_core.py, tree not named")
+    picture(os.path.join(gds_dir, "muna_core.gds"), os.path.join(ROOT, png) if not os.path.isabs(png) else png, title)

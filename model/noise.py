@@ -20,6 +20,7 @@ C_DUMMY = 10e-12
 C_INPUT = 10.05e-12  # the electrode's 10 pF and the 50 fF wire to the pin
 C_LOAD = 4e-12
 R_ELECTRODE = 1e9
+AMPS_PER_VOLT = 1e-9  # the fixture's stimulus, 1 V of isrc for 1 nA into in
 
 # The figures integrate up to 1 GHz, ten times S1d's mode between Cf' and Cdum (near 100 MHz),
 # the fastest that a switch freezes. Higher up the densities come from modes inside one node (MIM
@@ -204,6 +205,18 @@ def device_powers(vectors, run):
     return powers, total
 
 
+def input_current(power, output_power, input_density):
+    """Current density into in, A/sqrt(Hz), of a power density at the output
+
+    ngspice's inoise_spectrum is the whole output's density over the gain from the stimulus, so
+    their ratio gives that gain, which holds for any part of the output's power.
+    """
+    if not (output_power > 0 and input_density > 0):
+        raise NoiseError("the output or input-referred density is zero, so no gain from the stimulus")
+    gain_squared = output_power / input_density ** 2
+    return math.sqrt(power / gain_squared) * AMPS_PER_VOLT
+
+
 def pair_variance(frequency, late, early, lag, start, stop):
     """Variance of late(t) - early(t - lag) from start to stop, the two coherent at every frequency"""
     total = 0.0
@@ -319,6 +332,7 @@ def estimate(folder, header, netlist):
     # densities by group
     frequency = None
     spectra = {}
+    referred = {}
     for run, (configuration, _) in RUNS.items():
         path = work / f"{run}.raw"
         if not path.exists():
@@ -329,6 +343,9 @@ def estimate(folder, header, netlist):
         elif vectors["frequency"] != frequency:
             raise NoiseError(f"{run}: the frequency grid differs")
         powers, total = device_powers(vectors, run)
+        if "inoise_spectrum" not in vectors:
+            raise NoiseError(f"{run}: ngspice wrote no input-referred density")
+        referred[run] = vectors["inoise_spectrum"]
         closed = set().union(*(names for names, state in zip(CLOSED, CONFIGURATIONS[configuration]) if state))
         for device, power in powers.items():
             if group_of(device, core) in closed and not all(value > 0 for value in power):
@@ -387,13 +404,14 @@ def estimate(folder, header, netlist):
     figures.update(resistor_ratio=ratios["resistor"], switch_ratio=min(ratios["wide switch"],
                                                                        ratios["narrow switch"]))
 
-    # spectrum of the integrate configuration for the datasheet
-    out_powers, _ = spectra["integrate_int"]
-    rows = ["frequency_hz,int_v_per_rthz,input_v_per_rthz"]
+    # spectrum of the integrate configuration for the datasheet, the electrode's own noise left out
+    out_powers, out_total = spectra["integrate_int"]
+    rows = ["frequency_hz,int_v_per_rthz,input_v_per_rthz,in_a_per_rthz"]
     for index, value in enumerate(frequency):
         at_int = sum(power[index] for device, power in out_powers.items()
                      if group_of(device, core) != "electrode")
-        rows.append(f"{value:.6g},{math.sqrt(at_int):.6g},{math.sqrt(wander[index]):.6g}")
+        at_in = input_current(at_int, out_total[index], referred["integrate_int"][index])
+        rows.append(f"{value:.6g},{math.sqrt(at_int):.6g},{math.sqrt(wander[index]):.6g},{at_in:.6g}")
     (folder / "noise_spectrum.csv").write_text("\n".join(rows) + "\n")
 
     # terms by pair, beside their first-order expectations

@@ -165,6 +165,20 @@ class DevicePowersTest(unittest.TestCase):
                 noise.device_powers(self.vectors(bad, 4.0, 5.0), "run")
 
 
+class InputCurrentTest(unittest.TestCase):
+    def test_whole_output_is_the_input_density(self):
+        # 2 uV/sqrt(Hz) at the output for 1 mV/sqrt(Hz) of isrc, which is 1 pA/sqrt(Hz) into in
+        self.assertAlmostEqual(noise.input_current(4e-12, 4e-12, 1e-3) / 1e-12, 1.0, places=9)
+
+    def test_part_of_the_output_scales(self):
+        self.assertAlmostEqual(noise.input_current(1e-12, 4e-12, 1e-3) / 0.5e-12, 1.0, places=9)
+
+    def test_no_gain_fails(self):
+        for output, referred in ((0.0, 1e-3), (4e-12, 0.0)):
+            with self.assertRaises(noise.NoiseError):
+                noise.input_current(1e-12, output, referred)
+
+
 class GroupsTest(unittest.TestCase):
     def test_schematic(self):
         groups = noise.core_groups(SCHEMATIC)

@@ -142,7 +142,14 @@ capacitance as S1 opens), the buffer at both samples (3.46 pA), the `vcm` line's
 pin, the drivers and the MIM plates (0.87 pA), 9.11 pA rms in all. The document "Error budget"
 holds the method, the band and every term at each corner.
 
-![Noise density in the integrate configuration](noise.png)
+The plot below gives the current noise density referred to `in` in the integrate configuration,
+the density at `int` over the gain from the electrode current, with the electrode's own 1 GOhm left
+out. The dotted line is sqrt(K / f), the current that the OTA's flicker drives through the
+electrode. Below 1.6 kHz (shaded) the noise deck's 100 MOhm across Cf, which is there only for its
+operating point, sets the gain from the electrode current, so that part of the curve belongs to
+the deck and not to the channel.
+
+![Current noise density at in, integrate configuration](noise.png)
 
 The amplifier's flicker noise does not cancel entirely. `in` follows the virtual ground, so the
 OTA's input-referred density, 3.99 uV/sqrt(Hz) at 1 Hz at tt, drives a real current through the
@@ -173,8 +180,9 @@ read from the first sample after its step. The gain follows Cf, whose MIM corner
 
 The pattern steps the current across the range and beyond it, with a power-down and wake-up
 inside. Every in-range sample of 1 nA and above is within 1.50 % of I x 50 us / 1 pF at tt, and
-the 10 pA and 100 pA samples within 3.43 pA. The 30 nA and 20 nA samples are flagged by `ovf`
-(marked x).
+the 10 pA and 100 pA samples within 3.43 pA. The 30 nA and 20 nA samples are flagged by `ovf`.
+They are marked x on their own and the curve of the other samples is broken there, because a
+flagged sample is no reading of the current.
 
 ![Pattern samples](pattern.png)
 

@@ -130,8 +130,9 @@ corner, and closed hv switches of the sizes of S1 and S4 make 1.012 to 1.013 of 
 density in every configuration is finite and not negative, each closed switch adds noise at every
 frequency, and the device densities add up to the output's within 1 %. The decks set the Sparse
 solver, because KLU breaks `.noise`. The integrate configuration's spectrum (`frequency_hz`,
-`int_v_per_rthz`, `input_v_per_rthz`) is written to `noise_spectrum.csv` in the run folder for the
-datasheet. Below about 2 kHz the bench's 100 MOhm across Cf, which only sets the operating point,
+`int_v_per_rthz`, `input_v_per_rthz`, and `in_a_per_rthz`, the density at `int` referred to a
+current into `in` through ngspice's gain from the stimulus) is written to `noise_spectrum.csv` in
+the run folder for the datasheet. Below about 2 kHz the bench's 100 MOhm across Cf, which only sets the operating point,
 shapes the density at `int`.
 
 The figures come from `signoff sim signoff/muna.toml noise --corner slow`, then `--corner fast`
