@@ -3,11 +3,13 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "sweeps/crossings.toml"
+CELLS = ROOT / "cells"
 PARALLEL = 3
 
 CROSSINGS = {
@@ -55,6 +57,79 @@ def figures(output, bench, corner):
     return values
 
 
+def library(config_text):
+    """Listed cells of a configuration, and those of them with a layout, which signoff extracts"""
+    config = tomllib.loads(config_text)
+    listed = set(config["library"]["cells"])
+    drawn = {cell["name"] for cell in config.get("cell", []) if "layout" in cell}
+    return listed, drawn
+
+
+def deck_of(config_text, bench):
+    for entry in tomllib.loads(config_text).get("bench", []):
+        if entry["name"] == bench and "deck" in entry:
+            return ROOT / entry["deck"]
+    raise ValueError(f"{bench} has no deck in {CONFIG}")
+
+
+def cells_used(deck_text, drawn, folder=CELLS):
+    """Project cells that a deck includes from cells/, without looking inside a drawn cell"""
+    used = set()
+    pending = re.findall(r"^\.include\s+cells/(\w+)\.sp\s*$", deck_text, re.M | re.I)
+    while pending:
+        cell = pending.pop()
+        if cell in used:
+            continue
+        used.add(cell)
+        if cell not in drawn:
+            text = (folder / f"{cell}.sp").read_text()
+            pending += re.findall(r"^\.include\s+(\w+)\.sp\s*$", text, re.M | re.I)
+    return used
+
+
+def netlist_text(used, drawn):
+    extracted = sorted(used & drawn)
+    schematic = sorted(used - drawn)
+    if not extracted:
+        return "schematic " + ", ".join(schematic)
+    text = "extracted " + ", ".join(extracted)
+    return text + (" with schematic " + ", ".join(schematic) if schematic else "")
+
+
+def run_cells(text):
+    """Project cells of a run's cells.spice, each True where signoff took it from its layout"""
+    if not text.startswith("* The cells of bench "):
+        raise ValueError("the run's cells.spice does not begin as signoff writes it")
+    return {found[1]: bool(found[2]) for found in re.finditer(r"^\* (muna_\w+)(, extracted by \w+)?$", text, re.M)}
+
+
+def check_netlist(cells, used, listed, drawn):
+    """The run's netlist against the listed cells that the deck includes, drawn ones from their layout"""
+    for cell in sorted(set(cells) | (used & listed)):
+        if cell not in cells:
+            raise ValueError(f"the run's netlist lacks {cell}, which the deck includes")
+        if cell not in used:
+            raise ValueError(f"the run's netlist holds {cell}, which the deck does not include")
+        if cells[cell] != (cell in drawn):
+            taken = "layout" if cells[cell] else "schematic"
+            raise ValueError(f"signoff took {cell} from its {taken}, against its entry in {CONFIG}")
+
+
+def status_word(status):
+    """signoff's status without 'on the schematic', which signoff sim adds even to runs of the extracted core"""
+    return re.sub(r" on the schematic$", "", status)
+
+
+def tree():
+    """The commit that the runs were made on, and whether the tree had changed since"""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if commit.returncode != 0:
+        return "a tree outside git"
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                              ":(exclude)doc"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    return f"the tree of commit {commit.stdout.strip()}" + (" with uncommitted changes" if changed else "")
+
+
 def rows(table):
     """Rows of the table.md that signoff sim leaves: row, limit, worst, unit, where, status"""
     found = []
@@ -66,23 +141,54 @@ def rows(table):
     return found
 
 
-def run(bench, corner, samples):
+def run(bench, corner, samples, config_text):
     # signoff sim exits non-zero on a missed row too, so a run counts as failed only where its
     # figures or its table can't be read
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples)]
-    table = ROOT / "build" / "signoff" / f"crossings.sim.{bench}" / "spec" / "table.md"
+    spec = ROOT / "build" / "signoff" / f"crossings.sim.{bench}" / "spec"
+    table = spec / "table.md"
+    netlist_file = spec / bench / (f"{corner}_sample_1" if samples else corner) / "cells.spice"
     table.unlink(missing_ok=True)
+    netlist_file.unlink(missing_ok=True)
     started = time.time()
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     seconds = time.time() - started
+    listed, drawn = library(config_text)
     try:
+        used = cells_used(deck_of(config_text, bench).read_text(), drawn)
+        check_netlist(run_cells(netlist_file.read_text()), used, listed, drawn)
         values = figures(done.stdout, bench, corner) if samples == 0 else {}
         checked = rows(table.read_text())
-        failure = ""
+        netlist, failure = netlist_text(used, drawn), ""
     except (OSError, ValueError) as error:
-        values, checked, failure = {}, [], str(error)
+        values, checked, netlist, failure = {}, [], "", str(error)
     return {"bench": bench, "corner": corner, "samples": samples, "figures": values, "rows": checked,
-            "failure": failure, "seconds": seconds, "output": done.stdout + done.stderr}
+            "netlist": netlist, "failure": failure, "seconds": seconds, "output": done.stdout + done.stderr}
+
+
+def header(made_on):
+    return [
+        "# Crossing runs",
+        "",
+        "Generated by `make crossings` (tools/crossings.py); do not edit. Each block's shortest bench",
+        "and three short channel decks ran once through `signoff sim sweeps/crossings.toml` at the",
+        "crossings of the specified ranges that the sign-off corners do not reach. The figures are from",
+        f"the runs on {made_on}.",
+        "",
+        "The netlist column names the cells of each run. The channel decks and the core bench hold the",
+        "extracted core (`muna_core`, with the OTA and the switches inside it) and the schematics of",
+        "the other blocks and the pin, and the block benches are schematics alone. Status and limits",
+        "are signoff's, for the rows of our own in sweeps/crossings.toml. signoff sim words the status",
+        "of these runs \"met on the schematic\" even where the core is extracted, so that phrase is left out",
+        "here and the netlist column says what ran.",
+        "",
+        "| crossing | conditions |",
+        "|---|---|",
+        *[f"| {name} | {text} |" for name, text in CROSSINGS.items()],
+        "",
+        "| bench | crossing | netlist | row | limit | worst | status | run time |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
 
 
 def main():
@@ -90,40 +196,27 @@ def main():
     for case in CASES:
         by_bench.setdefault(case[0], []).append(case)
 
+    config_text = (ROOT / CONFIG).read_text()
+
     # one bench's runs share a folder, so they go one after another
     def bench_runs(cases):
-        return [run(*case) for case in cases]
+        return [run(*case, config_text) for case in cases]
 
     with ThreadPoolExecutor(PARALLEL) as pool:
         results = [result for runs in pool.map(bench_runs, by_bench.values()) for result in runs]
 
-    lines = [
-        "# Crossing runs",
-        "",
-        "Generated by `make crossings` (tools/crossings.py); do not edit. Each block's shortest bench",
-        "and three short channel decks ran once through `signoff sim sweeps/crossings.toml` at the",
-        "crossings of the specified ranges that the sign-off corners do not reach. The core is the",
-        "extracted layout; the other blocks are schematics. Status and limits are signoff's, for the",
-        "rows of our own in sweeps/crossings.toml.",
-        "",
-        "| crossing | conditions |",
-        "|---|---|",
-        *[f"| {name} | {text} |" for name, text in CROSSINGS.items()],
-        "",
-        "| bench | crossing | row | limit | worst | status | run time |",
-        "|---|---|---|---|---|---|---|",
-    ]
+    lines = header(tree())
     failed = []
     for result in results:
         where = result["corner"] + (f", {result['samples']} mismatch samples" if result["samples"] else "")
         if result["failure"]:
             failed.append(result)
-            lines.append(f"| {result['bench']} | {where} | (no result) | | | failed: {result['failure']} "
+            lines.append(f"| {result['bench']} | {where} | | (no result) | | | failed: {result['failure']} "
                          f"| {result['seconds']:.0f} s |")
             continue
         for row, limit, worst, unit, _, status in result["rows"]:
-            lines.append(f"| {result['bench']} | {where} | {row} | {limit} {unit} | {worst} {unit} | {status} "
-                         f"| {result['seconds']:.0f} s |")
+            lines.append(f"| {result['bench']} | {where} | {result['netlist']} | {row} | {limit} {unit} | "
+                         f"{worst} {unit} | {status_word(status)} | {result['seconds']:.0f} s |")
     lines += ["", "## Figures", "", "| bench | crossing | figures |", "|---|---|---|"]
     for result in results:
         if result["figures"]:

@@ -56,5 +56,90 @@ class RowsTest(unittest.TestCase):
             crossings.rows(TABLE + "| broken | line |\n")
 
 
+ROOT = Path(__file__).resolve().parents[2]
+CONFIG_TEXT = (ROOT / crossings.CONFIG).read_text()
+LISTED, DRAWN = crossings.library(CONFIG_TEXT)
+CHANNEL_CELLS = """* The cells of bench full_scale
+* muna_core, extracted by Magic
+.subckt muna_core vdd vss in
+.ends muna_core
+* sg13g2_buf_2
+* muna_pin
+* muna_drivers
+* muna_bias
+* muna_buffer
+* muna_comparator
+"""
+
+
+def used(bench):
+    return crossings.cells_used(crossings.deck_of(CONFIG_TEXT, bench).read_text(), DRAWN)
+
+
+class NetlistTest(unittest.TestCase):
+    def test_the_core_is_drawn(self):
+        self.assertEqual(DRAWN, {"muna_core"})
+        self.assertIn("muna_pin", LISTED)
+
+    def test_channel_deck_holds_the_extracted_core_and_the_pin_schematic(self):
+        cells = used("full_scale")
+        self.assertIn("muna_core", cells)
+        self.assertIn("muna_pin", cells)
+        self.assertNotIn("muna_ota", cells)
+        text = crossings.netlist_text(cells, DRAWN)
+        self.assertTrue(text.startswith("extracted muna_core with schematic "))
+        self.assertIn("muna_pin", text)
+        self.assertNotIn("muna_core", text.split(" with ")[1])
+
+    def test_core_bench_holds_the_extracted_core(self):
+        text = crossings.netlist_text(used("core"), DRAWN)
+        self.assertEqual(text, "extracted muna_core with schematic muna_bias, muna_buffer, muna_drivers")
+
+    def test_block_benches_are_schematics(self):
+        for bench in crossings.BLOCKS[:-1]:
+            with self.subTest(bench=bench):
+                text = crossings.netlist_text(used(bench), DRAWN)
+                self.assertTrue(text.startswith("schematic "), text)
+                self.assertNotIn("extracted", text)
+        self.assertEqual(crossings.netlist_text(used("ota_dc"), DRAWN), "schematic muna_bias, muna_ota")
+
+    def test_run_netlist_agrees(self):
+        cells = crossings.run_cells(CHANNEL_CELLS)
+        self.assertEqual(cells["muna_core"], True)
+        self.assertEqual(cells["muna_pin"], False)
+        self.assertNotIn("sg13g2_buf_2", cells)
+        crossings.check_netlist(cells, used("full_scale"), LISTED, DRAWN)
+        crossings.check_netlist(crossings.run_cells("* The cells of bench ota_dc\n* muna_bias\n"), used("ota_dc"),
+                                LISTED, DRAWN)
+
+    def test_core_from_its_schematic_fails(self):
+        cells = crossings.run_cells(CHANNEL_CELLS.replace("* muna_core, extracted by Magic", "* muna_core"))
+        with self.assertRaisesRegex(ValueError, "took muna_core from its schematic"):
+            crossings.check_netlist(cells, used("full_scale"), LISTED, DRAWN)
+
+    def test_missing_or_extra_cell_fails(self):
+        cells = crossings.run_cells(CHANNEL_CELLS.replace("* muna_pin\n", ""))
+        with self.assertRaisesRegex(ValueError, "lacks muna_pin"):
+            crossings.check_netlist(cells, used("full_scale"), LISTED, DRAWN)
+        cells = crossings.run_cells("* The cells of bench ota_dc\n* muna_bias\n* muna_core, extracted by Magic\n")
+        with self.assertRaisesRegex(ValueError, "holds muna_core"):
+            crossings.check_netlist(cells, used("ota_dc"), LISTED, DRAWN)
+
+    def test_other_file_fails(self):
+        with self.assertRaisesRegex(ValueError, "does not begin"):
+            crossings.run_cells("* muna_core, extracted by Magic\n")
+
+    def test_status_leaves_out_the_schematic_phrase(self):
+        self.assertEqual(crossings.status_word("met on the schematic"), "met")
+        self.assertEqual(crossings.status_word("missed on the schematic"), "missed")
+        self.assertEqual(crossings.status_word("met"), "met")
+
+    def test_header_names_the_tree_and_the_netlist_column(self):
+        text = "\n".join(crossings.header("the tree of commit 121ec60"))
+        self.assertIn("from the runs on the tree of commit 121ec60.", " ".join(text.split()))
+        self.assertIn("| bench | crossing | netlist | row |", text)
+        self.assertFalse(any("on the schematic" in line for line in text.splitlines() if line.startswith("|")))
+
+
 if __name__ == "__main__":
     unittest.main()

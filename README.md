@@ -191,7 +191,7 @@ window closes.
 
 The core is drawn by one short KLayout script, `layout/muna_core.py`, which places the OTA from
 `layout/ota.py` and writes `build/gds/muna_core.gds` and the picture `doc/layout.png` (`make
-layout`). Both use the kit's PCells with fixed placements and straight wires, so the floorplan
+layout`, whose title names `RUN` when it is given and otherwise the commit of the tree). Both use the kit's PCells with fixed placements and straight wires, so the floorplan
 reads from the scripts. The core is 165.6 um by 270.1 um (0.045 mm2).
 
 ![MUNA core layout](doc/layout.png)
@@ -392,8 +392,9 @@ ranges that the sign-off corners do not reach: slow and cold at 3.6 V, fast and 
 slow and hot, fast and cold, the resistor and MIM corners against the opposite transistor corner,
 10 nA at 3.0 V with the low MIM corner (five mismatch samples), and 3.6 V at 70 C with
 `vdd_logic` at 0. The generated document "Crossing runs", last made on the tree of commit
-121ec60 with the extracted core and the pin, holds every result, and every one of its 52 rows
-was met. A 10 nA sample at 3.0 V and the low MIM corner was never flagged and stayed 110 mV above
+121ec60, holds every result and names the netlist of each run: the extracted core with the pin
+and the other blocks as schematics for the channel decks and the core bench, and schematics alone
+for the block benches. Every one of its 52 rows was met. A 10 nA sample at 3.0 V and the low MIM corner was never flagged and stayed 110 mV above
 the threshold, and the power-down current with `vdd_logic` at 0 was 0.39 nA at most.
 
 The same document holds the negative-current run (`benches/negative.sp`, tt and slow). A negative
