@@ -429,6 +429,15 @@ the model once for both of its runs, and documents), again ended SIGNOFF PASS fo
 configurations with every figure identical: 858 s of wall time and 5,204 s of user CPU time (60 s
 system), and `make demo` ran there in 89 s.
 
+Those clones sat under lowercase paths. ngspice lowercases the image path of a `d_cosim` model, so
+from a clone whose path held a capital letter the demo ran without its controller, drew a flat
+`out` with no samples and still exited 0. The demo now names the image through a link
+`muna_ctrl` in its run folder, as signoff does for the benches, and stops with a message when it
+reads no sample. From a clone of b52e341 at `/tmp/CapsCheck/MUNA` with an empty HOME,
+`make demo` read all five samples (1.989, 1.989, 7.957, 0.496 and 4.973 nA for 2, 2, 8, 0.5
+and 5 nA) in 103 s of wall time. With the link's name in capitals in a copy of the script, the
+same clone stopped with "no sample was read" and exit status 2 from make.
+
 ## Use
 
 `make test` builds the controller and runs its synthesis check, draws the core, runs the short
