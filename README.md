@@ -443,7 +443,7 @@ same clone stopped with "no sample was read" and exit status 2 from make.
 `make test` builds the controller and runs its synthesis check, draws the core, runs the short
 tests of the project's scripts (the Allan tool, the model's noise path, the noise script, the
 benches' measurement code, the loop cut, the pin bench's figures, the ripple tool and the
-tolerance and crossing generators) and then `signoff run` on
+tolerance and crossing generators and the plots) and then `signoff run` on
 `signoff/muna_core.toml` and `signoff/muna.toml`, and prints `signoff/pending`. `make demo` runs
 the channel's schematic on a short pattern at typical and plots its output to `build/demo.png`.
 Both install the Python packages that the project imports (`requirements.txt`) into a virtual
