@@ -73,8 +73,8 @@ corner.
 | OTA open-loop gain at 1 Hz (loop, our row) | at least 70 dB | 94.9 dB | slow | extracted core | met |
 | buffer phase margin with 2 pF (buffer) | at least 60 deg | 74.4 deg | fast | schematic (no core in this bench) | met |
 | model against the transistors, first 1 nA sample (model) | at most 2 % | 0.59 % | fast | model and extracted core | met |
-| model against the transistors, first sample with no current (model, our row) | within 1 pA | 0.48 pA | tt | model and extracted core | met |
-| minimum Allan deviation of the model's record (allan, stretch) | at most 100 fA | 6.80 fA at 115 s | tt | model | met |
+| model against the transistors, second sample with no current (model, our row) | within 1 pA | -0.19 pA | tt only, on this row's second sample (the CI run's 0.48 pA was the first) | model and extracted core | met |
+| minimum Allan deviation of the model's record (allan, stretch) | at most 100 fA | 6.80 fA at 115 s, the last admitted point | tt | model | met |
 | controller bench failures (controller) | 0 | 0 | no corner | RTL and model | met |
 | unknown controller outputs from reset on (controller) | 0 | 0 | no corner | RTL and model | met |
 | clocked setup slack of the routed controller, 5 % derate (flow) | at least 0 | 18.8 ns | slow | routed | met |
@@ -97,9 +97,9 @@ Every planted fault was caught: the buffer's Miller capacitor at a tenth of its 
 model's parameters from its block run are Cf of 1000, 1100 and 901 fF at tt, slow and fast, a gain
 loss of 1.75, 1.56 and 1.99 %, a leakage of -1.05, -0.63 and -2.24 pA (the conversion's edges
 included) and an offset current of 0.46, 0.34 and 0.60 pA. The `allan` record's white noise read
-9.109 pA against 9.109 pA from `.noise`. Its minimum, searched where the estimate has enough
-degrees of freedom, is 6.80 fA at 115 s (95 % bounds 4.80 to 11.67 fA), the curve flattens into
-its floor near 140 s, and it did not turn up. The 20 mismatch samples of the residual offset lay
+9.109 pA against 9.109 pA from `.noise`. Its least admitted value is 6.80 fA at 115 s (95 % bounds
+4.80 to 11.67 fA), which is the last admitted point, so it is an upper bound on the floor and not
+a turn-up. The curve flattens into its floor near 140 s and did not turn up. The 20 mismatch samples of the residual offset lay
 between -3.9 and +0.1 pA at tt (mean -1.85 pA, sigma 1.15 pA) and between -5.6 and -1.4 pA at
 fast (mean -2.75 pA, sigma 1.13 pA).
 
@@ -195,7 +195,7 @@ window closes.
 
 The core is drawn by one short KLayout script, `layout/muna_core.py`, which places the OTA from
 `layout/ota.py` and writes `build/gds/muna_core.gds` and the picture `doc/layout.png` (`make
-layout`). Both use the kit's PCells with fixed placements and straight wires, so the floorplan
+layout`, whose title names `RUN` when it is given and otherwise the commit of the tree). Both use the kit's PCells with fixed placements and straight wires, so the floorplan
 reads from the scripts. The core is 165.6 um by 270.1 um (0.045 mm2).
 
 ![MUNA core layout](doc/layout.png)
@@ -276,8 +276,8 @@ The ADC's two samples are read as `out` against `vcm` at the rising edges of `ze
 | buffer | buffer loop broken at `fb`, 2 pF load (AC) | `phase_margin_deg` |
 | noise | the integrator in five switch configurations (`.noise`), an rppd and two closed switches | `own_pa`, `vcm_pa`, `white_pa` and the terms, `vcm_pa_per_nv`, `en_1hz_uv`, `flicker_k`, `flicker_floor_fa` |
 | core | the core alone with its bias, drivers and buffer, 200 fC into `in` (core configuration) | `gain_error_pct` |
-| model | block runs for the model's parameters, then the model and the channel each deliver the first sample after `en` at 1 nA and with no current | `error_pct`, `zero_error_pa` |
-| allan | the model's 18 million conversions at tt with its noise from `.noise`, then `tools/allan.py` | `min_fa` with its 95 % bounds `min_low_fa` and `min_high_fa`, `min_tau_s`, `floor_tau_s`, `turned_up` |
+| model | block runs for the model's parameters, then the model and the channel each deliver the first sample after `en` at 1 nA and the second with no current | `error_pct`, `zero_error_pa` |
+| allan | the model's 18 million conversions at tt with its noise from `.noise`, then `tools/allan.py` | `min_fa` with its 95 % bounds `min_low_fa` and `min_high_fa`, `min_tau_s`, `min_at_edge`, `floor_tau_s`, `turned_up` |
 | controller | Icarus bench of `rtl/muna_ctrl.sv` around the model, no corner | `failures`, `unknown_outputs` |
 | flow | the kit's stock OpenROAD flow on the controller, timed at the slow and fast corners | `setup_slack_ns` (clocked paths), `async_slack_ns`, `hold_slack_ns`, `route_violations` |
 | pin | `muna_pin` alone by operating points, with `in` 10 mV above and below the guard, once with the merged primary protection and once with the kit's full `sg13g2_IOPadAnalog` on the guard, and in power-down with 10 nA into `in` | `leak_pa`, `primary_na`, `primary_full_na`, `agreement_pct`, `hold_mv` |
@@ -349,8 +349,13 @@ I_leak is the sample of one conversion's cycles 5 to 1 with no current, less the
 the conversion's own switch edges (the dummy island's reset, S2, S4 and the two windows of S1 and
 S1d) leave a charge that a static integration does not see. The model then runs under the
 controller's RTL in Icarus with its noise off, the channel runs with the controller under
-d_cosim, and each delivers the first sample after `en`, once at 1 nA and once with no current.
-The channel run is never read for a parameter.
+d_cosim, and each delivers the first sample after `en` at 1 nA and, in a second run with no
+current, the second sample after `en`. The channel run is never read for a parameter. The zero
+row reads the second sample because the model's first sample with no current is the block run's
+conversion over again (that is where I_leak came from), so it could not show a model error. The
+second follows a whole conversion of the channel's own, which no parameter came from. It costs
+55 us more of one channel run, about 20 s a corner. At tt on the tree of 1799eb9 the row read
+-0.02 pA on the first sample and -0.19 pA on the second.
 
 The model's white noise and its 1/f current come from the `noise` figures at the same corner.
 The 1/f current is a sum of fifteen relaxation processes, two a decade from 1 uHz to 10 Hz, and
@@ -360,11 +365,19 @@ CPU), checks that the record's white rms is the `.noise` figure within 2 %, and 
 to `tools/allan.py`. A record ends with a line that counts its samples, and a record cut inside
 its last line, without its end line, with a value beyond 1 uA or constant fails with a clear
 message. The tool computes the overlapping Allan deviation with allantools at averaging times in
-octaves, with 95 % bounds, and searches the minimum only where the estimate has at least 10
-degrees of freedom or tau is at most an eighth of the record. The noise type behind the bounds
-is identified only from at least 1000 averages. It counts the curve as turned up only where a
-later point's bounds lie wholly above the minimum's, and fits where the curve flattens into its
-floor. Its tests (with a seeded check of the bounds' coverage), and those of the model's noise
+octaves from one conversion to a quarter of the record, with 95 % bounds from the degrees of
+freedom of Greenhall's algorithm (the table of NIST SP 1065 where the algorithm has no case). The
+noise type behind the bounds is identified only from at least 1000 averages. A point is admitted
+to the minimum search when its estimate has at least 10 degrees of freedom or when 8 m is at
+most N, for an average of m samples in a record of N. In the bench's record of 18 million
+samples that admits every point up to 2^21 conversions (115 s, about 11 degrees of freedom) and
+leaves out the last one, 2^22 conversions (231 s, about 4). The least admitted value is reported
+as `min_fa`. On a record of white noise it lies at the last admitted point, and so it does on the
+bench's record, whose curve is still falling into its floor there. The tool then prints
+`min_at_edge = 1` and a line saying that the value is an upper bound on the floor and not a point
+where the curve turns up. The curve counts as turned up only where a later point's bounds lie
+wholly above those of the least value, and the tool fits where the curve flattens into its floor.
+Its tests (with a seeded check of the bounds' coverage), and those of the model's noise
 path, run in `make test`.
 
 ## Controller bench and flow
@@ -374,10 +387,14 @@ The `controller` bench (`benches/controller.py`) compiles `rtl/muna_ctrl.sv`, th
 every output in both halves of every wake and conversion cycle against the phase table, that
 each edge falls on its clock edge, both strobes and the sample that the model delivers between
 them (within 0.1 %), an overrange trip in every integrate cycle from 12 to 54 each followed by a
-clean conversion, `en` falling in both halves of every cycle of a conversion that trips, with
-the clock stopped high and low, wake-ups from integrate, the reset phase, an overrange reset and
-the wake reset, and `rst_n` in mid-conversion. It counts every output that is X or Z at any
-check from reset on. `make synth-ctrl` synthesises the RTL through `read_slang` and stops on an
+clean conversion, wake-ups from integrate, the reset phase, an overrange reset and the wake
+reset, and then `en` and `rst_n` in turn falling in both halves of every cycle of a conversion
+that trips, with the clock stopped high and low. After each of those 220 drops every output must
+be low at once, and the wake that follows must run the phase table from its first cycle. It
+counts every output that is X or Z at any check from reset on. A copy of the RTL whose flops are
+cleared by `en` alone (`clear_n = en`) gave 16,286 failures, and one whose half-cycle reset flop
+alone ignored `rst_n` gave 14, where the bench with a single `rst_n` drop in cycle 20 gave 134 and
+0 (mutants of the RTL of 1799eb9). `make synth-ctrl` synthesises the RTL through `read_slang` and stops on an
 inferred latch or on any problem that `check -assert` finds, such as the combinational loop that
 an incomplete decode becomes.
 
@@ -405,8 +422,9 @@ ranges that the sign-off corners do not reach: slow and cold at 3.6 V, fast and 
 slow and hot, fast and cold, the resistor and MIM corners against the opposite transistor corner,
 10 nA at 3.0 V with the low MIM corner (five mismatch samples), and 3.6 V at 70 C with
 `vdd_logic` at 0. The generated document "Crossing runs", last made on the tree of commit
-121ec60 with the extracted core and the pin, holds every result, and every one of its 52 rows
-was met. A 10 nA sample at 3.0 V and the low MIM corner was never flagged and stayed 110 mV above
+121ec60, holds every result and names the netlist of each run: the extracted core with the pin
+and the other blocks as schematics for the channel decks and the core bench, and schematics alone
+for the block benches. Every one of its 52 rows was met. A 10 nA sample at 3.0 V and the low MIM corner was never flagged and stayed 110 mV above
 the threshold, and the power-down current with `vdd_logic` at 0 was 0.39 nA at most.
 
 The same document holds the negative-current run (`benches/negative.sp`, tt and slow). A negative
@@ -441,13 +459,22 @@ the model once for both of its runs, and documents), again ended SIGNOFF PASS fo
 configurations with every figure identical: 858 s of wall time and 5,204 s of user CPU time (60 s
 system), and `make demo` ran there in 89 s.
 
+Those clones sat under lowercase paths. ngspice lowercases the image path of a `d_cosim` model, so
+from a clone whose path held a capital letter the demo ran without its controller, drew a flat
+`out` with no samples and still exited 0. The demo now names the image through a link
+`muna_ctrl` in its run folder, as signoff does for the benches, and stops with a message when it
+reads no sample. From a clone of b52e341 at `/tmp/CapsCheck/MUNA` with an empty HOME,
+`make demo` read all five samples (1.989, 1.989, 7.957, 0.496 and 4.973 nA for 2, 2, 8, 0.5
+and 5 nA) in 103 s of wall time. With the link's name in capitals in a copy of the script, the
+same clone stopped with "no sample was read" and exit status 2 from make.
+
 ## Use
 
 Before its two `signoff run`s (on `signoff/muna_core.toml` and `signoff/muna.toml`), `make test`
 builds the controller and checks its synthesis, draws the core and runs the short tests of the
 project's scripts: the Allan tool, the model's noise path, the noise script, the benches'
 measurement code, the loop cut, the pin bench's figures, the ripple tool and the tolerance and
-crossing generators. `make layout` draws the core and its picture, and `make crossings` writes
+crossing generators and the plots. `make layout` draws the core and its picture (`make layout RUN='the run'` names a run in its title), and `make crossings` writes
 the document "Crossing runs" (about 10 minutes on three threads). `make flow` runs the
 controller's OpenROAD flow into `build/flow`, `make ripple` prints the supply rejection at
 typical (about 6 minutes on one thread), and `make plots RUN='the run'` draws the datasheet's
