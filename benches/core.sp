@@ -31,7 +31,8 @@ XEL in vcm vpark sol isrc muna_electrode
 XREF ibias vdd muna_reference
 XDRV vdd 0 vdd_logic run phi1 phi1d rst phi2 pd pd_b phi1_h phi1d_h rst_h phi2_h muna_drivers
 XBIAS vdd 0 ibias pd pd_b vbp vcp vcn vbn vbuf vcmp vthr muna_bias
-XDUT vdd 0 in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h vbp vcp vcn vbn tail muna_core
+* no pin here, so the isolated wells sit on vpark, where the pin's feed holds the guard
+XDUT vdd 0 in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h vbp vcp vcn vbn tail vpark muna_core
 XBUF vdd 0 azo out out vbuf muna_buffer
 XCOUT out 0 cap_cmim w=36.47u l=36.47u
 

@@ -36,12 +36,12 @@ XEL in vcm vpark sol isrc muna_electrode
 XREF ibias vdd muna_reference
 XDRV vdd 0 vdd_logic run phi1 phi1d rst phi2 pd pd_b phi1_h phi1d_h rst_h phi2_h muna_drivers
 XBIAS vdd 0 ibias pd pd_b vbp vcp vcn vbn vbuf vcmp vthr muna_bias
-XCORE vdd 0 in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h vbp vcp vcn vbn tail muna_core
+XCORE vdd 0 in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h vbp vcp vcn vbn tail grd muna_core
 XBUF vdd 0 azo out out vbuf muna_buffer
 XCOUT out 0 cap_cmim w=36.47u l=36.47u
 
 * the pin and the estimated wiring, as in muna_channel
-XPIN vdd 0 in vpark pd muna_pin
+XPIN vdd 0 in vpark pd grd muna_pin
 CWIN in vpark 50f
 CWAZO azo 0 10f
 CWPHI1 phi1_h 0 5f
@@ -51,6 +51,8 @@ CWPHI2 phi2_h 0 33f
 CWVCM vcm 0 50f
 CWVPARK vpark 0 17f
 CWTAIL tail 0 70f
+XISOS1 grd grd 0 isolbox w=11.5u l=5.76u
+XISOS1D grd grd 0 isolbox w=11.5u l=5.76u
 
 * one unit of the MIM array on its own, charged with 1 pC, gives Cf at this corner
 XCREF cref 0 cap_cmim w=25.77u l=25.77u

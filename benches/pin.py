@@ -1,11 +1,11 @@
-"""Leakage of the electrode pin, with the merged primary protection and with the kit's pad cell"""
+"""Leakage of the electrode pin, with the merged primary protection and with the kit's pad cell, and a zap"""
 import math
 import re
 import sys
 
 from command import pdk_root, run_ngspice, signoff_paths, write_spiceinit
 
-PORTS = {"vdd": "vdd", "vss": "0", "in": "in", "vpark": "vpark", "pd": "pd"}
+PORTS = {"vdd": "vdd", "vss": "0", "in": "in", "vpark": "vpark", "pd": "pd", "grd": "xpin.grd"}
 PRIMARY = ("xclampn", "xoffn", "xclampp", "xoffp", "xdiodevss", "xdiodevdd")
 # terminal that carries the sense source, and the far side of the junction that it reports
 # (the isolated well reports its isolation's junction to the substrate)
@@ -14,6 +14,17 @@ MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 STEP = 0.01
 HOLD_CURRENT = 10e-9
 SUPPLY_LIMIT = 1e-6
+
+# zap: -1.33 A into the pad for 10 ns (2 kV HBM through 1.5 kOhm), read at the end of the top
+ZAP_CURRENT = -1.33
+ZAP_START = 1e-9
+ZAP_EDGE = 1e-9
+ZAP_WIDTH = 10e-9
+ZAP_READ = ZAP_START + ZAP_EDGE + ZAP_WIDTH - 0.5e-9
+ZAP_BALANCE = 0.01
+RAILS = ("vss", "vdd", "vpark")
+# the core's isolated wells, from muna_channel, whose extraction has no isolbox
+CORE_WELLS = ["xisos1 grd grd 0 isolbox w=11.5u l=5.76u", "xisos1d grd grd 0 isolbox w=11.5u l=5.76u"]
 
 
 def pin_lines(netlist):
@@ -150,6 +161,117 @@ def figures(merged, full, hold):
     return values
 
 
+def nodes_of(words):
+    """Node words of an instance line, before its model name"""
+    words = [word for word in words if "=" not in word]
+    return words[1:-1]
+
+
+def zap_senses(lines):
+    """A 0 V source on every terminal on in, and on the rail terminals of every device on grd alone"""
+    out = []
+    senses = {}
+    for line in lines:
+        words = line.split("$")[0].split()
+        name = words[0].lower()
+        nodes = nodes_of(words)
+        if "in" in nodes:
+            side = ("in",)
+        elif "grd" in nodes:
+            side = RAILS
+        else:
+            out.append(" ".join(words))
+            continue
+        for index, node in enumerate(nodes):
+            if node in side:
+                probe = f"{name}_{index}"
+                senses[probe] = ("in" if side == ("in",) else "rail", name, node)
+                out.append(f"vzap_{probe} {node} zap_{probe} 0")
+                words[1 + index] = f"zap_{probe}"
+        out.append(" ".join(words))
+    return out, senses
+
+
+def core_instance(netlist):
+    """muna_core on the pin's in (through a sense source) and grd, in its integrate phase"""
+    found = re.search(r"^\.subckt\s+muna_core\s+([^\n]*)", netlist, re.M | re.I)
+    if not found:
+        sys.exit("pin: no muna_core in the netlist")
+    ports = found.group(1).split()
+    levels = {"vdd": "vdd", "vss": "0", "in": "core_in", "grd": "grd", "vcm": "vpark", "phi1_h": "vdd",
+              "phi1d_h": "vdd", "rst_h": "0", "phi2_h": "0", "vbp": "vdd", "vcp": "vdd", "vcn": "0", "vbn": "0"}
+    floating = [port for port in ports if port not in levels]
+    if set(floating) != {"sum", "dum", "int", "azo", "tail"}:
+        sys.exit(f"pin: muna_core has ports {' '.join(ports)}")
+    # 1 GOhm from each node that the switches leave open gives the operating point a path
+    return ["vzap_core in core_in 0",
+            "xcore " + " ".join(levels.get(port, f"core_{port}") for port in ports) + " muna_core",
+            *(f"rzap_{port} core_{port} vpark 1g" for port in floating)]
+
+
+def zap_figures(values, senses):
+    """Shares of the pad current at the read time, in percent, and the two node voltages"""
+    pad = values["pad"]
+    if not math.isfinite(pad) or abs(pad) < 0.5 * abs(ZAP_CURRENT):
+        sys.exit(f"pin: the zap current into the pad read {pad} A")
+    groups = {"in_diode": ("xdinn", "xdinp"), "pad_cap": ("xcpad",), "park": ("xparka",), "switch": ("core",),
+              "vss_diode": ("xdiodevss",), "vdd_diode": ("xdiodevdd",), "clamp": ("xclampn", "xclampp"),
+              "well": ("xiso", "xisopark", "xisos1", "xisos1d"), "feed": ("xrfeed",)}
+    into_in = sum(values[probe] for probe, (side, _, _) in senses.items() if side == "in")
+    if abs(into_in - pad) > ZAP_BALANCE * abs(pad):
+        sys.exit(f"pin: the currents from in add up to {into_in} A against {pad} A into the pad")
+    figures = {"zap_in_v": values["v_in"], "zap_grd_v": values["v_grd"]}
+    for group, names in groups.items():
+        probes = [probe for probe, (_, name, _) in senses.items() if name in names]
+        if not probes:
+            sys.exit(f"pin: no device of {', '.join(names)} to read in the zap")
+        # on the rails the current leaves through the device, so its sign is turned
+        total = sum(values[probe] * (1 if senses[probe][0] == "in" else -1) for probe in probes)
+        figures[f"zap_{group}_pct"] = 100 * total / pad
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            sys.exit(f"pin: {name} is {value}")
+    return figures
+
+
+def zap(folder, files, lines, netlist):
+    block, senses = zap_senses(lines + CORE_WELLS)
+    senses["core"] = ("in", "core", "in")
+    pulse = (f"izap 0 pad PWL(0 0 {ZAP_START} 0 {ZAP_START + ZAP_EDGE} {ZAP_CURRENT} "
+             f"{ZAP_START + ZAP_EDGE + ZAP_WIDTH} {ZAP_CURRENT} {ZAP_START + 2 * ZAP_EDGE + ZAP_WIDTH} 0)")
+    names = ["pad", "v_in", "v_grd", *senses]
+    control = [f"tran 10p {ZAP_START + 2 * ZAP_EDGE + ZAP_WIDTH + 2e-9}",
+               f"meas tran pad find i(vzap_pad) at={ZAP_READ}",
+               f"meas tran v_in find v(in) at={ZAP_READ}",
+               f"meas tran v_grd find v(grd) at={ZAP_READ}"]
+    control += [f"meas tran {probe} find i(v.xpin.vzap_{probe}) at={ZAP_READ}" for probe in senses if probe != "core"]
+    control += [f"meas tran core find i(vzap_core) at={ZAP_READ}"]
+    text = "\n".join([
+        "* MUNA pin under a negative zap, supplies at their levels",
+        *(f".include {name}" for name in files),
+        ".subckt muna_pin_zap vdd vss in vpark pd grd",
+        *block,
+        ".ends muna_pin_zap",
+        "vdd vdd 0 {vdd}",
+        "vpark vpark 0 {vdd/2}",
+        "vpd pd 0 0",
+        "vzap_pad pad in 0",
+        pulse,
+        # the tester's 1.5 kOhm, returned to vpark so that it draws nothing at rest
+        "rzap pad vpark 1.5k",
+        "xpin vdd 0 in vpark pd grd muna_pin_zap",
+        *core_instance(netlist),
+        ".options method=gear reltol=1e-3",
+        ".control",
+        "set num_threads=1",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ])
+    return zap_figures(run_ngspice(folder, "pin_zap", text, names), senses), senses
+
+
 def main():
     folder, header, netlist = signoff_paths()
     write_spiceinit(folder)
@@ -179,9 +301,16 @@ def main():
     hold = run_ngspice(folder, "pin_hold", text, ["hold", "supply", *names])
     check_supply(hold, "power-down")
 
+    # A negative zap, in its forward-biased paths only: the junction models conduct forward, and no
+    # model here holds breakdown or snapback, so the clamps count by their drain junctions alone.
+    # The kit fits its antenna diodes and isolbox in reverse bias, with a series resistance of
+    # 220 kOhm um2 and a knee at 0.14 uA, so their forward share at an ampere is far too small and
+    # in goes hundreds of volts down. The shares compare paths in these models, not in silicon.
+    zapped, zap_probes = zap(folder, files, lines, netlist.read_text())
+
     merged = results["merged"][1]
     full = results["full"][1]
-    for name, value in figures(merged, full, hold).items():
+    for name, value in {**figures(merged, full, hold), **zapped}.items():
         print(f"{name} = {value:.6g}")
 
     # operating points

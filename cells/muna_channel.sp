@@ -28,10 +28,10 @@ XBVALID valid cvalid vdd_logic vss sg13g2_buf_2
 XBOVF ovf covf vdd_logic vss sg13g2_buf_2
 
 * analog blocks
-XPIN vdd vss in vpark pd muna_pin
+XPIN vdd vss in vpark pd grd muna_pin
 XDRV vdd vss vdd_logic run phi1 phi1d rst phi2 pd pd_b phi1_h phi1d_h rst_h phi2_h muna_drivers
 XBIAS vdd vss ibias pd pd_b vbp vcp vcn vbn vbuf vcmp vthr muna_bias
-XCORE vdd vss in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h vbp vcp vcn vbn tail muna_core
+XCORE vdd vss in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h vbp vcp vcn vbn tail grd muna_core
 XBUF vdd vss azo out out vbuf muna_buffer
 XCMP vdd vss vdd_logic out vthr vcmp pd pd_b ovr muna_comparator
 
@@ -62,5 +62,9 @@ CWVPARK vpark vss 17f $ pin to the guard feed, 100 um
 * loaded here with the kit's deep n-well junction figures (70 aF/um2, 0.47 fF/um at 0 V), about
 * 95 fF at 0 V and 70 fF at the tail's 2 V of reverse bias.
 CWTAIL tail vss 70f
+* The extraction has no isolbox either, so the core's two isolated wells on grd (5.76 x 11.5 um
+* each, as drawn) get the kit's model here for their junction to the substrate.
+XISOS1 grd grd vss isolbox w=11.5u l=5.76u
+XISOS1D grd grd vss isolbox w=11.5u l=5.76u
 
 .ends muna_channel

@@ -1,6 +1,6 @@
 * muna_pin: electrode pad, its diodes to the guard, the primary protection and the park switch
 
-.subckt muna_pin vdd vss in vpark pd
+.subckt muna_pin vdd vss in vpark pd grd
 
 * bond pad over a Metal1 plate on grd
 * The plate makes the pad's capacitance follow the working potential, so a step of the solution
@@ -40,7 +40,10 @@ XDIODEVDD grd vdd dpantenna w=27.78u l=1.26u m=3 $ the kit's two stripes and the
 XRFEED vpark grd vss rppd w=0.5u l=39u $ 20 kOhm, so 5 nA moves grd by 0.1 mV
 
 * park switch, closed in power-down
-XPARKA in pd parkmid vss sg13_hv_nmos w=1u l=0.45u $ as the dummy input's off stack, 10 nA drops under 0.1 mV
+* The outer device sits in an isolated p-well on grd, so its drain on in is a junction to grd and
+* not to vss. The inner one stays in the substrate, behind the outer one's channel.
+XPARKA in pd parkmid grd sg13_hv_nmos w=1u l=0.45u $ as the dummy input's off stack, 10 nA drops under 0.1 mV
+XISOPARK grd grd vss isolbox w=4.5u l=5.9u $ device, body tap and ring with the core's margins, an estimate until drawn
 XPARKB parkmid pd vpark vss sg13_hv_nmos w=1u l=0.45u $ same as XPARKA
 
 .ends muna_pin

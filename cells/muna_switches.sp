@@ -1,14 +1,17 @@
 * muna_switches: input, dummy, reset and auto-zero switches with the integrator capacitors
 
-.subckt muna_switches vss in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h
+.subckt muna_switches vss in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h grd
 
 * S1, stacked around 10 fF so leakage first fills the middle node
-XS1A in phi1_h mid vss sg13_hv_nmos w=4u l=0.45u $ about 2 kOhm each with 1.65 V of drive, 40 ns with Cp
+* S1A sits in an isolated p-well on grd, so in holds no junction to vss. A negative zap on in then
+* finds the pin's diodes to grd before any switch drain, and the drain sees the few mV that in
+* sees against grd.
+XS1A in phi1_h mid grd sg13_hv_nmos w=4u l=0.45u $ about 2 kOhm each with 1.65 V of drive, 40 ns with Cp
 XS1B mid phi1_h sum vss sg13_hv_nmos w=4u l=0.45u $ same as XS1A
 XCM mid vss cap_cmim w=2.53u l=2.53u $ 10 fF
 
 * S1d and Cdum, drawn like S1 and the electrode
-XS1DA dumin phi1d_h midd vss sg13_hv_nmos w=4u l=0.45u $ matches XS1A
+XS1DA dumin phi1d_h midd grd sg13_hv_nmos w=4u l=0.45u $ matches XS1A, in a well of its own on grd
 XS1DB midd phi1d_h dum vss sg13_hv_nmos w=4u l=0.45u $ matches XS1B
 XCMD midd vss cap_cmim w=2.53u l=2.53u $ matches XCM
 * Cdum's bottom plates go to vcm because the electrode returns there, so the dummy island follows
@@ -25,8 +28,10 @@ XCDUM9 dumin vcm cap_cmim w=25.77u l=25.77u $ unit
 XCDUM10 dumin vcm cap_cmim w=25.77u l=25.77u $ unit
 
 * off stack on dumin, a copy of the park switch that the pin block puts from in to vpark, so dumin
-* carries the same junction leakage as in
-XPARKDA dumin vss parkmid vss sg13_hv_nmos w=1u l=0.45u $ the park switch's size, gate held off
+* carries the same junction leakage as in. Its outer device shares S1DA's well, as the park switch's
+* outer device sits in a well on grd in the pin. That well is on grd too, not vcm, so vcm carries
+* no well current.
+XPARKDA dumin vss parkmid grd sg13_hv_nmos w=1u l=0.45u $ the park switch's size, gate held off
 XPARKDB parkmid vss vcm vss sg13_hv_nmos w=1u l=0.45u $ same as XPARKDA
 
 * Cf and its replica, top plates on sum and dum

@@ -15,7 +15,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
     "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
     "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "prBoundary": (189, 4),
+    "ThickGateOx": (44, 0), "prBoundary": (189, 4),
 }
 TEXT_DATATYPE = 25
 
@@ -42,13 +42,27 @@ TOP_NET = {"D": "vss", "F": "sum", "G": "dum", "A": "azo", "L": "vss", "U": "dum
 BOTTOM_NET = {"D": "vss", "F": "int", "G": "vcm", "A": "int", "L": "int", "U": "vcm", "V": "vss"}
 
 # switch rows under the array overhang, in the block's own x (left block)
-DEVICE_X = {"s1a": 2.0, "s1b": 5.0, "s2": 8.0, "s4": 17.0}
+# S1A stands 1.83 um in from its well's inner edge on the edge side, where the right block's copy
+# holds the off stack's outer device, and S1B clears the well's ring by 0.62 um (NW.d1).
+DEVICE_X = {"s1a": 2.8, "s1b": 6.4, "s2": 9.4, "s4": 18.4}
+CAP_X = DEVICE_X["s2"] + 2.6
 BLOCK_X = 0.4
 CLOCK_Y = {"phi": -3.0, "rst": -5.0, "phi2": -7.0}
 VSS_RAIL_Y = -9.0
 WIRE = 0.3
 DEVICE_DROP = 9.0
 STRAP_DROP = DEVICE_DROP - 4.6
+
+# isolated p-well of S1A (S1DA and the off stack's outer device on the right), on grd
+# WELL_MARGIN keeps every active 0.7 um inside the ring, for nBuLay's 1.24 um (nmosi.b) and the
+# ring's 0.62 um to thick-oxide n+ (NW.d1).
+DEVICE_ACTIVE = 1.13
+WELL_MARGIN = 0.7
+RING = 1.05
+GRD_X = 1.2
+GRD_Y = -0.6
+PARK_UPPER = 4.0
+PARK_LOWER = 7.5
 
 
 class Drawing:
@@ -129,21 +143,48 @@ def switch_block(draw, ota_top):
     draw.stack(cell, x_2 + 0.98, top, "Metal1", "Metal4")
 
     # middle node to the 10 fF unit, bottom plate on vss
-    x_mid = 14.6
+    x_mid = CAP_X + 4.0
     draw.stack(cell, (x_a + x_b + 1.13) / 2, top, "Metal1", "Metal2")
     draw.hwire(cell, "Metal2", (x_a + x_b + 1.13) / 2, x_mid, top + 0.9)
     draw.vwire(cell, "Metal2", (x_a + x_b + 1.13) / 2, top, top + 0.9)
     draw.vwire(cell, "Metal2", x_mid, y_dev + 1.0, top + 0.9)
     cap = draw.pcell("cmim", w="2.53u", l="2.53u")
-    draw.place(cell, cap, 10.6, y_dev - 0.5)
+    draw.place(cell, cap, CAP_X, y_dev - 0.5)
     draw.stack(cell, x_mid, y_dev + 1.0, "Metal1", "TopMetal1")
-    draw.box(cell, "TopMetal1", 12.5, y_dev + 1.0 - 0.82, x_mid, y_dev + 1.0 + 0.82)
-    draw.box(cell, "Metal5", -0.4, y_dev - 1.1, 10.0, y_dev - 0.3)
+    draw.box(cell, "TopMetal1", CAP_X + 1.9, y_dev + 1.0 - 0.82, x_mid, y_dev + 1.0 + 0.82)
+    draw.box(cell, "Metal5", -0.4, y_dev - 1.1, CAP_X - 0.6, y_dev - 0.3)
 
     # substrate tie under the capacitor
     tap = draw.pcell("ptap1", w="0.78u", l="0.78u")
-    draw.place(cell, tap, 10.6, y_dev + 0.5)
-    draw.stack(cell, 10.99, y_dev + 0.89, "Metal1", "Metal5")
+    draw.place(cell, tap, CAP_X, y_dev + 0.5)
+    draw.stack(cell, CAP_X + 0.39, y_dev + 0.89, "Metal1", "Metal5")
+
+    # S1A's isolated well, wide enough for the off stack's outer device that the right block's
+    # copy holds beside S1DA, and deep enough to take it below the gate contact
+    left = x_a - DEVICE_ACTIVE - WELL_MARGIN
+    bottom = y_dev - PARK_UPPER - WELL_MARGIN
+    width = 2 * (DEVICE_ACTIVE + WELL_MARGIN)
+    height = PARK_UPPER + 4.0 + 2 * WELL_MARGIN
+    well = draw.pcell("isolbox", w="%.2fu" % (height + 2 * RING), l="%.2fu" % (width + 2 * RING))
+    draw.place(cell, well, left, bottom)
+    # one thick-oxide region over the well's inside, so the body tap shares the devices' oxide
+    # and the ring's n+ stays clear of it (TGO.b)
+    draw.box(cell, "ThickGateOx", left + 0.05, bottom + 0.05, left + width - 0.05, bottom + height - 0.05)
+
+    # body tap beside S1A's drain, tied to the ring on the edge side and down to the grd line
+    y_tie = y_dev + 1.39
+    draw.place(cell, tap, x_a - 1.08, y_tie - 0.39)
+    draw.stack(cell, left - 0.525, y_tie, "Activ", "Metal1")
+    draw.hwire(cell, "Metal1", left - 0.525, x_a - 0.69, y_tie)
+    draw.stack(cell, GRD_X, y_tie, "Metal1", "Metal2")
+    draw.vwire(cell, "Metal2", GRD_X, GRD_Y, y_tie, 0.2)
+
+    # more ring contacts, so no part of the ring lies 6 um beyond one (LU.d), each clear of the
+    # gate leads and the off stack's middle node that cross the ring
+    right = left + width + 0.525
+    for x, y in ((right, y_tie), (0.9, bottom - 0.525), (x_a + 1.6, bottom - 0.525)):
+        draw.stack(cell, x, y, "Activ", "Metal1")
+        draw.box(cell, "Metal1", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
     return cell, y_dev
 
 
@@ -279,7 +320,7 @@ def draw_switches(draw, ota_size, sum_x):
     park = draw.pcell("nmosHV", w="1u", l="0.45u", ng="1")
     x_park = mirror(BLOCK_X + DEVICE_X["s1a"])
     x_spine = mirror(BLOCK_X + 0.5)
-    y_upper, y_lower = y_dev - 4.0, y_dev - 7.0
+    y_upper, y_lower = y_dev - PARK_UPPER, y_dev - PARK_LOWER
     for y_device, y_gate, poly in ((y_upper, y_upper + 1.9, (y_upper + 1.0, y_upper + 2.2)),
                                    (y_lower, y_lower - 0.9, (y_lower - 1.2, y_lower - 0.18))):
         draw.place(cell, park, x_park, y_device)
@@ -305,6 +346,9 @@ def draw_switches(draw, ota_size, sum_x):
     draw.hwire(cell, "Metal2", 0.0, 2 * cx, CLOCK_Y["rst"])
     draw.hwire(cell, "Metal2", x_s4 - 1.0, 2 * cx, CLOCK_Y["phi2"])
 
+    # grd joins the two wells under the OTA, above the clock lines, crossing only the gate leads
+    draw.hwire(cell, "Metal2", BLOCK_X + GRD_X - 0.1, mirror(BLOCK_X + GRD_X - 0.1), GRD_Y)
+
     # sum and dum: Cf and Cf' tops down to mirrored runs between vss shields, under a vss Metal5
     # sheet. Cf's top plate fringes onto its own int plate, which simply counts as part of Cf, so
     # nothing on dum's side balances it.
@@ -321,7 +365,7 @@ def draw_switches(draw, ota_size, sum_x):
         draw.hwire(cell, "Metal3", sx(x_sum_block), sx(sum_x), run_y)
         draw.hwire(cell, "Metal3", sx(x_sum_block + 0.9), sx(sum_x - 0.9), ota_top + 0.95)
         draw.hwire(cell, "Metal3", sx(BLOCK_X), sx(sum_x - 0.9), ota_top + 3.35)
-        for x, y in ((12.0, ota_top + 0.95), (sum_x - 2.0, ota_top + 0.95),
+        for x, y in ((12.0 + DEVICE_X["s1b"] - 5.0, ota_top + 0.95), (sum_x - 2.0, ota_top + 0.95),
                      (5.0, ota_top + 3.35), (sum_x - 2.0, ota_top + 3.35)):
             draw.stack(cell, sx(x), y, "Metal3", "Metal5")
         draw.box(cell, "Metal5", sx(BLOCK_X), ota_top + 0.6, sx(column_x(2) - 1.2), array_y - 0.6)
@@ -390,7 +434,7 @@ def build_core(layout):
         ("Metal3", "sum", sum_pin, ota_top + 1.0), ("Metal3", "dum", 2 * cx - sum_pin, ota_top + 1.0),
         ("Metal3", "int", cx, ota_top + 1.0), ("Metal4", "azo", 2 * cx - (BLOCK_X + DEVICE_X["s4"] + 0.98), top + 2.0),
         ("Metal3", "vss", BLOCK_X + 3.0, VSS_RAIL_Y),
-        ("Metal2", "tail", cx, 66.0),
+        ("Metal2", "tail", cx, 66.0), ("Metal2", "grd", cx, GRD_Y),
     ]
     for name in ("vdd", "vbp", "vcp", "vcn", "vbn"):
         box = pins[name][1].to_dtype(layout.dbu).moved(pya.DVector(ota_x, 0))

@@ -74,7 +74,7 @@ TERMS = {
     "other": ("s2", "s4", "drivers", "comparator", "passive", "pin", "park_line"),
 }
 OUTSIDE = {"xbias": "bias", "xref": "bias", "xbuf": "buffer", "xcmp": "comparator",
-           "xdrv": "drivers", "xcout": "passive", "xpin": "pin"}
+           "xdrv": "drivers", "xcout": "passive", "xpin": "pin", "xisos1": "pin", "xisos1d": "pin"}
 ELECTRODE = {"rel": "electrode", "rvcm": "vcm_line", "rpark": "park_line"}
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 

@@ -29,7 +29,7 @@ Xdrv vdd 0 vdd_logic run phi1 phi1d rst phi2 pd pd_b phi1_h phi1d_h rst_h phi2_h
 Vcm vcm 0 {vsup/2}
 Rin in vcm 1G
 Cin in vcm 10p
-Xsw 0 in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h muna_switches
+Xsw 0 in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h vcm muna_switches
 Rsum sum vcm 100meg
 Rdum dum vcm 100meg
 Rint int vcm 100meg

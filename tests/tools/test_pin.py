@@ -64,5 +64,73 @@ class NetlistTest(unittest.TestCase):
             pin.sensed([line for line in BLOCK if not line.startswith("XRFEED")])
 
 
+ZAP_BLOCK = """XDINP in grd dpantenna w=27.78u l=1.26u m=2
+XDINN grd in dantenna w=27.78u l=1.26u m=2
+XCPAD in grd cap_cmim w=9.36u l=9.36u $ 132 fF
+XCLAMPN grd offn vss vss sg13_hv_nmos w=88u l=0.6u ng=20
+XOFFN offn vss vss rppd w=0.5u l=3.54u
+XDIODEVSS vss grd dantenna w=27.78u l=1.26u m=3
+XDIODEVDD grd vdd dpantenna w=27.78u l=1.26u m=3
+XRFEED vpark grd vss rppd w=0.5u l=39u
+XPARKA in pd parkmid grd sg13_hv_nmos w=1u l=0.45u
+XISO grd grd vss isolbox w=10u l=34u""".splitlines()
+
+CORE = ".subckt muna_core vdd vss in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h vbp vcp vcn vbn tail grd\n"
+
+
+def zap_values(senses, pad=-1.0):
+    """Currents that split a pad current of -1 A: 0.5 A through the diodes, 0.3 A through the park
+    switch's drain, 0.2 A through S1A's, and on the rails 0.6 A from vss and 0.4 A from the clamp"""
+    known = {"xdinp_0": -0.2, "xdinn_1": -0.3, "xcpad_0": 0.0, "xparka_0": -0.3, "core": -0.2,
+             "xclampn_2": 0.1, "xclampn_3": 0.3, "xdiodevss_0": 0.6, "xdiodevdd_1": 0.0,
+             "xrfeed_0": 0.0, "xrfeed_2": 0.0, "xiso_2": 0.0, "xisos1_2": 0.0, "xisos1d_2": 0.0,
+             "xisopark_2": 0.0}
+    values = {"pad": pad, "v_in": -2.1, "v_grd": -0.9}
+    values.update({probe: known[probe] for probe in senses})
+    return values
+
+
+class ZapTest(unittest.TestCase):
+    def setUp(self):
+        lines = ZAP_BLOCK + ["XISOPARK grd grd vss isolbox w=4.5u l=5.9u"] + pin.CORE_WELLS
+        self.block, self.senses = pin.zap_senses(lines)
+        self.senses["core"] = ("in", "core", "in")
+
+    def test_senses_on_in_and_on_the_rails_of_grd(self):
+        self.assertEqual(self.senses["xdinn_1"], ("in", "xdinn", "in"))
+        self.assertEqual(self.senses["xclampn_3"], ("rail", "xclampn", "vss"))
+        self.assertNotIn("xoffn_1", self.senses)
+        self.assertIn("vzap_xparka_0 in zap_xparka_0 0", self.block)
+        self.assertIn("XPARKA zap_xparka_0 pd parkmid grd sg13_hv_nmos w=1u l=0.45u", self.block)
+
+    def test_known_split(self):
+        figures = pin.zap_figures(zap_values(self.senses), self.senses)
+        self.assertAlmostEqual(figures["zap_in_diode_pct"], 50)
+        self.assertAlmostEqual(figures["zap_park_pct"], 30)
+        self.assertAlmostEqual(figures["zap_switch_pct"], 20)
+        self.assertAlmostEqual(figures["zap_vss_diode_pct"], 60)
+        self.assertAlmostEqual(figures["zap_clamp_pct"], 40)
+        self.assertAlmostEqual(figures["zap_in_v"], -2.1)
+
+    def test_unbalanced_currents_fail(self):
+        values = zap_values(self.senses)
+        values["core"] = -0.5
+        with self.assertRaises(SystemExit):
+            pin.zap_figures(values, self.senses)
+
+    def test_missing_pulse_fails(self):
+        with self.assertRaises(SystemExit):
+            pin.zap_figures(zap_values(self.senses, pad=float("nan")), self.senses)
+
+    def test_core_instance_by_port_name(self):
+        lines = pin.core_instance(CORE)
+        self.assertEqual(lines[1], "xcore vdd 0 core_in core_sum core_dum core_int core_azo vpark vdd vdd 0 0 "
+                                   "vdd vdd 0 0 core_tail grd muna_core")
+
+    def test_core_with_other_ports_fails(self):
+        with self.assertRaises(SystemExit):
+            pin.core_instance(CORE.replace(" grd", " guard"))
+
+
 if __name__ == "__main__":
     unittest.main()
