@@ -18,7 +18,10 @@ XLOG clk en rst_n en_src vdd_logic muna_logic_in
 XDUT vdd vdd_logic 0 in vcm vpark ibias out clk rst_n en zero valid ovf muna_channel
 XCOUT out 0 cap_cmim w=36.47u l=36.47u
 
-.options method=gear reltol=1e-3
+* reltol is 3e-4 here, where the other transient decks take 1e-3. At 1e-3 the 27 C figure on the
+* extracted core carried 1.66 pA of numerical error (1.67 pA against 0.01 pA at 1e-4), more than
+* the stretch row's 1 pA; at 3e-4 it read 0.17 pA for a quarter more CPU time.
+.options method=gear reltol=3e-4
 .control
 set num_threads=1
 save out vcm zero valid

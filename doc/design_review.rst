@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work, a second review of the plan followed, and a fourth
 review read the plan for the drawn core, the model and the controller flow. A later review read
 the built channel (R22 to R29), and another the plan for what follows the specification (R30 to
-R35). Each finding below is one that held. The last column names the bench, test or run that covers it,
+R35). A review of the channel in its surroundings gave R36 to R46, and a review of the plan for its
+repairs and the electrode range R47 to R51, of which R47 to R49 belong to the electrode range and
+are not built yet. Each finding below is one that held. The last column names the bench, test or run that covers it,
 or says why there is none yet.
 
 .. list-table::
@@ -191,3 +193,68 @@ or says why there is none yet.
      - minor
      - A stacked park switch from ``in`` to ``vpark``, closed in power-down from the ``vdd`` side by ``pd``, with a matched off stack on the dummy input in the core.
      - ``supply`` (our row ``powerdown_hold``, within 20 mV through a power-down with 10 nA): 0.07 to 0.09 mV in the CI run of 7ad21fa; the wake rows with the park switch (README, Results).
+   * - R36
+     - S1d's half-cycle lead over S1 left ``dum`` on Cf' alone while S1 was closed: 20 mV of ripple at 7.3 kHz spread 1 nA samples from 862 to 1122 pA, and the island's kT/C reached Cp (about 18 pA rms by calculation).
+     - serious
+     - S1 and S1d switch on the same edges wherever both switch; S1d still closes alone for the island's reset. The noise script takes its phase order from a table of the controller's switch states and stops on an order that it does not model.
+     - ``ripple`` (our row ``supply_rejection``, within 10 pA at tt): RIPPLE_CI; the planted fault ``s1d_lead`` (the lead put back) fails it with 34.6 pA (``signoff sim`` at tt on the tree of 9053c71); ``tests/tools/test_ctrl_phases.py`` holds the noise script's table to the RTL in Icarus.
+   * - R37
+     - The stretch row at 27 C missed at -2.49 pA because the bench fed ``vcm`` through 10 kOhm.
+     - serious for the row
+     - The fixture feeds ``vcm`` through 1 kOhm and ``vpark`` through 10 kOhm; the datasheet states 1 kOhm up to tens of MHz as the requirement on the chip's reference.
+     - ``zero`` (stretch row ``input_leakage_typical``): ZERO_CI; datasheet, section Connecting MUNA.
+   * - R38
+     - The reference row read the third sample less the second, mostly the drift between conversions.
+     - serious
+     - The step's effect is the stepped third sample against the third sample of the same deck without the step, run side by side; the no-step figure is printed beside it. The wire from the pad to S1 runs between ``vss`` shields, which balances the dummy island's array wiring to ``vss`` (1.05 pA between ``vpark`` shields).
+     - ``reference`` (our row ``reference_step``, within 1 pA): REF_CI.
+   * - R39
+     - An electrode other than 10 pF breaks the input error.
+     - serious
+     - Belongs to the electrode range, which is not built yet.
+     - Not covered yet; the datasheet states that every figure assumes 10 pF.
+   * - R40
+     - ``in`` held junctions to ``vss`` (the NMOS drains of S1A and the park switch), which a negative zap finds before the protection.
+     - serious
+     - S1A and the park switch's outer device sit in isolated p-wells on ``grd`` (kit isolbox); S1DA and the dummy's off stack are matched on ``grd``. The kit's rules accepted an hv NMOS in the isolbox.
+     - ``signoff run signoff/muna_core.toml`` (DRC, LVS with the bodies on ``grd``); the junctions on ``in`` listed in the datasheet, section Electrode pin and ESD; ``pin`` with a -1.33 A pulse of 10 ns (figures ``zap_*``).
+   * - R41
+     - The demo ran without its controller from a path with capitals and exited 0.
+     - serious for users
+     - The controller's image is named through a link in the demo's run folder, and the demo stops when it reads no sample.
+     - ``make demo`` from a clone at ``/tmp/CapsCheck/MUNA`` with an empty HOME read all five samples in 103 s (README, Run times).
+   * - R42
+     - The controller bench dropped ``rst_n`` once, so flops cleared by ``en`` alone passed.
+     - minor
+     - ``rst_n`` falls in both halves of every cycle of a tripping conversion, with the clock stopped high and low, as ``en`` does.
+     - ``controller``: 0 failures on the RTL; on copies, ``clear_n = en`` gave 16,286 failures (134 with the old bench) and a settle-reset flop that ignores ``rst_n`` gave 14 (0 with the old bench).
+   * - R43
+     - The Allan minimum was the last admitted averaging time on every white record.
+     - minor
+     - The tool prints ``min_at_edge`` and says when its least value is the last admitted point; the README and datasheet state the admission rule as it is run (at least 10 degrees of freedom, or tau at most an eighth of the record).
+     - ``tests/tools/test_allan.py`` (white records give 1, a record that turns up inside the range gives 0); ``allan``: ALLAN_CI.
+   * - R44
+     - ``model_agreement_zero`` compared the block run's own conversion with the channel, which the model repeats by construction.
+     - minor
+     - The row compares the second conversion after ``en`` with no current, which no parameter came from.
+     - ``model`` (our row ``model_agreement_zero``): MODEL_CI.
+   * - R45
+     - ``ripple`` read two samples at one phase, and the fixture's reference moved with ``vdd``.
+     - minor
+     - Five samples at 7.3 kHz, whose phases spread over two ripple periods, against the same deck without ripple; the reference mirror's diode hangs from a copy of ``vdd``, so ``ibias`` holds.
+     - ``ripple`` in CI (R36); ``make ripple`` at 1, 10 and 100 kHz in the datasheet.
+   * - R46
+     - The extracted clock loads were not reported, the crossing document mislabelled its netlists, the plots and README were hard to use, and the datasheet lacked what an integrator needs.
+     - minor
+     - Extracted ``phi1_h`` 14.41 fF and ``phi1d_h`` 14.59 fF in the core (README); ``doc/crossings.md`` names each run's netlist; the pattern plot marks flagged samples, the noise plot gives current density at ``in``, the layout plot names its run; the two commands stand after the results table; the datasheet's section Connecting MUNA.
+     - ``tests/tools/test_crossings.py``, ``tests/tools/test_plots.py``; the documents.
+   * - R50
+     - The noise budget used the 1 kOhm of ``vcm`` as a noise figure.
+     - serious for the noise goal
+     - The noise bench keeps MUNA's own terms (``own_pa``) apart from the reference's (``vcm_pa`` at the 1 kOhm's own 4.07 nV/sqrt(Hz)) and prints the sample noise per nV/sqrt(Hz); the datasheet states the density that each figure assumes.
+     - ``noise`` and ``tests/tools/test_noise.py``: NOISE_CI.
+   * - R51
+     - A second diode stage behind a series resistor would protect nothing, since ``grd`` sits a drop below ``vss`` in a negative zap.
+     - serious
+     - No second stage; ``in`` holds junctions to ``grd`` alone (R40).
+     - As R40.

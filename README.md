@@ -129,11 +129,11 @@ it, so its numerical error at `reltol = 1e-3` is up to 0.8 pA.
 | muna_bias | cells/muna_bias.sp | reference input opened in power-down, unit mirrors, cascode lines, `vthr` divider at 0.28 of `vdd` | about 6 uA |
 | muna_core | cells/muna_core.sp, layout/muna_core.py | the drawn core: `muna_ota` and `muna_switches` and the wires between them | |
 | muna_ota | cells/muna_ota.sp | PMOS-input folded cascode, wide-swing PMOS mirror, single-ended output; inside `muna_core` | 21 uA |
-| muna_switches | cells/muna_switches.sp | stacked S1 and S1d with 10 fF middle nodes, Cf, Cf', Cdum (returned to `vcm`), S2, S2d, C_L, C_AZ, S4, 2 pF local return on `vcm`, an off stack on the dummy input that matches the park switch, every large capacitor made of 1 pF MIM units; inside `muna_core` | 0 |
+| muna_switches | cells/muna_switches.sp | stacked S1 and S1d with 10 fF middle nodes, S1A and S1DA in isolated p-wells on `grd`, Cf, Cf', Cdum (returned to `vcm`), S2, S2d, C_L, C_AZ, S4, 2 pF local return on `vcm`, an off stack on the dummy input that matches the park switch, every large capacitor made of 1 pF MIM units; inside `muna_core` | 0 |
 | muna_drivers | cells/muna_drivers.sp | cross-coupled 1.2 V to 3.3 V shifters, each gated by `run`; `run` shifter pulled up to power-down | under 1 uA |
 | muna_buffer | cells/muna_buffer.sp | two-stage Miller follower, PMOS input, `fb` sense pin | 9 uA |
 | muna_comparator | cells/muna_comparator.sp | continuous-time comparator, `ovr` high while `out` is below `vthr` | 2 uA |
-| muna_pin | cells/muna_pin.sp | the electrode pad over a guard plate, 70 um2 diodes from `in` to the guard `grd` each way, the kit pad cell's primary protection merged on `grd`, `grd` fed from `vpark` through 20 kOhm, and the stacked park switch from `in` to `vpark` | 0 |
+| muna_pin | cells/muna_pin.sp | the electrode pad over a guard plate, 70 um2 diodes from `in` to the guard `grd` each way, the kit pad cell's primary protection merged on `grd`, `grd` fed from `vpark` through 20 kOhm and brought out for the core's wells, and the stacked park switch from `in` to `vpark` with its outer device in an isolated p-well on `grd` | 0 |
 | muna_ctrl | rtl/muna_ctrl.sv | conversion sequencer, run in ngspice under d_cosim with Icarus | 1.2 V |
 | muna_channel | cells/muna_channel.sp | the blocks, the controller, and the wiring between blocks estimated from the floorplan | |
 
@@ -212,7 +212,11 @@ its common source, which the core brings out as the port `tail`. `sum` and `dum`
 Cf' as mirror images on Metal3, each between `vss` shields and under a `vss` Metal5 sheet, with
 `int` on the centre line between them. S1 and S2 sit at the left, S1d and S2d as their mirror
 image at the right, with S4 beside S2d and the dummy input's off stack under S1d. `in` enters at
-the left edge and crosses no clock line.
+the left edge and crosses no clock line. S1A, and S1DA with the off stack's outer device, sit in
+isolated p-wells (the kit's isolbox, 5.76 by 11.5 um each, mirrored) on the guard `grd`, which
+the core brings out as a port and joins on Metal2 under the OTA, so `in` holds no junction to
+`vss`. Inside the core `phi1_h` carries 14.41 fF and `phi1d_h` 14.59 fF, `in` 0.98 fF and `grd`
+29.5 fF (extraction of the tree of 4a67199).
 
 The core's own configuration, `signoff/muna_core.toml` (kind analog), checks DRC and LVS and
 holds the core to our own row: the fall of `int` per charge into `in` against 1/Cf of one MIM
@@ -280,7 +284,7 @@ The ADC's two samples are read as `out` against `vcm` at the rising edges of `ze
 | allan | the model's 18 million conversions at tt with its noise from `.noise`, then `tools/allan.py` | `min_fa` with its 95 % bounds `min_low_fa` and `min_high_fa`, `min_tau_s`, `min_at_edge`, `floor_tau_s`, `turned_up` |
 | controller | Icarus bench of `rtl/muna_ctrl.sv` around the model, no corner | `failures`, `unknown_outputs` |
 | flow | the kit's stock OpenROAD flow on the controller, timed at the slow and fast corners | `setup_slack_ns` (clocked paths), `async_slack_ns`, `hold_slack_ns`, `route_violations` |
-| pin | `muna_pin` alone by operating points, with `in` 10 mV above and below the guard, once with the merged primary protection and once with the kit's full `sg13g2_IOPadAnalog` on the guard, and in power-down with 10 nA into `in` | `leak_pa`, `primary_na`, `primary_full_na`, `agreement_pct`, `hold_mv` |
+| pin | `muna_pin` by operating points, with `in` 10 mV above and below the guard, once with the merged primary protection and once with the kit's full `sg13g2_IOPadAnalog` on the guard, and in power-down with 10 nA into `in`; then with the core, a -1.33 A pulse of 10 ns into the pad through 1.5 kOhm | `leak_pa`, `primary_na`, `primary_full_na`, `agreement_pct`, `hold_mv`, and the pulse's split `zap_*_pct` with `zap_in_v` and `zap_grd_v` |
 | ripple | 20 mV peak on `vdd` at 7.3 kHz with 1 nA flowing for five conversions after a wake-up, and the same deck again without ripple | `worst_pa`, the largest change of a sample; `per_mv_pa`; `quiet_pa`, the first sample without ripple |
 
 In `pattern`, `gain_error_pct` is the worst error of the samples of 1 nA and above against

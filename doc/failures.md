@@ -109,3 +109,9 @@ The half-cycle lead of S1d over S1, kept in the previous work for the input erro
 
 ## The reference row read the drift between conversions
 The `reference` row took the third sample, with the 1 mV step of the solution inside it, less the second. The same deck without the step read almost the same difference, so the row measured the drift from one conversion to the next and numerical error, not the step. Measured against the same deck without the step, the step's effect read 1.08 pA at tt (`reltol = 1e-3`) and 1.05 pA (`reltol = 1e-4`), against the row's 1 pA. Saved waveforms of the two runs showed `dum`, and with it `in`, rising 9.3 uV less than the solution: the dummy island holds about 100 fF to `vss` (the wiring over the Cdum array alone 39 fF), so it follows `vcm` by 0.99, and the virtual ground follows the island. The input side, with the pad on `grd` and its wire between `vpark` shields, held about 40 fF less to `vss`, so the two sides no longer cancelled. A trial 60 fF from `dum` to `vss` raised the figure to 2.25 pA, which confirms the sign. The wire from the pad to S1 now runs between `vss` shields (50 fF, an estimate from the floorplan), which balances the island's array wiring, and the same pair of runs read 0.10 pA at tt.
+
+## Layout slips met while drawing S1A's and S1DA's wells
+The first isolbox around each switch had one contact on its ring, and DRC flagged LU.d (an n-well tie more than 6 um from a contact). Three more ring contacts, clear of the gate leads and the off stack's middle node, mended it. The kit's Activ-to-Metal1 via stack left too little Metal1 (M1.d), and each now has a 0.4 um pad. The noise script then stopped on the channel's two isolbox estimates ("belongs to no group"), and they now count with the pin. The pin bench's zap deck met "timestep too small" with a bare current source at the pad, and a 1.5 kOhm to ground pulled `in` to 0 V at rest, so the tester's 1.5 kOhm returns to `vpark`.
+
+## The 27 C figure was numerical error
+With S1A and S1DA in their wells on `grd`, `zero` at tt read 1.67 pA at `reltol = 1e-3` against the stretch row's 1 pA, where it had read 0.21 pA before. Copies of the generated deck changed one thing at a time. With the two bodies put back on `vss` in the extracted netlist it read 0.54 pA. Neither a stiffer `grd` (2 or 5 pF more to `vss`: 1.70 and 1.80 pA), nor S1A and S1DA at 3 or 2 um (1.22 and 1.52 pA), nor 200 fF from the dummy island to `grd` (1.59 pA) gave a steady trend. At `reltol = 1e-4` the same deck read 0.01 pA with the wells on `grd` and -0.36 pA with the bodies on `vss`, so the 1.66 pA was the solver's. At `reltol = 3e-4` it read 0.17 pA in 58 s of CPU against 46 s, and with `trtol = 1` at 1e-3 it stayed at 1.67 pA, while `chgtol = 1e-16` read -0.08 pA in 86 s. The `zero` deck now runs at `reltol = 3e-4`.
