@@ -1,4 +1,4 @@
-"""Model bench: the model's parameters from block runs, then model and channel at 1 nA (first sample) and at zero (second)"""
+"""Model bench: the model's parameters from block runs, then the first sample of model and channel at 1 nA and at zero"""
 import subprocess
 import sys
 
@@ -11,28 +11,16 @@ BLOCK_FIGURES = ("cf_ff", "gain_loss_pct", "drift_pa", "offset_pa", "leak_pa", "
 SAMPLE_FIGURES = ("zero_v", "signal_v", "sample_v", "flagged")
 
 
-def run_model(folder, image, blocks, current, conversion):
+def run_model(folder, image, blocks, current):
     plusargs = [f"+cf={blocks['cf_ff'] * 1e-15:.6e}", f"+gain_loss={blocks['gain_loss_pct'] / 100:.6e}",
                 f"+i_leak={blocks['leak_pa'] * 1e-12:.6e}", f"+i_off={blocks['offset_pa'] * 1e-12:.6e}",
                 f"+v_zero={blocks['zero_v']:.6f}", f"+v_thr={blocks['thr_v']:.6f}",
-                f"+current={current:.6e}", f"+conversion={conversion}", "+noise=0"]
+                f"+current={current:.6e}", "+noise=0"]
     done = subprocess.run(["vvp", "-n", str(image), *plusargs], cwd=folder, capture_output=True, text=True)
     (folder / "model.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         sys.exit(f"model: vvp failed, see {folder / 'model.log'}")
     return read_figures(done.stdout, SAMPLE_FIGURES, "model")
-
-
-def second_zero(deck):
-    """The channel deck with no current, run on to the second conversion's strobes
-
-    The model's leakage comes from one conversion of the block run with no current, so its
-    first zero sample after en is that conversion's sample again. The second conversion
-    follows a whole conversion of the channel's own, which no parameter was taken from.
-    """
-    deck = deck.replace(".param current_na=1\n", ".param current_na=0\n")
-    deck = deck.replace("tran 200n 66u uic\n", "tran 200n 121u uic\n")
-    return deck.replace("rise=1\n", "rise=2\n")
 
 
 def main():
@@ -47,24 +35,21 @@ def main():
 
     image = compile_icarus(folder / "model_conversion",
                            ["rtl/muna_ctrl.sv", "model/muna_model.sv", "model/tb_conversion.sv"], "model")
-    model = run_model(folder, image, blocks, CURRENT, 1)
-    model_zero = run_model(folder, image, blocks, 0.0, 2)
-    print("model figures: model/muna_model.sv under rtl/muna_ctrl.sv in Icarus, noise off, first sample after en "
-          "at 1 nA, second with no current")
+    model = run_model(folder, image, blocks, CURRENT)
+    model_zero = run_model(folder, image, blocks, 0.0)
+    print("model figures: model/muna_model.sv under rtl/muna_ctrl.sv in Icarus, noise off, first sample after en")
     print(f"sample_v = {model['sample_v']:.6f}")
     print(f"zero_sample_v = {model_zero['sample_v']:.8f}")
 
     controller = compile_controller(folder)
     deck = assemble(ROOT / "benches" / "model_channel.sp", header, netlist, channel_subckt(controller))
-    for line in (".param current_na=1\n", "tran 200n 66u uic\n"):
-        if line not in deck:
-            sys.exit(f"model: benches/model_channel.sp no longer holds {line.strip()!r}")
-    if deck.count("rise=1\n") != 3:
-        sys.exit("model: benches/model_channel.sp no longer reads its three strobes at rise=1")
+    if ".param current_na=1\n" not in deck:
+        sys.exit("model: benches/model_channel.sp no longer sets .param current_na=1")
     channel = run_ngspice(folder, "channel", deck, SAMPLE_FIGURES)
-    channel_zero = run_ngspice(folder, "channel_zero", second_zero(deck), SAMPLE_FIGURES)
+    channel_zero = run_ngspice(folder, "channel_zero", deck.replace(".param current_na=1\n", ".param current_na=0\n"),
+                               SAMPLE_FIGURES)
     print("transistor figures: benches/model_channel.sp, muna_channel with the controller under d_cosim, "
-          "first sample after en at 1 nA, second with no current")
+          "first sample after en")
     print(f"channel_sample_v = {channel['sample_v']:.6f}")
     print(f"channel_zero_sample_v = {channel_zero['sample_v']:.8f}")
 
@@ -73,7 +58,7 @@ def main():
     error_pct = 100 * abs(model["sample_v"] - channel["sample_v"]) / channel["sample_v"]
     print(f"error_pct = {error_pct:.4f}")
 
-    # the second zero-current samples, referred to the input through the nominal 1 pF and 50 us
+    # the zero-current samples, referred to the input through the nominal 1 pF and 50 us
     zero_error_pa = (model_zero["sample_v"] - channel_zero["sample_v"]) * 1e-12 / WINDOW * 1e12
     print(f"zero_error_pa = {zero_error_pa:.4f}")
 

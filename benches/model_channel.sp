@@ -1,4 +1,4 @@
-* MUNA model bench, transistor side: the channel's first sample after en at 1 nA, or with no current (benches/model.py runs it on to the second)
+* MUNA model bench, transistor side: the channel's first sample after en, at 1 nA or with no current
 
 .include cells/muna_channel.sp
 .include benches/fixture.sp

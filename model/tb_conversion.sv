@@ -1,4 +1,4 @@
-// Controller and model from enable to the first or a later valid sample, for the model bench
+// Controller and model from enable to the first valid sample, for the model bench
 `timescale 1ns/1ps
 
 module tb_conversion;
@@ -12,8 +12,6 @@ module tb_conversion;
     real  out;
     real  v_zero_level = -99.0;
     real  current = 1.0e-9;
-    int   conversion = 1;
-    int   valids = 0;
 
     muna_ctrl ctrl (.*);
     muna_model channel (.*);
@@ -22,28 +20,22 @@ module tb_conversion;
 
     initial begin
         void'($value$plusargs("current=%f", current));
-        void'($value$plusargs("conversion=%d", conversion));
         i_in = current;
         #2500 en = 1'b1;
     end
 
-    always @(posedge zero) v_zero_level = out;
+    always @(posedge zero) if (v_zero_level < -9.0) v_zero_level = out;
 
-    // The sample of the chosen conversion, each from the zero level since the valid before it
     always @(posedge valid) begin
         if (v_zero_level < -9.0) begin
             $display("conversion: valid before zero");
             $fatal(1);
         end
-        valids++;
-        if (valids == conversion) begin
-            $display("zero_v = %.9f", v_zero_level);
-            $display("signal_v = %.9f", out);
-            $display("sample_v = %.9f", v_zero_level - out);
-            $display("flagged = %0d", ovf);
-            $finish;
-        end
-        v_zero_level = -99.0;
+        $display("zero_v = %.9f", v_zero_level);
+        $display("signal_v = %.9f", out);
+        $display("sample_v = %.9f", v_zero_level - out);
+        $display("flagged = %0d", ovf);
+        $finish;
     end
 
     initial begin

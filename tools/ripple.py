@@ -18,7 +18,9 @@ def worst_change(frequency):
     command = ["signoff", "sim", CONFIG, "ripple", "--corner", "tt", "--samples", "0"]
     environment = dict(os.environ, MUNA_RIPPLE_HZ=f"{frequency:g}")
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
-    heard = re.search(rf"^{AMPLITUDE_MV} mV at (\S+) Hz on vdd", done.stdout, re.M)
+    # the bench's own lines stay in its run folder's log, which names the frequency it ran at
+    log = ROOT / "build" / "signoff" / "muna.sim.ripple" / "spec" / "ripple" / "tt" / "command.log"
+    heard = re.search(rf"^{AMPLITUDE_MV} mV at (\S+) Hz on vdd", log.read_text() if log.exists() else "", re.M)
     label = re.search(r"^ripple (tt[^:]*): ", done.stdout, re.M)
     if not heard or not label:
         sys.exit(f"ripple: no figures at {frequency:g} Hz:\n{done.stdout}{done.stderr}")

@@ -41,13 +41,13 @@ S2 resets the 1 pF feedback capacitor Cf, and S4 ties the auto-zero capacitor's 
 | 1 | open | open | open, closed from mid-cycle | open | hold, `valid` |
 | 2 | closed | closed | closed | open | settle with reset |
 | 3 | closed | closed | closed to mid-cycle | open | settle with reset |
-| 4 | closed | closed, open from mid-cycle | open | open | settle |
+| 4 | closed | closed | open | open | settle |
 | 5 | open | open | open | open | hold, window opens |
 | 6 to 7 | open | closed | closed | closed | reset |
 | 8 | open | closed | open | closed | auto-zero |
 | 9 | open | open | open | closed | auto-zero |
-| 10 to 11 | open | open, closed from mid-cycle 11 | open | open | gap, `zero` in 11 |
-| 12 to 54 | closed | closed, open from mid-cycle 54 | open | open | integrate |
+| 10 to 11 | open | open | open | open | gap, `zero` in 11 |
+| 12 to 54 | closed | closed | open | open | integrate |
 
 The window runs from S1's opening in cycle 5 to its opening in cycle 0, exactly 50 us. While S1
 is open the electrode current charges the electrode's own capacitance, and that charge moves onto
@@ -71,15 +71,15 @@ current, so a step in the current shows in the next sample and no later one.
 | `ovf` | set with the edge into cycle 0, valid at the rising edge of `valid`, held for one conversion |
 | `en` to start of integration | 8-cycle wake reset, then cycles 5 to 11 |
 | `en` to first `valid` | about 61 us |
-| S1d against S1 | S1d opens half a cycle ahead of S1 in cycles 54 and 4 and closes half a cycle ahead of it in cycle 11 |
+| S1d against S1 | on the same edges wherever both switch; S1d closes alone for the dummy node's reset in cycles 6 to 8 |
 
 `en` low clears the controller at once, whether the clock runs or not. Its release passes two
 flops, and an 8-cycle wake reset (six cycles with every switch closed, two with S1 and S1d alone)
 leads into cycle 5, so the first window opens 10 us after `en`. `rst_n` does the same as `en`
 low. In power-down a park switch holds `in` at `vpark`, so the electrode stays at its working
-potential however much current flows, and the wake reset finds it there. S1d leads S1 by half a
-cycle where they move together, because S1d's edges kick `vcm` through the dummy capacitors and
-`vcm` must settle through its line before S1 freezes the electrode's node.
+potential however much current flows, and the wake reset finds it there. S1 and S1d switch on
+the same edges, so the dummy node never holds Cf' alone while S1 is closed, where supply ripple
+and its kT/C would reach the electrode's capacitance.
 
 ## Electrical characteristics
 
@@ -222,46 +222,69 @@ The electrode returns to the solution, which the chip's potentiostat holds at th
 potential, and MUNA takes that potential twice. `vcm` is the reference of the dummy input (Cf',
 Cdum, S2d), of the auto-zero switch S4 and of `out`, and it carries no current that depends on
 the signal. `vpark` takes the park switch's current and the leakage of the pin's guard. The ADC
-must sample `out` against `vcm`. Every figure in this datasheet assumes a source impedance of
-10 kOhm from the solution to each of `vcm` and `vpark`, as in the benches. A lower impedance on
-`vcm` helps twice: the `vcm` line's noise term (2.96 pA per sample at tt, section Noise) falls
-with the square root of it, and the input error at 27 C falls from -2.1 pA to -0.4 pA at 1 kOhm
-(a run at `reltol = 1e-4`, document "Design failures").
+must sample `out` against `vcm`. Every figure in this datasheet assumes 1 kOhm from the solution
+to `vcm` and 10 kOhm to `vpark`, as in the benches. What the chip's reference must meet is in the
+section Connecting MUNA.
 
-A step of the solution, `vcm` and `vpark` together by 1 mV against `vss` in the middle of a window
-moves that sample by between -0.11 and 0.69 pA over the three corners referred to the input (`reference`, our row, within
-1 pA). The pad sits over a plate on the guard, and the wire from the pad to the core runs between
-`vpark` shields, so their capacitance follows the solution.
+A step of the solution, `vcm` and `vpark` together by 1 mV against `vss` in the middle of a
+window moves that sample by REF_RANGE referred to the input (`reference`, our row, within 1 pA,
+against the same deck without the step). The pad sits over a plate on the guard, and the wire
+from the pad to the core runs between `vss` shields, whose 50 fF balance the dummy island's
+wiring to `vss` over the Cdum array.
 
-Supply rejection was measured at tt with 20 mV peak on `vdd` and 1 nA flowing, the ripple starting
-at zero phase as the first window's integration begins. The figure is the larger change of the
-second and third samples against a run without ripple, referred to the input (`make ripple` on
-the tree of 7decd62, extracted core).
+Supply rejection is measured with 20 mV peak on `vdd` and 1 nA flowing, the ripple starting as
+the first window's integration begins. The figure is the largest change of the first five
+samples after a wake-up against the same deck without ripple, referred to the input. At 7.3 kHz,
+which the CI run holds within 10 pA (our row `supply_rejection`), the five samples meet the
+ripple at phases 0.4 of a period apart. The fixture's 1 uA reference follows `vdd`, so the figures are
+the channel's own, and the chip's bias source adds whatever its own current does with `vdd`.
 
-| ripple on `vdd` | change of a sample | per mV of ripple |
+| ripple on `vdd` | largest change of a sample | per mV of ripple |
 |---|---|---|
-| 1 kHz | 21.9 pA | 1.10 pA |
-| 10 kHz | 40.6 pA | 2.03 pA |
-| 100 kHz | 32.0 pA | 1.60 pA |
+| 1 kHz | 0.09 pA | 0.005 pA |
+| 7.3 kHz | RIPPLE_CI | RIPPLE_CI_MV |
+| 10 kHz | 1.71 pA | 0.086 pA |
+| 100 kHz | 2.95 pA | 0.147 pA |
+
+The 7.3 kHz row is the CI run's. The others are `make ripple` on the tree of 6038f81, whose first
+sample without ripple read 986.29 pA for 1 nA.
 
 ## Electrode pin and ESD
 
 `in` is the electrode's pad. Two diodes of 70 um2 join it to a guard node `grd`, a p+ on `in` in
-an n-well on `grd` and an n+ on `in` in an isolated p-well on `grd`, so the only junctions on `in`
-besides the switches' drains go to `grd`. `grd` is fed from `vpark` through 20 kOhm and stays
-within 13 uV of it at fast and 70 C, so in operation the diodes see only the virtual ground's
-offset from `vpark` and the few mV that `in` moves while S1 is open. The pin's leakage with `in`
-10 mV from `grd` is 0.079 pA at fast and 70 C (`pin`, our row, within 1 pA).
+an n-well on `grd` and an n+ on `in` in an isolated p-well on `grd`. The NMOS switches whose
+drains sit on `in` (S1A and the park switch's outer device) are in isolated p-wells on `grd`
+too, so every junction on `in` goes to `grd`:
+
+| junction on `in` | device | other side |
+|---|---|---|
+| p+ on `in` in an n-well, 70 um2 | pin diode XDINP | `grd` |
+| n+ on `in` in an isolated p-well, 70 um2 | pin diode XDINN | `grd` |
+| n+ drain in an isolated p-well, 4 um wide | S1A, the outer device of S1 (core) | `grd` |
+| n+ drain in an isolated p-well, 1 um wide | XPARKA, the outer device of the park switch | `grd` |
+
+The pad's plate (132 fF) and the wire to the core are capacitors, not junctions. `grd` is fed
+from `vpark` through 20 kOhm and stays within 13 uV of it at fast and 70 C, so in operation these
+junctions see only the virtual ground's offset from `vpark` and the few mV that `in` moves while
+S1 is open. The pin's leakage with `in` 10 mV from `grd` is PIN_LEAK at fast and 70 C (`pin`, our
+row, within 1 pA). The dummy input's S1DA and off stack sit in a mirrored well on `grd`.
 
 A zap on the pin passes through one of the two diodes, the p+ diode for a positive zap and the n+
 diode for a negative one. On `grd` it reaches the primary protection of the kit's analog pad cell
 (`sg13g2_IOPadAnalog`), whose diodes and clamp banks carry it to `vdd` and `vss`, and the chip's
-supply clamp closes the path. The pin's rating therefore rests on the kit pad cell's primary
-protection, on the two 70 um2 diodes, which are sized like the kit cell's own, and on the chip's
-supply clamp. Compact models do not model snapback, so no zap was simulated. The switches' small
-n+ drains on `in` sit in the substrate without a series resistor. In the channel's benches the
+supply clamp closes the path. A negative zap no longer finds a switch drain one drop from `vss`:
+each drain is a junction to `grd`, behind the isolated well's own junction to the substrate. The
+pin's rating rests on the kit pad cell's primary protection, on the two 70 um2 diodes, which are
+sized like the kit cell's own, and on the chip's supply clamp. In the channel's benches the
 primary protection's clamp banks and diodes are merged into single kit devices, which leak
-within 0.007 % of the kit's full cell (`pin`, our row, within 10 %).
+within PIN_AGREE of the kit's full cell (`pin`, our row, within 10 %).
+
+The `pin` bench also drives a -1.33 A pulse of 10 ns (2 kV HBM) into the pad through 1.5 kOhm
+with the core attached and prints how the current divides. Forward conduction is modelled and
+snapback is not. The kit's antenna-diode and isolbox models are fitted in reverse bias, and in
+forward bias at amperes they put about 220 kOhm um2 in series, so `in` reads about -344 V at the
+pulse's end. The printed split (ZAP_SPLIT) therefore compares paths inside those models and is not
+the split in silicon. It stays open in `signoff/pending`.
 
 In power-down a stacked park switch, driven from the `vdd` side, joins `in` to `vpark`. With
 10 nA flowing `in` stays within 0.09 mV of `vpark` (`supply`, our row, within 20 mV), so the
@@ -288,7 +311,7 @@ the extracted core and the fixture that feeds `vcm` through 1 kOhm and `vpark` t
 Every figure assumes an electrode of 1 GOhm and 10 pF in parallel from `in` to the solution,
 which the benches hold at the working potential. The pad is the kit's 80 um bond pad over a
 Metal1 plate on the guard, 132 fF from `in` to `grd`, and the wire from the pad to S1 adds 50 fF
-to `vpark` (estimated from the floorplan). No other electrode was run.
+to `vss` (estimated from the floorplan). No other electrode was run.
 
 ### References
 
@@ -304,8 +327,9 @@ to `vpark` (estimated from the floorplan). No other electrode was run.
 
 S1d, S2d and S4 dump charge into `vcm` at their edges, so the reference must present at most
 1 kOhm up to tens of MHz, where that charge arrives. The fixture's resistor is ideal at every
-frequency. With 10 kOhm on `vcm` the input error at 27 C read -2.49 pA (CI run), and with 1 kOhm
-it reads 0.21 pA (`zero` on 59ba9c8, tt), within the 1 pA stretch row.
+frequency. With 10 kOhm on `vcm` the input error at 27 C read -2.49 pA (the CI run of 7ad21fa),
+and with 1 kOhm it reads ZERO_TT (the CI run, section Electrical characteristics), within the
+1 pA stretch row.
 
 Every noise figure takes the noise of `vcm` against the solution to be that of the fixture's
 1 kOhm, 4.07 nV/sqrt(Hz). A reference with another density adds its own term in quadrature to
@@ -313,9 +337,8 @@ MUNA's own 8.58 pA rms at tt. For example, 20 nV/sqrt(Hz) that is white from 10 
 falls off outside that band adds 20 x 0.1945 = 3.9 pA rms. Note that a change of `vcm` against the
 solution is a real step of the electrode's potential, so it reads as Cp x dV in the window where
 it happens, about 200 pA per mV with 10 pF. That figure follows from the electrode's capacitance
-and was not run as a bench. A step of the solution together with `vcm` and `vpark` by 1 mV moved
-a sample by 1.00 pA at tt, -0.18 pA at slow and 1.29 pA at fast (`reference` on 59ba9c8), so the
-row's 1 pA was missed at tt and fast with the 1 kOhm fixture.
+and was not run as a bench. A step of the solution together with `vcm` and `vpark` by 1 mV is
+the `reference` row (section References and supply rejection).
 
 `vpark` carries the parked electrode's current and the guard's leakage, and the pin's leakage row
 holds only with `in` within 10 mV of the guard, so `vpark` must stay within 10 mV of `vcm`. Both

@@ -45,7 +45,7 @@ the gain error row at tt holds with it (above). A larger C_AZ would buy the shar
 
 | row | limit | budget | terms | simulated |
 |---|---|---|---|---|
-| input error at 70 C, input at mid-rail | 10 pA | 5 pA | the virtual ground's offset from the solution across the electrode's 1 GOhm (1 pA per mV); S1d's edges kicking `vcm` through its 10 kOhm line as S1 freezes `in` (up to -1.8 pA at tt); S1 and S1d charge left unequal on the two OTA inputs; junction leakage on `in` (the switches, the park switch, the pin's diodes at a few mV) and `sum` less the dummy's matched leakage | -2.66 pA, tt at 70 C |
+| input error at 70 C, input at mid-rail | 10 pA | 5 pA | the virtual ground's offset from the solution across the electrode's 1 GOhm (1 pA per mV); S1 and S1d charge left unequal on the two OTA inputs; junction leakage on `in` (S1A, the park switch and the pin's diodes, all to `grd` at a few mV) and `sum` less the dummy's matched leakage | ZERO70_CI |
 | residual offset, 3 sigma, tt and fast | 10 pA | 8 pA | mean: the terms above; spread: the OTA's offset, 0.93 mV sigma from its block bench, across 1 GOhm (0.93 pA), and S1 against S1d injection | -6.14 pA at fast (mean -2.75 pA, sigma 1.13 pA) |
 | input error at 27 C, tt (stretch) | 1 pA | none set | as for 70 C | -2.49 pA, missed and open |
 
