@@ -197,17 +197,17 @@ or says why there is none yet.
      - S1d's half-cycle lead over S1 left ``dum`` on Cf' alone while S1 was closed: 20 mV of ripple at 7.3 kHz spread 1 nA samples from 862 to 1122 pA, and the island's kT/C reached Cp (about 18 pA rms by calculation).
      - serious
      - S1 and S1d switch on the same edges wherever both switch; S1d still closes alone for the island's reset. The noise script takes its phase order from a table of the controller's switch states and stops on an order that it does not model.
-     - ``ripple`` (our row ``supply_rejection``, within 10 pA at tt): RIPPLE_CI; the planted fault ``s1d_lead`` (the lead put back) fails it with 34.6 pA (``signoff sim`` at tt on the tree of 9053c71); ``tests/tools/test_ctrl_phases.py`` holds the noise script's table to the RTL in Icarus.
+     - ``ripple`` (our row ``supply_rejection``, within 10 pA at tt): 1.04 pA in the CI run of 4a8dea0; the planted fault ``s1d_lead`` (the lead put back) fails it with 34.6 pA (``signoff sim`` at tt on the tree of 9053c71); ``tests/tools/test_ctrl_phases.py`` holds the noise script's table to the RTL in Icarus.
    * - R37
      - The stretch row at 27 C missed at -2.49 pA because the bench fed ``vcm`` through 10 kOhm.
      - serious for the row
      - The fixture feeds ``vcm`` through 1 kOhm and ``vpark`` through 10 kOhm; the datasheet states 1 kOhm up to tens of MHz as the requirement on the chip's reference.
-     - ``zero`` (stretch row ``input_leakage_typical``): ZERO_CI; datasheet, section Connecting MUNA.
+     - ``zero`` (stretch row ``input_leakage_typical``): 0.17 pA at tt in the CI run of 4a8dea0 (``reltol = 3e-4``, where ``1e-3`` carried 1.7 pA of numerical error); datasheet, section Connecting MUNA.
    * - R38
      - The reference row read the third sample less the second, mostly the drift between conversions.
      - serious
      - The step's effect is the stepped third sample against the third sample of the same deck without the step, run side by side; the no-step figure is printed beside it. The wire from the pad to S1 runs between ``vss`` shields, which balances the dummy island's array wiring to ``vss`` (1.05 pA between ``vpark`` shields).
-     - ``reference`` (our row ``reference_step``, within 1 pA): REF_CI.
+     - ``reference`` (our row ``reference_step``, within 1 pA): -0.11 to 0.29 pA over the three corners in the CI run of 4a8dea0, the no-step third sample printed as ``quiet_pa``.
    * - R39
      - An electrode other than 10 pF breaks the input error.
      - serious
@@ -232,7 +232,7 @@ or says why there is none yet.
      - The Allan minimum was the last admitted averaging time on every white record.
      - minor
      - The tool prints ``min_at_edge`` and says when its least value is the last admitted point; the README and datasheet state the admission rule as it is run (at least 10 degrees of freedom, or tau at most an eighth of the record).
-     - ``tests/tools/test_allan.py`` (white records give 1, a record that turns up inside the range gives 0); ``allan``: ALLAN_CI.
+     - ``tests/tools/test_allan.py`` (white records give 1, a record that turns up inside the range gives 0); ``allan``: 6.64 fA at 115 s with ``min_at_edge = 1`` in the CI run of 4a8dea0.
    * - R44
      - ``model_agreement_zero`` compared the block run's own conversion with the channel, which the model repeats by construction.
      - minor
@@ -252,7 +252,7 @@ or says why there is none yet.
      - The noise budget used the 1 kOhm of ``vcm`` as a noise figure.
      - serious for the noise goal
      - The noise bench keeps MUNA's own terms (``own_pa``) apart from the reference's (``vcm_pa`` at the 1 kOhm's own 4.07 nV/sqrt(Hz)) and prints the sample noise per nV/sqrt(Hz); the datasheet states the density that each figure assumes.
-     - ``noise`` and ``tests/tools/test_noise.py``: NOISE_CI.
+     - ``noise`` and ``tests/tools/test_noise.py``: 8.56 pA of MUNA's own and 1.36 pA of the line at tt, 0.334 pA per nV/sqrt(Hz) (the CI run's ``allan`` bench, which repeats the estimate).
    * - R51
      - A second diode stage behind a series resistor would protect nothing, since ``grd`` sits a drop below ``vss`` in a negative zap.
      - serious

@@ -83,46 +83,47 @@ and its kT/C would reach the electrode's capacitance.
 
 ## Electrical characteristics
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 7ad21fa with an empty
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 4a8dea0 with an empty
 HOME (the "CI run" in the source column), unless the source names another run. "Extracted" means
 that the drawn core (OTA and switch network) is its extracted layout, with the bias, drivers,
 buffer, comparator and pin as schematics and wire loads estimated from the floorplan. "Model"
 means `model/muna_model.sv`. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, high R and
 C) and fast (ff, 3.6 V, 70 C, low R and C). A dash marks a corner where the row is not run. The
-figures assume 10 kOhm from the solution to each of `vcm` and `vpark` (section References).
+figures assume 1 kOhm from the solution to `vcm` and 10 kOhm to `vpark` (section References).
 
 | parameter | condition | tt | slow | fast | limit | source |
 |---|---|---|---|---|---|---|
 | supply current, active | 1 nA, one conversion, 1 uA reference included | 38.2 uA | - | - | at most 100 uA | CI run, `supply`, extracted |
 | supply current, power-down | `en` low, reference left on | - | - | 1.09 nA | at most 100 nA | CI run, `supply`, extracted |
-| supply current, power-down, `vdd_logic` at 0 | our row | - | - | 1.47 nA | at most 100 nA | CI run, `supply_dead_logic`, extracted |
-| `in` against `vpark` in power-down | 10 nA flowing, our row | 0.073 mV | 0.090 mV | 0.068 mV | at most 20 mV | CI run, `supply`, extracted |
+| supply current, power-down, `vdd_logic` at 0 | our row | - | - | 1.50 nA | at most 100 nA | CI run, `supply_dead_logic`, extracted |
+| `in` against `vpark` in power-down | 10 nA flowing, our row | 0.064 mV | 0.076 mV | 0.061 mV | at most 20 mV | CI run, `supply`, extracted |
 | integration start after `en` | worse of two `en` phases | 16.99 us | 16.99 us | 16.99 us | at most 20 us | CI run, `wake`, extracted |
 | integration start after `en`, clock 0.95 MHz | `en` 10 ns after a rising edge, our row | 17.89 us | 17.89 us | 17.89 us | at most 20 us | CI run, `wake`, extracted |
 | first sample valid after `en` | 1 nA | 60.99 us | 60.99 us | 60.99 us | at most 80 us | CI run, `wake`, extracted |
-| first sample error | 1 nA, against the third sample | 0.077 % | 0.084 % | 0.099 % | at most 1 % | CI run, `wake`, extracted |
-| input error, 70 C | no current, input at mid-rail | -2.66 pA | -1.11 pA | -2.48 pA | within 10 pA | CI run, `zero`, extracted |
-| input error, 27 C | no current, stretch row | -2.49 pA | - | - | within 1 pA (missed, open) | CI run, `zero`, extracted |
-| residual offset, 3 sigma of 20 mismatch samples | mean less and plus 3 sigma | -5.30 to 1.59 pA | - | -6.14 to 0.64 pA | within 10 pA | CI run, `zero`, extracted |
-| reference step | 1 mV of the solution, `vcm` and `vpark` inside a window, our row | 0.69 pA | -0.11 pA | 0.14 pA | within 1 pA | CI run, `reference`, extracted |
-| pin leakage | `in` 10 mV from the guard, our row | - | - | 0.079 pA | within 1 pA | CI run, `pin`, schematic pin |
-| endpoint nonlinearity | 100 pA to 10 nA, one conversion a level | 0.0114 % | 0.0106 % | 0.0110 % | at most 0.5 % of 0.5 V | CI run, `inl`, extracted |
-| worst sample error over the pattern | 1 nA and above, against I x 50 us / 1 pF | 1.50 % | 10.32 % | 9.20 % | 2 % at tt, 15 % | CI run, `pattern`, extracted |
-| low-current error | 10 pA and 100 pA samples, our row | 3.43 pA | - | - | within 10 pA | CI run, `pattern`, extracted |
-| full scale above the trip level | 10 nA, least distance of `out` above `vthr`, our row | 230 mV | - | - | at least 0 | CI run, `full_scale`, extracted |
-| integrator loop phase margin | worst of seven switch configurations | 70.9 deg | 72.1 deg | 70.2 deg | at least 60 deg | CI run, `loop`, extracted |
+| first sample error | 1 nA, against the third sample | 0.0013 % | 0.0091 % | 0.030 % | at most 1 % | CI run, `wake`, extracted |
+| input error, 70 C | no current, input at mid-rail | 0.14 pA | -0.12 pA | 1.47 pA | within 10 pA | CI run, `zero` (`reltol = 3e-4`), extracted |
+| input error, 27 C | no current, stretch row | 0.17 pA | - | - | within 1 pA | CI run, `zero` (`reltol = 3e-4`), extracted |
+| residual offset, 3 sigma of 20 mismatch samples | mean less and plus 3 sigma | -3.11 to 3.06 pA | - | -2.28 to 4.86 pA | within 10 pA | CI run, `zero`, extracted |
+| reference step | 1 mV of the solution, `vcm` and `vpark` inside a window, against the same deck without it, our row | 0.055 pA | -0.11 pA | 0.29 pA | within 1 pA | CI run, `reference`, extracted |
+| pin leakage | `in` 10 mV from the guard, our row | - | - | -0.077 pA | within 1 pA | CI run, `pin`, schematic pin |
+| supply rejection | 20 mV at 7.3 kHz on `vdd`, 1 nA, largest change of five samples, our row | 1.04 pA | - | - | at most 10 pA | CI run, `ripple`, extracted |
+| endpoint nonlinearity | 100 pA to 10 nA, one conversion a level | 0.0078 % | 0.0031 % | 0.0054 % | at most 0.5 % of 0.5 V | CI run, `inl`, extracted |
+| worst sample error over the pattern | 1 nA and above, against I x 50 us / 1 pF | 1.47 % | 10.27 % | 9.45 % | 2 % at tt, 15 % | CI run, `pattern`, extracted |
+| low-current error | 10 pA and 100 pA samples, our row | 0.84 pA | - | - | within 10 pA | CI run, `pattern`, extracted |
+| full scale above the trip level | 10 nA, least distance of `out` above `vthr`, our row | 232 mV | - | - | at least 0 | CI run, `full_scale`, extracted |
+| integrator loop phase margin | worst of seven switch configurations | 75.9 deg | 76.7 deg | 75.0 deg | at least 60 deg | CI run, `loop`, extracted |
 | OTA gain at 1 Hz | our row | 95.6 dB | 94.9 dB | 96.1 dB | at least 70 dB | CI run, `loop`, extracted |
 | buffer phase margin | 2 pF load | 86.7 deg | 97.7 deg | 74.4 deg | at least 60 deg | CI run, `buffer`, schematic buffer |
-| core charge gain against 1/Cf | our row, core alone | -0.269 % | -0.249 % | -0.294 % | within 0.5 % | CI run, `core` in the core's configuration, extracted |
+| core charge gain against 1/Cf | our row, core alone | -0.226 % | -0.216 % | -0.231 % | within 0.5 % | CI run, `core` in the core's configuration, extracted |
 | Cf, one MIM unit | | 1000 fF | 1100 fF | 901 fF | none | CI run, `model` block run |
-| model against transistors | first 1 nA sample after `en` | 0.51 % | 0.33 % | 0.59 % | at most 2 % | CI run, `model`: model (noise off) and extracted channel |
-| model against transistors | second sample after `en`, no current, our row | -0.19 pA | - | - | within 1 pA | `signoff sim signoff/muna.toml model --corner tt`, extracted, tree of 1799eb9 with this row's second sample (the CI run read the first: 0.48, 0.24 and -0.11 pA) |
-| white noise per sample | referred to the input through 1 pF and 50 us | 9.11 pA rms | 8.64 pA rms | 9.91 pA rms | none (9 pA budget at tt) | estimate from `.noise`: `signoff sim signoff/muna.toml noise` at each corner, tree of 17e8bbd, extracted; tt also in the CI run, `allan` |
-| flicker floor of the Allan deviation | sqrt(2 ln 2 K) | 4.70 fA | 4.59 fA | 4.94 fA | none | estimate from `.noise`, as above |
-| minimum Allan deviation | 18 million conversions, least value over the admitted points (below) | 6.80 fA at 115 s, the last admitted point | - | - | at most 100 fA, stretch | CI run, `allan`, model |
+| model against transistors | first 1 nA sample after `en` | MP_TT | MP_SLOW | MP_FAST | at most 2 % | CI run, `model`: model (noise off) and extracted channel |
+| block run against the channel | first sample after `en`, no current, our row | MZ_TT | MZ_SLOW | MZ_FAST | within 1 pA | CI run, `model`: the block run's conversion, which the model repeats, and the extracted channel |
+| white noise per sample | referred to the input through 1 pF and 50 us, MUNA's own terms and the 1 kOhm `vcm` line | 8.69 pA rms | - | - | none (9 pA budget at tt) | estimate from `.noise`: CI run, `allan`; `signoff sim signoff/muna.toml noise --corner tt` on b5d492d gives 8.58 pA of MUNA's own |
+| flicker floor of the Allan deviation | sqrt(2 ln 2 K) | 4.70 fA | 4.59 fA | 4.94 fA | none | estimate from `.noise`: tt in the CI run, `allan`; slow and fast from `signoff sim signoff/muna.toml noise` on the tree of 17e8bbd |
+| minimum Allan deviation | 18 million conversions, least value over the admitted points (below) | 6.64 fA at 115 s, the last admitted point | - | - | at most 100 fA, stretch | CI run, `allan`, model |
 | overrange trip below the zero level | `vthr` against the zero level | 0.725 V | 0.659 V | 0.791 V | none | CI run, `model` block run |
 | controller bench | failed checks, unknown outputs | 0, 0 | - | - | 0 | CI run, `controller`, RTL and model in Icarus |
-| controller flow | clocked setup, asynchronous bound and hold slack, 5 % derate; route violations | 18.8 ns, 8.66 ns, 0.105 ns; 0 | - | - | at least 0; 0 | CI run, `flow`, routed netlist timed at the kit's slow and fast corners |
+| controller flow | clocked setup, asynchronous bound and hold slack, 5 % derate; route violations | 18.8 ns, 8.89 ns, 0.103 ns; 0 | - | - | at least 0; 0 | CI run, `flow`, routed netlist timed at the kit's slow and fast corners |
 
 The pattern's error at the slow and fast corners is mostly the MIM corner, which moves Cf by 10 %
 (1100 fF and 901 fF above). A system that calibrates the gain once, with a known current, removes
@@ -136,10 +137,12 @@ The noise per sample is an estimate from `.noise`, because ngspice has no period
 analysis. Each level that a switch freezes is taken from a `.noise` run of the switch
 configuration that holds just before that switch opens, and the levels are combined as the
 zero-minus-signal difference combines them. The terms at tt are the dummy node's two resets moved
-by the electrode capacitance (5.78 pA), the OTA and bias (4.95 pA, mostly frozen on the electrode
-capacitance as S1 opens), the buffer at both samples (3.46 pA), the `vcm` line's 10 kOhm
-(2.96 pA), kT/C on the electrode capacitance as S1 opens (1.90 pA) and the other switches, the
-pin, the drivers and the MIM plates (0.87 pA), 9.11 pA rms in all. The document "Error budget"
+by the electrode capacitance (5.77 pA), the OTA and bias (4.90 pA, mostly frozen on the electrode
+capacitance as S1 opens), the buffer at both samples (3.46 pA), kT/C on the electrode capacitance
+as S1 opens (1.86 pA) and the other switches, the pin, the drivers and the MIM plates (0.73 pA),
+8.56 pA rms of MUNA's own. The fixture's 1 kOhm `vcm` line adds 1.36 pA (0.334 pA per
+nV/sqrt(Hz), section Connecting MUNA), 8.67 pA rms in all (the CI run's `allan` bench, which
+repeats the estimate at tt). The document "Error budget"
 holds the method, the band and every term at each corner.
 
 The plot below gives the current noise density referred to `in` in the integrate configuration,
@@ -154,8 +157,8 @@ the deck and not to the channel.
 The amplifier's flicker noise does not cancel entirely. `in` follows the virtual ground, so the
 OTA's input-referred density, 3.99 uV/sqrt(Hz) at 1 Hz at tt, drives a real current through the
 electrode's 1 GOhm, with a spectrum of K / f (K = 1.6e-29 A^2). Its Allan deviation is flat at
-4.70 fA. The white noise alone averages as 9.11 pA x sqrt(55 us / tau), 68 fA at 1 s, and meets
-the flicker floor near 206 s.
+4.70 fA. The white noise alone averages as 8.67 pA x sqrt(55 us / tau), 64 fA at 1 s, and meets
+the flicker floor near 187 s (the CI run's `allan` bench).
 
 The Allan curve below is the model's: 18 million conversions (990 s of input) with the white
 noise and the 1/f current of the tt estimate, stepped once a conversion and measured by
@@ -163,24 +166,24 @@ noise and the 1/f current of the tt estimate, stepped once a conversion and meas
 the least value when its estimate has at least 10 degrees of freedom or when its average of m
 samples satisfies 8 m <= N in the record of N samples. That admits every point up to 115 s
 (2^21 conversions) and leaves out the last one plotted, at 231 s, which has about 4 degrees of
-freedom. The least admitted value is 6.80 fA at 115 s (bounds 4.80 to 11.67 fA). It is the last
+freedom. The least admitted value is 6.64 fA at 115 s (bounds 4.69 to 11.39 fA, the CI run). It is the last
 admitted point, which the tool reports as `min_at_edge = 1`, so it is an upper bound on the floor
 and not a minimum where the curve turns up. The curve flattens into the flicker floor of 4.70 fA
-near 140 s, and it does not turn up within the record, because the model holds no drift term. Drift of the
+near 128 s, and it does not turn up within the record, because the model holds no drift term. Drift of the
 electrode, the reference or the temperature will set where a real system's curve turns up.
 
 ![Allan deviation of the model's record](allan.png)
 
 ## Transfer and pattern
 
-The transfer is linear within 0.012 % of 0.5 V from 100 pA to 10 nA at every corner, each level
+The transfer is linear within 0.008 % of 0.5 V from 100 pA to 10 nA at every corner, each level
 read from the first sample after its step. The gain follows Cf, whose MIM corner moves it by 10 %.
 
 ![Transfer and nonlinearity](transfer.png)
 
 The pattern steps the current across the range and beyond it, with a power-down and wake-up
-inside. Every in-range sample of 1 nA and above is within 1.50 % of I x 50 us / 1 pF at tt, and
-the 10 pA and 100 pA samples within 3.43 pA. The 30 nA and 20 nA samples are flagged by `ovf`.
+inside. Every in-range sample of 1 nA and above is within 1.47 % of I x 50 us / 1 pF at tt, and
+the 10 pA and 100 pA samples within 0.84 pA. The 30 nA and 20 nA samples are flagged by `ovf`.
 They are marked x on their own and the curve of the other samples is broken there, because a
 flagged sample is no reading of the current.
 
@@ -189,9 +192,9 @@ flagged sample is no reading of the current.
 ## Wake-up
 
 In power-down the park switch holds `in` at `vpark`, so the electrode current flows into `vpark`
-and the electrode stays at its working potential: with 10 nA, `in` stays within 0.09 mV of
+and the electrode stays at its working potential: with 10 nA, `in` stays within 0.08 mV of
 `vpark` at every corner. The wake reset then starts from a held electrode, and the first 1 nA
-sample after `en` reads within 0.099 % of the settled sample at every corner (CI run of 7ad21fa,
+sample after `en` reads within 0.030 % of the settled sample at every corner (the CI run,
 `wake`, extracted core). The first sample is valid 61 us after `en`, and integration starts
 17.0 us after `en`, or 17.9 us with the clock 5 % slow.
 
@@ -294,7 +297,7 @@ electrode sits at its working potential rather than a diode drop away.
 
 `en` low clears the controller at once, which opens every switch, clamps the bias lines and opens the `ibias`
 path, and the park switch joins `in` to `vpark`. The supply current falls to 1.09 nA at 3.6 V,
-70 C and the fast corner, most of it the pad protection's leakage, and to 1.47 nA if `vdd_logic`
+70 C and the fast corner, most of it the pad protection's leakage, and to 1.50 nA if `vdd_logic`
 is also removed, because the `run` level shifter is pulled up to power-down. The 1 uA reference
 at `ibias` may stay on.
 
@@ -303,8 +306,9 @@ at `ibias` may stay on.
 The chip around MUNA provides the electrode, two references, the bias current, the clock and
 the supplies, and takes its samples from `out`. Each figure below names its run. "On 59ba9c8"
 means `signoff sim signoff/muna.toml BENCH --corner CORNER` on the tree of commit 59ba9c8, with
-the extracted core and the fixture that feeds `vcm` through 1 kOhm and `vpark` through 10 kOhm. The CI run of 7ad21fa (section Electrical characteristics) still had
-10 kOhm on `vcm`.
+the extracted core and the fixture that feeds `vcm` through 1 kOhm and `vpark` through 10 kOhm,
+before S1A's well and the `in` wire's `vss` shields. The CI run (section Electrical
+characteristics) is of commit 4a8dea0.
 
 ### Electrode and pad
 
@@ -319,7 +323,7 @@ to `vss` (estimated from the floorplan). No other electrode was run.
 |---|---|---|
 | source impedance of `vcm` | at most 1 kOhm, up to tens of MHz | every channel bench on 59ba9c8 (1 kOhm) |
 | source impedance of `vpark` | 10 kOhm was run | every channel bench on 59ba9c8 |
-| `vcm` and `vpark` against each other | within 10 mV | `pin` in the CI run, `in` 10 mV from the guard: 0.079 pA at fast |
+| `vcm` and `vpark` against each other | within 10 mV | `pin` in the CI run, `in` 10 mV from the guard: -0.077 pA at fast |
 | level of `vcm` and `vpark` | `vdd`/2 exactly (1.5 V at 3.0 V, 1.65 V at 3.3 V, 1.8 V at 3.6 V) | every bench, and every run of "Crossing runs" |
 | noise of `vcm` against the solution, about 10 kHz to 1 MHz | 4.07 nV/sqrt(Hz) assumed by every noise figure | `noise` on 59ba9c8, tt |
 | sample noise per nV/sqrt(Hz) of `vcm`, white from 10 kHz to 1 MHz only | 0.1945 pA rms | `noise` on 59ba9c8, tt, `vcm_band_pa_per_nv` |
@@ -409,7 +413,7 @@ In every transient channel bench, `vdd_logic` is present from the start, `vdd` r
 its corner value in 1 us with `en` low and the clock running, the 1 uA source comes up with
 `vdd`, and `en` rises at 2.5 us, 1.5 us after `vdd` has arrived. `rst_n` stays high throughout.
 With `vdd` up, `vdd_logic` at 0 and `en` driven high from an unpowered cell, the channel stays in
-power-down at 1.47 nA (`supply_dead_logic`, CI run, fast). A `vdd_logic` that rises after `vdd` was not run otherwise, so `en` must be held low
+power-down at 1.50 nA (`supply_dead_logic`, CI run, fast). A `vdd_logic` that rises after `vdd` was not run otherwise, so `en` must be held low
 until both supplies are up.
 
 A low `en` clears every flop of the controller at once, because the asynchronous clear is
@@ -421,16 +425,16 @@ while `vdd_logic` comes up, and it may be tied high, as in the benches.
 The core (OTA and switch network) is drawn by `layout/muna_core.py` and measures 165.6 um by
 270.1 um (0.045 mm2), most of it 36 MIM units of 1 pF. Cf and Cf' sit side by side in one
 interleaved array with C_AZ, C_L, Cdum (its bottom plates on `vcm`) and the `vcm` capacitor, and
-the OTA's input pair is a common-centroid array of 16 fingers. The core passes the kit's DRC and
-LVS in the CI run of 7ad21fa. Its extracted parasitics at tt, from `signoff extract` on the tree
-of b994bca (Magic, the same layout less the `tail` label), are 2.83 fF from `sum` to `int` and
-0.71 fF from `dum` to `int`, 32.7 fF on `azo`, and 19.2 and 21.4 fF of wiring from `sum` and `dum`
-to ground, within the plan's 30 fF. The pin block and the other blocks are not drawn yet.
+the OTA's input pair is a common-centroid array of 16 fingers. S1A and S1DA, with the dummy's off
+stack, sit in mirrored isolated p-wells on `grd`. The core passes the kit's DRC and LVS in the CI
+run. Its extracted parasitics at tt, in the CI run's netlists, are 2.83 fF from `sum` to `int` and
+0.71 fF from `dum` to `int`, 32.3 fF from `azo` to `vss`, 15.9 fF of wiring from each of `sum` and
+`dum` to `vss`, 14.4 fF on `phi1_h` and 14.6 fF on `phi1d_h`, and 29.5 fF on `grd`. The pin block and the other blocks are not drawn yet.
 
 ![Core layout](layout.png)
 
 ## Plots
 
 The plots are made by `make plots RUN='the run'` (`tools/plots.py`) from a sign-off run's
-folders. Those above name the CI run of 7ad21fa in their titles, and the layout picture is made
-by `make layout`.
+folders. Those above name the CI run of 4a8dea0 in their titles, and the layout picture is made
+by `make layout RUN='the run'`.
