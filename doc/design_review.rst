@@ -237,7 +237,7 @@ or says why there is none yet.
      - ``model_agreement_zero`` compared the block run's own conversion with the channel, which the model repeats by construction.
      - minor
      - The row is reworded as what it checks: the block run's zero-current conversion, which the model repeats, against the channel's first conversion under the controller. Compared on the second conversion, which no parameter came from, it read -1.14 pA at slow against 1 pA, because the model holds one leakage for every conversion.
-     - ``model`` (our row ``model_agreement_zero``): MODEL_CI; the second-conversion comparison in the CI run of 6038f81 ("Design failures").
+     - ``model`` (our row ``model_agreement_zero``): 0.16, -1.16 and 1.01 pA at tt, slow and fast in the CI run of 4a8dea0, missed and open in ``signoff/pending`` since the switch wells moved onto ``grd``; the second-conversion comparison in the CI run of 6038f81 ("Design failures").
    * - R45
      - ``ripple`` read two samples at one phase, and the fixture's reference moved with ``vdd``.
      - minor

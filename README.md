@@ -40,8 +40,10 @@ I x 50 us / Cf, 0.5 V at 10 nA.
 ## Results
 
 All figures below come from one run: `.ci/run` in a clean clone of commit 4a8dea0 with an empty
-HOME on 2026-12-23, whose `make test` ran `signoff run signoff/muna_core.toml` and
-`signoff run signoff/muna.toml`, both ending SIGNOFF PASS. In every channel figure the core (OTA,
+HOME on 2026-12-23, whose `make test` ran `signoff run signoff/muna_core.toml` (SIGNOFF PASS) and
+`signoff run signoff/muna.toml`, which failed on one row of our own, `model_agreement_zero`, now
+open in `signoff/pending` (below). The run of the same tree with that pending row (commit 28fc4f5)
+is named under Run times. In every channel figure the core (OTA,
 switch network and the wires between them) is the extracted layout, and the bias, drivers,
 buffer, comparator and pin are schematics with wire loads estimated from the floorplan.
 (`signoff` labels these rows "on the schematic", because it names a run by its schematic cells;
@@ -75,8 +77,8 @@ low R and C). The fixture feeds `vcm` through 1 kOhm and `vpark` through 10 kOhm
 | integrator loop phase margin, seven configurations (loop) | at least 60 deg | 75.0 deg | fast | extracted core | met |
 | OTA open-loop gain at 1 Hz (loop, our row) | at least 70 dB | 94.9 dB | slow | extracted core | met |
 | buffer phase margin with 2 pF (buffer) | at least 60 deg | 74.4 deg | fast | schematic (no core in this bench) | met |
-| model against the transistors, first 1 nA sample (model) | at most 2 % | MODEL_PCT | MODEL_PCT_AT | model and extracted core | met |
-| block run against the channel, first sample with no current (model, our row) | within 1 pA | MODELZ | MODELZ_AT | block run and extracted core | met |
+| model against the transistors, first 1 nA sample (model) | at most 2 % | 0.24 % | slow | model and extracted core | met |
+| block run against the channel, first sample with no current (model, our row) | within 1 pA | -1.16 pA (1.01 pA at fast) | slow | block run and extracted core | missed, open in `signoff/pending` |
 | minimum Allan deviation of the model's record (allan, stretch) | at most 100 fA | 6.64 fA at 115 s, the last admitted point | tt | model | met |
 | controller bench failures (controller) | 0 | 0 | no corner | RTL and model | met |
 | unknown controller outputs from reset on (controller) | 0 | 0 | no corner | RTL and model | met |
@@ -98,11 +100,22 @@ Every planted fault was caught: the buffer's Miller capacitor at a tenth of its 
 (`controller_bench`, 534 failures), the n+ diode of the pin in the plain substrate
 (`pin_leakage`, 801 pA), S1d's half-cycle lead over S1 put back (`supply_rejection`, 32.4 pA at
 tt) and a Cdum unit typed as a dummy in the array (LVS of the core). The model's parameters from
-its block run are Cf of MODEL_PARAMS. The `allan` record's white noise read 8.686 pA against 8.686 pA from `.noise`
+its block run are Cf of 1000, 1100 and 901 fF at tt, slow and fast, a gain loss of 1.59, 1.43 and
+1.80 %, a leakage of 0.70, 0.19 and 1.66 pA (the conversion's edges included) and an offset
+current of 0.46, 0.34 and 0.60 pA. The `allan` record's white noise read 8.686 pA against 8.686 pA from `.noise`
 (`min_at_edge` 1). Its least admitted value is 6.64 fA at 115 s, which is the last admitted
 point, so it is an upper bound on the floor and not a turn-up, and the curve did not turn up. The
 20 mismatch samples of the residual offset gave a mean less and plus 3 sigma of -3.11 to 3.06 pA
 at tt and -2.28 to 4.86 pA at fast.
+
+Our row `model_agreement_zero` is open. Since S1A and S1DA sit in their wells on `grd`, the
+block run's zero-current conversion, which sets the model's leakage, reads 1.3 pA (tt) and 1.8 pA
+(fast) above the channel's first conversion when both decks run at `reltol = 1e-4`, and 0.4 pA
+at slow. With the two bodies put back on `vss` in the extracted netlist, the same pair of decks
+agreed within 0.7 pA at tt. The block run steps the switches by sources from power-up, while the
+channel wakes from power-down with its park switch closed, and the wells on `grd` make the two
+differ. Matching the block run's sequence to the channel's wake is the open work ("Design
+failures").
 
 The stretch row at 27 C is met at 0.17 pA. It had read -2.49 pA with the bench's 10 kOhm `vcm`
 line, which no chip's reference is. With 1 kOhm, and S1 and S1d on the same edges again, it read
@@ -442,38 +455,30 @@ runs").
 
 ## Run times
 
-In the run named under Results, `.ci/run` took 984 s of wall time on the eight cores of this
-machine and 5,996 s of user CPU time (72 s of system time), against a budget of 7,000 s, which is
-about 50 minutes on a 2-core machine. The first CI run of this work, on 17e8bbd, took 7,197 s and
-led to the shorter `inl` and the divider fault on `full_scale` ("Design failures", CI over its
-CPU budget). The longest deck is `pattern`, 922 us of transient with the controller under
-d_cosim, about 400 s a corner. `inl` (396 us) and the 44 `zero` runs (121 us, about 55 s each)
-follow, then `wake`, `reference`, `supply`, `model` (a block run and two channel runs a corner),
-`allan` (130 s of it the model's 18 million conversions in Icarus) and the flow. The AC benches,
-the `pin` bench, the controller bench, the core's configuration, DRC, LVS and extraction take a
-few seconds each. Every ngspice run uses one thread, and signoff runs them side by side.
-`make demo` first failed in that clone, because the demo's own header left out the kit's diode and
-bond pad models that the pin needs. With that fix (commit e8b2fa4) it ran there with the same empty
-HOME in 94 s.
+In the run named under Results (commit 4a8dea0), `.ci/run` took 934 s of wall time on the eight
+cores of this machine and 5,697 s of user CPU time (62 s of system time), against a budget of
+7,000 s, which is about 48 minutes on a 2-core machine. The run before it, on 6038f81, took
+5,651 s and failed on two slips, a planted fault whose patch had lost its header and the model
+row's second conversion ("Design failures"). This work added the `ripple` row (two 284 us decks
+at tt), a second deck to `reference` at every corner, the pin bench's pulse and `zero` at
+`reltol = 3e-4` (about a quarter more CPU on each of its 44 runs). The longest deck is still
+`pattern`, 922 us of transient with the controller under d_cosim, about 400 s a corner. `inl`
+(396 us) and the 44 `zero` runs (121 us, about 58 s each) follow, then `wake`, `reference`,
+`ripple`, `supply`, `model`, `allan` and the flow. Every ngspice run uses one thread, and signoff
+runs them side by side. `make ripple` took 6.7 minutes of wall time and 624 s of CPU.
 
-After that fix, new tests of the reference, hold, pin and ripple measurements, the pin bench's
-figures moved into a function and documents (no change to any circuit or deck), `.ci/run` ran once
-more on a clean clone of 5d6cb3b with an empty HOME: SIGNOFF PASS for both configurations, 130
-tests of the project's scripts passed, every figure identical to the run above, 949 s of wall time
-and 5,781 s of user CPU time (65 s system). `make demo` then ran in that clone with the same empty
-HOME in 90 s. The last `.ci/run`, on a clean clone of 721a9bf (after the model bench came to compile
-the model once for both of its runs, and documents), again ended SIGNOFF PASS for both
-configurations with every figure identical: 858 s of wall time and 5,204 s of user CPU time (60 s
-system), and `make demo` ran there in 89 s.
+CI_RUN3
 
-Those clones sat under lowercase paths. ngspice lowercases the image path of a `d_cosim` model, so
+Earlier clones sat under lowercase paths. ngspice lowercases the image path of a `d_cosim` model, so
 from a clone whose path held a capital letter the demo ran without its controller, drew a flat
 `out` with no samples and still exited 0. The demo now names the image through a link
 `muna_ctrl` in its run folder, as signoff does for the benches, and stops with a message when it
 reads no sample. From a clone of b52e341 at `/tmp/CapsCheck/MUNA` with an empty HOME,
 `make demo` read all five samples (1.989, 1.989, 7.957, 0.496 and 4.973 nA for 2, 2, 8, 0.5
 and 5 nA) in 103 s of wall time. With the link's name in capitals in a copy of the script, the
-same clone stopped with "no sample was read" and exit status 2 from make.
+same clone stopped with "no sample was read" and exit status 2 from make. A clone of 4a8dea0 at
+`/tmp/CapsFinal/MUNA` with an empty HOME ran `make demo` in 119 s of wall time beside the CI run
+and read all five samples (2.00, 2.00, 7.97, 0.51 and 4.98 nA).
 
 ## Use
 

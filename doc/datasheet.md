@@ -116,8 +116,8 @@ figures assume 1 kOhm from the solution to `vcm` and 10 kOhm to `vpark` (section
 | buffer phase margin | 2 pF load | 86.7 deg | 97.7 deg | 74.4 deg | at least 60 deg | CI run, `buffer`, schematic buffer |
 | core charge gain against 1/Cf | our row, core alone | -0.226 % | -0.216 % | -0.231 % | within 0.5 % | CI run, `core` in the core's configuration, extracted |
 | Cf, one MIM unit | | 1000 fF | 1100 fF | 901 fF | none | CI run, `model` block run |
-| model against transistors | first 1 nA sample after `en` | MP_TT | MP_SLOW | MP_FAST | at most 2 % | CI run, `model`: model (noise off) and extracted channel |
-| block run against the channel | first sample after `en`, no current, our row | MZ_TT | MZ_SLOW | MZ_FAST | within 1 pA | CI run, `model`: the block run's conversion, which the model repeats, and the extracted channel |
+| model against transistors | first 1 nA sample after `en` | 0.13 % | 0.24 % | 0.11 % | at most 2 % | CI run, `model`: model (noise off) and extracted channel |
+| block run against the channel | first sample after `en`, no current, our row | 0.16 pA | -1.16 pA | 1.01 pA | within 1 pA (missed at slow and fast, open) | CI run, `model`: the block run's conversion, which the model repeats, and the extracted channel |
 | white noise per sample | referred to the input through 1 pF and 50 us, MUNA's own terms and the 1 kOhm `vcm` line | 8.69 pA rms | - | - | none (9 pA budget at tt) | estimate from `.noise`: CI run, `allan`; `signoff sim signoff/muna.toml noise --corner tt` on b5d492d gives 8.58 pA of MUNA's own |
 | flicker floor of the Allan deviation | sqrt(2 ln 2 K) | 4.70 fA | 4.59 fA | 4.94 fA | none | estimate from `.noise`: tt in the CI run, `allan`; slow and fast from `signoff sim signoff/muna.toml noise` on the tree of 17e8bbd |
 | minimum Allan deviation | 18 million conversions, least value over the admitted points (below) | 6.64 fA at 115 s, the last admitted point | - | - | at most 100 fA, stretch | CI run, `allan`, model |
@@ -230,7 +230,7 @@ to `vcm` and 10 kOhm to `vpark`, as in the benches. What the chip's reference mu
 section Connecting MUNA.
 
 A step of the solution, `vcm` and `vpark` together by 1 mV against `vss` in the middle of a
-window moves that sample by REF_RANGE referred to the input (`reference`, our row, within 1 pA,
+window moves that sample by between -0.11 and 0.29 pA over the three corners referred to the input (`reference`, our row, within 1 pA,
 against the same deck without the step). The pad sits over a plate on the guard, and the wire
 from the pad to the core runs between `vss` shields, whose 50 fF balance the dummy island's
 wiring to `vss` over the Cdum array.
@@ -245,7 +245,7 @@ the channel's own, and the chip's bias source adds whatever its own current does
 | ripple on `vdd` | largest change of a sample | per mV of ripple |
 |---|---|---|
 | 1 kHz | 0.09 pA | 0.005 pA |
-| 7.3 kHz | RIPPLE_CI | RIPPLE_CI_MV |
+| 7.3 kHz | 1.04 pA | 0.052 pA |
 | 10 kHz | 1.71 pA | 0.086 pA |
 | 100 kHz | 2.95 pA | 0.147 pA |
 
@@ -269,7 +269,7 @@ too, so every junction on `in` goes to `grd`:
 The pad's plate (132 fF) and the wire to the core are capacitors, not junctions. `grd` is fed
 from `vpark` through 20 kOhm and stays within 13 uV of it at fast and 70 C, so in operation these
 junctions see only the virtual ground's offset from `vpark` and the few mV that `in` moves while
-S1 is open. The pin's leakage with `in` 10 mV from `grd` is PIN_LEAK at fast and 70 C (`pin`, our
+S1 is open. The pin's leakage with `in` 10 mV from `grd` is -0.077 pA at fast and 70 C (`pin`, our
 row, within 1 pA). The dummy input's S1DA and off stack sit in a mirrored well on `grd`.
 
 A zap on the pin passes through one of the two diodes, the p+ diode for a positive zap and the n+
@@ -280,13 +280,13 @@ each drain is a junction to `grd`, behind the isolated well's own junction to th
 pin's rating rests on the kit pad cell's primary protection, on the two 70 um2 diodes, which are
 sized like the kit cell's own, and on the chip's supply clamp. In the channel's benches the
 primary protection's clamp banks and diodes are merged into single kit devices, which leak
-within PIN_AGREE of the kit's full cell (`pin`, our row, within 10 %).
+within 0.0069 % of the kit's full cell (`pin`, our row, within 10 %).
 
 The `pin` bench also drives a -1.33 A pulse of 10 ns (2 kV HBM) into the pad through 1.5 kOhm
 with the core attached and prints how the current divides. Forward conduction is modelled and
 snapback is not. The kit's antenna-diode and isolbox models are fitted in reverse bias, and in
 forward bias at amperes they put about 220 kOhm um2 in series, so `in` reads about -344 V at the
-pulse's end. The printed split (ZAP_SPLIT) therefore compares paths inside those models and is not
+pulse's end. The printed split (in the CI run at fast: 26.6 % through the two `in` diodes, 30.7 % through the park switch's drain, 42.7 % through S1A's drain and 14.6 % on into the wells, with `grd` at -1.29 V) therefore compares paths inside those models and is not
 the split in silicon. It stays open in `signoff/pending`.
 
 In power-down a stacked park switch, driven from the `vdd` side, joins `in` to `vpark`. With
@@ -332,7 +332,7 @@ to `vss` (estimated from the floorplan). No other electrode was run.
 S1d, S2d and S4 dump charge into `vcm` at their edges, so the reference must present at most
 1 kOhm up to tens of MHz, where that charge arrives. The fixture's resistor is ideal at every
 frequency. With 10 kOhm on `vcm` the input error at 27 C read -2.49 pA (the CI run of 7ad21fa),
-and with 1 kOhm it reads ZERO_TT (the CI run, section Electrical characteristics), within the
+and with 1 kOhm it reads 0.17 pA (the CI run, section Electrical characteristics), within the
 1 pA stretch row.
 
 Every noise figure takes the noise of `vcm` against the solution to be that of the fixture's
