@@ -467,7 +467,11 @@ at tt), a second deck to `reference` at every corner, the pin bench's pulse and 
 `ripple`, `supply`, `model`, `allan` and the flow. Every ngspice run uses one thread, and signoff
 runs them side by side. `make ripple` took 6.7 minutes of wall time and 624 s of CPU.
 
-CI_RUN3
+The same tree with `model_agreement_zero` in `signoff/pending` (commit 28fc4f5) then ran
+`.ci/run` on a clean clone with an empty HOME: 178 tests of the project's scripts passed,
+`signoff/muna_core.toml` ended SIGNOFF PASS and `signoff/muna.toml` SIGNOFF OPEN with that row
+as its only open item, every figure as in the run above, exit 0, in 915 s of wall time and
+5,630 s of user CPU time (60 s system). Later commits change documents and plots only.
 
 Earlier clones sat under lowercase paths. ngspice lowercases the image path of a `d_cosim` model, so
 from a clone whose path held a capital letter the demo ran without its controller, drew a flat
