@@ -1,13 +1,16 @@
 * MUNA bench fixture: electrode, reference and logic inputs
 
-* electrode: current source with 1 GOhm and 10 pF to the solution, which the bench holds at the
+* electrode: current source with 1 GOhm and cp to the solution, which the bench holds at the
 * working potential
+* cp is 10 pF, the value that Cdum matches; a row at another electrode sets it with signoff's `at`,
+* whose .param lines come after this one.
+.param cp=10p
 * vcm takes the solution through 1 kOhm, the largest source impedance that the chip's reference may
 * have, because S1d, S2d and S4 dump charge into vcm at their edges. vpark carries only the parked
 * and guard currents and keeps 10 kOhm.
 .subckt muna_electrode in vcm vpark sol isrc
 REL in sol 1G
-CEL in sol 10p
+CEL in sol {cp}
 RVCM sol vcm 1k
 RPARK sol vpark 10k
 * the stimulus current arrives as a voltage, 1 V per nA, so each deck keeps its own PWL
