@@ -29,10 +29,10 @@ VI isrc 0 PWL(0 0 12u 0 12.001u 10 32u 10 32.001u 0)
 VSOL sol 0 {vdd/2}
 XEL in vcm vpark sol isrc muna_electrode
 XREF ibias vdd muna_reference
-XDRV vdd 0 vdd_logic run phi1 phi1d rst phi2 pd pd_b phi1_h phi1d_h rst_h phi2_h muna_drivers
+XDRV vdd 0 vdd_logic run phi1 phi1d rst rst phi2 pd pd_b phi1_h phi1d_h rst_h rstd_h phi2_h muna_drivers
 XBIAS vdd 0 ibias pd pd_b vbp vcp vcn vbn vbuf vcmp vthr muna_bias
 * no pin here, so the isolated wells sit on vpark, where the pin's feed holds the guard
-XDUT vdd 0 in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h vbp vcp vcn vbn tail vpark muna_core
+XDUT vdd 0 in sum dum int azo vcm phi1_h phi1d_h rst_h rstd_h phi2_h vbp vcp vcn vbn tail vpark muna_core
 XBUF vdd 0 azo out out vbuf muna_buffer
 XCOUT out 0 cap_cmim w=36.47u l=36.47u
 

@@ -22,9 +22,9 @@ VPHI2 phi2 0 0
 VSOL sol 0 {vdd/2}
 XEL in vcm vpark sol isrc muna_electrode
 XREF ibias vdd muna_reference
-XDRV vdd 0 vdd_logic run phi1 phi1d rst phi2 pd pd_b phi1_h phi1d_h rst_h phi2_h muna_drivers
+XDRV vdd 0 vdd_logic run phi1 phi1d rst rst phi2 pd pd_b phi1_h phi1d_h rst_h rstd_h phi2_h muna_drivers
 XBIAS vdd 0 ibias pd pd_b vbp vcp vcn vbn vbuf vcmp vthr muna_bias
-XCORE vdd 0 in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h vbp vcp vcn vbn tail grd into muna_core_open
+XCORE vdd 0 in sum dum int azo vcm phi1_h phi1d_h rst_h rstd_h phi2_h vbp vcp vcn vbn tail grd into muna_core_open
 XBUF vdd 0 azo out out vbuf muna_buffer
 XCMP vdd 0 vdd_logic out vthr vcmp pd pd_b ovr muna_comparator
 XCOUT out 0 cap_cmim w=36.47u l=36.47u
@@ -36,6 +36,7 @@ CWAZO azo 0 10f
 CWPHI1 phi1_h 0 5f
 CWPHI1D phi1d_h 0 33f
 CWRST rst_h 0 5f
+CWRSTD rstd_h 0 33f
 CWPHI2 phi2_h 0 33f
 CWVCM vcm 0 50f
 CWVPARK vpark 0 17f

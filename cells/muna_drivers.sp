@@ -15,7 +15,7 @@ XMN3 y a vss vss sg13_hv_nmos w=1u l=0.45u $ minimum, a switch gate is the load
 XMN4 y pd vss vss sg13_hv_nmos w=1u l=0.45u $ minimum
 .ends muna_shift
 
-.subckt muna_drivers vdd vss vdd_logic run phi1 phi1d rst phi2 pd pd_b phi1_h phi1d_h rst_h phi2_h
+.subckt muna_drivers vdd vss vdd_logic run phi1 phi1d rst rstd phi2 pd pd_b phi1_h phi1d_h rst_h rstd_h phi2_h
 
 * run shifter, pulled up to power-down so a dead logic supply powers down too
 XMRN pdx run vss vss sg13_hv_nmos w=3u l=0.45u $ wins easily against XMRP
@@ -29,6 +29,7 @@ XMI2N pd pd_b vss vss sg13_hv_nmos w=0.5u l=0.45u $ inverter, light load
 XS1 vdd vss vdd_logic phi1 pd phi1_h muna_shift
 XS1D vdd vss vdd_logic phi1d pd phi1d_h muna_shift
 XS2 vdd vss vdd_logic rst pd rst_h muna_shift
+XS2D vdd vss vdd_logic rstd pd rstd_h muna_shift
 XS4 vdd vss vdd_logic phi2 pd phi2_h muna_shift
 
 .ends muna_drivers

@@ -1,6 +1,6 @@
 * muna_switches: input, dummy, reset and auto-zero switches with the integrator capacitors
 
-.subckt muna_switches vss in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h grd
+.subckt muna_switches vss in sum dum int azo vcm phi1_h phi1d_h rst_h rstd_h phi2_h grd
 
 * S1, stacked around 10 fF so leakage first fills the middle node
 * S1A sits in an isolated p-well on grd, so in holds no junction to vss. A negative zap on in then
@@ -41,8 +41,9 @@ XCF sum int cap_cmim w=25.77u l=25.77u $ one unit, 1 pF, 0.5 V at 10 nA over 50 
 XCFD dum vcm cap_cmim w=25.77u l=25.77u $ one unit, matches XCF
 
 * S2 and S2d
+* S2d has a gate line of its own, because it opens half a cycle ahead of S2
 XS2 int rst_h sum vss sg13_hv_nmos w=4u l=0.45u $ low enough in series with Cp to keep the reset loop's margin
-XS2D vcm rst_h dum vss sg13_hv_nmos w=4u l=0.45u $ matches XS2 for its injection
+XS2D vcm rstd_h dum vss sg13_hv_nmos w=4u l=0.45u $ matches XS2 for its injection
 
 * local return of Cf', S2d and S4: vcm arrives through the reference's impedance (10 kOhm in the
 * electrode model), and without it vcm moved at the S1d edge where int, held by C_L, did not.

@@ -343,7 +343,8 @@ def draw_switches(draw, ota_size, sum_x):
     # clock lines under the OTA
     draw.hwire(cell, "Metal2", 0.0, BLOCK_X + DEVICE_X["s1b"] + 1.0, CLOCK_Y["phi"])
     draw.hwire(cell, "Metal2", mirror(BLOCK_X + DEVICE_X["s1b"] + 1.0), 2 * cx, CLOCK_Y["phi"])
-    draw.hwire(cell, "Metal2", 0.0, 2 * cx, CLOCK_Y["rst"])
+    draw.hwire(cell, "Metal2", 0.0, cx - 1.0, CLOCK_Y["rst"])
+    draw.hwire(cell, "Metal2", cx + 1.0, 2 * cx, CLOCK_Y["rst"])
     draw.hwire(cell, "Metal2", x_s4 - 1.0, 2 * cx, CLOCK_Y["phi2"])
 
     # grd joins the two wells under the OTA, above the clock lines, crossing only the gate leads
@@ -429,7 +430,8 @@ def build_core(layout):
     top = ota_top - STRAP_DROP
     labels = [
         ("Metal2", "in", 0.2, top), ("Metal2", "phi1_h", 0.2, CLOCK_Y["phi"]),
-        ("Metal2", "rst_h", 0.2, CLOCK_Y["rst"]), ("Metal2", "phi1d_h", 2 * cx - 0.2, CLOCK_Y["phi"]),
+        ("Metal2", "rst_h", 0.2, CLOCK_Y["rst"]), ("Metal2", "rstd_h", 2 * cx - 0.2, CLOCK_Y["rst"]),
+        ("Metal2", "phi1d_h", 2 * cx - 0.2, CLOCK_Y["phi"]),
         ("Metal2", "phi2_h", 2 * cx - 0.2, CLOCK_Y["phi2"]), ("Metal2", "vcm", 0.6, row_y(geometry["array_y"], 1) + 6),
         ("Metal3", "sum", sum_pin, ota_top + 1.0), ("Metal3", "dum", 2 * cx - sum_pin, ota_top + 1.0),
         ("Metal3", "int", cx, ota_top + 1.0), ("Metal4", "azo", 2 * cx - (BLOCK_X + DEVICE_X["s4"] + 0.98), top + 2.0),

@@ -1,9 +1,10 @@
 // Conversion sequencer for one MUNA channel, clocked at 1 MHz. A low rst_n or en clears every
 // flop at once, and the release passes a two-flop synchroniser whose second stage is run.
-// Power-up gives an 8-cycle wake reset that drops into cycle 5 of the 55-cycle conversion loop,
+// Power-up gives an 8-cycle wake reset that drops into cycle 10 of the 60-cycle conversion loop,
 // so the first sample is collected without a preceding valid strobe. Overrange is synchronised
-// and marks the conversion, and a trip early in integrate also holds rst until cycle 53. S1 and
-// S1d change on the same edges wherever both switch.
+// and marks the conversion, and a trip early in integrate also holds the resets until cycle 58.
+// S1 and S1d change on the same edges wherever both switch, and S2d always opens half a cycle
+// ahead of S2.
 
 `timescale 1ns/1ns
 
@@ -16,6 +17,7 @@ module muna_ctrl (
     output logic phi1,
     output logic phi1d,
     output wire  rst,
+    output wire  rstd,
     output logic phi2,
     output logic zero,
     output logic valid,
@@ -23,10 +25,10 @@ module muna_ctrl (
 );
 
     localparam int WakeLast     = 7;
-    localparam int WakeExit     = 5;
-    localparam int CycleLast    = 54;
-    localparam int TripFirst    = 15;
-    localparam int TripLast     = 52;
+    localparam int WakeExit     = 10;
+    localparam int CycleLast    = 59;
+    localparam int TripFirst    = 20;
+    localparam int TripLast     = 57;
 
     logic       clear_n;
     logic       release_meta;
@@ -64,8 +66,8 @@ module muna_ctrl (
 
     // Overrange windows
     // The synchronised sample used at the edge into cycle c is ovr at the end of cycle c-3,
-    // so integrate (12 to 54) arrives at the edges into 15 to 54 and 0 to 2. A trip in cycle 53
-    // or 54 would arrive after valid, so ovf also takes ovr itself at the edge into 0, where S1
+    // so integrate (17 to 59) arrives at the edges into 20 to 59 and 0 to 2. A trip in cycle 58
+    // or 59 would arrive after valid, so ovf also takes ovr itself at the edge into 0, where S1
     // opens and out holds. That flop has all of cycle 0 to settle before the ADC reads ovf at
     // valid.
     always_comb begin
@@ -76,23 +78,25 @@ module muna_ctrl (
                      && (trip || ovr_sync);
     end
 
-    // Switch decode {phi1, phi1d, rst, phi2}
+    // Switch decode {phi1, phi1d, rstd, phi2}
+    // The wake reset releases S2d and S4 after four cycles, so S1 and S1d hold Cp on the running
+    // loop for 3.5 us after S2 opens, which a large electrode needs to settle.
     always_comb begin
         switches = 4'b0000;
         if (run_next && wake_next) begin
-            switches = (cycle_next <= 6'd5) ? 4'b1111 : 4'b1100;
+            switches = (cycle_next <= 6'd3) ? 4'b1111 : 4'b1100;
         end else if (run_next) begin
             if (cycle_next == 6'd2)
                 switches = 4'b1110;
-            else if (cycle_next == 6'd3 || cycle_next == 6'd4)
+            else if (cycle_next >= 6'd3 && cycle_next <= 6'd9)
                 switches = 4'b1100;
-            else if (cycle_next == 6'd6 || cycle_next == 6'd7)
+            else if (cycle_next == 6'd11 || cycle_next == 6'd12)
                 switches = 4'b0111;
-            else if (cycle_next == 6'd8)
+            else if (cycle_next == 6'd13)
                 switches = 4'b0101;
-            else if (cycle_next == 6'd9)
+            else if (cycle_next == 6'd14)
                 switches = 4'b0001;
-            else if (cycle_next >= 6'd12)
+            else if (cycle_next >= 6'd17)
                 switches = 4'b1100;
             if (trip_next)
                 switches[1] = 1'b1;
@@ -128,19 +132,26 @@ module muna_ctrl (
         end
     end
 
-    // Settle reset stretched by half a cycle at each end
+    // Settle reset from mid-cycle 1, and S2 half a cycle behind S2d
     // S2 and S2d close at the falling edge in cycle 1, while S1 is still open, so a large
-    // sample's charge on C_L is dumped before Cp joins, and they open in mid-cycle 3. After a
-    // clipping negative current the OTA then has time to pull int back before the window opens.
+    // sample's charge on C_L is dumped before Cp joins. After a clipping negative current the OTA
+    // then has time to pull int back before the window opens. S2d opens on a rising edge and S2
+    // at the next falling edge, so the step that S2d leaves on dum reaches Cp through the closed
+    // reset loop, and the integrating loop, which is slow with a large Cp, settles only S2's own.
     logic rst_edge;
     logic rst_half;
-    assign rst = rst_edge | rst_half;
+    logic rst_tail;
+    assign rstd = rst_edge | rst_half;
+    assign rst  = rstd | rst_tail;
 
     always_ff @(negedge clk or negedge clear_n) begin
-        if (!clear_n)
+        if (!clear_n) begin
             rst_half <= 1'b0;
-        else
-            rst_half <= run && !wake && (cycle == 6'd1 || cycle == 6'd2);
+            rst_tail <= 1'b0;
+        end else begin
+            rst_half <= run && !wake && cycle == 6'd1;
+            rst_tail <= rstd;
+        end
     end
 
     // Registered outputs
@@ -151,7 +162,7 @@ module muna_ctrl (
             valid                    <= 1'b0;
         end else begin
             {phi1, phi1d, rst_edge, phi2} <= switches;
-            zero                     <= run_next && !wake_next && cycle_next == 6'd11;
+            zero                     <= run_next && !wake_next && cycle_next == 6'd16;
             valid                    <= run_next && !wake_next && cycle_next == 6'd1;
         end
     end

@@ -23,13 +23,13 @@ XBPHI1 phi1 phi1_src vdd_logic 0 sg13g2_buf_2
 XBPHI1D phi1d phi1_src vdd_logic 0 sg13g2_buf_2
 XBRST rst rst_src vdd_logic 0 sg13g2_buf_2
 XBPHI2 phi2 rst_src vdd_logic 0 sg13g2_buf_2
-Xdrv vdd 0 vdd_logic run phi1 phi1d rst phi2 pd pd_b phi1_h phi1d_h rst_h phi2_h muna_drivers
+Xdrv vdd 0 vdd_logic run phi1 phi1d rst rst phi2 pd pd_b phi1_h phi1d_h rst_h rstd_h phi2_h muna_drivers
 
 * load: the switch network at its working levels
 Vcm vcm 0 {vsup/2}
 Rin in vcm 1G
 Cin in vcm 10p
-Xsw 0 in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h vcm muna_switches
+Xsw 0 in sum dum int azo vcm phi1_h phi1d_h rst_h rstd_h phi2_h vcm muna_switches
 Rsum sum vcm 100meg
 Rdum dum vcm 100meg
 Rint int vcm 100meg
