@@ -11,14 +11,14 @@ VDDL vdd_logic 0 {vdd_logic}
 VI isrc 0 1
 * The first wake-up has en rising in mid-cycle. en then falls after the third sample and rises
 * again 10 ns after a rising clock edge, the phase that the synchroniser passes latest.
-* A third wake-up runs on a clock 5 % slow, from 270 us, with en again 10 ns after a rising edge.
-VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic} 178u {vdd_logic} 178.005u 0 200.010u 0 200.015u {vdd_logic}
-+ 266u {vdd_logic} 266.005u 0 273.167896u 0 273.172896u {vdd_logic})
+* A third wake-up runs on a clock 5 % slow, from 290 us, with en again 10 ns after a rising edge.
+VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic} 188u {vdd_logic} 188.005u 0 210.010u 0 210.015u {vdd_logic}
++ 286u {vdd_logic} 286.005u 0 293.167896u 0 293.172896u {vdd_logic})
 
 VSOL sol 0 {vdd/2}
 XEL in vcm vpark sol isrc muna_electrode
 XREF ibias vdd muna_reference
-XLOG clk en rst_n en_src vdd_logic muna_logic_in pulses=270
+XLOG clk en rst_n en_src vdd_logic muna_logic_in pulses=290
 XDUT vdd vdd_logic 0 in vcm vpark ibias out clk rst_n en zero valid ovf muna_channel
 XCOUT out 0 cap_cmim w=36.47u l=36.47u
 
@@ -26,7 +26,7 @@ XCOUT out 0 cap_cmim w=36.47u l=36.47u
 .control
 set num_threads=1
 save out vcm zero valid en xdut.phi1_h
-tran 200n 293u uic
+tran 200n 313u uic
 
 * every sample is out against vcm, the reference that the ADC takes
 let outref = v(out) - v(vcm)
@@ -35,7 +35,7 @@ let outref = v(out) - v(vcm)
 * figures are the worst of the two wake-ups
 let start_us = 0
 let done_us = 0
-compose wake_at values 0 190u
+compose wake_at values 0 200u
 let k = 0
 repeat 2
   let after = wake_at[k]
@@ -82,8 +82,8 @@ print start_us done_us first_error_pct
 * the wake-up on the slow clock
 let tenable = -1
 let tintegrate = -1
-meas tran tenable when v(en)=0.5 rise=1 td=270u
-meas tran tintegrate when v(xdut.phi1_h)=1 rise=2 td=270u
+meas tran tenable when v(en)=0.5 rise=1 td=290u
+meas tran tintegrate when v(xdut.phi1_h)=1 rise=2 td=290u
 if tenable <= 0 or tintegrate <= tenable
   echo "wake: edge missing with the slow clock"
   quit 1
