@@ -10,8 +10,8 @@ sys.path.insert(0, str(ROOT / "model"))
 import allan  # noqa: E402
 import noise  # noqa: E402
 
-# 18 million conversions are 990 s of input. The curve runs to 231 s, and the minimum is searched
-# up to 115 s, an eighth of the record.
+# 18 million conversions are 1080 s of input. The curve runs to 252 s, and the minimum is searched
+# up to 126 s, an eighth of the record.
 CONVERSIONS = 18_000_000
 SEED = 1
 CURRENT = 1e-9

@@ -26,10 +26,10 @@ set settle 20.0
 set_output_delay {*}$outside -max [expr {$period - $settle}] [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
-# rst and phi1d also move at falling edges, from the flops that stretch the settle reset and
-# let S1d lead S1, with the same 20 ns after that edge. Each launch edge is held only to the
-# output delay of its own edge.
-set half_cycle [get_ports {rst phi1d}]
+# rst and rstd also move at falling edges, from the flops that close both in mid-cycle 1 and
+# hold S2 half a cycle behind S2d, with the same 20 ns after that edge. Each launch edge is held
+# only to the output delay of its own edge.
+set half_cycle [get_ports {rst rstd}]
 set_output_delay {*}$outside -clock_fall -max [expr {$period - $settle}] -add_delay $half_cycle
 set_output_delay {*}$outside -clock_fall -min 0.0 -add_delay $half_cycle
 set_false_path -rise_from [get_clocks clk] -through $half_cycle -fall_to [get_clocks clk]

@@ -27,7 +27,7 @@ module muna_model (
     real white      = 0.0;       // A rms a sample, every white term
     real flicker_k  = 0.0;       // A^2, input current noise K/f across the electrode
     real window     = 50.0e-6;   // s, current collected into one sample
-    real period     = 55.0e-6;   // s, one conversion
+    real period     = 60.0e-6;   // s, one conversion
     integer seed    = 1;
     integer noise   = 0;
 

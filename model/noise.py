@@ -34,34 +34,36 @@ LINE_TOLERANCE = 0.03
 SWEEP = "dec 20 0.1 100g"
 BAND = (0.1, 1e9)
 
-# switch states phi1 (S1), phi1d (S1d), rst (S2 and S2d), phi2 (S4)
+# switch states phi1 (S1), phi1d (S1d), rst (S2), rstd (S2d), phi2 (S4)
 CONFIGURATIONS = {
-    "integrate": (1, 1, 0, 0),
-    "settle": (1, 1, 1, 0),
-    "reset": (0, 1, 1, 1),
-    "auto_zero": (0, 1, 0, 1),
-    "hold": (0, 0, 0, 0),
+    "integrate": (1, 1, 0, 0, 0),
+    "settle": (1, 1, 1, 1, 0),
+    "reset": (0, 1, 1, 1, 1),
+    "auto_zero": (0, 1, 0, 0, 1),
+    "hold": (0, 0, 0, 0, 0),
 }
-CLOSED = ({"s1"}, {"s1d"}, {"s2", "s2d"}, {"s4"})
-SWITCHES = ("S1", "S1d", "S2 and S2d", "S4")
+SOURCES = ("vphi1", "vphi1d", "vrst", "vrstd", "vphi2")
+CLOSED = ({"s1"}, {"s1d"}, {"s2"}, {"s2d"}, {"s4"})
+SWITCHES = ("S1", "S1d", "S2", "S2d", "S4")
+CYCLES = 60
 
-# The controller's switch states (phi1, phi1d, rst, phi2) in the first and second half of each
-# conversion cycle, in the steady loop after the wake-up. tests/tools/test_ctrl_phases.py holds
-# it to rtl/muna_ctrl.sv.
+# The controller's switch states (phi1, phi1d, rst, rstd, phi2) in the first and second half of
+# each conversion cycle, in the steady loop after the wake-up. tests/tools/test_ctrl_phases.py
+# holds it to rtl/muna_ctrl.sv.
 PHASES = (
-    "0000 0000",  # 0
-    "0000 0010",  # 1
-    "1110 1110",  # 2
-    "1110 1100",  # 3
-    "1100 1100",  # 4
-    "0000 0000",  # 5
-    "0111 0111",  # 6
-    "0111 0111",  # 7
-    "0101 0101",  # 8
-    "0001 0001",  # 9
-    "0000 0000",  # 10
-    "0000 0000",  # 11
-    *["1100 1100"] * 43,  # 12 to 54
+    "00000 00000",  # 0
+    "00000 00110",  # 1
+    "11110 11110",  # 2
+    "11100 11000",  # 3
+    *["11000 11000"] * 6,  # 4 to 9
+    "00000 00000",  # 10
+    "01111 01111",  # 11
+    "01111 01111",  # 12
+    "01101 01001",  # 13
+    "00001 00001",  # 14
+    "00000 00000",  # 15
+    "00000 00000",  # 16
+    *["11000 11000"] * 43,  # 17 to 59
 )
 
 RUNS = {
@@ -82,14 +84,16 @@ RUNS = {
 # its scale to volts at int. S1 and S1d open on the same edge, so the charge run carries the
 # dummy node's level at that edge with the input node's. The levels that the zero and signal
 # samples share (Cf's reset, C_AZ at the S4 opening, the island between its resets) cancel.
+# S2 opening half a cycle after S2d freezes nothing of its own, because after the settle the loop
+# holds sum on dum until S1 opens, and after the reset Cf's level is common to both samples.
 # phase_order() finds these edges in the controller's table and stops on any other order.
 PAIRS = (
-    ("input node as S1 opens into cycles 0 and 5", ("integrate_charge", 1.0),
+    ("input node as S1 opens into cycles 0 and 10", ("integrate_charge", 1.0),
      ("integrate_in", C_INPUT / CF), 50 * CYCLE),
-    ("dummy island as S2d opens in mid-cycle 3 and into cycle 8", ("reset_island", C_INPUT / CF),
-     ("settle_island", C_INPUT / CF), 4.5 * CYCLE),
-    ("dummy node as S1d opens into cycle 9", ("auto_zero_dum", 1.0), None, 0.0),
-    ("out at the zero and signal samples, cycles 11 and 1", ("hold_out", 1.0),
+    ("dummy island as S2d opens into cycles 3 and 13", ("reset_island", C_INPUT / CF),
+     ("settle_island", C_INPUT / CF), 10 * CYCLE),
+    ("dummy node as S1d opens into cycle 14", ("auto_zero_dum", 1.0), None, 0.0),
+    ("out at the zero and signal samples, cycles 16 and 1", ("hold_out", 1.0),
      ("hold_out", 1.0), 45 * CYCLE),
 )
 
@@ -116,11 +120,11 @@ def half_cycles(phases):
     states = []
     for cycle, row in enumerate(phases):
         halves = row.split()
-        if len(halves) != 2 or not all(len(half) == 4 and set(half) <= {"0", "1"} for half in halves):
-            raise NoiseError(f"phase table, cycle {cycle}: {row!r} is not two halves of four switch states")
+        if len(halves) != 2 or not all(len(half) == len(SWITCHES) and set(half) <= {"0", "1"} for half in halves):
+            raise NoiseError(f"phase table, cycle {cycle}: {row!r} is not two halves of {len(SWITCHES)} switch states")
         states += [tuple(int(state) for state in half) for half in halves]
-    if len(states) != 2 * 55:
-        raise NoiseError(f"phase table: {len(states) // 2} cycles for 55")
+    if len(states) != 2 * CYCLES:
+        raise NoiseError(f"phase table: {len(states) // 2} cycles for {CYCLES}")
     return states
 
 
@@ -147,10 +151,14 @@ def phase_order(phases):
             raise NoiseError(f"{' and '.join(opened)} open at {where} as {' and '.join(closed)} close")
         if opened == ["S1", "S1d"] and before == integrate and state == hold:
             openings.append(("input", index))
-        elif opened == ["S2 and S2d"] and before == settle:
+        elif opened == ["S2d"] and before == settle:
             openings.append(("island after settle", index))
-        elif opened == ["S2 and S2d"] and before == reset:
+        elif opened == ["S2d"] and before == reset:
             openings.append(("island after reset", index))
+        elif opened == ["S2"] and state == integrate:
+            openings.append(("loop after settle", index))
+        elif opened == ["S2"] and state == auto_zero:
+            openings.append(("Cf after reset", index))
         elif opened == ["S1d"] and before == auto_zero:
             openings.append(("dummy node", index))
         elif opened == ["S4"] and state == hold:
@@ -171,7 +179,8 @@ def phase_order(phases):
 
     # one conversion, starting where the settle phase lets the island go
     kinds = [kind for kind, _ in openings]
-    expected = ["island after settle", "input", "island after reset", "dummy node", "auto-zero", "input"]
+    expected = ["island after settle", "loop after settle", "input", "island after reset", "Cf after reset",
+                "dummy node", "auto-zero", "input"]
     start = kinds.index("island after settle") if "island after settle" in kinds else 0
     turned = openings[start:] + openings[:start]
     if [kind for kind, _ in turned] != expected:
@@ -179,10 +188,11 @@ def phase_order(phases):
                          f"{', '.join(expected)}")
     times = [index for _, index in turned]
     order = {
-        "settle_island": times[0], "settle_input": times[1], "reset_island": times[2],
-        "dummy_node": times[3], "auto_zero": times[4], "integrate_input": times[5],
-        "input_lag": (times[5] - times[1]) % len(states) * CYCLE / 2,
-        "island_lag": (times[2] - times[0]) % len(states) * CYCLE / 2,
+        "settle_island": times[0], "settle_loop": times[1], "settle_input": times[2],
+        "reset_island": times[3], "reset_cf": times[4], "dummy_node": times[5], "auto_zero": times[6],
+        "integrate_input": times[7],
+        "input_lag": (times[7] - times[2]) % len(states) * CYCLE / 2,
+        "island_lag": (times[3] - times[0]) % len(states) * CYCLE / 2,
     }
     for pair, key in ((0, "input_lag"), (1, "island_lag")):
         if abs(order[key] / PAIRS[pair][3] - 1) > 1e-9:
@@ -228,13 +238,15 @@ def core_groups(netlist_text):
             if model in cells:
                 walk(model, nodes, key)
             elif model in MOS:
-                gate, channel = nodes[1], {nodes[0], nodes[2]}
+                gate = nodes[1]
                 if gate == "phi1_h":
                     groups[key] = "s1"
                 elif gate == "phi1d_h":
                     groups[key] = "s1d"
                 elif gate == "rst_h":
-                    groups[key] = "s2d" if channel & {"dum", "vcm"} else "s2"
+                    groups[key] = "s2"
+                elif gate == "rstd_h":
+                    groups[key] = "s2d"
                 elif gate == "phi2_h":
                     groups[key] = "s4"
                 else:
@@ -466,7 +478,7 @@ def estimate(folder, header, netlist):
                "let logic = v(vdd_logic)", 'set logic_level = "$&logic"']
     for plot, (run, (configuration, output)) in enumerate(RUNS.items()):
         control.append(f"* {run}")
-        for source, state in zip(("vphi1", "vphi1d", "vrst", "vphi2"), CONFIGURATIONS[configuration]):
+        for source, state in zip(SOURCES, CONFIGURATIONS[configuration]):
             control.append(f"alter {source} dc = {'$logic_level' if state else 0}")
         control += [f"noise {output} vi {SWEEP} 1", f"setplot noise{2 * plot + 1}", f"write {run}.raw"]
         (work / f"{run}.raw").unlink(missing_ok=True)
@@ -603,8 +615,8 @@ def estimate(folder, header, netlist):
                  + ", ".join(f"{part / vcm_total:.1%}" for part in vcm_bands))
     lines.append("  switch openings from the controller's phase table: "
                  + ", ".join(f"{name.replace('_', ' ')} at {edge_name(order[name])}" for name in
-                             ("settle_island", "settle_input", "reset_island", "dummy_node", "auto_zero",
-                              "integrate_input")))
+                             ("settle_island", "settle_loop", "settle_input", "reset_island", "reset_cf",
+                              "dummy_node", "auto_zero", "integrate_input")))
     lines.append(f"  below 1 kHz: {below_khz / white:.2%} of the noise power")
     lines.append(f"  above {BAND[1]:g} Hz, up to {frequency[-1]:g} Hz: {beyond / white:.2%} more noise power")
     (work / "terms.txt").write_text("\n".join(lines) + "\n")

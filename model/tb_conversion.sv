@@ -7,7 +7,7 @@ module tb_conversion;
     logic rst_n = 1'b1;
     logic en = 1'b0;
     logic ovr;
-    wire  run, phi1, phi1d, rst, phi2, zero, valid, ovf;
+    wire  run, phi1, phi1d, rst, rstd, phi2, zero, valid, ovf;
     real  i_in = 0.0;
     real  out;
     real  v_zero_level = -99.0;

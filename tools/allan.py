@@ -4,7 +4,7 @@ A record holds four header lines, one sample a line in amperes, one conversion a
 end line with the number of samples written:
 
     # muna allan record
-    # period_s 5.5e-05
+    # period_s 6.0e-05
     # unit A
     # count 18000000
     -1.2345e-12

@@ -106,7 +106,7 @@ def allan_plot(runs, label, out):
     (white,), = read_log(log, r"^noise_white_pa = (\S+)", "white noise")
     (floor,), = read_log(log, r"^floor_fa = (\S+)", "flicker floor")
     taus = data["tau_s"]
-    axis.plot(taus, [white * 1e3 * (55e-6 / tau) ** 0.5 for tau in taus], "k:", lw=0.8,
+    axis.plot(taus, [white * 1e3 * (taus[0] / tau) ** 0.5 for tau in taus], "k:", lw=0.8,
               label=f"white, {white:.2f} pA a sample")
     axis.axhline(floor, color="k", lw=0.8, ls="-.", label=f"flicker floor, {floor:.1f} fA")
     axis.axhline(100, color="r", lw=0.8, ls="--", label="stretch limit, 100 fA")

@@ -5,17 +5,17 @@ module tb_controller;
 
     // Sequence
     localparam int  WakeCycles     = 8;
-    localparam int  WakeExit       = 5;
-    localparam int  IntegrateFirst = 12;
-    localparam int  CycleLast      = 54;
+    localparam int  WakeExit       = 10;
+    localparam int  IntegrateFirst = 17;
+    localparam int  CycleLast      = 59;
     localparam real Window         = 50.0e-6;
     localparam real Base           = 5.0e-9;
 
-    // A trip in any integrate cycle flags the sample, and one that the controller sees by cycle 52
-    // also closes S2 and S2d until cycle 53. The controller sees the comparator through two
-    // synchroniser flops and acts through its output register, so a trip in cycle p first moves
-    // a switch at the edge into cycle p + 3.
-    localparam int  TripLast       = 52;
+    // A trip in any integrate cycle flags the sample, and one that the controller sees by cycle 57
+    // also closes S2d to the end of cycle 57 and S2 to mid-cycle 58. The controller sees the
+    // comparator through two synchroniser flops and acts through its output register, so a trip
+    // in cycle p first moves a switch at the edge into cycle p + 3.
+    localparam int  TripLast       = 57;
     localparam int  Latency        = 3;
 
     // With noise off the model delivers the collected charge over Cf to rounding, so 0.1 % of the
@@ -39,7 +39,7 @@ module tb_controller;
     real  i_in = Base;
     real  out;
     wire  ovr = force_on ? force_level : comparator;
-    wire  run, phi1, phi1d, rst, phi2, zero, valid, ovf;
+    wire  run, phi1, phi1d, rst, rstd, phi2, zero, valid, ovf;
 
     muna_ctrl controller (.*);
     muna_model channel (.run, .phi1, .phi1d, .rst, .phi2, .i_in, .out, .ovr(comparator));
@@ -147,7 +147,7 @@ module tb_controller;
 
         if (!waking && cycle == 0)
             close_conversion();
-        if (!waking && cycle == 5)
+        if (!waking && cycle == WakeExit)
             open_window();
     endtask
 
@@ -171,39 +171,45 @@ module tb_controller;
         if (!waking && cycle >= IntegrateFirst && crossing_cycle < 0)
             crossing_cycle = cycle;
 
-    // Phase table as {run, phi1, phi1d, rst, phi2, zero, valid}; the settle reset runs from the
-    // falling edge in cycle 1 to the falling edge in cycle 3
-    function automatic logic [6:0] expected_row(input bit second_half);
-        logic [6:0] row;
+    // Phase table as {run, phi1, phi1d, rst, rstd, phi2, zero, valid}. S2d opens on a rising
+    // edge and S2 at the falling edge after it, so rst is rstd stretched by half a cycle.
+    function automatic logic [7:0] expected_row(input bit second_half);
+        logic [7:0] row;
         if (cycle < 0)
-            return 7'b0000000;
-        if (waking)
-            return (cycle <= 5) ? 7'b1111100 : 7'b1110000;
+            return 8'b00000000;
+        if (waking) begin
+            if (cycle <= 3)
+                return 8'b11111100;
+            if (cycle == 4 && !second_half)
+                return 8'b11110000;
+            return 8'b11100000;
+        end
         case (cycle)
-            0, 5, 10: row = 7'b1000000;
-            1:        row = 7'b1000001;
-            2:        row = 7'b1111000;
-            3, 4:     row = 7'b1110000;
-            6, 7:     row = 7'b1011100;
-            8:        row = 7'b1010100;
-            9:        row = 7'b1000100;
-            11:       row = 7'b1000010;
-            default:  row = 7'b1110000;
+            0, 10, 15: row = 8'b10000000;
+            1:         row = 8'b10000001;
+            2:         row = 8'b11111000;
+            11, 12:    row = 8'b10111100;
+            13:        row = 8'b10100100;
+            14:        row = 8'b10000100;
+            16:        row = 8'b10000010;
+            default:   row = 8'b11100000;
         endcase
-        if (second_half ? (cycle == 1 || cycle == 2) : cycle == 3)
-            row[3] = 1'b1;
+        if (second_half && cycle == 1)
+            row[4:3] = 2'b11;
         if (trip_from > 0 && cycle >= trip_from && cycle <= TripLast)
-            row[3] = 1'b1;
+            row[4:3] = 2'b11;
+        if (!second_half && (cycle == 3 || cycle == 13 || (trip_from > 0 && cycle == TripLast + 1)))
+            row[4] = 1'b1;
         return row;
     endfunction
 
     // Unknown outputs
-    logic [7:0] outputs;
-    assign outputs = {run, phi1, phi1d, rst, phi2, zero, valid, ovf};
-    string output_names [8] = '{"ovf", "valid", "zero", "phi2", "rst", "phi1d", "phi1", "run"};
+    logic [8:0] outputs;
+    assign outputs = {run, phi1, phi1d, rst, rstd, phi2, zero, valid, ovf};
+    string output_names [9] = '{"ovf", "valid", "zero", "phi2", "rstd", "rst", "phi1d", "phi1", "run"};
 
     task automatic count_unknowns(input string label);
-        for (int k = 0; k < 8; k++)
+        for (int k = 0; k < 9; k++)
             if ($isunknown(outputs[k])) begin
                 unknown_outputs++;
                 $display("UNKNOWN %s: %s is %b (%s)", stamp(), output_names[k], outputs[k], label);
@@ -212,15 +218,15 @@ module tb_controller;
 
     // Every half cycle, 100 ns after each clock edge
     task automatic check_row(input bit second_half);
-        logic [6:0] want;
+        logic [7:0] want;
         string half;
         want = expected_row(second_half);
         half = second_half ? ", second half" : "";
         cycles_checked++;
         count_unknowns({where_text(), half});
-        if ({run, phi1, phi1d, rst, phi2, zero, valid} !== want)
-            fail($sformatf("%s%s: run phi1 phi1d rst phi2 zero valid = %b, table gives %b",
-                           where_text(), half, {run, phi1, phi1d, rst, phi2, zero, valid}, want));
+        if ({run, phi1, phi1d, rst, rstd, phi2, zero, valid} !== want)
+            fail($sformatf("%s%s: run phi1 phi1d rst rstd phi2 zero valid = %b, table gives %b",
+                           where_text(), half, {run, phi1, phi1d, rst, rstd, phi2, zero, valid}, want));
     endtask
 
     always @(posedge clk) begin
@@ -234,19 +240,20 @@ module tb_controller;
 
     task automatic check_cleared(input string label);
         count_unknowns(label);
-        if (outputs !== 8'b0)
+        if (outputs !== 9'b0)
             fail($sformatf("%s: outputs %b, all should be low", label, outputs));
     endtask
 
-    // Edges fall on a rising clock edge or on the clear, once, rst also on a falling edge, and
-    // ovf moves only into cycle 0
-    logic [7:0] outputs_before = 8'bx;
-    real        changed_at [8] = '{-1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0};
+    // Edges fall on a rising clock edge or on the clear, once, rst and rstd also on a falling
+    // edge, and ovf moves only into cycle 0
+    logic [8:0] outputs_before = 9'bx;
+    real        changed_at [9] = '{-1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0};
 
     always @(outputs) begin
-        for (int k = 0; k < 8; k++)
+        for (int k = 0; k < 9; k++)
             if (outputs[k] !== outputs_before[k]) begin
-                if ($realtime != last_rise && $realtime != last_clear && !(k == 4 && $realtime == last_fall))
+                if ($realtime != last_rise && $realtime != last_clear
+                    && !((k == 4 || k == 5) && $realtime == last_fall))
                     fail($sformatf("%s changed to %b away from a clock edge or clear", output_names[k], outputs[k]));
                 else if (changed_at[k] == $realtime)
                     fail($sformatf("%s changed twice at one instant", output_names[k]));
@@ -308,7 +315,7 @@ module tb_controller;
     function automatic real trip_current(input int p);
         real charge;
         charge = (channel.v_zero - channel.v_thr) * channel.cf / (1.0 - channel.gain_loss);
-        return charge / ((p - 5) * 1.0e-6 + 450.0e-9) - channel.i_leak - channel.i_off;
+        return charge / ((p - WakeExit) * 1.0e-6 + 450.0e-9) - channel.i_leak - channel.i_off;
     endfunction
 
     // One conversion tripped in cycle p, current set in its settle phase, then a clean one
@@ -323,7 +330,7 @@ module tb_controller;
 
     // en or rst_n falls in one half of conversion cycle c with the clock stopped there, high in
     // the first half and low in the second. The conversion before it trips in cycle 20 and so does
-    // this one, so ovf is high throughout and rst is held from cycle 23.
+    // this one, so ovf is high throughout and rst and rstd are held from cycle 23.
     int en_drops = 0;
     int reset_drops = 0;
 
@@ -396,11 +403,11 @@ module tb_controller;
         rst_n = 1'b1;
         cycles(3, 600);
 
-        // Wake with the comparator held high through the wake reset and cycles 5 to 9
+        // Wake with the comparator held high through the wake reset and cycles 10 to 14
         force_on = 1'b1;
         force_level = 1'b1;
         en = 1'b1;
-        at_cycle(10, 300);
+        at_cycle(15, 300);
         force_on = 1'b0;
 
         // Clean conversions
@@ -414,12 +421,12 @@ module tb_controller;
         // Comparator high outside integrate: hold, settle, reset and auto-zero, then the gap
         at_cycle(0, 300);
         force_on = 1'b1;
-        at_cycle(10, 300);
+        at_cycle(15, 300);
         force_on = 1'b0;
         at_cycle(0, 300);
-        at_cycle(10, 300);
+        at_cycle(15, 300);
         force_on = 1'b1;
-        at_cycle(12, 300);
+        at_cycle(17, 300);
         force_on = 1'b0;
         at_cycle(0, 300);
 
@@ -458,7 +465,7 @@ module tb_controller;
         en = 1'b1;
         at_cycle(0, 300);
 
-        at_cycle(7, 300);
+        at_cycle(12, 300);
         en = 1'b0;
         #1 check_cleared("en low in the reset phase");
         #299 en = 1'b1;

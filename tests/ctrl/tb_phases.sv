@@ -3,13 +3,13 @@
 
 module tb_phases;
 
-    localparam int CycleLast = 54;
+    localparam int CycleLast = 59;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic en = 1'b0;
     logic ovr = 1'b0;
-    wire  run, phi1, phi1d, rst, phi2, zero, valid, ovf;
+    wire  run, phi1, phi1d, rst, rstd, phi2, zero, valid, ovf;
 
     muna_ctrl controller (.*);
 
@@ -20,15 +20,15 @@ module tb_phases;
     bit      recording = 1'b0;
 
     // Every switch edge while recording, in ns from the start of cycle 0
-    always @(phi1, phi1d, rst, phi2)
+    always @(phi1, phi1d, rst, rstd, phi2)
         if (recording)
-            $display("edge %0.3f %b%b%b%b", $realtime - start, phi1, phi1d, rst, phi2);
+            $display("edge %0.3f %b%b%b%b%b", $realtime - start, phi1, phi1d, rst, rstd, phi2);
 
     initial begin
         #1200 rst_n = 1'b1;
         #1100 en = 1'b1;
 
-        // valid rises into cycle 1 of the first full conversion, and the next cycle 0 follows 54
+        // valid rises into cycle 1 of the first full conversion, and the next cycle 0 follows 59
         // rising edges later
         @(posedge valid);
         repeat (CycleLast) @(posedge clk);
@@ -37,7 +37,7 @@ module tb_phases;
 
         // The edge into cycle 0 has just been scheduled, so it is recorded at 0
         for (int half = 0; half < 2 * (CycleLast + 1); half++) begin
-            #250 $display("state %0d %0d %b%b%b%b", half / 2, half % 2, phi1, phi1d, rst, phi2);
+            #250 $display("state %0d %0d %b%b%b%b%b", half / 2, half % 2, phi1, phi1d, rst, rstd, phi2);
             if (half == 2 * CycleLast + 1)
                 recording = 1'b0;
             #250;

@@ -13,7 +13,7 @@ import allan  # noqa: E402  (before numpy, so that its thread setting holds)
 import numpy as np  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-PERIOD = 55e-6
+PERIOD = 60e-6
 SIGMA = 9e-12
 COUNT = 2 ** 17
 
@@ -326,7 +326,7 @@ class ScaleTest(unittest.TestCase):
     def test_known_levels_and_taus(self):
         taus, deviations_fa = self.analyse_file(white(9), PERIOD)
         self.assertTrue(matches_white(taus, deviations_fa, 1e15 * SIGMA, PERIOD))
-        self.assertAlmostEqual(taus[0], 55e-6, delta=1e-12)
+        self.assertAlmostEqual(taus[0], PERIOD, delta=1e-12)
 
     def test_doubled_period_is_rejected(self):
         taus, deviations_fa = self.analyse_file(white(9), 2 * PERIOD)

@@ -53,8 +53,8 @@ class ControllerTableTest(unittest.TestCase):
             self.fail(self.problem)
 
     def test_states_match_the_table(self):
-        states = re.findall(r"^state (\d+) (\d) ([01]{4})$", self.output, re.M)
-        self.assertEqual(len(states), 110)
+        states = re.findall(r"^state (\d+) (\d) ([01]{5})$", self.output, re.M)
+        self.assertEqual(len(states), 2 * noise.CYCLES)
         recorded = [(int(cycle), int(half), state) for cycle, half, state in states]
         expected = [(cycle, half, state) for cycle, row in enumerate(noise.PHASES)
                     for half, state in enumerate(row.split())]
@@ -63,7 +63,7 @@ class ControllerTableTest(unittest.TestCase):
     def test_edges_match_the_table(self):
         # a switch may settle through several events at one instant; the last one holds
         final = {}
-        for time, state in re.findall(r"^edge (\S+) ([01]{4})$", self.output, re.M):
+        for time, state in re.findall(r"^edge (\S+) ([01]{5})$", self.output, re.M):
             final[float(time)] = state
         for time in final:
             self.assertAlmostEqual(time / HALF_CYCLE_NS, round(time / HALF_CYCLE_NS), delta=1e-6,
@@ -77,40 +77,51 @@ class ControllerTableTest(unittest.TestCase):
 class PhaseOrderTest(unittest.TestCase):
     def test_controller_table_is_modelled(self):
         order = noise.phase_order(noise.PHASES)
-        self.assertEqual([order[name] for name in ("settle_island", "settle_input", "reset_island",
-                                                   "dummy_node", "auto_zero", "integrate_input")],
-                         [7, 10, 16, 18, 20, 0])
+        self.assertEqual([order[name] for name in ("settle_island", "settle_loop", "settle_input", "reset_island",
+                                                   "reset_cf", "dummy_node", "auto_zero", "integrate_input")],
+                         [6, 7, 20, 26, 27, 28, 30, 0])
         self.assertAlmostEqual(order["input_lag"] / noise.CYCLE, 50, 9)
-        self.assertAlmostEqual(order["island_lag"] / noise.CYCLE, 4.5, 9)
+        self.assertAlmostEqual(order["island_lag"] / noise.CYCLE, 10, 9)
 
     def test_s1d_leading_s1_fails(self):
-        # S1d opens at the falling edge before S1 opens into cycles 0 and 5, and closes at the
+        # S1d opens at the falling edge before S1 opens into cycles 0 and 10, and closes at the
         # falling edge before S1 closes into integrate
-        leading = table_with({(4, 1): "1000", (54, 1): "1000", (11, 1): "0100"})
+        leading = table_with({(9, 1): "10000", (59, 1): "10000", (16, 1): "01000"})
         with self.assertRaisesRegex(noise.NoiseError, "while S1 stays closed|on the same edge"):
             noise.phase_order(leading)
-        with self.assertRaisesRegex(noise.NoiseError, "S1d opens at mid-cycle 4 while S1 stays closed"):
-            noise.phase_order(table_with({(4, 1): "1000"}))
+        with self.assertRaisesRegex(noise.NoiseError, "S1d opens at mid-cycle 9 while S1 stays closed"):
+            noise.phase_order(table_with({(9, 1): "10000"}))
 
     def test_s1d_leading_only_into_integrate_fails(self):
         with self.assertRaisesRegex(noise.NoiseError, "S1d closes"):
-            noise.phase_order(table_with({(11, 1): "0100"}))
+            noise.phase_order(table_with({(16, 1): "01000"}))
 
     def test_s1_opening_alone_fails(self):
         with self.assertRaisesRegex(noise.NoiseError, "S1 opens .* while S1d stays closed"):
-            noise.phase_order(table_with({(5, 0): "0100"}))
+            noise.phase_order(table_with({(10, 0): "01000"}))
+
+    def test_s2_opening_with_s2d_fails(self):
+        with self.assertRaisesRegex(noise.NoiseError, "S2 and S2d open at the edge into cycle 3"):
+            noise.phase_order(table_with({(3, 0): "11000"}))
+        with self.assertRaisesRegex(noise.NoiseError, "S2 and S2d open at the edge into cycle 13"):
+            noise.phase_order(table_with({(13, 0): "01001"}))
+
+    def test_s2_opening_before_s2d_fails(self):
+        with self.assertRaisesRegex(noise.NoiseError, "do not model"):
+            noise.phase_order(table_with({(3, 0): "11010", (3, 1): "11000"}))
 
     def test_island_reset_moved_fails(self):
-        # the settle reset ending on the clock edge into cycle 4 makes 4 cycles between the resets
-        with self.assertRaisesRegex(noise.NoiseError, "4 cycles"):
-            noise.phase_order(table_with({(3, 1): "1110"}))
+        # the settle reset ending half a cycle late makes 9.5 cycles between the island's resets
+        with self.assertRaisesRegex(noise.NoiseError, "9.5 cycles"):
+            noise.phase_order(table_with({(3, 0): "11110", (3, 1): "11100"}))
 
     def test_s4_opening_before_s1d_fails(self):
         with self.assertRaisesRegex(noise.NoiseError, "do not model"):
-            noise.phase_order(table_with({(8, 0): "0100", (8, 1): "0100"}))
+            noise.phase_order(table_with({(14, 0): "01000", (14, 1): "01000"}))
 
     def test_malformed_table_fails(self):
-        for table in (noise.PHASES[:-1], ("0000",) * 55, ("0000 00x0",) * 55):
+        for table in (noise.PHASES[:-1], ("00000",) * 60, ("00000 000x0",) * 60, ("0000 0000",) * 60,
+                      noise.PHASES + noise.PHASES[-1:]):
             with self.assertRaises(noise.NoiseError):
                 noise.phase_order(table)
 

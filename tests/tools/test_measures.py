@@ -301,25 +301,25 @@ class SupplyHoldTest(DeckTest):
 
 
 class WakeTest(DeckTest):
-    """Two wake-ups, en rising at 5 us and 200 us, with three conversions after the first, and a
-    third wake-up at 275 us on the slow clock"""
+    """Two wake-ups, en rising at 5 us and 210 us, with three conversions after the first, and a
+    third wake-up at 295 us on the slow clock"""
 
     deck = "wake.sp"
-    EN = [(0, 0), (5e-6, 0), (5e-6 + EDGE, LOGIC), (170e-6, LOGIC), (170e-6 + EDGE, 0),
-          (200e-6, 0), (200e-6 + EDGE, LOGIC), (266e-6, LOGIC), (266e-6 + EDGE, 0),
-          (275e-6, 0), (275e-6 + EDGE, LOGIC)]
-    ZERO = [30e-6, 85e-6, 140e-6]
-    VALID = [130e-6, 185e-6]
+    EN = [(0, 0), (5e-6, 0), (5e-6 + EDGE, LOGIC), (196e-6, LOGIC), (196e-6 + EDGE, 0),
+          (210e-6, 0), (210e-6 + EDGE, LOGIC), (286e-6, LOGIC), (286e-6 + EDGE, 0),
+          (295e-6, 0), (295e-6 + EDGE, LOGIC)]
+    ZERO = [30e-6, 90e-6, 150e-6]
+    VALID = [130e-6, 190e-6]
 
     def circuit(self, starts_us, dones_us, samples=(0.05, 0.05, 0.05), second_valid=True, zero_strobes=3,
                 slow_start_us=17.0):
-        self.assertLessEqual(200 + max(dones_us[1], starts_us[1]) + 2, 266)
-        self.assertLessEqual(275 + slow_start_us + 0.5, stop_time(self.deck) * 1e6)
-        phi1 = [10e-6, 5e-6 + starts_us[0] * 1e-6, 205e-6, 200e-6 + starts_us[1] * 1e-6,
-                278e-6, 275e-6 + slow_start_us * 1e-6]
+        self.assertLessEqual(210 + max(dones_us[1], starts_us[1]) + 2, 286)
+        self.assertLessEqual(295 + slow_start_us + 0.5, stop_time(self.deck) * 1e6)
+        phi1 = [10e-6, 5e-6 + starts_us[0] * 1e-6, 215e-6, 210e-6 + starts_us[1] * 1e-6,
+                298e-6, 295e-6 + slow_start_us * 1e-6]
         valid = [5e-6 + dones_us[0] * 1e-6, *self.VALID]
         if second_valid:
-            valid.append(200e-6 + dones_us[1] * 1e-6)
+            valid.append(210e-6 + dones_us[1] * 1e-6)
         out = [(0, ZERO_LEVEL)]
         for zero, signal, sample in zip(self.ZERO, valid, samples):
             out += [(zero - 5e-6, ZERO_LEVEL), (zero + 5e-6, ZERO_LEVEL),

@@ -36,7 +36,7 @@ class ModelNoiseTest(unittest.TestCase):
         period, samples = self.record("quiet", "+count=4096", "+current=2e-9", "+cf=1.1e-12",
                                       "+gain_loss=0.01", "+i_leak=-3e-12", "+i_off=0.5e-12")
         expected = (2e-9 - 3e-12 + 0.5e-12) * 50e-6 / 1.1e-12 * 0.99 * NOMINAL
-        self.assertAlmostEqual(period, 55e-6, delta=1e-12)
+        self.assertAlmostEqual(period, 60e-6, delta=1e-12)
         self.assertTrue(np.all(np.abs(samples - expected) < 1e-6 * expected))
 
     def test_white_draw_has_its_rms(self):
@@ -50,9 +50,9 @@ class ModelNoiseTest(unittest.TestCase):
         flicker_k = 1e-24
         _, samples = self.record("flicker", "+count=1000000", "+current=0", "+noise=1", "+white=0",
                                  f"+flicker_k={flicker_k}", "+seed=3")
-        result = allan.analyse(samples, 55e-6)
+        result = allan.analyse(samples, 60e-6)
         floor = math.sqrt(2 * math.log(2) * flicker_k)
-        # well below the top pole at 10 Hz and well inside the 55 s record
+        # well below the top pole at 10 Hz and well inside the 60 s record
         middle = (result.taus > 0.03) & (result.taus < 1.0)
         self.assertGreater(np.count_nonzero(middle), 3)
         for deviation in result.deviations[middle]:

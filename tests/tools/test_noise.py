@@ -11,32 +11,32 @@ import noise  # noqa: E402
 
 GRID = [0.1 * 10 ** (index / 20) for index in range(201)]
 
-SCHEMATIC = """.subckt muna_switches vss in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h
+SCHEMATIC = """.subckt muna_switches vss in sum dum int azo vcm phi1_h phi1d_h rst_h rstd_h phi2_h
 XS1A in phi1_h mid vss sg13_hv_nmos w=4u l=0.45u
 XS1B mid phi1_h sum vss sg13_hv_nmos w=4u l=0.45u
 XS1DA dumin phi1d_h midd vss sg13_hv_nmos w=4u l=0.45u
 XS1DB midd phi1d_h dum vss sg13_hv_nmos w=4u l=0.45u
 XCDUM1 dumin vss cap_cmim w=25.77u l=25.77u
 XS2 int rst_h sum vss sg13_hv_nmos w=4u l=0.45u
-XS2D vcm rst_h dum vss sg13_hv_nmos w=4u l=0.45u
+XS2D vcm rstd_h dum vss sg13_hv_nmos w=4u l=0.45u
 XS4 vcm phi2_h azo vss sg13_hv_nmos w=2u l=0.45u
 .ends muna_switches
 .subckt muna_ota vdd vss sum dum int vbp vcp vcn vbn
 XMI1 foldr sum tail tail sg13_hv_pmos w=112u l=1u ng=8
 .ends muna_ota
-.subckt muna_core vdd vss in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h vbp vcp vcn vbn
-XSW vss in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h muna_switches
+.subckt muna_core vdd vss in sum dum int azo vcm phi1_h phi1d_h rst_h rstd_h phi2_h vbp vcp vcn vbn
+XSW vss in sum dum int azo vcm phi1_h phi1d_h rst_h rstd_h phi2_h muna_switches
 XOTA vdd vss sum dum int vbp vcp vcn vbn muna_ota
 .ends muna_core
 """
 
 # flat, with the S2 that ties int to sum written with its nodes the other way round
-EXTRACTED = """.subckt muna_core vdd vss in sum dum int azo vcm phi1_h phi1d_h rst_h phi2_h vbp vcp vcn vbn
+EXTRACTED = """.subckt muna_core vdd vss in sum dum int azo vcm phi1_h phi1d_h rst_h rstd_h phi2_h vbp vcp vcn vbn
 X0 sum phi1_h xsw_mid vss sg13_hv_nmos ad=1.36p pd=8.68u
 + as=1.36p ps=8.68u w=4u l=0.45u
 X1 xsw_dumin phi1d_h xsw_midd vss sg13_hv_nmos w=4u l=0.45u
 X2 sum rst_h int vss sg13_hv_nmos w=4u l=0.45u
-X3 dum rst_h vcm vss sg13_hv_nmos w=4u l=0.45u
+X3 dum rstd_h vcm vss sg13_hv_nmos w=4u l=0.45u
 X4 vcm phi2_h azo vss sg13_hv_nmos w=2u l=0.45u
 X5 xota_foldl dum xota_tail xota_tail sg13_hv_pmos w=14u l=1u
 X6 xsw_dumin vss cap_cmim l=25.77u w=25.77u

@@ -2,7 +2,7 @@
 
 MUNA is a picoampere current front end for a wearable electrochemical sensing chip. It is a
 pseudo-differential auto-zeroed capacitive transimpedance amplifier (AZ-CTIA) that turns an
-electrode current of 10 pA to 10 nA into a voltage sample for the chip's ADC every 55 us, each
+electrode current of 10 pA to 10 nA into a voltage sample for the chip's ADC every 60 us, each
 sample collecting 50 us of current. It is built on IHP SG13G2, with sg13_hv devices on a 3.0 to
 3.6 V analog supply and a small sg13g2_stdcell controller on 1.2 V, for 0 to 70 C.
 
@@ -165,44 +165,52 @@ Pins of `muna_channel`:
 
 ## Phases
 
-The controller counts a 1 MHz clock, and a conversion takes 55 cycles.
+The controller counts a 1 MHz clock, and a conversion takes 60 cycles.
 
-| cycles | S1 | S1d | S2, S2d | S4 | phase |
-|---|---|---|---|---|---|
-| 0 | open | open | open | open | hold, window closes |
-| 1 | open | open | open, closed from mid-cycle | open | hold, `valid` |
-| 2 | closed | closed | closed | open | settle with reset |
-| 3 | closed | closed | closed to mid-cycle | open | settle with reset |
-| 4 | closed | closed | open | open | settle |
-| 5 | open | open | open | open | hold, window opens |
-| 6 to 7 | open | closed | closed | closed | reset |
-| 8 | open | closed | open | closed | auto-zero |
-| 9 | open | open | open | closed | auto-zero |
-| 10 to 11 | open | open | open | open | gap, `zero` in 11 |
-| 12 to 54 | closed | closed | open | open | integrate |
+| cycles | S1 | S1d | S2d (`rstd`) | S2 (`rst`) | S4 | phase |
+|---|---|---|---|---|---|---|
+| 0 | open | open | open | open | open | hold, window closes |
+| 1 | open | open | closed from mid-cycle | closed from mid-cycle | open | hold, `valid` |
+| 2 | closed | closed | closed | closed | open | settle with reset |
+| 3 | closed | closed | open | closed to mid-cycle | open | settle |
+| 4 to 9 | closed | closed | open | open | open | settle |
+| 10 | open | open | open | open | open | hold, window opens |
+| 11 to 12 | open | closed | closed | closed | closed | reset |
+| 13 | open | closed | open | closed to mid-cycle | closed | auto-zero |
+| 14 | open | open | open | open | closed | auto-zero |
+| 15 to 16 | open | open | open | open | open | gap, `zero` in 16 |
+| 17 to 59 | closed | closed | open | open | open | integrate |
 
 The settle phase restarts Cp from the present current, because while integrating I the OTA also
 drives 4I into C_L and `in` sits 5I/gm above virtual ground. Without it a sample after a falling
-step reads high. Its reset of S2 and S2d runs from the falling clock edge in cycle 1, half a cycle
-after `valid` and while S1 is still open, to the falling edge in cycle 3. The OTA first dumps the
-charge on C_L without Cp, and has two cycles to bring `int` back from a clipped sample before S2
-opens, 1.5 cycles ahead of S1. This departs from the plan's phase table, where S2 closed with S1
-in cycle 2 and opened at cycle 3; the reason is in "Design failures" (slow recovery after a
-clipping negative current).
+step reads high. Its reset closes S2 and S2d at the falling clock edge in cycle 1, half a cycle
+after `valid` and while S1 is still open, so the OTA first dumps the charge on C_L without Cp and
+has two cycles to bring `int` back from a clipped sample before S2 opens. This departs from the plan's phase
+table, where S2 closed with S1 in cycle 2 and opened at cycle 3; the reason is in "Design
+failures" (slow recovery after a clipping negative current).
+
+S2d opens half a cycle before S2, here and wherever the two open. S2d leaves a charge step on
+`dum` as it opens. While S2 is still closed, the fast reset loop carries that step onto Cp through
+S1, so when S2 opens the integrating loop, which is slow with a large electrode, has to settle
+only S2's own step. The settle lasts 6.5 us from S2's opening in mid-cycle 3 to the window in
+cycle 10, about five time constants of the loop with a 50 pF electrode.
 
 S1 and S1d switch on the same rising clock edges wherever both switch. The noise estimate relies
 on that order, and an earlier controller in which S1d led S1 by half a cycle left the island's
 kT/C on Cp out of its figures.
 
 An `en` low clears the controller at once. Its release passes a two-flop synchroniser, then an
-8-cycle wake reset (six cycles with every switch closed, two with S1 and S1d alone) leads into
-cycle 5, so the first window opens 10 us after `en` and integration starts at about 17 us. In
-power-down the park switch holds `in` at `vpark`, so a flowing electrode stays at its working
-potential and the wake reset finds it there. If `ovr` is seen during integrate up to cycle 52, S2 and S2d close with S1 kept
-closed until cycle 53 and the sample is flagged with `ovf`; a later trip only sets `ovf`. The
-controller sees `ovr` through two synchroniser flops, so a comparator trip acts three cycles
-later, and one in the last two integrate cycles is caught by `ovf` taking `ovr` itself as the
-window closes.
+8-cycle wake reset leads into cycle 10. Every switch is closed for its first four cycles, then S2d
+and S4 open, S2 half a cycle later, and S1 and S1d stay closed to the end of the wake reset, so
+Cp settles on the running loop for 3.5 us. The first window opens about 10 us after `en` and
+integration starts at about 17 us. In power-down the park switch holds `in` at `vpark`, so a
+flowing electrode stays at its working potential and the wake reset finds it there.
+
+If `ovr` is seen during integrate up to cycle 57, S2d and S2 close with S1 kept closed, S2d opens
+at the edge into cycle 58 and S2 half a cycle later, and the sample is flagged with `ovf`. A later
+trip only sets `ovf`. The controller sees `ovr` through two synchroniser flops, so a comparator
+trip acts three cycles later, and one in the last two integrate cycles is caught by `ovf` taking
+`ovr` itself as the window closes.
 
 ## Layout
 
@@ -317,7 +325,8 @@ injection there. The parasitics of `int` stay on the switch side.
 figures are an estimate from `.noise`, because ngspice has no periodic noise analysis. The order
 of the switch edges that it relies on comes from a table of the controller's switch states by
 half cycle, which a test (`tests/tools/test_ctrl_phases.py`) holds to `rtl/muna_ctrl.sv` in
-Icarus. The estimate stops on an order that it does not model, such as S1d opening ahead of S1.
+Icarus. The estimate stops on an order that it does not model, such as S1d opening ahead of S1
+or S2 opening with S2d.
 The allan bench calls its `estimate()` again at its own corner to size the model's noise.
 
 The bench keeps MUNA's own noise (`own_pa`, every term but the `vcm` line) apart from the
@@ -356,13 +365,14 @@ datasheet, with the frequency in `MUNA_RIPPLE_HZ`.
 
 `model/muna_model.sv` is a real-number model of the channel without its controller, with the
 controller's pins (`run`, `phi1`, `phi1d`, `rst`, `phi2` in, `ovr` out) and the electrode current
-as a `real`. The current charges Cp while S1 is open and moves onto Cf while it is closed, so a
+as a `real`. It does not take `rstd`, because the dummy's reset moves no charge that the model
+keeps. The current charges Cp while S1 is open and moves onto Cf while it is closed, so a
 sample is (I + I_leak + I_off) x 50 us / Cf x (1 - g), plus one noise draw a conversion. Its
 parameters arrive as plusargs. The `model` bench (`benches/model.py`) takes them at each corner
 from one block run, `benches/model_blocks.sp`: the core, bias, drivers, buffer and pin with the
 switches stepped by sources. It gives Cf from one MIM unit, the gain loss g from a 50 fC
 integration, the offset across the electrode's 1 GOhm, the zero level and the trip level `vthr`.
-I_leak is the sample of one conversion's cycles 5 to 1 with no current, less the offset, because
+I_leak is the sample of one conversion's cycles 10 to 1 with no current, less the offset, because
 the conversion's own switch edges (the dummy island's reset, S2, S4 and the two windows of S1 and
 S1d) leave a charge that a static integration does not see. The model then runs under the
 controller's RTL in Icarus with its noise off, the channel runs with the controller under
@@ -380,7 +390,7 @@ model's conversion-to-conversion behaviour is not checked (see "Design failures"
 The model's white noise and its 1/f current come from the `noise` figures at the same corner.
 The 1/f current is a sum of fifteen relaxation processes, two a decade from 1 uHz to 10 Hz, and
 every draw is seeded. The `allan` bench runs `model/noise.py` at tt, steps the model once a
-conversion through `model/tb_allan.sv` for 18 million conversions (990 s of input, about 130 s of
+conversion through `model/tb_allan.sv` for 18 million conversions (1080 s of input, about 130 s of
 CPU), checks that the record's white rms is the `.noise` figure within 2 %, and passes the record
 to `tools/allan.py`. A record ends with a line that counts its samples, and a record cut inside
 its last line, without its end line, with a value beyond 1 uA or constant fails with a clear
@@ -390,8 +400,8 @@ freedom of Greenhall's algorithm (the table of NIST SP 1065 where the algorithm 
 noise type behind the bounds is identified only from at least 1000 averages. A point is admitted
 to the minimum search when its estimate has at least 10 degrees of freedom or when 8 m is at
 most N, for an average of m samples in a record of N. In the bench's record of 18 million
-samples that admits every point up to 2^21 conversions (115 s, about 11 degrees of freedom) and
-leaves out the last one, 2^22 conversions (231 s, about 4). The least admitted value is reported
+samples that admits every point up to 2^21 conversions (126 s, about 11 degrees of freedom) and
+leaves out the last one, 2^22 conversions (252 s, about 4). The least admitted value is reported
 as `min_fa`. On a record of white noise it lies at the last admitted point, and so it does on the
 bench's record, whose curve is still falling into its floor there. The tool then prints
 `min_at_edge = 1` and a line saying that the value is an upper bound on the floor and not a point
@@ -406,15 +416,16 @@ The `controller` bench (`benches/controller.py`) compiles `rtl/muna_ctrl.sv`, th
 `tests/ctrl/tb_controller.sv` in its run folder and runs them in Icarus. The testbench checks
 every output in both halves of every wake and conversion cycle against the phase table, that
 each edge falls on its clock edge, both strobes and the sample that the model delivers between
-them (within 0.1 %), an overrange trip in every integrate cycle from 12 to 54 each followed by a
+them (within 0.1 %), an overrange trip in every integrate cycle from 17 to 59 each followed by a
 clean conversion, wake-ups from integrate, the reset phase, an overrange reset and the wake
 reset, and then `en` and `rst_n` in turn falling in both halves of every cycle of a conversion
-that trips, with the clock stopped high and low. After each of those 220 drops every output must
+that trips, with the clock stopped high and low. After each of those 240 drops every output must
 be low at once, and the wake that follows must run the phase table from its first cycle. It
 counts every output that is X or Z at any check from reset on. A copy of the RTL whose flops are
 cleared by `en` alone (`clear_n = en`) gave 16,286 failures, and one whose half-cycle reset flop
 alone ignored `rst_n` gave 14, where the bench with a single `rst_n` drop in cycle 20 gave 134 and
-0 (mutants of the RTL of 1799eb9). `make synth-ctrl` synthesises the RTL through `read_slang` and stops on an
+0 (mutants of the RTL of 1799eb9). A copy of the RTL of a6a7f2c in which S2 opens together with S2d
+(`rst = rstd`) gave 1,865 failures. `make synth-ctrl` synthesises the RTL through `read_slang` and stops on an
 inferred latch or on any problem that `check -assert` finds, such as the combinational loop that
 an incomplete decode becomes.
 
