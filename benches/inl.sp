@@ -10,8 +10,8 @@ VDD vdd 0 PWL(0 0 1u {vdd})
 VDDL vdd_logic 0 {vdd_logic}
 * current in nA, stepped in cycle 1 of every conversion, just after valid, so that the settle
 * phase restarts Cp from the new level and each sample is the first of its level
-VI isrc 0 PWL(0 0.1 63.5u 0.1 63.501u 0.5 118.5u 0.5 118.501u 1 173.5u 1 173.501u 2
-+ 228.5u 2 228.501u 5 283.5u 5 283.501u 8 338.5u 8 338.501u 10)
+VI isrc 0 PWL(0 0.1 63.5u 0.1 63.501u 0.5 123.5u 0.5 123.501u 1 183.5u 1 183.501u 2
++ 243.5u 2 243.501u 5 303.5u 5 303.501u 8 363.5u 8 363.501u 10)
 VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic})
 
 VSOL sol 0 {vdd/2}
@@ -25,7 +25,7 @@ XCOUT out 0 cap_cmim w=36.47u l=36.47u
 .control
 set num_threads=1
 save out vcm zero valid
-tran 200n 396u uic
+tran 200n 426u uic
 
 * every sample is out against vcm, the reference that the ADC takes
 let outref = v(out) - v(vcm)

@@ -11,8 +11,8 @@ VDDL vdd_logic 0 {vdd_logic}
 
 * current in nA for conversions 1 to 7: 1, -2, -10, -20, -30, 1, 1; each step falls in cycle 1,
 * after valid and before the settle phase
-VI isrc 0 PWL(0 1 63.5u 1 63.501u -2 118.5u -2 118.501u -10 173.5u -10 173.501u -20 228.5u -20
-+ 228.501u -30 283.5u -30 283.501u 1)
+VI isrc 0 PWL(0 1 63.5u 1 63.501u -2 123.5u -2 123.501u -10 183.5u -10 183.501u -20 243.5u -20
++ 243.501u -30 303.5u -30 303.501u 1)
 VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic})
 
 VSOL sol 0 {vdd/2}
@@ -26,7 +26,7 @@ XCOUT out 0 cap_cmim w=36.47u l=36.47u
 .control
 set num_threads=1
 save out vcm zero valid ovf
-tran 200n 397u uic
+tran 200n 427u uic
 
 * every sample is out against vcm, the reference that the ADC takes
 let outref = v(out) - v(vcm)

@@ -10,11 +10,11 @@ VDD vdd 0 PWL(0 0 1u {vdd})
 VDDL vdd_logic 0 {vdd_logic}
 
 * current in nA; each step falls in cycle 1 of a conversion, after valid and before the settle phase
-VI isrc 0 PWL(0 0.01 63.5u 0.01 63.501u 0.1 118.5u 0.1 118.501u 1 228.5u 1 228.501u 10
-+ 338.5u 10 338.501u 1 448.5u 1 448.501u 30 558.5u 30 558.501u 1
-+ 692.5u 1 692.501u 20 808.5u 20 808.501u 5)
+VI isrc 0 PWL(0 0.01 63.5u 0.01 63.501u 0.1 123.5u 0.1 123.501u 1 243.5u 1 243.501u 10
++ 363.5u 10 363.501u 1 483.5u 1 483.501u 30 603.5u 30 603.501u 1
++ 747.5u 1 747.501u 20 868.5u 20 868.501u 5)
 * en falls after the twelfth valid and rises again 20 us later
-VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic} 672.3u {vdd_logic} 672.305u 0 692.5u 0 692.505u {vdd_logic})
+VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic} 727.3u {vdd_logic} 727.305u 0 747.5u 0 747.505u {vdd_logic})
 
 VSOL sol 0 {vdd/2}
 XEL in vcm vpark sol isrc muna_electrode
@@ -27,7 +27,7 @@ XCOUT out 0 cap_cmim w=36.47u l=36.47u
 .control
 set num_threads=1
 save out vcm zero valid ovf
-tran 200n 922u uic
+tran 200n 992u uic
 
 * every sample is out against vcm, the reference that the ADC takes
 let outref = v(out) - v(vcm)

@@ -10,9 +10,9 @@ VDDL vdd_logic 0 {vdd_logic}
 VI isrc 0 0
 VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic})
 
-* the step falls in the middle of the third integrate phase, which runs from about 130 to 172 us;
+* the step falls in the middle of the third integrate phase, which runs from about 140 to 182 us;
 * benches/reference.py runs this deck once more with step_mv=0
-.param step_at=151u step_mv=1
+.param step_at=161u step_mv=1
 VSOL sol 0 PWL(0 {vdd/2} {step_at} {vdd/2} {step_at+5n} {vdd/2+step_mv*1m})
 XEL in vcm vpark sol isrc muna_electrode
 XREF ibias vdd muna_reference
@@ -24,7 +24,7 @@ XCOUT out 0 cap_cmim w=36.47u l=36.47u
 .control
 set num_threads=1
 save out vcm sol zero valid
-tran 200n 177u uic
+tran 200n 187u uic
 
 * the third sample, out against vcm at the two strobes, referred to the input through the nominal
 * 1 pF and 50 us

@@ -5,8 +5,8 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * The ripple starts as the first integrate phase opens (about 19.5 us). At 7.3 kHz against the
-* 18.18 kHz conversion rate each sample meets it 0.4 of a period further on, so the five samples
-* spread over two periods. benches/ripple.py runs this deck once more with ripple_mv=0.
+* 16.67 kHz conversion rate each sample meets it 0.44 of a period further on, so the five samples
+* spread over about two periods. benches/ripple.py runs this deck once more with ripple_mv=0.
 .param ripple_mv=20 ripple_hz=7.3k
 VDD vdd ripple PWL(0 0 1u {vdd})
 VRIPPLE ripple 0 SIN(0 {ripple_mv*1m} {ripple_hz} 19.5u)
@@ -25,7 +25,7 @@ XCOUT out 0 cap_cmim w=36.47u l=36.47u
 .control
 set num_threads=1
 save out vcm zero valid
-tran 200n 284u uic
+tran 200n 304u uic
 
 * every sample is out against vcm at the two strobes, referred to the input through the nominal
 * 1 pF and 50 us

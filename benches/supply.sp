@@ -9,8 +9,8 @@
 VDD vdd 0 PWL(0 0 1u {vdd})
 VDDL vdd_logic 0 {vdd_logic}
 * 1 nA through the conversion, 10 nA from just before en falls
-VI isrc 0 PWL(0 0 10u 0 10.001u 1 119.5u 1 119.501u 10)
-VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic} 120u {vdd_logic} 120.005u 0)
+VI isrc 0 PWL(0 0 10u 0 10.001u 1 124.5u 1 124.501u 10)
+VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic} 125u {vdd_logic} 125.005u 0)
 
 VSOL sol 0 {vdd/2}
 XEL in vcm vpark sol isrc muna_electrode
@@ -23,18 +23,18 @@ XCOUT out 0 cap_cmim w=36.47u l=36.47u
 .control
 set num_threads=1
 save vdd#branch in vpark
-tran 200n 170u uic
+tran 200n 175u uic
 
-* one whole conversion, cycle 0 to cycle 0, then power-down once the bias lines have settled
-meas tran iactive avg vdd#branch from=64u to=119u
-meas tran ipd avg vdd#branch from=150u to=170u
+* one whole conversion, cycle 2 to cycle 2, then power-down once the bias lines have settled
+meas tran iactive avg vdd#branch from=64u to=124u
+meas tran ipd avg vdd#branch from=155u to=175u
 let active_ua = -iactive*1e6
 let powerdown_na = -ipd*1e9
 
 * the park switch holds the flowing electrode at vpark through the power-down
 let offset = abs(v(in) - v(vpark))
 let worst = -1
-meas tran worst max offset from=121u to=170u
+meas tran worst max offset from=126u to=175u
 if worst < 0
   echo "supply: no hold figure"
   quit 1

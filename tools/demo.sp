@@ -8,7 +8,7 @@
 VDD vdd 0 PWL(0 0 1u {vdd})
 VDDL vdd_logic 0 {vdd_logic}
 * current in nA; steps fall in cycle 1 of a conversion, after valid
-VI isrc 0 PWL(0 2 118.5u 2 118.501u 8 173.5u 8 173.501u 0.5 228.5u 0.5 228.501u 5)
+VI isrc 0 PWL(0 2 123.5u 2 123.501u 8 183.5u 8 183.501u 0.5 243.5u 0.5 243.501u 5)
 VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic})
 
 VSOL sol 0 {vdd/2}
@@ -24,7 +24,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out zero valid isrc
-tran 200n 292u uic
+tran 200n 312u uic
 wrdata demo.txt v(out) v(zero) v(valid) v(isrc)
 .endc
 .end
