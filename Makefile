@@ -1,6 +1,6 @@
 # MUNA build and tests
 
-.PHONY: all test test-tools demo plots venv clean ripple
+.PHONY: all test test-tools demo plots venv clean ripple electrode
 
 all: ctrl
 
@@ -45,3 +45,8 @@ clean:
 # supply rejection at typical, outside CI (about 5 minutes)
 ripple: all venv
 	$(PYTHON) tools/ripple.py
+
+# the channel against the electrode's capacitance at typical, outside CI (about 15 minutes)
+electrode: all venv
+	@test -n "$(RUN)" || { echo "make electrode RUN='the run that made the figures'" >&2; exit 1; }
+	$(PYTHON) tools/electrode.py --label "$(RUN)"

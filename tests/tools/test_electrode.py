@@ -1,0 +1,111 @@
+"""Tests of the readers and the table of tools/electrode.py on run output written here"""
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
+import electrode  # noqa: E402
+
+CF = 1.0e-12
+# zero and signal levels of three conversions, as the wake deck echoes them; the third reads 49.6 mV
+WAKE_LOG = """wake-up 0: en at 2.50284E-06 s, start 16.5031 us, first valid 60.5027 us
+conversion 1: sample -0.00111045 - -0.050389 V
+conversion 2: sample -0.00111041 - -0.0507003 V
+conversion 3: sample -0.00111045 - -0.0507104 V
+"""
+
+
+def output_for(electrodes, noise=lambda picofarads: 8.5 + picofarads / 100):
+    lines = []
+    for picofarads in electrodes:
+        lines += [
+            f"zero tt cp={picofarads}p temp=70: vzero=-0.00118, vsignal=-0.00126, input_pa=1.6",
+            f"zero tt cp={picofarads}p: vzero=-0.00111, vsignal=-0.00118, input_pa=1.5",
+            f"wake tt cp={picofarads}p: vzero=-0.0011104..-0.0011104, start_us=16.993, first_error_pct=0.6",
+            f"noise tt cp={picofarads}p: white_pa={noise(picofarads):.4g}, own_pa=8.4",
+            f"row input_leakage, met on the schematic: 1.6 pA (at least -10, at most 10) at tt cp={picofarads}p temp=70",
+        ]
+    return "\n".join(lines) + "\n"
+
+
+def write_logs(out, electrodes, text=WAKE_LOG):
+    for picofarads in electrodes:
+        folder = electrode.run_folder(out, "wake", electrode.label(picofarads))
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(text)
+
+
+class ReaderTest(unittest.TestCase):
+    def test_labels_and_folders(self):
+        self.assertEqual(electrode.label(50), "tt cp=50p")
+        self.assertEqual(electrode.label(5, 70), "tt cp=5p temp=70")
+        self.assertEqual(electrode.run_folder(Path("runs"), "zero", "tt cp=5p temp=70"),
+                         Path("runs/spec/zero/tt_cp_5p_temp_70"))
+
+    def test_settled_sample(self):
+        self.assertAlmostEqual(electrode.settled_sample(WAKE_LOG), 0.04959995, places=9)
+
+    def test_missing_conversion_fails(self):
+        with self.assertRaisesRegex(ValueError, "conversion 3"):
+            electrode.settled_sample(WAKE_LOG.replace("conversion 3", "conversion 4"))
+
+    def test_gain_errors(self):
+        gain, sample = electrode.gain_errors(0.0496, CF, 0.0)
+        self.assertAlmostEqual(gain, -0.8, places=9)
+        self.assertAlmostEqual(sample, -0.8, places=9)
+        gain, sample = electrode.gain_errors(0.0501, CF, 2.0)
+        self.assertAlmostEqual(sample, 0.2, places=9)
+        self.assertAlmostEqual(gain, 0.0, places=9)
+
+    def test_failed_command_keeps_its_words(self):
+        text = "noise tt cp=50p: the command of bench noise exited with 1: noise: no OTA\n"
+        with self.assertRaisesRegex(ValueError, "exited with 1"):
+            electrode.bench_figures(text, "noise", "tt cp=50p")
+
+
+class CollectTest(unittest.TestCase):
+    def test_every_electrode(self):
+        with tempfile.TemporaryDirectory() as folder:
+            out = Path(folder)
+            write_logs(out, electrode.ELECTRODES_PF)
+            rows, failures = electrode.collect(output_for(electrode.ELECTRODES_PF), out, CF)
+        self.assertEqual(failures, [])
+        self.assertEqual(list(rows), list(electrode.ELECTRODES_PF))
+        self.assertAlmostEqual(rows[50]["zero_pa"], 1.5)
+        self.assertAlmostEqual(rows[50]["zero_hot_pa"], 1.6)
+        self.assertAlmostEqual(rows[50]["noise_pa"], 9.0)
+        self.assertAlmostEqual(rows[50]["first_error_pct"], 0.6)
+        self.assertAlmostEqual(rows[50]["sample_error_pct"], -0.8001, places=6)
+        self.assertTrue(electrode.noise_followed(rows))
+
+    def test_missing_run_and_log_are_failures(self):
+        electrodes = electrode.ELECTRODES_PF[:-1]
+        with tempfile.TemporaryDirectory() as folder:
+            out = Path(folder)
+            write_logs(out, electrodes)
+            rows, failures = electrode.collect(output_for(electrodes), out, CF)
+        self.assertIsNone(rows[100]["zero_pa"])
+        self.assertIsNone(rows[100]["gain_error_pct"])
+        self.assertTrue(any(failure.startswith("wake log at 100 pF") for failure in failures))
+        self.assertTrue(any(failure.startswith("zero at 70 C at 100 pF") for failure in failures))
+        self.assertEqual(len(failures), 5)
+
+    def test_table_names_the_run_and_marks_a_constant_noise(self):
+        with tempfile.TemporaryDirectory() as folder:
+            out = Path(folder)
+            write_logs(out, electrode.ELECTRODES_PF)
+            rows, failures = electrode.collect(output_for(electrode.ELECTRODES_PF, lambda _: 8.69), out, CF)
+            text = electrode.table(rows, "first cut", "the tree of commit 0fad227", CF, failures)
+            electrode.plot(rows, "first cut", out / "electrode.png")
+            self.assertGreater((out / "electrode.png").stat().st_size, 0)
+        self.assertTrue(text.startswith("Generated by `make electrode`"))
+        self.assertIn('"first cut"', text.splitlines()[0])
+        self.assertFalse(electrode.noise_followed(rows))
+        self.assertIn("same at every Cp", text)
+        self.assertIn("| 100 pF | ", text)
+        self.assertNotIn("(missing)", text)
+
+
+if __name__ == "__main__":
+    unittest.main()
