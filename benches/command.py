@@ -48,7 +48,19 @@ def assemble(deck_path, header, netlist, extra=""):
     deck = deck.replace(".include benches/", f".include {ROOT}/benches/")
     deck = re.sub(r"^\.include cells/.*\n", "", deck, flags=re.M | re.I)
     title, body = deck.split("\n", 1)
-    return "\n".join([title, f".include {header}", f".include {netlist}", extra, body])
+    return electrode("\n".join([title, f".include {header}", f".include {netlist}", extra, body]))
+
+
+def electrode(deck):
+    """The deck with a row's electrode (SIGNOFF_CP) set again after the fixture's own 10 pF default"""
+    if "SIGNOFF_CP" not in os.environ:
+        return deck
+    lines = deck.rstrip("\n").split("\n")
+    ends = [index for index, line in enumerate(lines) if re.fullmatch(r"\.end\s*", line, re.I)]
+    if not ends:
+        sys.exit("the deck has no .end line to put the electrode's cp before")
+    lines.insert(ends[-1], f".param cp={os.environ['SIGNOFF_CP']}")
+    return "\n".join(lines) + "\n"
 
 
 def compile_icarus(image, sources, bench):

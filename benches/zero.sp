@@ -25,7 +25,9 @@ XCOUT out 0 cap_cmim w=36.47u l=36.47u
 .control
 set num_threads=1
 save out vcm zero valid
-tran 200n 126u uic
+* The print step is 100 ns because at 200 ns the run at 70 C with a 5 pF electrode stopped in the
+* power-up ramp (timestep too small in the pin's diode to grd); the CPU time is the same.
+tran 100n 126u uic
 
 * every sample is out against vcm, the reference that the ADC takes
 let outref = v(out) - v(vcm)

@@ -17,7 +17,18 @@ WINDOW = 50e-6
 CF = 1e-12
 CF_DUMMY = 1e-12
 C_DUMMY = 10e-12
-C_INPUT = 10.05e-12  # the electrode's 10 pF and the 50 fF wire to the pin
+C_WIRE = 50e-15  # the estimated wire from the pin
+PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+
+
+def electrode_capacitance(text):
+    """A row's cp as signoff hands it over (50p), or the fixture's 10 pF when no row sets it"""
+    text = text.strip().lower()
+    return float(text[:-1]) * PREFIXES[text[-1]] if text[-1:] in PREFIXES else float(text)
+
+
+C_ELECTRODE = electrode_capacitance(os.environ.get("SIGNOFF_CP", "10p"))
+C_INPUT = C_ELECTRODE + C_WIRE
 C_LOAD = 4e-12
 R_ELECTRODE = 1e9
 R_VCM = 1e3  # the fixture's line from the solution to vcm
@@ -483,7 +494,8 @@ def estimate(folder, header, netlist):
         control += [f"noise {output} vi {SWEEP} 1", f"setplot noise{2 * plot + 1}", f"write {run}.raw"]
         (work / f"{run}.raw").unlink(missing_ok=True)
     control.append(".endc")
-    extra = [f".param cin={C_INPUT} cf={CF} cfd={CF_DUMMY} cdum={C_DUMMY}"]
+    # cp again after the fixture's own default, which would otherwise override the header's
+    extra = [f".param cp={C_ELECTRODE} cin={C_INPUT} cf={CF} cfd={CF_DUMMY} cdum={C_DUMMY}"]
     deck = deck_text(ROOT / "model" / "noise.sp", header, netlist, extra, "\n".join(control))
     _, celsius = run_ngspice(work, "noise", deck.replace("$DUMIN", island_node(netlist_text)))
     kt = BOLTZMANN * (celsius + 273.15)
