@@ -18,7 +18,8 @@ XLOG clk en rst_n en_src vdd_logic muna_logic_in
 XDUT vdd vdd_logic 0 in vcm vpark ibias out clk rst_n en zero valid ovf muna_channel
 XCOUT out 0 cap_cmim w=36.47u l=36.47u
 
-.options method=gear reltol=1e-3
+* reltol 3e-4, as in zero: at 1e-3 the first conversion at slow carried 1.3 pA of numerical error
+.options method=gear reltol=3e-4
 .control
 set num_threads=1
 save out vcm zero valid ovf
