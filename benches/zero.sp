@@ -12,6 +12,10 @@ VI isrc 0 0
 VEN en_src 0 PWL(0 0 2.5u 0 2.505u {vdd_logic})
 
 VSOL sol 0 {vdd/2}
+* in starts at the solution's potential, as an electrode in solution does. From 0 V the step across
+* Cp drove the pin's diodes at the first step, and the run at slow and 70 C with a 5 pF electrode
+* stalled there.
+.ic v(in)={vdd/2}
 XEL in vcm vpark sol isrc muna_electrode
 XREF ibias vdd muna_reference
 XLOG clk en rst_n en_src vdd_logic muna_logic_in

@@ -29,7 +29,10 @@ sample collecting 50 us of current. It is built on IHP SG13G2, with sg13_hv devi
 The electrode current charges the electrode capacitance Cp while S1 is open and flows onto Cf
 while it is closed, so every sample collects the current over the whole window. The dummy input
 (S1d, Cdum, Cf', S2d) repeats the signal side on the OTA's other input, so switch injection and
-junction leakage cancel in the OTA's difference. The electrode returns to the solution, which the
+junction leakage cancel in the OTA's difference. Cdum matches a 10 pF electrode, and the
+channel holds its input error for any electrode from 5 to 50 pF, because S2d opens half a cycle
+ahead of S2 and the settle after S2's release lasts 6.5 us, so the loop carries the release's
+step onto a large Cp before the window opens (section Electrode range). The electrode returns to the solution, which the
 chip's potentiostat holds at `vcm`, so Cdum returns to `vcm` too, and `vcm` carries no current
 that depends on the signal: the park switch and the pin's guard return through `vpark`, a second
 pin at the same potential. The pin block protects `in` with diodes that see only a few mV, and
@@ -139,11 +142,11 @@ between `vss` shields.
 
 | block | file | contents | current (tt) |
 |---|---|---|---|
-| muna_bias | cells/muna_bias.sp | reference input opened in power-down, unit mirrors, cascode lines, `vthr` divider at 0.28 of `vdd` | about 6 uA |
+| muna_bias | cells/muna_bias.sp | reference input opened in power-down, unit mirrors with the OTA's lines at two units, cascode lines, `vthr` divider at 0.28 of `vdd` | about 10 uA |
 | muna_core | cells/muna_core.sp, layout/muna_core.py | the drawn core: `muna_ota` and `muna_switches` and the wires between them | |
-| muna_ota | cells/muna_ota.sp | PMOS-input folded cascode, wide-swing PMOS mirror, single-ended output; inside `muna_core` | 21 uA |
-| muna_switches | cells/muna_switches.sp | stacked S1 and S1d with 10 fF middle nodes, S1A and S1DA in isolated p-wells on `grd`, Cf, Cf', Cdum (returned to `vcm`), S2, S2d, C_L, C_AZ, S4, 2 pF local return on `vcm`, an off stack on the dummy input that matches the park switch, every large capacitor made of 1 pF MIM units; inside `muna_core` | 0 |
-| muna_drivers | cells/muna_drivers.sp | cross-coupled 1.2 V to 3.3 V shifters, each gated by `run`; `run` shifter pulled up to power-down | under 1 uA |
+| muna_ota | cells/muna_ota.sp | PMOS-input folded cascode (28 uA tail, 6 uA cascode branches), wide-swing PMOS mirror, single-ended output; inside `muna_core` | 40 uA |
+| muna_switches | cells/muna_switches.sp | stacked S1 and S1d with 10 fF middle nodes, S1A and S1DA in isolated p-wells on `grd`, Cf, Cf', Cdum (returned to `vcm`), S2, and S2d on a gate line of its own (`rstd_h`), C_L, C_AZ, S4, 2 pF local return on `vcm`, an off stack on the dummy input that matches the park switch, every large capacitor made of 1 pF MIM units; inside `muna_core` | 0 |
+| muna_drivers | cells/muna_drivers.sp | cross-coupled 1.2 V to 3.3 V shifters for S1, S1d, S2, S2d and S4, each gated by `run`; `run` shifter pulled up to power-down | under 1 uA |
 | muna_buffer | cells/muna_buffer.sp | two-stage Miller follower, PMOS input, `fb` sense pin | 9 uA |
 | muna_comparator | cells/muna_comparator.sp | continuous-time comparator, `ovr` high while `out` is below `vthr` | 2 uA |
 | muna_pin | cells/muna_pin.sp | the electrode pad over a guard plate, 70 um2 diodes from `in` to the guard `grd` each way, the kit pad cell's primary protection merged on `grd`, `grd` fed from `vpark` through 20 kOhm and brought out for the core's wells, and the stacked park switch from `in` to `vpark` with its outer device in an isolated p-well on `grd` | 0 |
@@ -278,7 +281,7 @@ and costs no gain. The document "Design failures" tells how the first extraction
 ## Benches
 
 Each bench in `benches/` is a plain ngspice deck around `muna_channel`, driven from the electrode
-model in `benches/fixture.sp`: 1 GOhm and 10 pF to the solution, a mid-rail source of each
+model in `benches/fixture.sp`: 1 GOhm and a capacitance `cp` (10 pF unless a row sets another) to the solution, a mid-rail source of each
 bench's own that feeds `vcm` through 1 kOhm and `vpark` through 10 kOhm, a kit PMOS 1 uA reference left on
 in power-down, 5 ns edges through kit buffers and a 2 pF cap_cmim on `out`. Every channel bench
 simulates the extracted core and the pin block. The transient decks
@@ -291,7 +294,7 @@ The ADC's two samples are read as `out` against `vcm` at the rising edges of `ze
 |---|---|---|
 | supply | one conversion of 1 nA, then power-down with the reference left on and 10 nA flowing | `active_ua`, `powerdown_na`, `hold_mv` (the largest distance of `in` from `vpark` in power-down) |
 | supply_dead_logic | the same with `vdd_logic` at 0 | `powerdown_na` |
-| wake | 1 nA flowing through a power-down, then `en` in mid-cycle; after three samples `en` falls and rises again 10 ns after a rising clock edge; a third wake-up on a clock 5 % slow (0.95 MHz) from 270 us | `start_us`, `done_us` (the worse of the first two wake-ups), `first_error_pct`, `start_slow_us` |
+| wake | 1 nA flowing through a power-down, then `en` in mid-cycle; after three samples `en` falls and rises again 10 ns after a rising clock edge; a third wake-up on a clock 5 % slow (0.95 MHz) from 290 us | `start_us`, `done_us` (the worse of the first two wake-ups), `first_error_pct`, `start_slow_us` |
 | zero | no electrode current, two conversions after a wake-up | `input_pa`, the second sample |
 | reference | no electrode current; the solution, and with it `vcm` and `vpark`, steps by 1 mV in the middle of the third integrate phase, and the same deck runs again without the step | `error_pa`, the third sample with the step less the third without it; `quiet_pa`, the third sample without it |
 | inl | 0.1, 0.5, 1, 2, 5, 8 and 10 nA, one conversion each, stepped in cycle 1 | `inl_pct`, endpoint line through the two end samples |
@@ -356,8 +359,8 @@ for the full form.
 stimulus against the same deck without it, and the controller under d_cosim cannot run a second
 transient in one ngspice session (Icarus refuses a simulation that has already run), so
 `benches/reference.py` and `benches/ripple.py` run the two decks side by side, one thread each.
-At 7.3 kHz, against the conversion rate of 18.18 kHz, the five samples meet the ripple at phases
-0.4 of a period apart, over two periods. Our row `supply_rejection` holds the worst change within
+At 7.3 kHz, against the conversion rate of 16.67 kHz, the five samples meet the ripple at phases
+0.44 of a period apart, over two periods. Our row `supply_rejection` holds the worst change within
 10 pA (0.5 pA per mV) at tt. `make ripple` runs the same bench at 1, 10 and 100 kHz for the
 datasheet, with the frequency in `MUNA_RIPPLE_HZ`.
 

@@ -1,7 +1,7 @@
 # MUNA picoampere current front end
 
 MUNA converts an electrode current of 10 pA to 10 nA into a voltage sample for an ADC every
-55 us, each sample collecting the current over 50 us. It is a pseudo-differential auto-zeroed
+60 us, each sample collecting the current over 50 us. It is a pseudo-differential auto-zeroed
 capacitive transimpedance amplifier on IHP SG13G2: sg13_hv devices on a 3.0 to 3.6 V analog
 supply, a small sg13g2_stdcell controller on 1.2 V, and 0 to 70 C. The electrode charges its own
 capacitance while the input switch is open and the charge moves onto a 1 pF feedback capacitor
@@ -31,27 +31,27 @@ integration, whose difference is I x 50 us / 1 pF (0.5 V at 10 nA).
 
 ## Operation
 
-A conversion takes 55 cycles of the 1 MHz clock. S1 joins `in` to the amplifier's summing node,
+A conversion takes 60 cycles of the 1 MHz clock. S1 joins `in` to the amplifier's summing node,
 S2 resets the 1 pF feedback capacitor Cf, and S4 ties the auto-zero capacitor's output side to
 `vcm` while the zero level is set. S1d and S2d do the same on the dummy side.
 
-| cycles | S1 | S1d | S2, S2d | S4 | phase |
-|---|---|---|---|---|---|
-| 0 | open | open | open | open | hold, window closes |
-| 1 | open | open | open, closed from mid-cycle | open | hold, `valid` |
-| 2 | closed | closed | closed | open | settle with reset |
-| 3 | closed | closed | closed to mid-cycle | open | settle with reset |
-| 4 | closed | closed | open | open | settle |
-| 5 | open | open | open | open | hold, window opens |
-| 6 to 7 | open | closed | closed | closed | reset |
-| 8 | open | closed | open | closed | auto-zero |
-| 9 | open | open | open | closed | auto-zero |
-| 10 to 11 | open | open | open | open | gap, `zero` in 11 |
-| 12 to 54 | closed | closed | open | open | integrate |
+| cycles | S1 | S1d | S2d | S2 | S4 | phase |
+|---|---|---|---|---|---|---|
+| 0 | open | open | open | open | open | hold, window closes |
+| 1 | open | open | closed from mid-cycle | closed from mid-cycle | open | hold, `valid` |
+| 2 | closed | closed | closed | closed | open | settle with reset |
+| 3 | closed | closed | open | closed to mid-cycle | open | settle |
+| 4 to 9 | closed | closed | open | open | open | settle |
+| 10 | open | open | open | open | open | hold, window opens |
+| 11 to 12 | open | closed | closed | closed | closed | reset |
+| 13 | open | closed | open | closed to mid-cycle | closed | auto-zero |
+| 14 | open | open | open | open | closed | auto-zero |
+| 15 to 16 | open | open | open | open | open | gap, `zero` in 16 |
+| 17 to 59 | closed | closed | open | open | open | integrate |
 
-The window runs from S1's opening in cycle 5 to its opening in cycle 0, exactly 50 us. While S1
+The window runs from S1's opening in cycle 10 to its opening in cycle 0, exactly 50 us. While S1
 is open the electrode current charges the electrode's own capacitance, and that charge moves onto
-Cf when S1 closes in cycle 12, so the sample holds all of it. The ADC samples `out` on the rising
+Cf when S1 closes in cycle 17, so the sample holds all of it. The ADC samples `out` on the rising
 edge of `zero` (the zero level) and on the rising edge of `valid` (the signal level), and the
 sample is their difference:
 
@@ -64,18 +64,19 @@ current, so a step in the current shows in the next sample and no later one.
 | timing | value |
 |---|---|
 | clock | 1 MHz, 5 ns edges at the pins |
-| conversion | 55 cycles, 55 us |
-| window | 50 us, from the falling edge of S1 in cycle 5 to the next in cycle 0 |
-| `zero` | high for cycle 11 |
+| conversion | 60 cycles, 60 us |
+| window | 50 us, from the falling edge of S1 in cycle 10 to the next in cycle 0 |
+| `zero` | high for cycle 16 |
 | `valid` | high for cycle 1 |
 | `ovf` | set with the edge into cycle 0, valid at the rising edge of `valid`, held for one conversion |
-| `en` to start of integration | 8-cycle wake reset, then cycles 5 to 11 |
+| `en` to start of integration | 8-cycle wake reset, then cycles 10 to 16 |
 | `en` to first `valid` | about 61 us |
-| S1d against S1 | on the same edges wherever both switch; S1d closes alone for the dummy node's reset in cycles 6 to 8 |
+| S1d against S1 | on the same edges wherever both switch; S1d closes alone for the dummy node's reset in cycles 11 to 13 |
+| S2d against S2 | S2d opens half a cycle ahead of S2 at every release |
 
 `en` low clears the controller at once, whether the clock runs or not. Its release passes two
-flops, and an 8-cycle wake reset (six cycles with every switch closed, two with S1 and S1d alone)
-leads into cycle 5, so the first window opens 10 us after `en`. `rst_n` does the same as `en`
+flops, and an 8-cycle wake reset (four cycles with every switch closed, four with S1 and S1d alone)
+leads into cycle 10, so the first window opens 10 us after `en`. `rst_n` does the same as `en`
 low. In power-down a park switch holds `in` at `vpark`, so the electrode stays at its working
 potential however much current flows, and the wake reset finds it there. S1 and S1d switch on
 the same edges, so the dummy node never holds Cf' alone while S1 is closed, where supply ripple
@@ -157,7 +158,7 @@ the deck and not to the channel.
 The amplifier's flicker noise does not cancel entirely. `in` follows the virtual ground, so the
 OTA's input-referred density, 3.99 uV/sqrt(Hz) at 1 Hz at tt, drives a real current through the
 electrode's 1 GOhm, with a spectrum of K / f (K = 1.6e-29 A^2). Its Allan deviation is flat at
-4.70 fA. The white noise alone averages as 8.67 pA x sqrt(55 us / tau), 64 fA at 1 s, and meets
+4.70 fA. The white noise alone averages as 8.67 pA x sqrt(60 us / tau), 64 fA at 1 s, and meets
 the flicker floor near 187 s (the CI run's `allan` bench).
 
 The Allan curve below is the model's: 18 million conversions (990 s of input) with the white
@@ -198,6 +199,40 @@ sample after `en` reads within 0.030 % of the settled sample at every corner (th
 `wake`, extracted core). The first sample is valid 61 us after `en`, and integration starts
 17.0 us after `en`, or 17.9 us with the clock 5 % slow.
 
+## Electrode range
+
+The dummy input's Cdum is 10 pF, and the electrode's own capacitance Cp may lie anywhere from 5 to
+50 pF. Our rows hold the specification's input error at 70 C with 5 and 50 pF electrodes at every
+corner, the residual offset over mismatch with a 50 pF electrode at tt, and the first sample with
+a 50 pF electrode at slow (section Electrical characteristics). Below 5 pF and above 50 pF no row
+is held.
+
+A large Cp slows the integrating loop, whose feedback factor falls from about 1/11 at 10 pF to
+1/51 at 50 pF. Each settle phase therefore lasts 6.5 us after S2 opens, and S2d opens half a cycle
+ahead of S2, so the step that S2d's release leaves on `dum` reaches Cp through the closed reset
+loop and the integrating loop settles only S2's own step. The OTA runs at 28 uA for the same
+reason. The wake's tail is 3.5 us, so the first sample settles less than later ones as Cp grows.
+
+The curve below comes from `make electrode` (outside CI) on the tree of commit 1689330 at tt with
+the extracted core and no mismatch. The gain error is the settled 1 nA sample against
+I x 50 us / Cf with the zero-current error taken out, and it includes the loss to C_AZ's
+parasitic (section Transfer and pattern).
+
+| Cp | gain error | zero-current error, 27 C | zero-current error, 70 C | white noise per sample | first sample error |
+|---|---|---|---|---|---|
+| 5 pF | -1.39 % | 0.82 pA | 1.20 pA | 6.2 pA | 0.03 % |
+| 10 pF | -1.33 % | 0.89 pA | 1.27 pA | 8.7 pA | 0.05 % |
+| 20 pF | -1.27 % | 1.47 pA | 1.58 pA | 14.1 pA | 0.12 % |
+| 50 pF | -1.05 % | 2.67 pA | 2.47 pA | 30.8 pA | 0.64 % |
+| 100 pF | -0.96 % | 23.2 pA | 29.4 pA | 58.9 pA | 4.49 % |
+
+The white noise per sample grows with Cp, mostly from the dummy island's kT/C, which reaches the
+sample in proportion to Cp/Cf, and from the OTA's noise frozen on Cp. It is 30.8 pA at 50 pF,
+about 0.24 pA at 1 s for white averaging, and it is stated here, not held by a row. At 100 pF the
+settle no longer reaches its floor, and the zero-current error is 23 pA.
+
+![Channel against the electrode capacitance](electrode.png)
+
 ## Negative currents
 
 A current out of `in` moves `out` up from the zero level. The sample stays linear down to
@@ -214,8 +249,8 @@ The comparator watches `out` against `vthr`, 0.28 of `vdd` from a resistor divid
 0.66 V below the zero level at 3.0 V and 0.79 V at 3.6 V. Full scale at the low MIM corner is
 0.56 V, and a 10 nA sample at 3.0 V and the low MIM corner stayed 110 mV above the trip level
 (document "Crossing runs", extracted core), against 230 mV at tt in the CI run. The controller sees `ovr` through two synchroniser flops, so a trip
-acts three cycles later. A trip up to cycle 49 closes S2 and S2d from three cycles later with S1
-kept closed until cycle 53, and a trip in cycles 50 to 54 leaves the sample running. Either way the sample is flagged with `ovf` at the next `valid`, including a trip
+acts three cycles later. A trip up to cycle 54 closes S2 and S2d from three cycles later with S1
+kept closed until cycle 58, and a trip in cycles 55 to 59 leaves the sample running. Either way the sample is flagged with `ovf` at the next `valid`, including a trip
 in the last integrate cycle, and the next conversion is clean. A flagged sample must be
 discarded. The controller bench checks a trip in every integrate cycle.
 
@@ -239,7 +274,7 @@ Supply rejection is measured with 20 mV peak on `vdd` and 1 nA flowing, the ripp
 the first window's integration begins. The figure is the largest change of the first five
 samples after a wake-up against the same deck without ripple, referred to the input. At 7.3 kHz,
 which the CI run holds within 10 pA (our row `supply_rejection`), the five samples meet the
-ripple at phases 0.4 of a period apart. The fixture's 1 uA reference follows `vdd`, so the figures are
+ripple at phases 0.44 of a period apart. The fixture's 1 uA reference follows `vdd`, so the figures are
 the channel's own, and the chip's bias source adds whatever its own current does with `vdd`.
 
 | ripple on `vdd` | largest change of a sample | per mV of ripple |
@@ -312,10 +347,12 @@ characteristics) is of commit 4a8dea0.
 
 ### Electrode and pad
 
-Every figure assumes an electrode of 1 GOhm and 10 pF in parallel from `in` to the solution,
-which the benches hold at the working potential. The pad is the kit's 80 um bond pad over a
-Metal1 plate on the guard, 132 fF from `in` to `grd`, and the wire from the pad to S1 adds 50 fF
-to `vss` (estimated from the floorplan). No other electrode was run.
+The benches model the electrode as 1 GOhm and a capacitance Cp in parallel from `in` to the
+solution, which they hold at the working potential. Every figure assumes Cp = 10 pF, the value
+that the dummy input's Cdum matches, unless it names another. The channel holds its input error
+and residual offset for any electrode from 5 to 50 pF (section Electrode range). The pad is the
+kit's 80 um bond pad over a Metal1 plate on the guard, 132 fF from `in` to `grd`, and the wire
+from the pad to S1 adds 50 fF to `vss` (estimated from the floorplan).
 
 ### References
 
@@ -373,7 +410,7 @@ The settling figures are read from the waveforms of the 16 conversions of `patte
 30 nA) and the conversions of `wake` at tt and slow, each rerun from its run folder's deck with `out`,
 `vcm` and the strobes written out. "Holds" is the time from the strobe's rising edge until
 `out` moves by more than 50 uV (1 pA referred to the input). After `zero`, `out` holds until S1
-closes at the clock edge into cycle 12, a whole cycle. After `valid` it holds only until S2 and
+closes at the clock edge into cycle 17, a whole cycle. After `valid` it holds only until S2 and
 S2d close at the falling clock edge in cycle 1, half a cycle, so the ADC must take its sample
 within 0.5 us of `valid` rising. The worst residual at `valid` (1.2 uV at slow) is a flagged
 30 nA sample, and every unflagged one was within 0.4 uV.

@@ -154,3 +154,6 @@ signoff hands a command bench its parameters in a header that our decks include 
 
 ## The block run and the channel parted once the switch wells moved onto grd (continued)
 The block run now wakes as the channel does: power-down with the park switch closed until `run` rises, every switch closed for the wake reset, then S1 and S1d alone. On the 60-cycle tree `model_agreement_zero` then read -0.45 pA at tt and -0.03 pA at fast, but -1.53 pA at slow. The channel deck ran at `reltol = 1e-3`. At `3e-4` the slow figure was -0.21 pA and at `1e-4` (the block deck's own) -0.06 pA, so the rest was the solver's. The channel deck now runs at `3e-4`, as `zero` does, and the row is met.
+
+## The slow run at 70 C with a 5 pF electrode stalled at power-up
+In the first CI run of the electrode rows (tree of 1689330), `zero` at slow and 70 C with a 5 pF electrode ran for more than 20 minutes, where its neighbours took about a minute, and the run was stopped. A run of its deck to 0.5 us did not finish in 300 s, with a print step of 100 or 200 ns alike. The transient starts from rest with every node at 0 V, while the solution's source is at `vdd`/2 from the first step, so the first step put 1.5 V across Cp and into the pin's diodes, whose models are fitted in reverse bias only. `in` now starts at the solution's potential (`.ic`), as an electrode in solution does. The run then took 86 s and read 0.97 pA, and tt at 10 pF read 0.892 pA as before (0.893 pA).
