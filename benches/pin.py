@@ -199,7 +199,7 @@ def core_instance(netlist):
         sys.exit("pin: no muna_core in the netlist")
     ports = found.group(1).split()
     levels = {"vdd": "vdd", "vss": "0", "in": "core_in", "grd": "grd", "vcm": "vpark", "phi1_h": "vdd",
-              "phi1d_h": "vdd", "rst_h": "0", "phi2_h": "0", "vbp": "vdd", "vcp": "vdd", "vcn": "0", "vbn": "0"}
+              "phi1d_h": "vdd", "rst_h": "0", "rstd_h": "0", "phi2_h": "0", "vbp": "vdd", "vcp": "vdd", "vcn": "0", "vbn": "0"}
     floating = [port for port in ports if port not in levels]
     if set(floating) != {"sum", "dum", "int", "azo", "tail"}:
         sys.exit(f"pin: muna_core has ports {' '.join(ports)}")

@@ -5,8 +5,7 @@ The plan was reviewed before design work, a second review of the plan followed, 
 review read the plan for the drawn core, the model and the controller flow. A later review read
 the built channel (R22 to R29), and another the plan for what follows the specification (R30 to
 R35). A review of the channel in its surroundings gave R36 to R46, and a review of the plan for its
-repairs and the electrode range R47 to R51, of which R47 to R49 belong to the electrode range and
-are not built yet. Each finding below is one that held. The last column names the bench, test or run that covers it,
+repairs and the electrode range R47 to R51, of which R47 to R49 belong to the electrode range. Each finding below is one that held. The last column names the bench, test or run that covers it,
 or says why there is none yet.
 
 .. list-table::
@@ -211,8 +210,8 @@ or says why there is none yet.
    * - R39
      - An electrode other than 10 pF breaks the input error.
      - serious
-     - Belongs to the electrode range, which is not built yet.
-     - Not covered yet; the datasheet states that every figure assumes 10 pF.
+     - The runs of R47 found a settling residual, not a common-mode conversion. S2d opens half a cycle ahead of S2 on a gate line of its own, the settle lasts 6.5 us after S2 opens (a 60-cycle conversion), and the OTA runs at twice the bias density.
+     - ``zero`` (our rows ``input_leakage_electrodes``, 5 and 50 pF at 70 C at every corner, and ``residual_offset_50pf``): @IL@ and @RO@ in the CI run of 52cf913; the curve against Cp from ``make electrode`` in the datasheet, section Electrode range.
    * - R40
      - ``in`` held junctions to ``vss`` (the NMOS drains of S1A and the park switch), which a negative zap finds before the protection.
      - serious
@@ -248,6 +247,21 @@ or says why there is none yet.
      - minor
      - Extracted ``phi1_h`` 14.41 fF and ``phi1d_h`` 14.59 fF in the core (README); ``doc/crossings.md`` names each run's netlist; the pattern plot marks flagged samples, the noise plot gives current density at ``in``, the layout plot names its run; the two commands stand after the results table; the datasheet's section Connecting MUNA.
      - ``tests/tools/test_crossings.py``, ``tests/tools/test_plots.py``; the documents.
+   * - R47
+     - At 50 pF the settle phase was too short for either proposed cure.
+     - serious
+     - The mechanism was settled first with ``zero`` at tt at 5, 40 and 50 pF, one change at a time (document "Design failures", The dummy input cancelled only at 10 pF): a longer settle and S2 and S2d without charge removed the error and S4's edges did nothing. The settle now lasts 6.5 us after S2 opens. Half-size dummies on S2 and S2d cut the 50 pF error only by a third and are not used; S2d leading S2 by half a cycle takes its place.
+     - ``zero`` as R39; ``wake`` (our row ``wake_first_sample_50pf`` at slow): @WF@ in the CI run of 52cf913; the planted fault ``s2d_driver`` (S2d's shifter fed from ``rst``) fails that row (@FT@).
+   * - R48
+     - An input common-mode feedback would be broken whenever S2d holds ``dum``.
+     - serious, if that cure is chosen
+     - Not built, because the runs of R47 showed no common-mode conversion: S4's edges had no effect and the 5 pF error kept its positive sign.
+     - None; the ``loop`` bench now also runs at 5 and 50 pF on request (``--at cp=``), 74.25 deg at tt at both on the tree of 1689330.
+   * - R49
+     - Copying the offset row's structure to two more electrodes would blow CI's budget.
+     - serious
+     - The rows are chosen for cost: six runs of ``zero`` at 70 C (5 and 50 pF at three corners), twenty mismatch samples at 50 pF at tt, and one ``wake`` run at slow with 50 pF.
+     - ``.ci/run`` on a clean clone of 52cf913: @CPU@ s of user CPU time against 8,000 s (README, Run times).
    * - R50
      - The noise budget used the 1 kOhm of ``vcm`` as a noise figure.
      - serious for the noise goal
