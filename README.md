@@ -42,13 +42,14 @@ I x 50 us / Cf, 0.5 V at 10 nA.
 
 ## Results
 
-All figures below come from one run: `.ci/run` in a clean clone of commit 4a8dea0 with an empty
-HOME on 2026-12-23, whose `make test` ran `signoff run signoff/muna_core.toml` (SIGNOFF PASS) and
-`signoff run signoff/muna.toml`, which failed on one row of our own, `model_agreement_zero`, now
-open in `signoff/pending` (below). The run of the same tree with that pending row (commit 28fc4f5)
-is named under Run times. In every channel figure the core (OTA,
+All figures below come from one run: `.ci/run` in a clean clone of commit ce97c6c with an empty
+HOME on 2026-12-23, whose `make test` ran `signoff run signoff/muna_core.toml` and
+`signoff run signoff/muna.toml` (verdicts under Run times). Every figure of the three electrode
+rows and every other row was first read in the run of 52cf913, which missed only the pin bench's
+two rows because that bench did not know the core's new port `rstd_h`. In every channel figure the core (OTA,
 switch network and the wires between them) is the extracted layout, and the bias, drivers,
 buffer, comparator and pin are schematics with wire loads estimated from the floorplan.
+The electrode is 10 pF unless the row names another.
 (`signoff` labels these rows "on the schematic", because it names a run by its schematic cells;
 the run folders' netlists hold the core as extracted by Magic.) The corners are those of the
 locked limits: tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, high R and C) and fast (ff, 3.6 V, 70 C,
@@ -57,39 +58,42 @@ low R and C). The fixture feeds `vcm` through 1 kOhm and `vpark` through 10 kOhm
 
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|
-| active current (supply) | at most 100 uA | 38.2 uA | tt | extracted core | met |
-| power-down current (supply) | at most 100 nA | 1.09 nA | fast | extracted core | met |
-| power-down current with `vdd_logic` at 0 (supply_dead_logic, our row) | at most 100 nA | 1.50 nA | fast | extracted core | met |
+| active current (supply) | at most 100 uA | 62.6 uA | tt | extracted core | met |
+| power-down current (supply) | at most 100 nA | 1.16 nA | fast | extracted core | met |
+| power-down current with `vdd_logic` at 0 (supply_dead_logic, our row) | at most 100 nA | 1.56 nA | fast | extracted core | met |
 | integration start after `en`, worse of two `en` phases (wake) | at most 20 us | 16.99 us | slow | extracted core | met |
 | the same with the clock 5 % slow (wake, our row) | at most 20 us | 17.89 us | slow | extracted core | met |
 | first 1 nA sample valid after `en`, worse of two `en` phases (wake) | at most 80 us | 60.99 us | slow | extracted core | met |
-| first sample error (wake) | at most 1 % | 0.030 % | fast | extracted core | met |
-| input error at 70 C, input at mid-rail (zero) | within 10 pA | 1.47 pA | fast | extracted core | met |
-| residual offset, 3 sigma about the mean of 20 samples (zero) | within 10 pA | 4.86 pA | fast | extracted core | met |
-| input error at 27 C, typical (zero, stretch) | within 1 pA | 0.17 pA | tt | extracted core | met |
-| change of a sample for a 1 mV step of the solution, `vcm` and `vpark`, against the same deck without it (reference, our row) | within 1 pA | 0.29 pA | fast | extracted core | met |
-| change of five 1 nA samples with 20 mV at 7.3 kHz on `vdd` (ripple, our row) | at most 10 pA | 1.04 pA | tt | extracted core | met |
+| first sample error (wake) | at most 1 % | 0.061 % | fast | extracted core | met |
+| input error at 70 C, input at mid-rail (zero) | within 10 pA | 2.25 pA | fast | extracted core | met |
+| residual offset, 3 sigma about the mean of 20 samples (zero) | within 10 pA | 4.68 pA | fast | extracted core | met |
+| input error at 27 C, typical (zero, stretch) | within 1 pA | 0.89 pA | tt | extracted core | met |
+| change of a sample for a 1 mV step of the solution, `vcm` and `vpark`, against the same deck without it (reference, our row) | within 1 pA | 0.28 pA | fast | extracted core | met |
+| change of five 1 nA samples with 20 mV at 7.3 kHz on `vdd` (ripple, our row) | at most 10 pA | 2.05 pA | tt | extracted core | met |
 | `in` against `vpark` through a power-down with 10 nA (supply, our row) | at most 20 mV | 0.076 mV | slow | extracted core | met |
 | pin leakage, `in` 10 mV from the guard, 70 C (pin, our row) | within 1 pA | -0.077 pA | fast | schematic pin with the extracted core | met |
 | merged pad protection against the kit's full cell (pin, our row) | at most 10 % | 0.0069 % | fast | schematic pin | met |
-| nonlinearity, 100 pA to 10 nA (inl) | at most 0.5 % of 0.5 V | 0.0078 % | tt | extracted core | met |
-| worst sample error over the pattern (pattern, typical) | at most 2 % | 1.47 % | tt | extracted core | met |
-| the same at every corner, MIM moving by 10 % (pattern) | at most 15 % | 10.27 % | slow | extracted core | met |
-| 10 pA and 100 pA samples, absolute error (pattern, our row) | within 10 pA | 0.84 pA | tt | extracted core | met |
+| nonlinearity, 100 pA to 10 nA (inl) | at most 0.5 % of 0.5 V | 0.0113 % | tt | extracted core | met |
+| worst sample error over the pattern (pattern, typical) | at most 2 % | 1.45 % | tt | extracted core | met |
+| the same at every corner, MIM moving by 10 % (pattern) | at most 15 % | 10.25 % | slow | extracted core | met |
+| 10 pA and 100 pA samples, absolute error (pattern, our row) | within 10 pA | 1.24 pA | tt | extracted core | met |
 | `out` above `vthr` while 10 nA integrates (full_scale, our row) | at least 0 mV | 232 mV | tt | extracted core | met |
-| integrator loop phase margin, seven configurations (loop) | at least 60 deg | 75.0 deg | fast | extracted core | met |
-| OTA open-loop gain at 1 Hz (loop, our row) | at least 70 dB | 94.9 dB | slow | extracted core | met |
+| integrator loop phase margin, seven configurations (loop) | at least 60 deg | 73.4 deg | fast | extracted core | met |
+| OTA open-loop gain at 1 Hz (loop, our row) | at least 70 dB | 94.8 dB | slow | extracted core | met |
 | buffer phase margin with 2 pF (buffer) | at least 60 deg | 74.4 deg | fast | schematic (no core in this bench) | met |
-| model against the transistors, first 1 nA sample (model) | at most 2 % | 0.24 % | slow | model and extracted core | met |
-| block run against the channel, first sample with no current (model, our row) | within 1 pA | -1.16 pA (1.01 pA at fast) | slow | block run and extracted core | missed, open in `signoff/pending` |
-| minimum Allan deviation of the model's record (allan, stretch) | at most 100 fA | 6.64 fA at 115 s, the last admitted point | tt | model | met |
+| model against the transistors, first 1 nA sample (model) | at most 2 % | 0.046 % | slow | model and extracted core | met |
+| block run against the channel, first sample with no current (model, our row) | within 1 pA | 0.62 pA | fast | block run and extracted core | met |
+| minimum Allan deviation of the model's record (allan, stretch) | at most 100 fA | 6.95 fA at 126 s, the last admitted point | tt | model | met |
 | controller bench failures (controller) | 0 | 0 | no corner | RTL and model | met |
 | unknown controller outputs from reset on (controller) | 0 | 0 | no corner | RTL and model | met |
 | clocked setup slack of the routed controller, 5 % derate (flow) | at least 0 | 18.8 ns | slow | routed | met |
-| slack of the 10 ns asynchronous bound (flow, our row) | at least 0 | 8.89 ns | slow | routed | met |
-| hold slack of the routed controller, 5 % derate (flow) | at least 0 | 0.103 ns | fast | routed | met |
+| slack of the 10 ns asynchronous bound (flow, our row) | at least 0 | 8.86 ns | slow | routed | met |
+| hold slack of the routed controller, 5 % derate (flow) | at least 0 | 0.102 ns | fast | routed | met |
 | detailed routing violations (flow) | 0 | 0 | | routed | met |
-| core charge gain against 1/Cf (core, our row) | within 0.5 % | -0.231 % | fast | extracted core | met |
+| core charge gain against 1/Cf (core, our row) | within 0.5 % | -0.208 % | fast | extracted core | met |
+| input error at 70 C with 5 and 50 pF electrodes, every corner (zero, our row) | within 10 pA | 2.52 pA | fast, 5 pF | extracted core | met |
+| residual offset with a 50 pF electrode, 3 sigma about the mean of 20 samples (zero, our row) | within 10 pA | 4.95 pA | tt | extracted core | met |
+| first sample error with a 50 pF electrode (wake, our row) | at most 1 % | 0.53 % | slow | extracted core | met |
 
 To try the channel, run `make demo`. It installs the Python packages that the project imports
 (`requirements.txt`) into `build/venv`, builds the controller and simulates the channel's
@@ -97,33 +101,23 @@ schematic on a short pattern at typical, with its output plotted to `build/demo.
 `make test` runs the project's own tests and the whole sign-off, as CI does, and prints what is
 still open in `signoff/pending`. The tools that both need are listed under Use below.
 
-Every planted fault was caught: the buffer's Miller capacitor at a tenth of its width
-(`buffer_stability`, 4.5 deg), the overrange divider's lower leg at 804 um for 504 um
-(`full_scale_headroom`, -27 mV at tt), the overrange reset held one cycle longer
-(`controller_bench`, 534 failures), the n+ diode of the pin in the plain substrate
-(`pin_leakage`, 801 pA), S1d's half-cycle lead over S1 put back (`supply_rejection`, 32.4 pA at
-tt) and a Cdum unit typed as a dummy in the array (LVS of the core). The model's parameters from
-its block run are Cf of 1000, 1100 and 901 fF at tt, slow and fast, a gain loss of 1.59, 1.43 and
-1.80 %, a leakage of 0.70, 0.19 and 1.66 pA (the conversion's edges included) and an offset
-current of 0.46, 0.34 and 0.60 pA. The `allan` record's white noise read 8.686 pA against 8.686 pA from `.noise`
-(`min_at_edge` 1). Its least admitted value is 6.64 fA at 115 s, which is the last admitted
-point, so it is an upper bound on the floor and not a turn-up, and the curve did not turn up. The
-20 mismatch samples of the residual offset gave a mean less and plus 3 sigma of -3.11 to 3.06 pA
-at tt and -2.28 to 4.86 pA at fast.
+Every planted fault was caught (figures under Run times): the buffer's Miller capacitor at a
+tenth of its width (`buffer_stability`), the overrange divider's lower leg at 804 um for 504 um
+(`full_scale_headroom`), the overrange reset held one cycle longer (`controller_bench`), the n+
+diode of the pin in the plain substrate (`pin_leakage`), S1d's half-cycle lead over S1 put back
+(`supply_rejection`), S2d's shifter fed from `rst` so that S2d opens with S2 again
+(`wake_first_sample_50pf`, 1.30 % in a run at slow on the tree of 0fad227) and a Cdum unit
+typed as a dummy in the array (LVS of the core). The 20 mismatch samples of the residual offset
+gave a mean less and plus 3 sigma of -1.34 to 2.93 pA at tt and -0.46 to 4.68 pA at fast, and 0.43 to 4.95 pA at tt with a
+50 pF electrode.
 
-Our row `model_agreement_zero` is open. Since S1A and S1DA sit in their wells on `grd`, the
-block run's zero-current conversion, which sets the model's leakage, reads 1.3 pA (tt) and 1.8 pA
-(fast) above the channel's first conversion when both decks run at `reltol = 1e-4`, and 0.4 pA
-at slow. With the two bodies put back on `vss` in the extracted netlist, the same pair of decks
-agreed within 0.7 pA at tt. The block run steps the switches by sources from power-up, while the
-channel wakes from power-down with its park switch closed, and the wells on `grd` make the two
-differ. Matching the block run's sequence to the channel's wake is the open work ("Design
-failures").
+Our row `model_agreement_zero` is met again (-0.21 to 0.62 pA). The block run now wakes as the
+channel does, from power-down with the park switch closed, and the channel's deck runs at
+`reltol = 3e-4`, where `1e-3` had carried 1.3 pA of numerical error at slow ("Design failures").
 
-The stretch row at 27 C is met at 0.17 pA. It had read -2.49 pA with the bench's 10 kOhm `vcm`
-line, which no chip's reference is. With 1 kOhm, and S1 and S1d on the same edges again, it read
-0.21 pA. Once S1A and S1DA moved into their wells on `grd` it read 1.67 pA at `reltol = 1e-3`,
-but 0.01 pA at `reltol = 1e-4`, so `zero` now runs at `reltol = 3e-4` ("Design failures").
+The stretch row at 27 C is met at 0.89 pA, with little margin. It read 0.17 pA before the settle
+grew to 6.5 us, where a short settle's residual happened to offset part of the floor. It is held
+at 10 pF only, and reads 1.47 pA at 20 pF (section Electrode range of the datasheet).
 
 The document "Error budget" sets these figures beside the budget of each row and its terms.
 
@@ -235,7 +229,7 @@ common-centroid array of 16 fingers (ABBA and BAAB rows, a dummy finger at each 
 its common source, which the core brings out as the port `tail`. `sum` and `dum` rise to Cf and
 Cf' as mirror images on Metal3, each between `vss` shields and under a `vss` Metal5 sheet, with
 `int` on the centre line between them. S1 and S2 sit at the left, S1d and S2d as their mirror
-image at the right, with S4 beside S2d and the dummy input's off stack under S1d. `in` enters at
+image at the right, with S4 beside S2d and the dummy input's off stack under S1d. The reset's gate line under the OTA is split at the centre line, S2 taking `rst_h` from the left edge and S2d `rstd_h` from the right. `in` enters at
 the left edge and crosses no clock line. S1A, and S1DA with the off stack's outer device, sit in
 isolated p-wells (the kit's isolbox, 5.76 by 11.5 um each, mirrored) on the guard `grd`, which
 the core brings out as a port and joins on Metal2 under the OTA, so `in` holds no junction to
@@ -509,7 +503,10 @@ the document "Crossing runs" (about 10 minutes on three threads). `make flow` ru
 controller's OpenROAD flow into `build/flow`, `make ripple` prints the supply rejection at
 typical (about 6 minutes on one thread), and `make plots RUN='the run'` draws the datasheet's
 plots (`doc/transfer.png`, `doc/pattern.png`, `doc/allan.png`, `doc/noise.png`) from the last
-sign-off run's folders, naming that run in their titles. The datasheet is `doc/datasheet.md`.
+sign-off run's folders, naming that run in their titles. `make electrode RUN='the run'` sweeps the
+electrode from 5 to 100 pF at tt and writes the document "Channel against the electrode
+capacitance" and its plot (`doc/electrode.md`, `doc/electrode.png`, about 15 minutes on two
+threads). The datasheet is `doc/datasheet.md`.
 
 The project needs `signoff`, the sign-off command of this machine's image, together with
 ngspice 45 with XSPICE and Icarus (`ivlng`), Icarus Verilog, Yosys, KLayout, Magic, Netgen,

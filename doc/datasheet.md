@@ -84,7 +84,7 @@ and its kT/C would reach the electrode's capacitance.
 
 ## Electrical characteristics
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 4a8dea0 with an empty
+Every figure below comes from one run, `.ci/run` on a clean clone of commit ce97c6c with an empty
 HOME (the "CI run" in the source column), unless the source names another run. "Extracted" means
 that the drawn core (OTA and switch network) is its extracted layout, with the bias, drivers,
 buffer, comparator and pin as schematics and wire loads estimated from the floorplan. "Model"
@@ -94,37 +94,41 @@ figures assume 1 kOhm from the solution to `vcm` and 10 kOhm to `vpark` (section
 
 | parameter | condition | tt | slow | fast | limit | source |
 |---|---|---|---|---|---|---|
-| supply current, active | 1 nA, one conversion, 1 uA reference included | 38.2 uA | - | - | at most 100 uA | CI run, `supply`, extracted |
-| supply current, power-down | `en` low, reference left on | - | - | 1.09 nA | at most 100 nA | CI run, `supply`, extracted |
-| supply current, power-down, `vdd_logic` at 0 | our row | - | - | 1.50 nA | at most 100 nA | CI run, `supply_dead_logic`, extracted |
+| supply current, active | 1 nA, one conversion, 1 uA reference included | 62.6 uA | - | - | at most 100 uA | CI run, `supply`, extracted |
+| supply current, power-down | `en` low, reference left on | - | - | 1.16 nA | at most 100 nA | CI run, `supply`, extracted |
+| supply current, power-down, `vdd_logic` at 0 | our row | - | - | 1.56 nA | at most 100 nA | CI run, `supply_dead_logic`, extracted |
 | `in` against `vpark` in power-down | 10 nA flowing, our row | 0.064 mV | 0.076 mV | 0.061 mV | at most 20 mV | CI run, `supply`, extracted |
 | integration start after `en` | worse of two `en` phases | 16.99 us | 16.99 us | 16.99 us | at most 20 us | CI run, `wake`, extracted |
 | integration start after `en`, clock 0.95 MHz | `en` 10 ns after a rising edge, our row | 17.89 us | 17.89 us | 17.89 us | at most 20 us | CI run, `wake`, extracted |
 | first sample valid after `en` | 1 nA | 60.99 us | 60.99 us | 60.99 us | at most 80 us | CI run, `wake`, extracted |
-| first sample error | 1 nA, against the third sample | 0.0013 % | 0.0091 % | 0.030 % | at most 1 % | CI run, `wake`, extracted |
-| input error, 70 C | no current, input at mid-rail | 0.14 pA | -0.12 pA | 1.47 pA | within 10 pA | CI run, `zero` (`reltol = 3e-4`), extracted |
-| input error, 27 C | no current, stretch row | 0.17 pA | - | - | within 1 pA | CI run, `zero` (`reltol = 3e-4`), extracted |
-| residual offset, 3 sigma of 20 mismatch samples | mean less and plus 3 sigma | -3.11 to 3.06 pA | - | -2.28 to 4.86 pA | within 10 pA | CI run, `zero`, extracted |
-| reference step | 1 mV of the solution, `vcm` and `vpark` inside a window, against the same deck without it, our row | 0.055 pA | -0.11 pA | 0.29 pA | within 1 pA | CI run, `reference`, extracted |
+| first sample error | 1 nA, against the third sample | 0.054 % | 0.050 % | 0.061 % | at most 1 % | CI run, `wake`, extracted |
+| input error, 70 C | no current, input at mid-rail | 1.27 pA | 1.07 pA | 2.25 pA | within 10 pA | CI run, `zero` (`reltol = 3e-4`), extracted |
+| input error, 27 C | no current, stretch row | 0.89 pA | - | - | within 1 pA | CI run, `zero` (`reltol = 3e-4`), extracted |
+| residual offset, 3 sigma of 20 mismatch samples | mean less and plus 3 sigma | -1.34 to 2.93 pA | - | -0.46 to 4.68 pA | within 10 pA | CI run, `zero`, extracted |
+| input error, 70 C, 5 pF electrode | no current, our row | 1.20 pA | 0.97 pA | 2.52 pA | within 10 pA | CI run, `zero`, extracted |
+| input error, 70 C, 50 pF electrode | no current, our row | 2.45 pA | 2.35 pA | 1.50 pA | within 10 pA | CI run, `zero`, extracted |
+| residual offset, 50 pF electrode | mean less and plus 3 sigma of 20 mismatch samples, our row | 0.43 to 4.95 pA | - | - | within 10 pA | CI run, `zero`, extracted |
+| first sample error, 50 pF electrode | 1 nA, against the third sample, our row | - | 0.53 % | - | at most 1 % | CI run, `wake`, extracted |
+| reference step | 1 mV of the solution, `vcm` and `vpark` inside a window, against the same deck without it, our row | 0.056 pA | -0.11 pA | 0.28 pA | within 1 pA | CI run, `reference`, extracted |
 | pin leakage | `in` 10 mV from the guard, our row | - | - | -0.077 pA | within 1 pA | CI run, `pin`, schematic pin |
-| supply rejection | 20 mV at 7.3 kHz on `vdd`, 1 nA, largest change of five samples, our row | 1.04 pA | - | - | at most 10 pA | CI run, `ripple`, extracted |
-| endpoint nonlinearity | 100 pA to 10 nA, one conversion a level | 0.0078 % | 0.0031 % | 0.0054 % | at most 0.5 % of 0.5 V | CI run, `inl`, extracted |
-| worst sample error over the pattern | 1 nA and above, against I x 50 us / 1 pF | 1.47 % | 10.27 % | 9.45 % | 2 % at tt, 15 % | CI run, `pattern`, extracted |
-| low-current error | 10 pA and 100 pA samples, our row | 0.84 pA | - | - | within 10 pA | CI run, `pattern`, extracted |
+| supply rejection | 20 mV at 7.3 kHz on `vdd`, 1 nA, largest change of five samples, our row | 2.05 pA | - | - | at most 10 pA | CI run, `ripple`, extracted |
+| endpoint nonlinearity | 100 pA to 10 nA, one conversion a level | 0.0113 % | 0.0053 % | 0.0072 % | at most 0.5 % of 0.5 V | CI run, `inl`, extracted |
+| worst sample error over the pattern | 1 nA and above, against I x 50 us / 1 pF | 1.45 % | 10.25 % | 9.56 % | 2 % at tt, 15 % | CI run, `pattern`, extracted |
+| low-current error | 10 pA and 100 pA samples, our row | 1.24 pA | - | - | within 10 pA | CI run, `pattern`, extracted |
 | full scale above the trip level | 10 nA, least distance of `out` above `vthr`, our row | 232 mV | - | - | at least 0 | CI run, `full_scale`, extracted |
-| integrator loop phase margin | worst of seven switch configurations | 75.9 deg | 76.7 deg | 75.0 deg | at least 60 deg | CI run, `loop`, extracted |
-| OTA gain at 1 Hz | our row | 95.6 dB | 94.9 dB | 96.1 dB | at least 70 dB | CI run, `loop`, extracted |
-| buffer phase margin | 2 pF load | 86.7 deg | 97.7 deg | 74.4 deg | at least 60 deg | CI run, `buffer`, schematic buffer |
+| integrator loop phase margin | worst of seven switch configurations | 74.3 deg | 75.2 deg | 73.4 deg | at least 60 deg | CI run, `loop`, extracted |
+| OTA gain at 1 Hz | our row | 95.5 dB | 94.8 dB | 96.1 dB | at least 70 dB | CI run, `loop`, extracted |
+| buffer phase margin | 2 pF load | 86.6 deg | 97.7 deg | 74.4 deg | at least 60 deg | CI run, `buffer`, schematic buffer |
 | core charge gain against 1/Cf | our row, core alone | -0.226 % | -0.216 % | -0.231 % | within 0.5 % | CI run, `core` in the core's configuration, extracted |
 | Cf, one MIM unit | | 1000 fF | 1100 fF | 901 fF | none | CI run, `model` block run |
-| model against transistors | first 1 nA sample after `en` | 0.13 % | 0.24 % | 0.11 % | at most 2 % | CI run, `model`: model (noise off) and extracted channel |
-| block run against the channel | first sample after `en`, no current, our row | 0.16 pA | -1.16 pA | 1.01 pA | within 1 pA (missed at slow and fast, open) | CI run, `model`: the block run's conversion, which the model repeats, and the extracted channel |
-| white noise per sample | referred to the input through 1 pF and 50 us, MUNA's own terms and the 1 kOhm `vcm` line | 8.69 pA rms | - | - | none (9 pA budget at tt) | estimate from `.noise`: CI run, `allan`; `signoff sim signoff/muna.toml noise --corner tt` on b5d492d gives 8.58 pA of MUNA's own |
-| flicker floor of the Allan deviation | sqrt(2 ln 2 K) | 4.70 fA | 4.59 fA | 4.94 fA | none | estimate from `.noise`: tt in the CI run, `allan`; slow and fast from `signoff sim signoff/muna.toml noise` on the tree of 17e8bbd |
-| minimum Allan deviation | 18 million conversions, least value over the admitted points (below) | 6.64 fA at 115 s, the last admitted point | - | - | at most 100 fA, stretch | CI run, `allan`, model |
+| model against transistors | first 1 nA sample after `en` | 0.023 % | 0.046 % | 0.014 % | at most 2 % | CI run, `model`: model (noise off) and extracted channel |
+| block run against the channel | first sample after `en`, no current, our row | 0.62 pA | -0.21 pA | 0.62 pA | within 1 pA | CI run, `model`: the block run's conversion, which the model repeats, and the extracted channel |
+| white noise per sample | referred to the input through 1 pF and 50 us, MUNA's own terms and the 1 kOhm `vcm` line | 8.72 pA rms | - | - | none (9 pA budget at tt) | estimate from `.noise`: CI run, `allan`; `signoff sim signoff/muna.toml noise --corner tt` on b5d492d gives 8.58 pA of MUNA's own |
+| flicker floor of the Allan deviation | sqrt(2 ln 2 K) | 4.80 fA | 4.59 fA | 4.94 fA | none | estimate from `.noise`: tt in the CI run, `allan`; slow and fast from `signoff sim signoff/muna.toml noise` on the tree of 17e8bbd |
+| minimum Allan deviation | 18 million conversions, least value over the admitted points (below) | 6.95 fA at 126 s, the last admitted point | - | - | at most 100 fA, stretch | CI run, `allan`, model |
 | overrange trip below the zero level | `vthr` against the zero level | 0.725 V | 0.659 V | 0.791 V | none | CI run, `model` block run |
 | controller bench | failed checks, unknown outputs | 0, 0 | - | - | 0 | CI run, `controller`, RTL and model in Icarus |
-| controller flow | clocked setup, asynchronous bound and hold slack, 5 % derate; route violations | 18.8 ns, 8.89 ns, 0.103 ns; 0 | - | - | at least 0; 0 | CI run, `flow`, routed netlist timed at the kit's slow and fast corners |
+| controller flow | clocked setup, asynchronous bound and hold slack, 5 % derate; route violations | 18.8 ns, 8.86 ns, 0.102 ns; 0 | - | - | at least 0; 0 | CI run, `flow`, routed netlist timed at the kit's slow and fast corners |
 
 The pattern's error at the slow and fast corners is mostly the MIM corner, which moves Cf by 10 %
 (1100 fF and 901 fF above). A system that calibrates the gain once, with a known current, removes
@@ -137,13 +141,14 @@ it. The worst figure of the controller flow's two kit corners is listed: clocked
 The noise per sample is an estimate from `.noise`, because ngspice has no periodic noise
 analysis. Each level that a switch freezes is taken from a `.noise` run of the switch
 configuration that holds just before that switch opens, and the levels are combined as the
-zero-minus-signal difference combines them. The terms at tt are the dummy node's two resets moved
-by the electrode capacitance (5.77 pA), the OTA and bias (4.90 pA, mostly frozen on the electrode
-capacitance as S1 opens), the buffer at both samples (3.46 pA), kT/C on the electrode capacitance
-as S1 opens (1.86 pA) and the other switches, the pin, the drivers and the MIM plates (0.73 pA),
-8.56 pA rms of MUNA's own. The fixture's 1 kOhm `vcm` line adds 1.36 pA (0.334 pA per
-nV/sqrt(Hz), section Connecting MUNA), 8.67 pA rms in all (the CI run's `allan` bench, which
-repeats the estimate at tt). The document "Error budget"
+zero-minus-signal difference combines them. The terms at tt with a 10 pF electrode are the dummy
+node's two resets moved by the electrode capacitance (5.82 pA), the OTA and bias (4.82 pA, mostly
+frozen on the electrode capacitance as S1 opens), the buffer at both samples (3.46 pA), kT/C on
+the electrode capacitance as S1 opens (2.02 pA) and the other switches, the pin, the drivers and
+the MIM plates (0.73 pA), 8.58 pA rms of MUNA's own. The fixture's 1 kOhm `vcm` line adds
+1.52 pA (0.374 pA per nV/sqrt(Hz), section Connecting MUNA), 8.72 pA rms in all (`make electrode`
+on the tree of 1689330; the CI run's `allan` bench, which repeats the estimate at tt, read
+8.718 pA). At 50 pF the total is 30.8 pA (section Electrode range). The document "Error budget"
 holds the method, the band and every term at each corner.
 
 The plot below gives the current noise density referred to `in` in the integrate configuration,
@@ -156,21 +161,21 @@ the deck and not to the channel.
 ![Current noise density at in, integrate configuration](noise.png)
 
 The amplifier's flicker noise does not cancel entirely. `in` follows the virtual ground, so the
-OTA's input-referred density, 3.99 uV/sqrt(Hz) at 1 Hz at tt, drives a real current through the
-electrode's 1 GOhm, with a spectrum of K / f (K = 1.6e-29 A^2). Its Allan deviation is flat at
-4.70 fA. The white noise alone averages as 8.67 pA x sqrt(60 us / tau), 64 fA at 1 s, and meets
-the flicker floor near 187 s (the CI run's `allan` bench).
+OTA's input-referred density, 4.08 uV/sqrt(Hz) at 1 Hz at tt, drives a real current through the
+electrode's 1 GOhm, with a spectrum of K / f (K = 1.67e-29 A^2). Its Allan deviation is flat at
+4.80 fA. The white noise alone averages as 8.72 pA x sqrt(60 us / tau), 68 fA at 1 s, and meets
+the flicker floor near 198 s (the CI run's `allan` bench).
 
-The Allan curve below is the model's: 18 million conversions (990 s of input) with the white
+The Allan curve below is the model's: 18 million conversions (1080 s of input) with the white
 noise and the 1/f current of the tt estimate, stepped once a conversion and measured by
 `tools/allan.py` (overlapping Allan deviation, 95 % bounds). A point is admitted to the search for
 the least value when its estimate has at least 10 degrees of freedom or when its average of m
-samples satisfies 8 m <= N in the record of N samples. That admits every point up to 115 s
-(2^21 conversions) and leaves out the last one plotted, at 231 s, which has about 4 degrees of
-freedom. The least admitted value is 6.64 fA at 115 s (bounds 4.69 to 11.39 fA, the CI run). It is the last
+samples satisfies 8 m <= N in the record of N samples. That admits every point up to 126 s
+(2^21 conversions) and leaves out the last one plotted, at 252 s, which has about 4 degrees of
+freedom. The least admitted value is 6.95 fA at 126 s (bounds 4.90 to 11.91 fA, the CI run). It is the last
 admitted point, which the tool reports as `min_at_edge = 1`, so it is an upper bound on the floor
-and not a minimum where the curve turns up. The curve flattens into the flicker floor of 4.70 fA
-near 128 s, and it does not turn up within the record, because the model holds no drift term. Drift of the
+and not a minimum where the curve turns up. The curve flattens into the flicker floor of 4.80 fA
+near 103 s, and it does not turn up within the record, because the model holds no drift term. Drift of the
 electrode, the reference or the temperature will set where a real system's curve turns up.
 
 ![Allan deviation of the model's record](allan.png)
@@ -343,7 +348,7 @@ the supplies, and takes its samples from `out`. Each figure below names its run.
 means `signoff sim signoff/muna.toml BENCH --corner CORNER` on the tree of commit 59ba9c8, with
 the extracted core and the fixture that feeds `vcm` through 1 kOhm and `vpark` through 10 kOhm,
 before S1A's well and the `in` wire's `vss` shields. The CI run (section Electrical
-characteristics) is of commit 4a8dea0.
+characteristics) is of commit ce97c6c.
 
 ### Electrode and pad
 

@@ -10,7 +10,7 @@ corner that gave the worst value, unless another run is named.
 
 | row | limit | budget | terms | simulated |
 |---|---|---|---|---|
-| active current, tt | 100 uA | 40 uA | OTA 20.9, buffer 9.2, bias about 6, comparator 2, bench reference 1 (uA, block benches) | 38.2 uA |
+| active current, tt | 100 uA | 65 uA | OTA about 40 (twice the bias density, for a 50 pF electrode's settle), buffer 9.2, bias about 10, comparator 2, bench reference 1 (uA) | 62.6 uA |
 | power-down current, fast, 70 C | 100 nA | 30 nA | junction and channel leakage of the hv devices, the pad protection's clamps and diodes (0.69 nA into the guard's feed, `pin` bench), the reference's drain held by the opened `ibias` path | 1.09 nA |
 | power-down with `vdd_logic` at 0, fast | 100 nA (our row) | 30 nA | as above, with `run`'s shifter pulled up to power-down | 1.50 nA |
 | integration start | 20 us | 19 us | `en` through the two-flop synchroniser (2 to 3 cycles), the 8-cycle wake reset, cycles 5 to 11 of the first conversion; 5 % more with the clock at 0.95 MHz | 16.99 us, and 17.89 us at 0.95 MHz |
@@ -20,8 +20,8 @@ corner that gave the worst value, unless another run is named.
 
 | row | limit | budget | terms | simulated |
 |---|---|---|---|---|
-| first sample error | 1 % | 0.4 % | charge left on Cp by finite gain, (Cp / Cf) / A = 10 / 57 000 = 0.02 % at 95 dB; bias settled inside the wake reset | 0.030 %, fast |
-| gain error, tt | 2 % | 1.5 % | C_AZ against every load on `azo` (1.4 to 1.7 %, below); finite gain, (Cp + Cf) / (Cf A) = 0.02 %; buffer gain; the previous current's charge on Cp, removed by the settle phase | 1.47 %, tt |
+| first sample error | 1 % | 0.4 % | charge left on Cp by finite gain, (Cp / Cf) / A = 10 / 57 000 = 0.02 % at 95 dB; bias settled inside the wake reset; the 3.5 us wake tail, which leaves part of Cp's integrating state (5.5 I/gm above `dum`) unsettled, 0.53 % at 50 pF and slow (our row) | 0.061 %, fast |
+| gain error, tt | 2 % | 1.5 % | C_AZ against every load on `azo` (1.4 to 1.7 %, below); finite gain, (Cp + Cf) / (Cf A) = 0.02 %; buffer gain; the previous current's charge on Cp, removed by the settle phase, which lasts 6.5 us after S2 opens so that a 50 pF electrode settles too | 1.45 %, tt |
 | gain error, corners | 15 % | 12 % | the MIM capacitance's corner (10 %) on Cf, plus the terms above | 10.27 %, slow |
 | nonlinearity | 0.5 % of 0.5 V | 0.2 % | OTA gain over the 0.5 V swing at `int`, the buffer over the same swing, the C_AZ divider, each level's first sample after its step | 0.0078 %, tt |
 
@@ -45,15 +45,15 @@ the gain error row at tt holds with it (above). A larger C_AZ would buy the shar
 
 | row | limit | budget | terms | simulated |
 |---|---|---|---|---|
-| input error at 70 C, input at mid-rail | 10 pA | 5 pA | the virtual ground's offset from the solution across the electrode's 1 GOhm (1 pA per mV); S1 and S1d charge left unequal on the two OTA inputs; junction leakage on `in` (S1A, the park switch and the pin's diodes, all to `grd` at a few mV) and `sum` less the dummy's matched leakage | 1.47 pA, fast (0.14 pA at tt and 70 C) |
-| residual offset, 3 sigma, tt and fast | 10 pA | 8 pA | mean: the terms above; spread: the OTA's offset, 0.93 mV sigma from its block bench, across 1 GOhm (0.93 pA), and S1 against S1d injection | 4.86 pA at fast (mean less and plus 3 sigma from -2.28 to 4.86 pA) |
+| input error at 70 C, input at mid-rail | 10 pA | 5 pA | the virtual ground's offset from the solution across the electrode's 1 GOhm (1 pA per mV); S1 and S1d charge left unequal on the two OTA inputs; junction leakage on `in` (S1A, the park switch and the pin's diodes, all to `grd` at a few mV) and `sum` less the dummy's matched leakage | 2.25 pA, fast (1.27 pA at tt and 70 C); 2.52 pA at 5 pF and 2.45 pA at 50 pF, our rows |
+| residual offset, 3 sigma, tt and fast | 10 pA | 8 pA | mean: the terms above; spread: the OTA's offset, 0.93 mV sigma from its block bench, across 1 GOhm (0.93 pA), and S1 against S1d injection | 4.68 pA at fast (mean less and plus 3 sigma from -0.46 to 4.68 pA); 4.95 pA at tt with 50 pF, our row |
 | input error at 27 C, tt (stretch) | 1 pA | none set | as for 70 C | 0.17 pA, met (`reltol = 3e-4`) |
 
 ## Noise and stability
 
 | row | limit | budget | terms | simulated |
 |---|---|---|---|---|
-| noise per sample, tt | none | 9 pA rms | the OTA's noise frozen on Cp as S1 opens; kT/C on Cp when S1 opens; the dummy node's reset noise moved by Cp; the buffer at both samples; the reference's own noise against the solution, kept apart | 8.56 pA rms of MUNA's own and 8.67 pA with the fixture's 1 kOhm line, tt, an estimate from `.noise` in the CI run's `allan` bench (below) |
+| noise per sample, tt | none | 9 pA rms | the OTA's noise frozen on Cp as S1 opens; kT/C on Cp when S1 opens; the dummy node's reset noise moved by Cp; the buffer at both samples; the reference's own noise against the solution, kept apart | 8.58 pA rms of MUNA's own and 8.72 pA with the fixture's 1 kOhm line, tt at 10 pF, an estimate from `.noise` (`make electrode` on 1689330; the CI run's `allan` bench read 8.718 pA); 30.8 pA at 50 pF |
 | integrator loop phase margin | 60 deg | 65 deg | the fixed 4 pF C_L at `int` in every configuration, feedback factor up to 0.8 in reset and auto-zero | 75.0 deg, fast |
 | OTA gain | 70 dB (our row) | 80 dB | folded cascode with cascoded PMOS mirror | 94.9 dB, slow |
 | buffer phase margin | 60 deg | 65 deg | Miller capacitor 1.35 pF with a left-half-plane zero, 2 pF load | 74.4 deg, fast (schematic buffer) |
@@ -150,7 +150,7 @@ input current has S_i(f) = K / f with K = (e_n(1 Hz) / 1 GOhm)^2, where e_n is t
 | flicker floor of the Allan deviation | 4.70 fA | 4.59 fA | 4.94 fA |
 
 The design review of the plan (R19) quotes an earlier OTA run of 4.1 uV/sqrt(Hz) and a floor near 5 fA, close
-to these. With 8.69 pA per sample every 55 us, the white noise gives 64 fA at 1 s and reaches the
+to these. With 8.72 pA per sample every 60 us, the white noise gives 68 fA at 1 s and reaches the
 flicker floor near 188 s.
 
 Each run also checks the kit. One rppd with no current through it makes 1.000 of its 4kTR at every
@@ -172,3 +172,14 @@ thread. The estimate also reads the controller's switch edges from its phase tab
 model. The sign-off itself
 runs the estimate at tt inside the `allan` bench (README, Results); the `noise` bench has no row,
 so `signoff run` does not run it.
+
+## Electrode range
+
+The electrode range changed three terms. The conversion is 60 us for a window of 50 us, so the
+white noise per sample averages over 60 us samples (68 fA at 1 s against 64 fA at 55 us), and no
+current is lost, because the window still runs from one S1 opening to the next. The OTA runs at
+twice its former current, which the noise estimate counts: its term at 10 pF went from 4.90 to
+4.82 pA, and the supply current from 38.2 to 62.6 uA. The settle's residual on Cp grows with Cp
+and sets the zero-current error above 20 pF (2.7 pA at 50 pF and 23 pA at 100 pF at tt, section
+Electrode range of the datasheet), where the dummy island's kT/C also grows as Cp / Cf and gives
+30.8 pA per sample at 50 pF.
