@@ -261,7 +261,7 @@ or says why there is none yet.
      - Copying the offset row's structure to two more electrodes would blow CI's budget.
      - serious
      - The rows are chosen for cost: six runs of ``zero`` at 70 C (5 and 50 pF at three corners), twenty mismatch samples at 50 pF at tt, and one ``wake`` run at slow with 50 pF.
-     - ``.ci/run`` on a clean clone of ce97c6c: the figure under Run times in the README of user CPU time against 8,000 s (README, Run times).
+     - ``.ci/run`` on a clean clone of ce97c6c: 9,870 s of user CPU time against 8,000 s, over the budget and open in ``signoff/pending`` (``ci_cpu_budget``) of user CPU time against 8,000 s (README, Run times).
    * - R50
      - The noise budget used the 1 kOhm of ``vcm`` as a noise figure.
      - serious for the noise goal

@@ -463,23 +463,17 @@ runs").
 
 ## Run times
 
-In the run named under Results (commit 4a8dea0), `.ci/run` took 934 s of wall time on the eight
-cores of this machine and 5,697 s of user CPU time (62 s of system time), against a budget of
-7,000 s, which is about 48 minutes on a 2-core machine. The run before it, on 6038f81, took
-5,651 s and failed on two slips, a planted fault whose patch had lost its header and the model
-row's second conversion ("Design failures"). This work added the `ripple` row (two 284 us decks
-at tt), a second deck to `reference` at every corner, the pin bench's pulse and `zero` at
-`reltol = 3e-4` (about a quarter more CPU on each of its 44 runs). The longest deck is still
-`pattern`, 922 us of transient with the controller under d_cosim, about 400 s a corner. `inl`
-(396 us) and the 44 `zero` runs (121 us, about 58 s each) follow, then `wake`, `reference`,
-`ripple`, `supply`, `model`, `allan` and the flow. Every ngspice run uses one thread, and signoff
-runs them side by side. `make ripple` took 6.7 minutes of wall time and 624 s of CPU.
-
-The same tree with `model_agreement_zero` in `signoff/pending` (commit 28fc4f5) then ran
-`.ci/run` on a clean clone with an empty HOME: 178 tests of the project's scripts passed,
-`signoff/muna_core.toml` ended SIGNOFF PASS and `signoff/muna.toml` SIGNOFF OPEN with that row
-as its only open item, every figure as in the run above, exit 0, in 915 s of wall time and
-5,630 s of user CPU time (60 s system). Later commits change documents and plots only.
+In the run named under Results (commit ce97c6c, a clean clone with an empty HOME and `CI=true`),
+`.ci/run` ended with `SIGNOFF PASS` for `signoff/muna_core.toml` and for `signoff/muna.toml`
+(33 of 33 rows, 6 of 6 faults caught: `buffer_stability` 4.50 deg, `pin_leakage` 801 pA,
+`controller_bench` 858 failures, `full_scale_headroom` -27.1 mV, `wake_first_sample_50pf`
+1.30 % and `supply_rejection` 43.6 pA), with 188 tests of the project's scripts passed. It took
+1,505 s of wall time on the eight cores of this machine and 9,870 s of user CPU time (101 s of
+system time). That is over the budget of 8,000 s, and the overrun stands in `signoff/pending`
+(`ci_cpu_budget`). The electrode rows added 26 `zero` runs and one `wake` run, the 60-cycle
+conversion lengthened every channel deck by up to 9 %, and `pattern` (992 us of transient) is
+still the longest deck. The run before it, on 52cf913, stopped on the pin bench, which did not
+know the core's new port.
 
 Earlier clones sat under lowercase paths. ngspice lowercases the image path of a `d_cosim` model, so
 from a clone whose path held a capital letter the demo ran without its controller, drew a flat
