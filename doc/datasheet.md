@@ -478,5 +478,5 @@ run. Its extracted parasitics at tt, in the CI run's netlists, are 2.83 fF from 
 ## Plots
 
 The plots are made by `make plots RUN='the run'` (`tools/plots.py`) from a sign-off run's
-folders. Those above name the CI run of 4a8dea0 in their titles, and the layout picture is made
+folders. Those above name the CI run of ce97c6c in their titles, and the layout picture is made
 by `make layout RUN='the run'`.
