@@ -27,13 +27,16 @@ XMRD vgref vgref vrefs vrefs sg13_hv_pmos w=4u l=4u
 XMREF ibias vgref vdd vdd sg13_hv_pmos w=4u l=4u
 .ends muna_reference
 
-* clock and control pins through kit cells, 5 ns edges at the sources
+* control pins through kit cells, 5 ns edges at the sources
 * The clock runs at 1 MHz for its first `pulses` cycles and 5 % slow (0.95 MHz) after them.
+* The clock goes straight to the controller's input bridge, which is all that it drives here. A
+* kit buffer on it switched no transistor of the channel but took two thirds of every run's time
+* steps, at both edges of every cycle (copies of the zero deck at tt from the tree of f1dfa45: 77 s
+* against 29 s of CPU, 0.892 against 0.890 pA).
 .subckt muna_logic_in clk en rst_n en_src vdd_logic pulses=1e9
-VCLK clk_src clk_slow PULSE(0 {vdd_logic} 0 5n 5n 495n 1u {pulses})
+VCLK clk clk_slow PULSE(0 {vdd_logic} 0 5n 5n 495n 1u {pulses})
 VCLKS clk_slow 0 PULSE(0 {vdd_logic} {pulses*1u} 5n 5n 521.316n 1.052632u)
 VRST rst_src 0 {vdd_logic}
-XBCLK clk clk_src vdd_logic 0 sg13g2_buf_2
 XBEN en en_src vdd_logic 0 sg13g2_buf_2
 XBRST rst_n rst_src vdd_logic 0 sg13g2_buf_2
 .ends muna_logic_in

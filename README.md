@@ -277,7 +277,8 @@ and costs no gain. The document "Design failures" tells how the first extraction
 Each bench in `benches/` is a plain ngspice deck around `muna_channel`, driven from the electrode
 model in `benches/fixture.sp`: 1 GOhm and a capacitance `cp` (10 pF unless a row sets another) to the solution, a mid-rail source of each
 bench's own that feeds `vcm` through 1 kOhm and `vpark` through 10 kOhm, a kit PMOS 1 uA reference left on
-in power-down, 5 ns edges through kit buffers and a 2 pF cap_cmim on `out`. Every channel bench
+in power-down, 5 ns edges (through kit buffers for `en` and `rst_n`, while the clock goes straight
+to the controller's input bridge, which is all that it drives) and a 2 pF cap_cmim on `out`. Every channel bench
 simulates the extracted core and the pin block. The transient decks
 start from rest (`tran ... uic`): every node at 0 V and `vdd` ramping up over the first 1 us, as
 at power-up, because an operating point of the powered-down channel only converged through

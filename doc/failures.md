@@ -157,3 +157,6 @@ The block run now wakes as the channel does: power-down with the park switch clo
 
 ## The slow run at 70 C with a 5 pF electrode stalled at power-up
 In the first CI run of the electrode rows (tree of 1689330), `zero` at slow and 70 C with a 5 pF electrode ran for more than 20 minutes, where its neighbours took about a minute, and the run was stopped. A run of its deck to 0.5 us did not finish in 300 s, with a print step of 100 or 200 ns alike. The transient starts from rest with every node at 0 V, while the solution's source is at `vdd`/2 from the first step, so the first step put 1.5 V across Cp and into the pin's diodes, whose models are fitted in reverse bias only. `in` now starts at the solution's potential (`.ic`), as an electrode in solution does. The run then took 86 s and read 0.97 pA, and tt at 10 pF read 0.892 pA as before (0.893 pA).
+
+## CI ran over its CPU budget
+The CI run of ce97c6c took 9,870 s of user CPU against 8,000 s. A profile of `zero` at tt (tree of f1dfa45) put 87 % of its 77 s into device loads, most of it in the kit's PSP model, and nine in ten of its time steps from 20 to 30 us within 50 ns of a clock edge. Those steps followed the fixture's kit buffer on `clk`, whose output drives only the controller's input bridge, at both edges of every cycle. Looser truncation settings did not serve: `xtrtol = 7` read 3.87 pA against 0.79 pA at `reltol = 1e-4`, and ngspice kept the first tolerances when a deck changed them after a `stop`. With the clock fed straight from its 5 ns source, the same deck took 29 s and read 0.890 pA against 0.892 pA, and the other channel benches at tt took 36 to 52 % of their former CPU (the 40 us dead-logic deck about the same), with their figures within their numerical spread. `en` and `rst_n` still pass through kit buffers.
