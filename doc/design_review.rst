@@ -211,7 +211,7 @@ or says why there is none yet.
      - An electrode other than 10 pF breaks the input error.
      - serious
      - The runs of R47 found a settling residual, not a common-mode conversion. S2d opens half a cycle ahead of S2 on a gate line of its own, the settle lasts 6.5 us after S2 opens (a 60-cycle conversion), and the OTA runs at twice the bias density.
-     - ``zero`` (our rows ``input_leakage_electrodes``, 5 and 50 pF at 70 C at every corner, and ``residual_offset_50pf``): 0.97 to 2.52 pA over the six runs and a mean less and plus 3 sigma of 0.43 to 4.95 pA at 50 pF in the CI run of ce97c6c; the curve against Cp from ``make electrode`` in the datasheet, section Electrode range.
+     - ``zero`` (our rows ``input_leakage_electrodes``, 5 and 50 pF at 70 C at every corner, and ``residual_offset_50pf``): 1.01 to 2.66 pA over the six runs and a mean less and plus 3 sigma of -0.60 to 5.88 pA at 50 pF in the CI run of b54e3a9; the curve against Cp from ``make electrode`` in the datasheet, section Electrode range.
    * - R40
      - ``in`` held junctions to ``vss`` (the NMOS drains of S1A and the park switch), which a negative zap finds before the protection.
      - serious
@@ -251,7 +251,7 @@ or says why there is none yet.
      - At 50 pF the settle phase was too short for either proposed cure.
      - serious
      - The mechanism was settled first with ``zero`` at tt at 5, 40 and 50 pF, one change at a time (document "Design failures", The dummy input cancelled only at 10 pF): a longer settle and S2 and S2d without charge removed the error and S4's edges did nothing. The settle now lasts 6.5 us after S2 opens. Half-size dummies on S2 and S2d cut the 50 pF error only by a third and are not used; S2d leading S2 by half a cycle takes its place.
-     - ``zero`` as R39; ``wake`` (our row ``wake_first_sample_50pf`` at slow): 0.53 % in the CI run of ce97c6c; the planted fault ``s2d_driver`` (S2d's shifter fed from ``rst``) fails that row (1.30 % in a run at slow on the tree of 0fad227).
+     - ``zero`` as R39; ``wake`` (our row ``wake_first_sample_50pf`` at slow): 0.52 % in the CI run of b54e3a9; the planted fault ``s2d_driver`` (S2d's shifter fed from ``rst``) fails that row (1.29 % in the same run).
    * - R48
      - An input common-mode feedback would be broken whenever S2d holds ``dum``.
      - serious, if that cure is chosen
@@ -260,8 +260,8 @@ or says why there is none yet.
    * - R49
      - Copying the offset row's structure to two more electrodes would blow CI's budget.
      - serious
-     - The rows are chosen for cost: six runs of ``zero`` at 70 C (5 and 50 pF at three corners), twenty mismatch samples at 50 pF at tt, and one ``wake`` run at slow with 50 pF.
-     - ``.ci/run`` on a clean clone of ce97c6c: 9,870 s of user CPU time against 8,000 s, over the budget and open in ``signoff/pending`` (``ci_cpu_budget``) of user CPU time against 8,000 s (README, Run times).
+     - The rows are chosen for cost: six runs of ``zero`` at 70 C (5 and 50 pF at three corners), twenty mismatch samples at 50 pF at tt, and one ``wake`` run at slow with 50 pF. The fixture's clock no longer passes through a kit buffer, whose edges had taken two thirds of every channel run's time steps (document "Design failures", CI ran over its CPU budget).
+     - ``.ci/run`` on a clean clone of b54e3a9: 4,315 s of user CPU time against 8,000 s (README, Run times); the run of ce97c6c had taken 9,870 s.
    * - R50
      - The noise budget used the 1 kOhm of ``vcm`` as a noise figure.
      - serious for the noise goal

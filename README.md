@@ -42,11 +42,9 @@ I x 50 us / Cf, 0.5 V at 10 nA.
 
 ## Results
 
-All figures below come from one run: `.ci/run` in a clean clone of commit ce97c6c with an empty
+All figures below come from one run: `.ci/run` in a clean clone of commit b54e3a9 with an empty
 HOME on 2026-12-23, whose `make test` ran `signoff run signoff/muna_core.toml` and
-`signoff run signoff/muna.toml` (verdicts under Run times). Every figure of the three electrode
-rows and every other row was first read in the run of 52cf913, which missed only the pin bench's
-two rows because that bench did not know the core's new port `rstd_h`. In every channel figure the core (OTA,
+`signoff run signoff/muna.toml` (verdicts under Run times). In every channel figure the core (OTA,
 switch network and the wires between them) is the extracted layout, and the bias, drivers,
 buffer, comparator and pin are schematics with wire loads estimated from the floorplan.
 The electrode is 10 pF unless the row names another.
@@ -64,25 +62,25 @@ low R and C). The fixture feeds `vcm` through 1 kOhm and `vpark` through 10 kOhm
 | integration start after `en`, worse of two `en` phases (wake) | at most 20 us | 16.99 us | slow | extracted core | met |
 | the same with the clock 5 % slow (wake, our row) | at most 20 us | 17.89 us | slow | extracted core | met |
 | first 1 nA sample valid after `en`, worse of two `en` phases (wake) | at most 80 us | 60.99 us | slow | extracted core | met |
-| first sample error (wake) | at most 1 % | 0.061 % | fast | extracted core | met |
-| input error at 70 C, input at mid-rail (zero) | within 10 pA | 2.25 pA | fast | extracted core | met |
-| residual offset, 3 sigma about the mean of 20 samples (zero) | within 10 pA | 4.68 pA | fast | extracted core | met |
+| first sample error (wake) | at most 1 % | 0.069 % | fast | extracted core | met |
+| input error at 70 C, input at mid-rail (zero) | within 10 pA | 2.37 pA | fast | extracted core | met |
+| residual offset, 3 sigma about the mean of 20 samples (zero) | within 10 pA | 5.87 pA | fast | extracted core | met |
 | input error at 27 C, typical (zero, stretch) | within 1 pA | 0.89 pA | tt | extracted core | met |
-| change of a sample for a 1 mV step of the solution, `vcm` and `vpark`, against the same deck without it (reference, our row) | within 1 pA | 0.28 pA | fast | extracted core | met |
-| change of five 1 nA samples with 20 mV at 7.3 kHz on `vdd` (ripple, our row) | at most 10 pA | 2.05 pA | tt | extracted core | met |
+| change of a sample for a 1 mV step of the solution, `vcm` and `vpark`, against the same deck without it (reference, our row) | within 1 pA | 0.29 pA | fast | extracted core | met |
+| change of five 1 nA samples with 20 mV at 7.3 kHz on `vdd` (ripple, our row) | at most 10 pA | 1.90 pA | tt | extracted core | met |
 | `in` against `vpark` through a power-down with 10 nA (supply, our row) | at most 20 mV | 0.076 mV | slow | extracted core | met |
 | pin leakage, `in` 10 mV from the guard, 70 C (pin, our row) | within 1 pA | -0.077 pA | fast | schematic pin with the extracted core | met |
 | merged pad protection against the kit's full cell (pin, our row) | at most 10 % | 0.0069 % | fast | schematic pin | met |
-| nonlinearity, 100 pA to 10 nA (inl) | at most 0.5 % of 0.5 V | 0.0113 % | tt | extracted core | met |
+| nonlinearity, 100 pA to 10 nA (inl) | at most 0.5 % of 0.5 V | 0.0139 % | fast | extracted core | met |
 | worst sample error over the pattern (pattern, typical) | at most 2 % | 1.45 % | tt | extracted core | met |
 | the same at every corner, MIM moving by 10 % (pattern) | at most 15 % | 10.25 % | slow | extracted core | met |
-| 10 pA and 100 pA samples, absolute error (pattern, our row) | within 10 pA | 1.24 pA | tt | extracted core | met |
+| 10 pA and 100 pA samples, absolute error (pattern, our row) | within 10 pA | 1.29 pA | tt | extracted core | met |
 | `out` above `vthr` while 10 nA integrates (full_scale, our row) | at least 0 mV | 232 mV | tt | extracted core | met |
 | integrator loop phase margin, seven configurations (loop) | at least 60 deg | 73.4 deg | fast | extracted core | met |
 | OTA open-loop gain at 1 Hz (loop, our row) | at least 70 dB | 94.8 dB | slow | extracted core | met |
 | buffer phase margin with 2 pF (buffer) | at least 60 deg | 74.4 deg | fast | schematic (no core in this bench) | met |
-| model against the transistors, first 1 nA sample (model) | at most 2 % | 0.046 % | slow | model and extracted core | met |
-| block run against the channel, first sample with no current (model, our row) | within 1 pA | 0.62 pA | fast | block run and extracted core | met |
+| model against the transistors, first 1 nA sample (model) | at most 2 % | 0.044 % | slow | model and extracted core | met |
+| block run against the channel, first sample with no current (model, our row) | within 1 pA | 0.63 pA | fast | block run and extracted core | met |
 | minimum Allan deviation of the model's record (allan, stretch) | at most 100 fA | 6.95 fA at 126 s, the last admitted point | tt | model | met |
 | controller bench failures (controller) | 0 | 0 | no corner | RTL and model | met |
 | unknown controller outputs from reset on (controller) | 0 | 0 | no corner | RTL and model | met |
@@ -91,9 +89,9 @@ low R and C). The fixture feeds `vcm` through 1 kOhm and `vpark` through 10 kOhm
 | hold slack of the routed controller, 5 % derate (flow) | at least 0 | 0.102 ns | fast | routed | met |
 | detailed routing violations (flow) | 0 | 0 | | routed | met |
 | core charge gain against 1/Cf (core, our row) | within 0.5 % | -0.208 % | fast | extracted core | met |
-| input error at 70 C with 5 and 50 pF electrodes, every corner (zero, our row) | within 10 pA | 2.52 pA | fast, 5 pF | extracted core | met |
-| residual offset with a 50 pF electrode, 3 sigma about the mean of 20 samples (zero, our row) | within 10 pA | 4.95 pA | tt | extracted core | met |
-| first sample error with a 50 pF electrode (wake, our row) | at most 1 % | 0.53 % | slow | extracted core | met |
+| input error at 70 C with 5 and 50 pF electrodes, every corner (zero, our row) | within 10 pA | 2.66 pA | fast, 5 pF | extracted core | met |
+| residual offset with a 50 pF electrode, 3 sigma about the mean of 20 samples (zero, our row) | within 10 pA | 5.88 pA | tt | extracted core | met |
+| first sample error with a 50 pF electrode (wake, our row) | at most 1 % | 0.52 % | slow | extracted core | met |
 
 To try the channel, run `make demo`. It installs the Python packages that the project imports
 (`requirements.txt`) into `build/venv`, builds the controller and simulates the channel's
@@ -106,12 +104,15 @@ tenth of its width (`buffer_stability`), the overrange divider's lower leg at 80
 (`full_scale_headroom`), the overrange reset held one cycle longer (`controller_bench`), the n+
 diode of the pin in the plain substrate (`pin_leakage`), S1d's half-cycle lead over S1 put back
 (`supply_rejection`), S2d's shifter fed from `rst` so that S2d opens with S2 again
-(`wake_first_sample_50pf`, 1.30 % in a run at slow on the tree of 0fad227) and a Cdum unit
-typed as a dummy in the array (LVS of the core). The 20 mismatch samples of the residual offset
-gave a mean less and plus 3 sigma of -1.34 to 2.93 pA at tt and -0.46 to 4.68 pA at fast, and 0.43 to 4.95 pA at tt with a
-50 pF electrode.
+(`wake_first_sample_50pf`) and a Cdum unit typed as a dummy in the array (LVS of the core). The
+20 mismatch samples of the residual offset gave a mean less and plus 3 sigma of -2.43 to 3.96 pA
+at tt and -1.78 to 5.87 pA at fast, and -0.60 to 5.88 pA at tt with a 50 pF electrode. The run
+of ce97c6c had read -1.34 to 2.93, -0.46 to 4.68 and 0.43 to 4.95 pA. The means held, and the
+spread is that of another draw: with the kit buffer gone from the fixture's clock, every device
+after it takes other random numbers for the same seed. Sample 1 at tt read -0.99 pA, and 0.25 pA
+with the buffer put back in a copy of its deck, while the nominal run moved by 0.002 pA.
 
-Our row `model_agreement_zero` is met again (-0.21 to 0.62 pA). The block run now wakes as the
+Our row `model_agreement_zero` is met (-0.19 to 0.63 pA). The block run now wakes as the
 channel does, from power-down with the park switch closed, and the channel's deck runs at
 `reltol = 3e-4`, where `1e-3` had carried 1.3 pA of numerical error at slow ("Design failures").
 
@@ -464,17 +465,17 @@ runs").
 
 ## Run times
 
-In the run named under Results (commit ce97c6c, a clean clone with an empty HOME and `CI=true`),
+In the run named under Results (commit b54e3a9, a clean clone with an empty HOME and `CI=true`),
 `.ci/run` ended with `SIGNOFF PASS` for `signoff/muna_core.toml` and for `signoff/muna.toml`
 (33 of 33 rows, 6 of 6 faults caught: `buffer_stability` 4.50 deg, `pin_leakage` 801 pA,
-`controller_bench` 858 failures, `full_scale_headroom` -27.1 mV, `wake_first_sample_50pf`
-1.30 % and `supply_rejection` 43.6 pA), with 188 tests of the project's scripts passed. It took
-1,505 s of wall time on the eight cores of this machine and 9,870 s of user CPU time (101 s of
-system time). That is over the budget of 8,000 s, and the overrun stands in `signoff/pending`
-(`ci_cpu_budget`). The electrode rows added 26 `zero` runs and one `wake` run, the 60-cycle
-conversion lengthened every channel deck by up to 9 %, and `pattern` (992 us of transient) is
-still the longest deck. The run before it, on 52cf913, stopped on the pin bench, which did not
-know the core's new port.
+`controller_bench` 858 failures, `full_scale_headroom` -27.0 mV, `wake_first_sample_50pf`
+1.29 % and `supply_rejection` 43.3 pA), with 188 tests of the project's scripts passed. It took
+686 s of wall time on the eight cores of this machine and 4,315 s of user CPU time (63 s of
+system time), within the budget of 8,000 s. The run of ce97c6c had taken 9,870 s. Most of the
+difference is the fixture's clock, which no longer passes through a kit buffer (see "Design
+failures", "CI ran over its CPU budget"). The 70 runs of `zero` are still the largest share. In
+`signoff sim` at tt on the same tree, three `zero` runs took 84 s of CPU, and `pattern` (992 us of
+transient, the longest deck) took 159 s.
 
 Earlier clones sat under lowercase paths. ngspice lowercases the image path of a `d_cosim` model, so
 from a clone whose path held a capital letter the demo ran without its controller, drew a flat
@@ -485,7 +486,9 @@ reads no sample. From a clone of b52e341 at `/tmp/CapsCheck/MUNA` with an empty 
 and 5 nA) in 103 s of wall time. With the link's name in capitals in a copy of the script, the
 same clone stopped with "no sample was read" and exit status 2 from make. A clone of 4a8dea0 at
 `/tmp/CapsFinal/MUNA` with an empty HOME ran `make demo` in 119 s of wall time beside the CI run
-and read all five samples (2.00, 2.00, 7.97, 0.51 and 4.98 nA).
+and read all five samples (2.00, 2.00, 7.97, 0.51 and 4.98 nA). A clone of b54e3a9 at
+`/tmp/CapsCheck/MUNA` with an empty HOME ran it in 89 s beside the CI run and read 2.00, 2.00,
+7.97, 0.51 and 4.99 nA.
 
 ## Use
 

@@ -84,7 +84,7 @@ and its kT/C would reach the electrode's capacitance.
 
 ## Electrical characteristics
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit ce97c6c with an empty
+Every figure below comes from one run, `.ci/run` on a clean clone of commit b54e3a9 with an empty
 HOME (the "CI run" in the source column), unless the source names another run. "Extracted" means
 that the drawn core (OTA and switch network) is its extracted layout, with the bias, drivers,
 buffer, comparator and pin as schematics and wire loads estimated from the floorplan. "Model"
@@ -101,28 +101,28 @@ figures assume 1 kOhm from the solution to `vcm` and 10 kOhm to `vpark` (section
 | integration start after `en` | worse of two `en` phases | 16.99 us | 16.99 us | 16.99 us | at most 20 us | CI run, `wake`, extracted |
 | integration start after `en`, clock 0.95 MHz | `en` 10 ns after a rising edge, our row | 17.89 us | 17.89 us | 17.89 us | at most 20 us | CI run, `wake`, extracted |
 | first sample valid after `en` | 1 nA | 60.99 us | 60.99 us | 60.99 us | at most 80 us | CI run, `wake`, extracted |
-| first sample error | 1 nA, against the third sample | 0.054 % | 0.050 % | 0.061 % | at most 1 % | CI run, `wake`, extracted |
-| input error, 70 C | no current, input at mid-rail | 1.27 pA | 1.07 pA | 2.25 pA | within 10 pA | CI run, `zero` (`reltol = 3e-4`), extracted |
+| first sample error | 1 nA, against the third sample | 0.053 % | 0.041 % | 0.069 % | at most 1 % | CI run, `wake`, extracted |
+| input error, 70 C | no current, input at mid-rail | 1.27 pA | 1.10 pA | 2.37 pA | within 10 pA | CI run, `zero` (`reltol = 3e-4`), extracted |
 | input error, 27 C | no current, stretch row | 0.89 pA | - | - | within 1 pA | CI run, `zero` (`reltol = 3e-4`), extracted |
-| residual offset, 3 sigma of 20 mismatch samples | mean less and plus 3 sigma | -1.34 to 2.93 pA | - | -0.46 to 4.68 pA | within 10 pA | CI run, `zero`, extracted |
-| input error, 70 C, 5 pF electrode | no current, our row | 1.20 pA | 0.97 pA | 2.52 pA | within 10 pA | CI run, `zero`, extracted |
-| input error, 70 C, 50 pF electrode | no current, our row | 2.45 pA | 2.35 pA | 1.50 pA | within 10 pA | CI run, `zero`, extracted |
-| residual offset, 50 pF electrode | mean less and plus 3 sigma of 20 mismatch samples, our row | 0.43 to 4.95 pA | - | - | within 10 pA | CI run, `zero`, extracted |
-| first sample error, 50 pF electrode | 1 nA, against the third sample, our row | - | 0.53 % | - | at most 1 % | CI run, `wake`, extracted |
-| reference step | 1 mV of the solution, `vcm` and `vpark` inside a window, against the same deck without it, our row | 0.056 pA | -0.11 pA | 0.28 pA | within 1 pA | CI run, `reference`, extracted |
+| residual offset, 3 sigma of 20 mismatch samples | mean less and plus 3 sigma | -2.43 to 3.96 pA | - | -1.78 to 5.87 pA | within 10 pA | CI run, `zero`, extracted |
+| input error, 70 C, 5 pF electrode | no current, our row | 1.16 pA | 1.01 pA | 2.66 pA | within 10 pA | CI run, `zero`, extracted |
+| input error, 70 C, 50 pF electrode | no current, our row | 2.48 pA | 2.38 pA | 1.49 pA | within 10 pA | CI run, `zero`, extracted |
+| residual offset, 50 pF electrode | mean less and plus 3 sigma of 20 mismatch samples, our row | -0.60 to 5.88 pA | - | - | within 10 pA | CI run, `zero`, extracted |
+| first sample error, 50 pF electrode | 1 nA, against the third sample, our row | - | 0.52 % | - | at most 1 % | CI run, `wake`, extracted |
+| reference step | 1 mV of the solution, `vcm` and `vpark` inside a window, against the same deck without it, our row | 0.052 pA | -0.10 pA | 0.29 pA | within 1 pA | CI run, `reference`, extracted |
 | pin leakage | `in` 10 mV from the guard, our row | - | - | -0.077 pA | within 1 pA | CI run, `pin`, schematic pin |
-| supply rejection | 20 mV at 7.3 kHz on `vdd`, 1 nA, largest change of five samples, our row | 2.05 pA | - | - | at most 10 pA | CI run, `ripple`, extracted |
-| endpoint nonlinearity | 100 pA to 10 nA, one conversion a level | 0.0113 % | 0.0053 % | 0.0072 % | at most 0.5 % of 0.5 V | CI run, `inl`, extracted |
-| worst sample error over the pattern | 1 nA and above, against I x 50 us / 1 pF | 1.45 % | 10.25 % | 9.56 % | 2 % at tt, 15 % | CI run, `pattern`, extracted |
-| low-current error | 10 pA and 100 pA samples, our row | 1.24 pA | - | - | within 10 pA | CI run, `pattern`, extracted |
+| supply rejection | 20 mV at 7.3 kHz on `vdd`, 1 nA, largest change of five samples, our row | 1.90 pA | - | - | at most 10 pA | CI run, `ripple`, extracted |
+| endpoint nonlinearity | 100 pA to 10 nA, one conversion a level | 0.0108 % | 0.0104 % | 0.0139 % | at most 0.5 % of 0.5 V | CI run, `inl`, extracted |
+| worst sample error over the pattern | 1 nA and above, against I x 50 us / 1 pF | 1.45 % | 10.25 % | 9.59 % | 2 % at tt, 15 % | CI run, `pattern`, extracted |
+| low-current error | 10 pA and 100 pA samples, our row | 1.29 pA | - | - | within 10 pA | CI run, `pattern`, extracted |
 | full scale above the trip level | 10 nA, least distance of `out` above `vthr`, our row | 232 mV | - | - | at least 0 | CI run, `full_scale`, extracted |
 | integrator loop phase margin | worst of seven switch configurations | 74.3 deg | 75.2 deg | 73.4 deg | at least 60 deg | CI run, `loop`, extracted |
 | OTA gain at 1 Hz | our row | 95.5 dB | 94.8 dB | 96.1 dB | at least 70 dB | CI run, `loop`, extracted |
 | buffer phase margin | 2 pF load | 86.6 deg | 97.7 deg | 74.4 deg | at least 60 deg | CI run, `buffer`, schematic buffer |
-| core charge gain against 1/Cf | our row, core alone | -0.226 % | -0.216 % | -0.231 % | within 0.5 % | CI run, `core` in the core's configuration, extracted |
+| core charge gain against 1/Cf | our row, core alone | -0.203 % | -0.196 % | -0.208 % | within 0.5 % | CI run, `core` in the core's configuration, extracted |
 | Cf, one MIM unit | | 1000 fF | 1100 fF | 901 fF | none | CI run, `model` block run |
-| model against transistors | first 1 nA sample after `en` | 0.023 % | 0.046 % | 0.014 % | at most 2 % | CI run, `model`: model (noise off) and extracted channel |
-| block run against the channel | first sample after `en`, no current, our row | 0.62 pA | -0.21 pA | 0.62 pA | within 1 pA | CI run, `model`: the block run's conversion, which the model repeats, and the extracted channel |
+| model against transistors | first 1 nA sample after `en` | 0.022 % | 0.044 % | 0.0067 % | at most 2 % | CI run, `model`: model (noise off) and extracted channel |
+| block run against the channel | first sample after `en`, no current, our row | 0.56 pA | -0.19 pA | 0.63 pA | within 1 pA | CI run, `model`: the block run's conversion, which the model repeats, and the extracted channel |
 | white noise per sample | referred to the input through 1 pF and 50 us, MUNA's own terms and the 1 kOhm `vcm` line | 8.72 pA rms | - | - | none (9 pA budget at tt) | estimate from `.noise`: CI run, `allan`; `signoff sim signoff/muna.toml noise --corner tt` on b5d492d gives 8.58 pA of MUNA's own |
 | flicker floor of the Allan deviation | sqrt(2 ln 2 K) | 4.80 fA | 4.59 fA | 4.94 fA | none | estimate from `.noise`: tt in the CI run, `allan`; slow and fast from `signoff sim signoff/muna.toml noise` on the tree of 17e8bbd |
 | minimum Allan deviation | 18 million conversions, least value over the admitted points (below) | 6.95 fA at 126 s, the last admitted point | - | - | at most 100 fA, stretch | CI run, `allan`, model |
@@ -200,7 +200,7 @@ flagged sample is no reading of the current.
 In power-down the park switch holds `in` at `vpark`, so the electrode current flows into `vpark`
 and the electrode stays at its working potential: with 10 nA, `in` stays within 0.08 mV of
 `vpark` at every corner. The wake reset then starts from a held electrode, and the first 1 nA
-sample after `en` reads within 0.030 % of the settled sample at every corner (the CI run,
+sample after `en` reads within 0.07 % of the settled sample at every corner (the CI run,
 `wake`, extracted core). The first sample is valid 61 us after `en`, and integration starts
 17.0 us after `en`, or 17.9 us with the clock 5 % slow.
 
@@ -253,7 +253,7 @@ These figures come from `make crossings` on the tree of 121ec60 with the extract
 The comparator watches `out` against `vthr`, 0.28 of `vdd` from a resistor divider, and trips
 0.66 V below the zero level at 3.0 V and 0.79 V at 3.6 V. Full scale at the low MIM corner is
 0.56 V, and a 10 nA sample at 3.0 V and the low MIM corner stayed 110 mV above the trip level
-(document "Crossing runs", extracted core), against 230 mV at tt in the CI run. The controller sees `ovr` through two synchroniser flops, so a trip
+(document "Crossing runs", extracted core), against 232 mV at tt in the CI run. The controller sees `ovr` through two synchroniser flops, so a trip
 acts three cycles later. A trip up to cycle 54 closes S2 and S2d from three cycles later with S1
 kept closed until cycle 58, and a trip in cycles 55 to 59 leaves the sample running. Either way the sample is flagged with `ovf` at the next `valid`, including a trip
 in the last integrate cycle, and the next conversion is clean. A flagged sample must be
@@ -285,7 +285,7 @@ the channel's own, and the chip's bias source adds whatever its own current does
 | ripple on `vdd` | largest change of a sample | per mV of ripple |
 |---|---|---|
 | 1 kHz | 0.09 pA | 0.005 pA |
-| 7.3 kHz | 1.04 pA | 0.052 pA |
+| 7.3 kHz | 1.90 pA | 0.095 pA |
 | 10 kHz | 1.71 pA | 0.086 pA |
 | 100 kHz | 2.95 pA | 0.147 pA |
 
@@ -348,7 +348,7 @@ the supplies, and takes its samples from `out`. Each figure below names its run.
 means `signoff sim signoff/muna.toml BENCH --corner CORNER` on the tree of commit 59ba9c8, with
 the extracted core and the fixture that feeds `vcm` through 1 kOhm and `vpark` through 10 kOhm,
 before S1A's well and the `in` wire's `vss` shields. The CI run (section Electrical
-characteristics) is of commit ce97c6c.
+characteristics) is of commit b54e3a9.
 
 ### Electrode and pad
 
@@ -374,7 +374,7 @@ from the pad to S1 adds 50 fF to `vss` (estimated from the floorplan).
 S1d, S2d and S4 dump charge into `vcm` at their edges, so the reference must present at most
 1 kOhm up to tens of MHz, where that charge arrives. The fixture's resistor is ideal at every
 frequency. With 10 kOhm on `vcm` the input error at 27 C read -2.49 pA (the CI run of 7ad21fa),
-and with 1 kOhm it reads 0.17 pA (the CI run, section Electrical characteristics), within the
+and with 1 kOhm it reads 0.89 pA (the CI run, section Electrical characteristics), within the
 1 pA stretch row.
 
 Every noise figure takes the noise of `vcm` against the solution to be that of the fixture's
@@ -455,7 +455,7 @@ In every transient channel bench, `vdd_logic` is present from the start, `vdd` r
 its corner value in 1 us with `en` low and the clock running, the 1 uA source comes up with
 `vdd`, and `en` rises at 2.5 us, 1.5 us after `vdd` has arrived. `rst_n` stays high throughout.
 With `vdd` up, `vdd_logic` at 0 and `en` driven high from an unpowered cell, the channel stays in
-power-down at 1.50 nA (`supply_dead_logic`, CI run, fast). A `vdd_logic` that rises after `vdd` was not run otherwise, so `en` must be held low
+power-down at 1.56 nA (`supply_dead_logic`, CI run, fast). A `vdd_logic` that rises after `vdd` was not run otherwise, so `en` must be held low
 until both supplies are up.
 
 A low `en` clears every flop of the controller at once, because the asynchronous clear is
@@ -478,5 +478,5 @@ run. Its extracted parasitics at tt, in the CI run's netlists, are 2.83 fF from 
 ## Plots
 
 The plots are made by `make plots RUN='the run'` (`tools/plots.py`) from a sign-off run's
-folders. Those above name the CI run of ce97c6c in their titles, and the layout picture is made
+folders. Those above name the CI run of b54e3a9 in their titles, and the layout picture is made
 by `make layout RUN='the run'`.

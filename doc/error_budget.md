@@ -3,7 +3,7 @@
 The channel's error budget, row by row: the specification's limit, the share that the design
 sets aside for it, the terms that make it up with their first-order size from the circuit's
 values, and the figure simulated with the extracted core. Every simulated figure is from the sign-off
-run named in the README's Results section (`signoff run signoff/muna.toml` in the CI run of 4a8dea0, 2026-12-23), at the
+run named in the README's Results section (`signoff run signoff/muna.toml` in the CI run of b54e3a9, 2026-12-23), at the
 corner that gave the worst value, unless another run is named.
 
 ## Current and timing
@@ -11,8 +11,8 @@ corner that gave the worst value, unless another run is named.
 | row | limit | budget | terms | simulated |
 |---|---|---|---|---|
 | active current, tt | 100 uA | 65 uA | OTA about 40 (twice the bias density, for a 50 pF electrode's settle), buffer 9.2, bias about 10, comparator 2, bench reference 1 (uA) | 62.6 uA |
-| power-down current, fast, 70 C | 100 nA | 30 nA | junction and channel leakage of the hv devices, the pad protection's clamps and diodes (0.69 nA into the guard's feed, `pin` bench), the reference's drain held by the opened `ibias` path | 1.09 nA |
-| power-down with `vdd_logic` at 0, fast | 100 nA (our row) | 30 nA | as above, with `run`'s shifter pulled up to power-down | 1.50 nA |
+| power-down current, fast, 70 C | 100 nA | 30 nA | junction and channel leakage of the hv devices, the pad protection's clamps and diodes (0.69 nA into the guard's feed, `pin` bench), the reference's drain held by the opened `ibias` path | 1.16 nA |
+| power-down with `vdd_logic` at 0, fast | 100 nA (our row) | 30 nA | as above, with `run`'s shifter pulled up to power-down | 1.56 nA |
 | integration start | 20 us | 19 us | `en` through the two-flop synchroniser (2 to 3 cycles), the 8-cycle wake reset, cycles 5 to 11 of the first conversion; 5 % more with the clock at 0.95 MHz | 16.99 us, and 17.89 us at 0.95 MHz |
 | first sample valid | 80 us | 65 us | integration start, 43 integrate cycles, hold to `valid` | 60.99 us |
 
@@ -20,10 +20,10 @@ corner that gave the worst value, unless another run is named.
 
 | row | limit | budget | terms | simulated |
 |---|---|---|---|---|
-| first sample error | 1 % | 0.4 % | charge left on Cp by finite gain, (Cp / Cf) / A = 10 / 57 000 = 0.02 % at 95 dB; bias settled inside the wake reset; the 3.5 us wake tail, which leaves part of Cp's integrating state (5.5 I/gm above `dum`) unsettled, 0.53 % at 50 pF and slow (our row) | 0.061 %, fast |
+| first sample error | 1 % | 0.4 % | charge left on Cp by finite gain, (Cp / Cf) / A = 10 / 57 000 = 0.02 % at 95 dB; bias settled inside the wake reset; the 3.5 us wake tail, which leaves part of Cp's integrating state (5.5 I/gm above `dum`) unsettled, 0.52 % at 50 pF and slow (our row) | 0.069 %, fast |
 | gain error, tt | 2 % | 1.5 % | C_AZ against every load on `azo` (1.4 to 1.7 %, below); finite gain, (Cp + Cf) / (Cf A) = 0.02 %; buffer gain; the previous current's charge on Cp, removed by the settle phase, which lasts 6.5 us after S2 opens so that a 50 pF electrode settles too | 1.45 %, tt |
-| gain error, corners | 15 % | 12 % | the MIM capacitance's corner (10 %) on Cf, plus the terms above | 10.27 %, slow |
-| nonlinearity | 0.5 % of 0.5 V | 0.2 % | OTA gain over the 0.5 V swing at `int`, the buffer over the same swing, the C_AZ divider, each level's first sample after its step | 0.0078 %, tt |
+| gain error, corners | 15 % | 12 % | the MIM capacitance's corner (10 %) on Cf, plus the terms above | 10.25 %, slow |
+| nonlinearity | 0.5 % of 0.5 V | 0.2 % | OTA gain over the 0.5 V swing at `int`, the buffer over the same swing, the C_AZ divider, each level's first sample after its step | 0.0139 %, fast |
 
 ## Gain loss at azo
 
@@ -45,17 +45,17 @@ the gain error row at tt holds with it (above). A larger C_AZ would buy the shar
 
 | row | limit | budget | terms | simulated |
 |---|---|---|---|---|
-| input error at 70 C, input at mid-rail | 10 pA | 5 pA | the virtual ground's offset from the solution across the electrode's 1 GOhm (1 pA per mV); S1 and S1d charge left unequal on the two OTA inputs; junction leakage on `in` (S1A, the park switch and the pin's diodes, all to `grd` at a few mV) and `sum` less the dummy's matched leakage | 2.25 pA, fast (1.27 pA at tt and 70 C); 2.52 pA at 5 pF and 2.45 pA at 50 pF, our rows |
-| residual offset, 3 sigma, tt and fast | 10 pA | 8 pA | mean: the terms above; spread: the OTA's offset, 0.93 mV sigma from its block bench, across 1 GOhm (0.93 pA), and S1 against S1d injection | 4.68 pA at fast (mean less and plus 3 sigma from -0.46 to 4.68 pA); 4.95 pA at tt with 50 pF, our row |
-| input error at 27 C, tt (stretch) | 1 pA | none set | as for 70 C | 0.17 pA, met (`reltol = 3e-4`) |
+| input error at 70 C, input at mid-rail | 10 pA | 5 pA | the virtual ground's offset from the solution across the electrode's 1 GOhm (1 pA per mV); S1 and S1d charge left unequal on the two OTA inputs; junction leakage on `in` (S1A, the park switch and the pin's diodes, all to `grd` at a few mV) and `sum` less the dummy's matched leakage | 2.37 pA, fast (1.27 pA at tt and 70 C); 2.66 pA at 5 pF (fast) and 2.48 pA at 50 pF (tt), our rows |
+| residual offset, 3 sigma, tt and fast | 10 pA | 8 pA | mean: the terms above; spread: the OTA's offset, 0.93 mV sigma from its block bench, across 1 GOhm (0.93 pA), and S1 against S1d injection | 5.87 pA at fast (mean less and plus 3 sigma from -1.78 to 5.87 pA); 5.88 pA at tt with 50 pF, our row |
+| input error at 27 C, tt (stretch) | 1 pA | none set | as for 70 C | 0.89 pA, met (`reltol = 3e-4`) |
 
 ## Noise and stability
 
 | row | limit | budget | terms | simulated |
 |---|---|---|---|---|
 | noise per sample, tt | none | 9 pA rms | the OTA's noise frozen on Cp as S1 opens; kT/C on Cp when S1 opens; the dummy node's reset noise moved by Cp; the buffer at both samples; the reference's own noise against the solution, kept apart | 8.58 pA rms of MUNA's own and 8.72 pA with the fixture's 1 kOhm line, tt at 10 pF, an estimate from `.noise` (`make electrode` on 1689330; the CI run's `allan` bench read 8.718 pA); 30.8 pA at 50 pF |
-| integrator loop phase margin | 60 deg | 65 deg | the fixed 4 pF C_L at `int` in every configuration, feedback factor up to 0.8 in reset and auto-zero | 75.0 deg, fast |
-| OTA gain | 70 dB (our row) | 80 dB | folded cascode with cascoded PMOS mirror | 94.9 dB, slow |
+| integrator loop phase margin | 60 deg | 65 deg | the fixed 4 pF C_L at `int` in every configuration, feedback factor up to 0.8 in reset and auto-zero | 73.4 deg, fast |
+| OTA gain | 70 dB (our row) | 80 dB | folded cascode with cascoded PMOS mirror | 94.8 dB, slow |
 | buffer phase margin | 60 deg | 65 deg | Miller capacitor 1.35 pF with a left-half-plane zero, 2 pF load | 74.4 deg, fast (schematic buffer) |
 
 ## Noise per sample
