@@ -59,9 +59,9 @@ low R and C). The fixture feeds `vcm` through 1 kOhm and `vpark` through 10 kOhm
 | active current (supply) | at most 100 uA | 62.6 uA | tt | extracted core | met |
 | power-down current (supply) | at most 100 nA | 1.16 nA | fast | extracted core | met |
 | power-down current with `vdd_logic` at 0 (supply_dead_logic, our row) | at most 100 nA | 1.56 nA | fast | extracted core | met |
-| integration start after `en`, worse of two `en` phases (wake) | at most 20 us | 16.99 us | slow | extracted core | met |
+| integration start after `en`, worse of two `en` phases (wake) | at most 20 us | 16.99 us | tt and slow | extracted core | met |
 | the same with the clock 5 % slow (wake, our row) | at most 20 us | 17.89 us | slow | extracted core | met |
-| first 1 nA sample valid after `en`, worse of two `en` phases (wake) | at most 80 us | 60.99 us | slow | extracted core | met |
+| first 1 nA sample valid after `en`, worse of two `en` phases (wake) | at most 80 us | 60.99 us | tt and fast | extracted core | met |
 | first sample error (wake) | at most 1 % | 0.069 % | fast | extracted core | met |
 | input error at 70 C, input at mid-rail (zero) | within 10 pA | 2.37 pA | fast | extracted core | met |
 | residual offset, 3 sigma about the mean of 20 samples (zero) | within 10 pA | 5.87 pA | fast | extracted core | met |
