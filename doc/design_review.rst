@@ -272,3 +272,8 @@ or says why there is none yet.
      - serious
      - No second stage; ``in`` holds junctions to ``grd`` alone (R40).
      - As R40.
+   * - R52
+     - The datasheet overclaimed: a switched ADC load, a one-time gain calibration at any electrode, one power-down current.
+     - minor
+     - Datasheet states conditions.
+     - None: no bench runs a switched load, other electrodes at slow, or power-down from power-up.

@@ -38,7 +38,9 @@ that depends on the signal: the park switch and the pin's guard return through `
 pin at the same potential. The pin block protects `in` with diodes that see only a few mV, and
 holds the electrode at `vpark` through a power-down. The ADC takes the zero level at the rising edge of
 `zero` and the signal level at the rising edge of `valid`, and their difference is
-I x 50 us / Cf, 0.5 V at 10 nA.
+I x 50 us / Cf, 0.5 V at 10 nA. Its 2 pF sampling capacitor must start each track at `vcm` (or stay
+on `out`) and track `out` for at least 0.5 us before each edge (the datasheet, section ADC
+interface).
 
 ## Results
 
@@ -57,7 +59,7 @@ low R and C). The fixture feeds `vcm` through 1 kOhm and `vpark` through 10 kOhm
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|
 | active current (supply) | at most 100 uA | 62.6 uA | tt | extracted core | met |
-| power-down current (supply) | at most 100 nA | 1.16 nA | fast | extracted core | met |
+| power-down current after conversions (supply) | at most 100 nA | 1.16 nA | fast | extracted core | met |
 | power-down current with `vdd_logic` at 0 (supply_dead_logic, our row) | at most 100 nA | 1.56 nA | fast | extracted core | met |
 | integration start after `en`, worse of two `en` phases (wake) | at most 20 us | 16.99 us | tt and slow | extracted core | met |
 | the same with the clock 5 % slow (wake, our row) | at most 20 us | 17.89 us | slow | extracted core | met |

@@ -21,7 +21,7 @@ integration, whose difference is I x 50 us / 1 pF (0.5 V at 10 nA).
 | vcm | analog in | `vdd`/2 | working-electrode potential from the chip's reference; the dummy input and `out` follow it, and it carries no signal current |
 | vpark | analog in | `vdd`/2 | the same potential on a line of its own; takes the parked electrode's current and the guard's leakage |
 | ibias | analog in | 1 uA | reference current into the channel |
-| out | analog out | about 0.8 V below to 1.3 V above its zero level | sample to the ADC, drives 2 pF |
+| out | analog out | about 0.8 V below to 1.3 V above its zero level | sample to the ADC, drives a 2 pF sampling capacitor (section ADC interface) |
 | clk | logic in | 1 MHz | conversion clock |
 | rst_n | logic in | low active | asynchronous reset |
 | en | logic in | high active | enable; low is power-down |
@@ -95,7 +95,7 @@ figures assume 1 kOhm from the solution to `vcm` and 10 kOhm to `vpark` (section
 | parameter | condition | tt | slow | fast | limit | source |
 |---|---|---|---|---|---|---|
 | supply current, active | 1 nA, one conversion, 1 uA reference included | 62.6 uA | - | - | at most 100 uA | CI run, `supply`, extracted |
-| supply current, power-down | `en` low, reference left on | - | - | 1.16 nA | at most 100 nA | CI run, `supply`, extracted |
+| supply current, power-down | `en` low after conversions, reference left on | - | - | 1.16 nA | at most 100 nA | CI run, `supply`, extracted |
 | supply current, power-down, `vdd_logic` at 0 | our row | - | - | 1.56 nA | at most 100 nA | CI run, `supply_dead_logic`, extracted |
 | `in` against `vpark` in power-down | 10 nA flowing, our row | 0.064 mV | 0.076 mV | 0.061 mV | at most 20 mV | CI run, `supply`, extracted |
 | integration start after `en` | worse of two `en` phases | 16.99 us | 16.99 us | 16.99 us | at most 20 us | CI run, `wake`, extracted |
@@ -131,8 +131,9 @@ figures assume 1 kOhm from the solution to `vcm` and 10 kOhm to `vpark` (section
 | controller flow | clocked setup, asynchronous bound and hold slack, 5 % derate; route violations | 18.8 ns, 8.86 ns, 0.102 ns; 0 | - | - | at least 0; 0 | CI run, `flow`, routed netlist timed at the kit's slow and fast corners |
 
 The pattern's error at the slow and fast corners is mostly the MIM corner, which moves Cf by 10 %
-(1100 fF and 901 fF above). A system that calibrates the gain once, with a known current, removes
-it. The worst figure of the controller flow's two kit corners is listed: clocked setup 18.8 ns
+(1100 fF and 901 fF above). With a 10 pF electrode, a system that calibrates the gain once, with a
+known current, removes it; with other electrodes the gain also moves with temperature (section
+Electrode range). The worst figure of the controller flow's two kit corners is listed: clocked setup 18.8 ns
 (slow) and 19.4 ns (fast), the asynchronous bound 8.66 ns (slow) and 9.44 ns (fast), hold
 0.397 ns (slow) and 0.105 ns (fast).
 
@@ -183,7 +184,8 @@ electrode, the reference or the temperature will set where a real system's curve
 ## Transfer and pattern
 
 The transfer is linear within 0.008 % of 0.5 V from 100 pA to 10 nA at every corner, each level
-read from the first sample after its step. The gain follows Cf, whose MIM corner moves it by 10 %.
+read from the first sample after its step. With a 10 pF electrode the gain follows Cf, whose MIM
+corner moves it by 10 %.
 
 ![Transfer and nonlinearity](transfer.png)
 
@@ -218,12 +220,17 @@ ahead of S2, so the step that S2d's release leaves on `dum` reaches Cp through t
 loop and the integrating loop settles only S2's own step. The OTA runs at 28 uA for the same
 reason. The wake's tail is 3.5 us, so the first sample settles less than later ones as Cp grows.
 
+With an electrode other than 10 pF the gain moves with temperature at the slow corner. There the
+input common mode (`sum`, `dum` and `in`) droops during integration while current flows, and a Cp
+that Cdum does not match turns that droop into charge. A one-time calibration of the gain therefore
+holds only with a 10 pF electrode. The gain column of the table below was run at tt only.
+
 The curve below comes from `make electrode` (outside CI) on the tree of commit 1689330 at tt with
 the extracted core and no mismatch. The gain error is the settled 1 nA sample against
 I x 50 us / Cf with the zero-current error taken out, and it includes the loss to C_AZ's
 parasitic (section Transfer and pattern).
 
-| Cp | gain error | zero-current error, 27 C | zero-current error, 70 C | white noise per sample | first sample error |
+| Cp | gain error, tt only | zero-current error, 27 C | zero-current error, 70 C | white noise per sample | first sample error |
 |---|---|---|---|---|---|
 | 5 pF | -1.39 % | 0.82 pA | 1.20 pA | 6.2 pA | 0.03 % |
 | 10 pF | -1.33 % | 0.89 pA | 1.27 pA | 8.7 pA | 0.05 % |
@@ -336,10 +343,12 @@ electrode sits at its working potential rather than a diode drop away.
 ## Power-down
 
 `en` low clears the controller at once, which opens every switch, clamps the bias lines and opens the `ibias`
-path, and the park switch joins `in` to `vpark`. The supply current falls to 1.09 nA at 3.6 V,
-70 C and the fast corner, most of it the pad protection's leakage, and to 1.50 nA if `vdd_logic`
-is also removed, because the `run` level shifter is pulled up to power-down. The 1 uA reference
-at `ibias` may stay on.
+path, and the park switch joins `in` to `vpark`. After conversions the supply current falls to
+1.16 nA at 3.6 V, 70 C and the fast corner (CI run, `supply`), most of it the pad protection's
+leakage. It is higher when `en` has been low since power-up, because the nodes that float in
+power-down then sit elsewhere. With `vdd_logic` also removed, the `run` level shifter, pulled up to
+power-down, holds the channel in power-down (section Power-up). The 1 uA reference at `ibias` may
+stay on.
 
 ## Connecting MUNA
 
@@ -393,8 +402,12 @@ were run at `vdd`/2 and nowhere else, apart from the 1 mV step of the `reference
 ### ADC interface
 
 The ADC samples `out` against `vcm` on the rising edges of `zero` and `valid`, and the sample is
-V(zero) - V(valid) = I x 50 us / Cf. A positive current moves `out` down. The 2 pF load of the
-benches is a cap_cmim on `out`. An ADC whose sampling capacitor is switched was not run.
+V(zero) - V(valid) = I x 50 us / Cf. A positive current moves `out` down. The ADC may load `out`
+with a 2 pF sampling capacitor that starts each track at `vcm`, or that stays on `out`, and that
+tracks `out` for at least 0.5 us before each strobe's rising edge. A sampling capacitor discharged
+to `vss` before a 0.5 us track is not recharged in time, and its sample reads far low. The benches
+hold a fixed 2 pF cap_cmim on `out`. The switched capacitor was run with 1 and 10 nA at tt and
+slow, through a kit transmission gate, outside the benches, and no row holds it.
 
 | item | tt | slow | fast | run |
 |---|---|---|---|---|
