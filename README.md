@@ -479,6 +479,12 @@ failures", "CI ran over its CPU budget"). The 70 runs of `zero` are still the la
 `signoff sim` at tt on the same tree, three `zero` runs took 84 s of CPU, and `pattern` (992 us of
 transient, the longest deck) took 159 s.
 
+A run of commit 5c034e9, whose change from b54e3a9 is documents alone, on a clean clone with an
+empty HOME and `CI=true` on another machine of eight cores, read every figure and fault above
+unchanged and took 1,357 s of wall time and 8,708 s of user CPU time (112 s of system time), over
+the budget of 8,000 s. It stands in `signoff/pending` as `ci_cpu_budget`. On that machine one
+`zero` run at tt took 60 s of user CPU time, against 29 s before, and read the same 0.89036 pA.
+
 Earlier clones sat under lowercase paths. ngspice lowercases the image path of a `d_cosim` model, so
 from a clone whose path held a capital letter the demo ran without its controller, drew a flat
 `out` with no samples and still exited 0. The demo now names the image through a link
