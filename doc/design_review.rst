@@ -276,4 +276,4 @@ or says why there is none yet.
      - The datasheet overclaimed: a switched ADC load, a one-time gain calibration at any electrode, one power-down current.
      - minor
      - Datasheet states conditions.
-     - None: no bench runs a switched load, other electrodes at slow, or power-down from power-up.
+     - None: no bench runs a switched load, the gain with other electrodes at slow, or power-down from power-up.
